@@ -1,0 +1,80 @@
+"""koibis build | release | judge | study | report."""
+
+from __future__ import annotations
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from . import build, ibis_read, judge, kit, release, report, runner, study, sweeps, variants
+from .pads import PADS
+
+
+def _names(text: str | None, known, what: str) -> list[str]:
+    if text is None:
+        return list(known)
+    names = [name.strip() for name in text.split(",") if name.strip()]
+    unknown = [name for name in names if name not in known]
+    if unknown or not names:
+        raise SystemExit(f"koibis: unknown {what} {', '.join(unknown) or '(none given)'}; known: {', '.join(known)}")
+    return names
+
+
+def _jobs(value: str) -> int:
+    jobs = int(value)
+    if jobs < 1:
+        raise argparse.ArgumentTypeError("--jobs takes a whole number of 1 or more")
+    return jobs
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="koibis", description="SPICE-to-IBIS methods on the IHP SG13G2 I/O pads")
+    commands = parser.add_subparsers(dest="command", required=True)
+    for name, about in (("build", "characterise pads and write build/ibis/VARIANT/*.ibs"),
+                        ("study", "build every variant, release, judge every variant, write reports/")):
+        sub = commands.add_parser(name, help=about)
+        sub.add_argument("--pads", help="comma-separated pads (default: the cell list of signoff/koibis.toml)")
+        sub.add_argument("--variants", help=f"comma-separated variants (default: all: {', '.join(variants.VARIANTS)})")
+        sub.add_argument("--jobs", type=_jobs, default=os.cpu_count() or 1, help="ngspice runs at once")
+        sub.add_argument("--build", type=Path, default=Path("build"))
+    sub = commands.add_parser("release", help="copy the chosen method's files to build/release/ (and ibis/)")
+    sub.add_argument("--build", type=Path, default=Path("build"))
+    sub.add_argument("--update", action="store_true", help="also replace ibis/*.ibs, the committed released set")
+    sub = commands.add_parser("judge", help="a signoff bench: koibis judge tables")
+    sub.add_argument("bench", choices=["tables"])
+    sub = commands.add_parser("report", help="write reports/ from the last study's results")
+    sub.add_argument("--build", type=Path, default=Path("build"))
+    args = parser.parse_args(argv)
+    root = Path.cwd()
+    try:
+        if args.command == "judge":
+            return judge.main([args.bench])
+        if args.command == "release":
+            written = release.release(root, args.build, args.update)
+            print(f"released {len(written)} file(s) to {args.build / 'release'}" +
+                  (" and ibis/" if args.update else ""), file=sys.stderr)
+            return 0
+        if args.command == "report":
+            report.write_reports(root, args.build)
+            return 0
+        pads = _names(args.pads, release.cell_list(root / release.CONFIG) if args.pads is None else PADS,
+                      "pads")
+        chosen = _names(args.variants, variants.VARIANTS, "variants")
+        if args.command == "build":
+            result = build.build(pads, chosen, args.build, args.jobs, release.COMMAND)
+            return _summary(result)
+        return study.run(root, pads, chosen, args.build, args.jobs)
+    except (kit.KitError, release.ReleaseError, report.ReportError, ibis_read.IbisError, runner.DeckError, variants.BuildError,
+            judge.JudgeError, sweeps.MeasureError, runner.RunFailed) as error:
+        print(f"koibis {args.command}: {error}", file=sys.stderr)
+        return 1
+
+
+def _summary(result) -> int:
+    for failure in result.failures:
+        print(f"failed: {failure}", file=sys.stderr)
+    for line in result.left_out:
+        print(f"no model: {line}", file=sys.stderr)
+    print(f"built {len(result.models)} model(s), {len(result.failures)} failed run(s)", file=sys.stderr)
+    return 1 if result.left_out else 0

@@ -1,0 +1,301 @@
+"""The judge: the released IBIS models against fresh ngspice runs of the kit's pad netlist.
+
+signoff runs it as the [[bench]] command "tables" at every corner. It reads the netlist from $SIGNOFF_NETLIST and
+the models, temperature and parameters from $SIGNOFF_HEADER, never the project's copies, with one stated
+exception: its decks tie sub! (section 3 of the plan), and its transient decks include the darea stand-in ahead of
+the header (section 9). It prints each figure as "name = number" and exits non-zero when any run fails, when a
+model's corner does not match the header, or when nothing released can be judged at this corner.
+
+Bench "tables":
+- current_err_pct: every table of every released model, at the points of a 25 mV sweep of the netlist that are
+  off the main table's grid (mid-interval, last interval and the extrapolated parts among them). The model's
+  current in a state is what an IBIS simulator adds in it (low: Pulldown and both clamps; high: Pullup and both
+  clamps; off: both clamps). Error in % of the peak |I| of that state's main table (Pulldown, Pullup, or the
+  larger clamp); for a driver state at table voltages from 0 to Vcc, in % of the main table's peak over 0..Vcc
+  alone, so that a wrong drive current cannot hide behind the protection current above Vcc.
+- ramp_err_pct: each [Ramp] entry against the judge's own 20-80 slope into R_load on the netlist, at half the
+  characteriser's print step.
+"""
+
+from __future__ import annotations
+
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import ibis_read, kit, release, runner, sweeps, tables
+from .model import VCC_RELATIVE
+from .pads import pad as pad_named
+
+JUDGE_STEP = 0.025  # V, the judge's sweep step: four points in every 0.1 V interval of the grid
+_TOLERANCE = 1e-6
+
+
+class JudgeError(RuntimeError):
+    """The judge cannot give a figure: nothing to judge, a mismatch with the header, or a failed run."""
+
+
+@dataclass(frozen=True)
+class JudgeCorner:
+    """The corner as signoff states it; the sweeps' decks need no more."""
+
+    column: str
+    vdd: float
+    iovdd: float
+    temp: float
+
+    @property
+    def vcc(self) -> float:
+        return self.iovdd
+
+
+def corner_from_env(env) -> JudgeCorner:
+    try:
+        return JudgeCorner(env["SIGNOFF_CORNER"], float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_IOVDD"]),
+                           float(env["SIGNOFF_TEMP"]))
+    except KeyError as error:
+        raise JudgeError(f"signoff did not set {error.args[0]}: the judge runs as a signoff [[bench]] command") from None
+    except ValueError as error:
+        raise JudgeError(f"a SIGNOFF_ value is not a number: {error}") from None
+
+
+def dedupe_netlist(text: str) -> str:
+    """$SIGNOFF_NETLIST holds each cell's hierarchy, so subcircuits that two pads share come twice.
+
+    An identical second copy is dropped; a different one is an error, since ngspice would keep the first.
+    """
+    blocks = re.split(r"(?im)^(?=\.subckt\s)", text)
+    kept, seen = [blocks[0]], {}
+    for block in blocks[1:]:
+        end = re.search(r"(?im)^\.ends\b[^\n]*\n?", block)
+        if not end:
+            raise JudgeError("$SIGNOFF_NETLIST has a .subckt with no .ends")
+        body, rest = block[: end.end()], block[end.end():]
+        name = body.split()[1].lower()
+        if name in seen:
+            if seen[name] != body.strip():
+                raise JudgeError(f"$SIGNOFF_NETLIST defines {name} twice, differently")
+            kept.append(rest)
+            continue
+        seen[name] = body.strip()
+        kept.append(block)
+    return "".join(kept)
+
+
+def states_of(model) -> dict[str, tuple[str, list[str]]]:
+    """state -> (main table, tables an IBIS simulator adds in that state)."""
+    clamps = [name for name in ("GND Clamp", "POWER Clamp") if model.table(name) is not None]
+    states = {}
+    if model.table("Pulldown") is not None:
+        states["low"] = ("Pulldown", ["Pulldown", *clamps])
+    if model.table("Pullup") is not None:
+        states["high"] = ("Pullup", ["Pullup", *clamps])
+    if model.model_type in ("3-state", "I/O", "Input") and clamps:
+        larger = max(clamps, key=lambda name: _peak(model.table(name), "typ"))
+        states["off"] = (larger, clamps)
+    return states
+
+
+def _peak(table, column, low=-math.inf, high=math.inf) -> float:
+    values = [abs(i) for v, i in zip(table.voltage, table.columns[column]) if low - _TOLERANCE <= v <= high + _TOLERANCE]
+    if not values or any(value is None for value in values):
+        raise JudgeError(f"{table.name} {column}: no current to take a peak of")
+    return max(values)
+
+
+def model_current(model, names, column: str, vcc: float, vpad: float) -> float:
+    total = 0.0
+    for name in names:
+        table = model.table(name)
+        at = vcc - vpad if name in VCC_RELATIVE else vpad
+        total += tables.interpolate(table.voltage, table.columns[column], at)
+    return total
+
+
+def sweep_span(model, state: str, main: str, vcc: float) -> tuple[float, float, float]:
+    """The judge's sweep in pad voltage over the state's tables, from where the characteriser's sweep starts."""
+    if state == "low":
+        table = model.table(main)
+        return table.voltage[0], table.voltage[-1], JUDGE_STEP
+    if state == "high":
+        table = model.table(main)
+        return vcc - table.voltage[0], vcc - table.voltage[-1], -JUDGE_STEP
+    lows, highs = [], []
+    for name in ("GND Clamp", "POWER Clamp"):
+        table = model.table(name)
+        if table is None:
+            continue
+        ends = (table.voltage[0], table.voltage[-1]) if name == "GND Clamp" else (vcc - table.voltage[-1], vcc - table.voltage[0])
+        lows.append(ends[0])
+        highs.append(ends[1])
+    return min(lows), max(highs), JUDGE_STEP
+
+
+def current_errors(model, state: str, main: str, names, column: str, vcc: float, vpad, ipad):
+    """(worst error in %, at pad voltage) over the sweep's points off the main table's grid."""
+    table = model.table(main)
+    relative = main in VCC_RELATIVE
+    whole = _peak(table, column)
+    driver = state in ("low", "high")
+    inside = _peak(table, column, 0.0, vcc) if driver else whole
+    worst = (-1.0, None)
+    for v, i in zip(vpad, ipad):
+        own = vcc - v if relative else v
+        if any(abs(own - row) < _TOLERANCE for row in table.voltage):
+            continue
+        divisor = inside if driver and -_TOLERANCE <= own <= vcc + _TOLERANCE else whole
+        error = abs(model_current(model, names, column, vcc, v) - i) / divisor * 100.0
+        if error > worst[0]:
+            worst = (error, v)
+    if worst[1] is None:
+        raise JudgeError(f"{model.pad} {state}: no sweep point lies off the grid of {main}")
+    return worst
+
+
+def ramp_error(entry, measured) -> float:
+    """Error of a [Ramp] dV/dt in % of the netlist's."""
+    model_rate, netlist_rate = entry.dv / entry.dt, measured.dv / measured.dt
+    return abs(model_rate - netlist_rate) / netlist_rate * 100.0
+
+
+def check_ranges(model, corner: JudgeCorner, path: Path) -> None:
+    ranges = model.corners.get(corner.column)
+    if ranges is None:
+        raise JudgeError(f"{path}: no {corner.column} column")
+    if abs(ranges.vcc - corner.iovdd) > 1e-6:
+        raise JudgeError(f"{path}: [Voltage Range] {corner.column} is {ranges.vcc} V; signoff's iovdd is {corner.iovdd} V")
+    if abs(ranges.temp - corner.temp) > 1e-6:
+        raise JudgeError(f"{path}: [Temperature Range] {corner.column} is {ranges.temp} C; signoff's is {corner.temp} C")
+
+
+@dataclass
+class Finding:
+    """One judged figure: its kind (current or ramp), the error in %, and where."""
+
+    kind: str
+    pad: str
+    column: str
+    what: str  # state or edge
+    error: float
+    where: str
+    variant: str = ""
+
+
+def judge_tables(judged, corner, netlist: Path, models_line: str, standin: Path, work: Path, jobs: int,
+                 netlist_text: str | None = None, samples: dict | None = None) -> list[Finding]:
+    """Every table and [Ramp] entry of the given (path, model) pairs against the netlist at one corner.
+
+    samples, where given, gets the netlist's sweep of each (variant, pad, column, state) as (vpad, ipad)."""
+    runs, plans = [], []
+    for path, model in judged:
+        pad = pad_named(model.pad)
+        if netlist_text is not None and model.pad not in netlist_text:
+            raise JudgeError(f"$SIGNOFF_NETLIST does not hold {model.pad}; list it in the bench's cell list")
+        for state, (main, names) in states_of(model).items():
+            span = sweep_span(model, state, main, corner.vcc)
+            name = f"{model.pad}/{model.variant}/{corner.column}/judge_{state}"
+            runs.append(sweeps.dc_sweep_run(pad, corner, state, span, netlist,
+                                            work / model.variant / model.pad / f"dc_{state}", name, models_line))
+            plans.append(("current", model, state, (main, names, span), name))
+        if model.ramp is not None:
+            step, stop = sweeps.transient_counts(pad)
+            for edge in ("rise", "fall"):
+                run = sweeps.ramp_run(pad, corner, edge, netlist, standin, work, models_line, (step / 2, stop))
+                run.name = f"{model.pad}/{model.variant}/{corner.column}/judge_ramp_{edge}"
+                run.folder = work / model.variant / model.pad / f"ramp_{edge}"
+                runs.append(run)
+                plans.append(("ramp", model, edge, stop, run.name))
+    results = {result.run.name: result for result in runner.Pool(jobs=jobs, stream=sys.stderr).run(runs, "judge")}
+    failed = [f"{name}: {result.failure}" for name, result in results.items() if not result.ok]
+    if failed:
+        raise JudgeError("runs failed: " + "; ".join(failed))
+    findings = []
+    for kind, model, what, extra, name in plans:
+        result = results[name]
+        if kind == "current":
+            main, names, (start, stop, step) = extra
+            data = sweeps.read_columns(result.output("sweep.txt"), 2)
+            count = round((stop - start) / step) + 1
+            wanted = np.array([start + k * step for k in range(count)])
+            if len(data) != count or np.max(np.abs(data[:, 0] - wanted)) > _TOLERANCE:
+                raise JudgeError(f"{name}: the sweep gave {len(data)} points where {count} were asked for")
+            if samples is not None:
+                samples[(model.variant, model.pad, corner.column, what)] = (data[:, 0], data[:, 1])
+            error, at = current_errors(model, what, main, names, corner.column, corner.vcc, data[:, 0], data[:, 1])
+            findings.append(Finding("current", model.pad, corner.column, what, error, f"{main} at {at:.3f} V",
+                                    model.variant))
+        else:
+            entry = getattr(model.ramp, what)[corner.column]
+            measured = sweeps.ramp_entry(*sweeps.read_wave(result, extra))
+            findings.append(Finding("ramp", model.pad, corner.column, what, ramp_error(entry, measured),
+                                    f"model {entry.dv / entry.dt / 1e9:.4f} V/ns, "
+                                    f"netlist {measured.dv / measured.dt / 1e9:.4f} V/ns", model.variant))
+    return findings
+
+
+def worst(findings, kind: str) -> Finding | None:
+    chosen = None
+    for finding in findings:
+        if finding.kind == kind and (chosen is None or finding.error > chosen.error):
+            chosen = finding
+    return chosen
+
+
+def tables_bench(root: Path, env, jobs: int, stream=sys.stdout) -> dict[str, float]:
+    corner = corner_from_env(env)
+    netlist_text = Path(env["SIGNOFF_NETLIST"]).read_text()
+    header = Path(env["SIGNOFF_HEADER"])
+    header.read_text()  # signoff watches that the command reads it
+    work = Path(env["SIGNOFF_DIR"]) / "judge"
+    work.mkdir(parents=True, exist_ok=True)
+    netlist = work / "netlist.spi"
+    netlist.write_text(dedupe_netlist(netlist_text))
+    standin = work / "diodes_standin.lib"
+    standin.write_text(kit.standin_diodes())
+    left_out = release.read_left_out(root / release.LEFT_OUT)
+    models = release.released_models(root)
+    judged = []
+    for path, model in models:
+        if (model.pad, corner.column) in left_out:
+            print(f"left out: {model.pad} at {corner.column} (signoff/left-out)", file=stream)
+            continue
+        check_ranges(model, corner, path)
+        release.refuse_na(model, path, left_out)
+        judged.append((path, model))
+    if not judged:
+        raise JudgeError(f"no released model to judge at {corner.column}: ibis/ holds "
+                         f"{len(models)} file(s), all left out at this corner" if models else
+                         "no released model to judge: ibis/ holds no .ibs file")
+    findings = judge_tables(judged, corner, netlist, f".include {header}", standin, work, jobs, netlist_text)
+    for finding in findings:
+        print(f"{finding.kind} {finding.pad} {finding.column} {finding.what}: {finding.error:.3f} %, {finding.where}",
+              file=stream)
+    figures = {}
+    for kind, figure in (("current", "current_err_pct"), ("ramp", "ramp_err_pct")):
+        found = worst(findings, kind)
+        if found is not None:
+            figures[figure] = found.error
+            print(f"worst {kind}: {found.pad} {found.what}, {found.where}", file=stream)
+    return figures
+
+
+def main(argv) -> int:
+    if argv != ["tables"]:
+        print("usage: koibis judge tables   (run by signoff as a [[bench]] command)", file=sys.stderr)
+        return 2
+    root = Path.cwd()
+    jobs = int(os.environ.get("KOIBIS_JUDGE_JOBS", "2"))
+    try:
+        figures = tables_bench(root, os.environ, jobs)
+    except (JudgeError, runner.RunFailed, sweeps.MeasureError, ibis_read.IbisError, release.ReleaseError,
+            OSError) as error:
+        print(f"judge failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0

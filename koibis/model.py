@@ -1,0 +1,115 @@
+"""The data that flows between the stages: corners, I-V tables, ramps and one IBIS [Model].
+
+IBIS columns are typ, min and max. In koibis they are the kit's io Liberty corners typ, slow and fast (koibis.kit
+reads them), so the min column holds the slow corner and its 125 C. A value of None is IBIS's NA.
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+COLUMNS = ("typ", "min", "max")
+
+# IBIS keyword of each table, in the order a [Model] lists them.
+TABLE_ORDER = ("Pulldown", "Pullup", "GND Clamp", "POWER Clamp")
+# Tables whose voltage column is Vcc - Vpad (the IBIS specification's Vcc-relative tables).
+VCC_RELATIVE = ("Pullup", "POWER Clamp")
+
+
+@dataclass(frozen=True)
+class Corner:
+    """One IBIS column, as read from the kit's io Liberty header of that corner."""
+
+    column: str  # typ, min or max
+    liberty: str  # the Liberty corner, e.g. typ_1p2V_3p3V_25C
+    process: str  # tt, ss or ff: the device sections of cornerMOShv, cornerMOSlv and cornerDIO
+    vdd: float  # core supply, V
+    iovdd: float  # pad supply (IBIS Vcc), V
+    temp: float  # C
+    input_threshold_pct_rise: float
+    input_threshold_pct_fall: float
+    output_threshold_pct_rise: float
+    output_threshold_pct_fall: float
+    slew_lower_threshold_pct_rise: float
+    slew_upper_threshold_pct_rise: float
+    slew_lower_threshold_pct_fall: float
+    slew_upper_threshold_pct_fall: float
+    vil: float  # input_voltage(pad) vil, V
+    vih: float  # input_voltage(pad) vih, V
+
+    @property
+    def vcc(self) -> float:
+        return self.iovdd
+
+    @property
+    def vmeas(self) -> float:
+        return self.output_threshold_pct_rise / 100.0 * self.iovdd
+
+    @property
+    def vref(self) -> float:
+        return self.iovdd / 2.0
+
+
+@dataclass(frozen=True)
+class IVTable:
+    """An IBIS I-V table: current into the pad (A) against the table's own voltage (V).
+
+    For Pullup and POWER Clamp the voltage is Vcc - Vpad; for Pulldown and GND Clamp it is Vpad.
+    """
+
+    name: str
+    voltage: tuple[float, ...]
+    columns: dict[str, tuple[float | None, ...]]  # typ, min, max
+
+    def __post_init__(self):
+        if self.name not in TABLE_ORDER:
+            raise ValueError(f"unknown I-V table {self.name!r}")
+        if tuple(self.columns) != COLUMNS:
+            raise ValueError(f"{self.name}: columns must be {COLUMNS}, got {tuple(self.columns)}")
+        for column, values in self.columns.items():
+            if len(values) != len(self.voltage):
+                raise ValueError(f"{self.name} {column}: {len(values)} values for {len(self.voltage)} voltages")
+        if any(b <= a for a, b in zip(self.voltage, self.voltage[1:])):
+            raise ValueError(f"{self.name}: voltages are not strictly ascending")
+
+
+@dataclass(frozen=True)
+class RampEntry:
+    """dV/dt of one edge at one corner, as IBIS writes it: dv (V, 60 % of the swing) over dt (s, t80 - t20)."""
+
+    dv: float
+    dt: float
+
+
+@dataclass(frozen=True)
+class Ramp:
+    r_load: float  # ohm
+    rise: dict[str, RampEntry | None]  # column -> entry, None = NA
+    fall: dict[str, RampEntry | None]
+
+
+@dataclass
+class IbisModel:
+    """One pad as one [Model], with what its [Component] needs."""
+
+    pad: str  # kit cell name, also the [Model] and [Component] name
+    model_type: str  # Input, Output, 3-state or I/O
+    variant: str
+    corners: dict[str, Corner]  # column -> corner
+    c_comp: dict[str, float]  # column -> F
+    tables: list[IVTable] = field(default_factory=list)
+    ramp: Ramp | None = None
+    rref: float = 50.0
+    cref: float = 0.0
+    notes: list[str] = field(default_factory=list)
+
+    @property
+    def has_enable(self) -> bool:
+        return self.model_type in ("3-state", "I/O")
+
+    @property
+    def has_thresholds(self) -> bool:
+        return self.model_type in ("Input", "I/O")
+
+    def table(self, name: str) -> IVTable | None:
+        return next((table for table in self.tables if table.name == name), None)

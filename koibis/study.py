@@ -1,0 +1,95 @@
+"""koibis study: build every variant, release the chosen one, and judge every variant outside signoff.
+
+The study's judge is the bench's own code (koibis.judge) run on the kit's netlist and the kit's model sections of
+each corner, so a variant that signoff never sees is measured the same way. Results go to build/study/study.json;
+koibis.report turns them into reports/.
+"""
+
+from __future__ import annotations
+
+import json
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from . import build, ibis_read, judge, kit, release, report, tables
+from .model import VCC_RELATIVE
+
+# The point of the design review's R3 test: 6.55 V, off the grid, above 2 Vcc of typ less one interval.
+R3_POINT = 6.55
+R3_PAD = "sg13g2_IOPadInOut4mA"
+
+
+def ngspice_version() -> str:
+    done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    for line in done.stdout.splitlines():
+        if "ngspice-" in line:
+            return line.strip(" *")
+    return "ngspice (version not printed)"
+
+
+def run(root: Path, pads, variant_names, build_dir: Path, jobs: int, stream=sys.stderr) -> int:
+    build_dir = Path(build_dir).resolve()
+    started = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
+    made = build.build(pads, variant_names, build_dir, jobs, release.COMMAND, stream)
+    for failure in made.failures:
+        print(f"failed: {failure}", file=stream)
+    for line in made.left_out:
+        print(f"no model: {line}", file=stream)
+    written = release.release(root, build_dir, update=True)
+    print(f"[release] {len(written)} file(s) to ibis/ and {build_dir / 'release'}", file=stream)
+
+    corners = kit.corners()
+    work = build_dir / "study" / "judge"
+    standin = build_dir / "kit" / "diodes_standin.lib"
+    findings, points = [], {}
+    for column, corner in corners.items():
+        judged = [(path, ibis_read.read(path)) for (variant, pad), path in sorted(made.models.items())]
+        models_line = "\n".join([*kit.model_lines(corner.process), f".temp {corner.temp:g}"])
+        samples = {}
+        findings += judge.judge_tables(judged, corner, kit.netlist_path(), models_line, standin, work / column, jobs,
+                                       samples=samples)
+        points.update(_r3_points(judged, column, corner.vcc, samples))
+    results = {
+        "started": started,
+        "command": "koibis study " + " ".join(sys.argv[2:]) if sys.argv[1:2] == ["study"] else "koibis study",
+        "ngspice": ngspice_version(),
+        "pads": list(pads),
+        "variants": list(variant_names),
+        "failures": made.failures,
+        "left_out": made.left_out,
+        "characterisation_core_s": {f"{pad} {column}": seconds for (pad, column), seconds in made.seconds.items()},
+        "findings": [finding.__dict__ for finding in findings],
+        "r3_points": points,
+    }
+    folder = build_dir / "study"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "study.json").write_text(json.dumps(results, indent=1))
+    report.write_reports(root, build_dir)
+    return 1 if made.left_out else 0
+
+
+def _r3_points(judged, column, vcc, samples) -> dict:
+    """Each variant's low-state sum on the I/O pad at R3_POINT against the netlist, in % of the Pulldown peak."""
+    found = {}
+    for path, model in judged:
+        key = (model.variant, model.pad, column, "low")
+        if model.pad != R3_PAD or key not in samples:
+            continue
+        vpad, ipad = samples[key]
+        index = min(range(len(vpad)), key=lambda k: abs(vpad[k] - R3_POINT))
+        if abs(vpad[index] - R3_POINT) > 1e-6:
+            continue
+        names = judge.states_of(model)["low"][1]
+        value = judge.model_current(model, names, column, vcc, R3_POINT)
+        pulldown = model.table("Pulldown")
+        peak = max(abs(i) for i in pulldown.columns[column])
+        found[f"{model.variant} {column}"] = {
+            "model_a": value, "netlist_a": float(ipad[index]), "pulldown_peak_a": peak,
+            "error_pct": abs(value - float(ipad[index])) / peak * 100.0,
+            "parts_a": {name: tables.interpolate(model.table(name).voltage, model.table(name).columns[column],
+                                                 vcc - R3_POINT if name in VCC_RELATIVE else R3_POINT)
+                        for name in names},
+        }
+    return found

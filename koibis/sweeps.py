@@ -1,0 +1,274 @@
+"""The characteriser's runs of one pad at one corner, and the measurements read from them.
+
+DC sweeps (dc_iv.sp) on the one voltage grid that serves every corner; the ramp into R_load (ramp.sp); C_comp
+from an AC run (ccomp.sp). Every figure comes from a run that passed the run check; a failed run gives none.
+"""
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import kit, runner
+from .model import Corner, RampEntry
+from .pads import Pad
+
+# The s2ibis FAQ, question 5: a sweep of more than 150 points breaks the table reader.
+MAX_SWEEP_POINTS = 150
+# The IBIS specification's limit for an I-V table.
+MAX_IV_ROWS = 100
+FINE_STEP, COARSE_STEP = 0.1, 0.2
+R_LOAD = 50.0
+T0, T_EDGE = 1e-9, 100e-12  # the ideal core-side edge: 0 to vdd in 100 ps at 1 ns
+CCOMP_FREQ = 10e6
+# Transient counts of the pad's expected edge: stop time and print step (section 3).
+STOP_EDGES, STEPS_PER_EDGE = 12, 100
+SETTLE_FRACTION, SETTLE_TOLERANCE = 0.1, 1e-3  # the last 10 % of the run moves by under 0.1 % of the swing
+
+_TOLERANCE = 1e-6  # V: how close a swept voltage must be to the one asked for
+
+
+class MeasureError(RuntimeError):
+    """A waveform or sweep does not hold what a figure needs."""
+
+
+def iv_grid(vcc_values) -> tuple[float, ...]:
+    """One voltage column for every corner: -Vcc to 2 Vcc of the highest corner, fine up to Vcc, coarse above."""
+    top = max(vcc_values)
+    fine = round(top / FINE_STEP)
+    coarse = round(top / COARSE_STEP)
+    if not math.isclose(fine * FINE_STEP, top) or not math.isclose(coarse * COARSE_STEP, top):
+        raise ValueError(f"the highest Vcc {top} V is not a whole number of {FINE_STEP} V and {COARSE_STEP} V steps")
+    grid = [round(i * FINE_STEP, 9) for i in range(-fine, fine + 1)]
+    grid += [round(top + i * COARSE_STEP, 9) for i in range(1, coarse + 1)]
+    if len(grid) > MAX_IV_ROWS:
+        raise ValueError(f"the grid has {len(grid)} rows, over the IBIS limit of {MAX_IV_ROWS}")
+    for vcc in vcc_values:
+        row = grid_index(grid, vcc)
+        if row < 5 or abs(grid[row - 5] - (vcc - 5 * FINE_STEP)) > _TOLERANCE:
+            raise ValueError(f"the grid lacks the point five before Vcc = {vcc} V")
+    return tuple(grid)
+
+
+def grid_index(grid, voltage: float) -> int:
+    for index, value in enumerate(grid):
+        if abs(value - voltage) < _TOLERANCE:
+            return index
+    raise ValueError(f"{voltage} V is not on the grid")
+
+
+@dataclass(frozen=True)
+class Sweep:
+    """The pad's current (A, into the pad) at each grid row, in one state.
+
+    axis 'pad': the row's voltage is Vpad. axis 'table': the row's voltage is Vcc - Vpad.
+    """
+
+    state: str
+    axis: str
+    voltage: tuple[float, ...]
+    current: tuple[float, ...]
+
+
+def controls_lines(pad: Pad, state: str, vdd: float) -> str:
+    return "\n".join(f"v{name} {name} 0 {value:g}" for name, value in pad.controls(state, vdd).items()) or "* no control pins"
+
+
+def common_values(pad: Pad, corner: Corner, netlist: Path, title: str, models: str | None = None) -> dict:
+    models = models if models is not None else "\n".join([*kit.model_lines(corner.process), f".temp {corner.temp:g}"])
+    return {
+        "TITLE": title,
+        "MODELS": models,
+        "NETLIST": netlist,
+        "VDD": f"{corner.vdd:g}",
+        "IOVDD": f"{corner.iovdd:g}",
+        "PORTS": " ".join(pad.ports),
+        "PAD": pad.name,
+        **runner.ITERATION_LIMITS,
+    }
+
+
+def dc_run(pad: Pad, corner: Corner, state: str, axis: str, grid, netlist: Path, folder: Path,
+           models: str | None = None) -> runner.Run:
+    """One .dc sweep at the fine step over the grid's whole span; the table keeps the grid's rows.
+
+    One continuous sweep, not one a step size: a fresh operating point above Vcc fails at the fast corner
+    (gmin and source stepping fail at the gate antenna diode), while the sweep walks there from the last point.
+    """
+    start, stop, step = sweep_span(grid, axis, corner.vcc)
+    return dc_sweep_run(pad, corner, state, (start, stop, step), netlist, folder / f"dc_{state}_{axis}",
+                        f"{pad.name}/{corner.column}/dc_{state}_{axis}", models)
+
+
+def dc_sweep_run(pad: Pad, corner: Corner, state: str, span: tuple[float, float, float], netlist: Path, folder: Path,
+                 name: str, models: str | None = None) -> runner.Run:
+    """A .dc sweep of vpad from start to stop by step (V), in one state; writes sweep.txt."""
+    start, stop, step = span
+    values = common_values(pad, corner, netlist, f"{pad.name} {corner.column} {state}, {start:g} to {stop:g} V", models)
+    sweep = f"dc vpad {start:.6f} {stop:.6f} {step:.6f}\nwrdata sweep.txt -i(vpad)"
+    values |= {"CONTROLS": controls_lines(pad, state, corner.vdd), "SWEEPS": sweep}
+    return runner.Run(name, folder, runner.render("dc_iv.sp", values), ("sweep.txt",))
+
+
+def sweep_span(grid, axis: str, vcc: float) -> tuple[float, float, float]:
+    """(start, stop, step) in pad voltage; the sweep holds every grid row and stays within the point limit."""
+    pads = pad_voltages_for(grid, axis, vcc)
+    step = FINE_STEP if pads[-1] > pads[0] else -FINE_STEP
+    points = round((pads[-1] - pads[0]) / step) + 1
+    if points > MAX_SWEEP_POINTS:
+        raise ValueError(f"a sweep of {points} points is over the limit of {MAX_SWEEP_POINTS}")
+    return pads[0], pads[-1], step
+
+
+def sweep_voltages(grid, axis: str, vcc: float) -> list[float]:
+    start, stop, step = sweep_span(grid, axis, vcc)
+    return [round(start + i * step, 9) for i in range(round((stop - start) / step) + 1)]
+
+
+def pad_voltages_for(grid, axis: str, vcc: float) -> list[float]:
+    if axis == "pad":
+        return [round(v, 9) for v in grid]
+    if axis == "table":
+        return [round(vcc - v, 9) for v in grid]
+    raise ValueError(f"unknown axis {axis!r}")
+
+
+def read_columns(path: Path, columns: int) -> np.ndarray:
+    """A wrdata file: rows of numbers; anything else is an error naming the line."""
+    rows = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != columns:
+            raise MeasureError(f"{path}:{number}: {len(words)} columns, not {columns}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number: {line.strip()[:80]}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: not a finite number: {line.strip()[:80]}")
+        rows.append(values)
+    if not rows:
+        raise MeasureError(f"{path}: no data")
+    return np.array(rows)
+
+
+def parse_dc(result: runner.Result, state: str, axis: str, grid, vcc: float) -> Sweep:
+    """The sweep's currents at the grid rows; a missing or extra voltage fails the run."""
+    wanted = sweep_voltages(grid, axis, vcc)
+    data = read_columns(result.output("sweep.txt"), 2)
+    if len(data) != len(wanted) or np.max(np.abs(data[:, 0] - np.array(wanted))) > _TOLERANCE:
+        raise runner.RunFailed(f"{result.run.name}: the sweep gave {len(data)} points where {len(wanted)} were asked for"
+                               " or missed a voltage it asked for")
+    rows = [int(np.argmin(np.abs(data[:, 0] - v))) for v in pad_voltages_for(grid, axis, vcc)]
+    return Sweep(state, axis, tuple(grid), tuple(float(data[row, 1]) for row in rows))
+
+
+def transient_counts(pad: Pad) -> tuple[float, float]:
+    """(step, stop): a whole number of print steps, stop rounded up to 0.1 ns.
+
+    ngspice 45 can end a transient with "Timestep too small" at exactly its stop time, from a last sliver of a
+    step; with Out16mA at typ it did so with the stop half a step past a whole number of 5 ps steps (7.1025 ns),
+    and not at whole numbers (tests/test_runner.py holds that deck to failing).
+    """
+    step = pad.edge / STEPS_PER_EDGE
+    stop = math.ceil((T0 + T_EDGE + STOP_EDGES * pad.edge) / 1e-10 - 1e-9) * 1e-10
+    count = stop / step
+    if abs(count - round(count)) > 1e-6:
+        raise ValueError(f"{pad.name}: stop {stop:g} s is not a whole number of {step:g} s steps")
+    return step, stop
+
+
+def ramp_run(pad: Pad, corner: Corner, edge: str, netlist: Path, standin: Path, folder: Path,
+             models: str | None = None, step_stop: tuple[float, float] | None = None) -> runner.Run:
+    """Rising: c2p 0 to vdd, R_load to GND. Falling: c2p vdd to 0, R_load to Vcc."""
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"unknown edge {edge!r}")
+    step, stop = step_stop or transient_counts(pad)
+    v0, v1 = (0.0, corner.vdd) if edge == "rise" else (corner.vdd, 0.0)
+    enable = {"c2p_en": corner.vdd} if pad.has_enable else {}
+    values = common_values(pad, corner, netlist, f"{pad.name} {corner.column} {edge} into {R_LOAD:g} ohm", models)
+    values |= {
+        "STANDIN": standin, "TEDGE": f"{T_EDGE:g}", "T0": f"{T0:g}", "T1": f"{T0 + T_EDGE:g}",
+        "V0": f"{v0:g}", "V1": f"{v1:g}", "VTERM": f"{0.0 if edge == 'rise' else corner.vcc:g}",
+        "RLOAD": f"{R_LOAD:g}", "STEP": f"{step:.6g}", "STOP": f"{stop:.6g}",
+        "CONTROLS": "\n".join(f"v{name} {name} 0 {value:g}" for name, value in enable.items()) or "* no enable pin",
+    }
+    deck = runner.render("ramp.sp", values)
+    return runner.Run(f"{pad.name}/{corner.column}/ramp_{edge}", folder / f"ramp_{edge}", deck, ("wave.txt",),
+                      runner.STANDIN_NAMES)
+
+
+def read_wave(result: runner.Result, stop: float) -> tuple[np.ndarray, np.ndarray]:
+    data = read_columns(result.output("wave.txt"), 2)
+    time, volts = data[:, 0], data[:, 1]
+    if time[-1] < stop * (1 - 1e-6):
+        raise runner.RunFailed(f"{result.run.name}: the transient ended at {time[-1]:.4g} s, before its stop {stop:.4g} s")
+    return time, volts
+
+
+def crossing(time: np.ndarray, volts: np.ndarray, level: float, rising: bool, after: float = 0.0) -> float:
+    """The first time after `after` that the waveform crosses `level` in the given sense, interpolated."""
+    sense = 1.0 if rising else -1.0
+    above = sense * (volts - level) >= 0
+    for index in range(1, len(time)):
+        if time[index] > after and above[index] and not above[index - 1]:
+            t0, t1, v0, v1 = time[index - 1], time[index], volts[index - 1], volts[index]
+            return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    raise MeasureError(f"the waveform never crosses {level:.4g} V {'rising' if rising else 'falling'} after {after:.3g} s")
+
+
+def settled_levels(time: np.ndarray, volts: np.ndarray, t_start: float) -> tuple[float, float]:
+    """The level before the stimulus and the settled level at the end; an unsettled end is an error."""
+    before = volts[time <= t_start]
+    if len(before) == 0:
+        raise MeasureError("no point before the stimulus")
+    start_level = float(before[-1])
+    tail = volts[time >= time[-1] * (1 - SETTLE_FRACTION)]
+    end_level = float(volts[-1])
+    swing = abs(end_level - start_level)
+    if swing == 0 or np.max(np.abs(tail - end_level)) > SETTLE_TOLERANCE * swing:
+        raise MeasureError(f"the waveform has not settled: the last {SETTLE_FRACTION:.0%} moves by "
+                           f"{np.max(np.abs(tail - end_level)):.3g} V of a {swing:.3g} V swing")
+    return start_level, end_level
+
+
+def ramp_entry(time: np.ndarray, volts: np.ndarray, t_start: float = T0) -> RampEntry:
+    """dV/dt as IBIS writes it: 60 % of the swing between the settled levels, over t80 - t20."""
+    start, end = settled_levels(time, volts, t_start)
+    swing = end - start
+    rising = swing > 0
+    t20 = crossing(time, volts, start + 0.2 * swing, rising, t_start)
+    t80 = crossing(time, volts, start + 0.8 * swing, rising, t20)
+    if t80 <= t20:
+        raise MeasureError("t80 is not after t20")
+    return RampEntry(dv=0.6 * abs(swing), dt=t80 - t20)
+
+
+def ccomp_run(pad: Pad, corner: Corner, state: str, netlist: Path, folder: Path, models: str | None = None) -> runner.Run:
+    """C_comp with the pad held at Vcc/2, where Vmeas sits, in one state."""
+    values = common_values(pad, corner, netlist, f"{pad.name} {corner.column} C_comp, {state}", models)
+    values |= {"CONTROLS": controls_lines(pad, state, corner.vdd), "FREQ": f"{CCOMP_FREQ:g}",
+               "VBIAS": f"{corner.vcc / 2:g}"}
+    deck = runner.render("ccomp.sp", values)
+    return runner.Run(f"{pad.name}/{corner.column}/ccomp_{state}", folder / f"ccomp_{state}", deck, ("ccomp.txt",))
+
+
+def ccomp_states(pad: Pad) -> tuple[str, ...]:
+    """The off state where the pad has one; else the mean of low and high (Output pads)."""
+    return ("off",) if "off" in pad.states else ("low", "high")
+
+
+def read_ccomp(result: runner.Result) -> float:
+    # An AC vector is complex: frequency, real and imaginary parts; ccomp's imaginary part is 0.
+    data = read_columns(result.output("ccomp.txt"), 3)
+    if len(data) != 1 or not math.isclose(data[0, 0], CCOMP_FREQ, rel_tol=1e-6) or data[0, 2] != 0:
+        raise runner.RunFailed(f"{result.run.name}: the AC run did not give one point at {CCOMP_FREQ:g} Hz")
+    value = float(data[0, 1])
+    if value <= 0:
+        raise MeasureError(f"{result.run.name}: C_comp of {value:.4g} F is not positive")
+    return value

@@ -1,0 +1,193 @@
+"""The methods under study: one IBIS [Model] per pad and variant, all made from the same runs.
+
+| variant        | partitioning              | above Vcc                                         | clamps under 1 uA |
+| faq            | below 0 V                 | line through the Pulldown table's two points       | dropped |
+| faq-corrected  | below 0 V                 | line through its own two points                    | dropped |
+| unpartitioned  | none                      | as faq-corrected                                   | dropped |
+| direct-2vcc    | below 0 V                 | simulated, clamp kept in                           | dropped |
+| clamps-always  | below 0 V                 | as faq-corrected                                   | written |
+| full-partition | below 0 V and above Vcc   | simulated, less the clamp that conducts there      | dropped |
+
+"Below 0 V" and "above Vcc" are in each table's own voltage: for the Pullup, table voltage Vcc - Vpad. The FAQ
+(question 6) writes the Pullup's line through "the point at Vcc and the point five points before Vcc in the
+pulldown table"; faq takes that as written, faq-corrected takes the Pullup's own points. Output pads have their
+Pullup and Pulldown as simulated over the whole grid, and no clamps, in every variant.
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from . import tables
+from .model import COLUMNS, Corner, IbisModel, IVTable, Ramp, RampEntry
+from .pads import Pad
+from .sweeps import R_LOAD, Sweep
+
+
+@dataclass(frozen=True)
+class Variant:
+    name: str
+    partition_below: bool  # subtract the clamp below 0 V (table voltage)
+    above: str  # faq-as-written, line, direct, partition
+    clamps_always: bool = False
+    about: str = ""
+
+
+VARIANTS = {
+    variant.name: variant
+    for variant in (
+        Variant("faq", True, "faq-as-written", about="the per-pin plan as the s2ibis FAQ writes it"),
+        Variant("faq-corrected", True, "line", about="the Pullup extrapolated through its own points"),
+        Variant("unpartitioned", False, "line", about="no clamp subtracted; lines above Vcc"),
+        Variant("direct-2vcc", True, "direct", about="simulated up to 2 Vcc with the clamp kept in"),
+        Variant("clamps-always", True, "line", clamps_always=True, about="clamp tables written under 1 uA too"),
+        Variant("full-partition", True, "partition",
+                about="simulated up to 2 Vcc, less the written clamp that conducts there"),
+    )
+}
+# Until playback exists, full-partition is the chosen method (issue 2).
+CHOSEN = "full-partition"
+
+
+class BuildError(RuntimeError):
+    """No model can be made: a typ run failed, or the runs do not fit the pad."""
+
+
+@dataclass
+class CornerData:
+    """What one corner's runs gave; None where a run failed."""
+
+    corner: Corner
+    sweeps: dict[tuple[str, str], Sweep | None] = field(default_factory=dict)  # (state, axis) -> sweep
+    ramp: dict[str, RampEntry | None] = field(default_factory=dict)  # rise, fall
+    c_comp: float | None = None
+    failures: list[str] = field(default_factory=list)
+
+
+def sweep_plan(pad: Pad) -> list[tuple[str, str]]:
+    """(state, axis) of each DC sweep a pad needs: Pulldown on the pad axis, Pullup on the table axis,
+    and the off state on both for the clamps."""
+    plan = []
+    if "low" in pad.states:
+        plan.append(("low", "pad"))
+    if "high" in pad.states:
+        plan.append(("high", "table"))
+    if pad.has_clamps:
+        plan += [("off", "pad"), ("off", "table")]
+    return plan
+
+
+def _current(data: CornerData | None, state: str, axis: str):
+    if data is None:
+        return None
+    sweep = data.sweeps.get((state, axis))
+    return None if sweep is None else list(sweep.current)
+
+
+def _clamps(grid, data: CornerData | None, vmax: float):
+    off_pad, off_table = _current(data, "off", "pad"), _current(data, "off", "table")
+    if off_pad is None or off_table is None:
+        return None
+    return tables.clamp_pair(grid, off_pad, off_table, data.corner.vcc, vmax)
+
+
+def _driver(grid, own, clamp, other_line, vcc, variant: Variant, clamp_at) -> list[float]:
+    """One column of Pulldown (pad voltage) or Pullup (table voltage), by the variant's rules.
+
+    own: the enabled state's current on the grid. clamp: (voltages, values) of the written clamp that conducts
+    below 0 V in this table's voltage, or None. other_line: the table whose two points give the faq line.
+    clamp_at: the written clamp that conducts above Vcc, as a function of this table's voltage, or None.
+    """
+    column = []
+    for row, v in enumerate(grid):
+        if v < 0:
+            value = own[row]
+            if variant.partition_below and clamp is not None:
+                value -= tables.interpolate(clamp[0], clamp[1], v)
+        elif v <= vcc + 1e-9:
+            value = own[row]
+        elif variant.above == "direct":
+            value = own[row]
+        elif variant.above == "partition":
+            value = own[row] - (clamp_at(v) if clamp_at is not None else 0.0)
+        elif variant.above == "faq-as-written":
+            value = tables.faq_line(grid, other_line, vcc, v)
+        elif variant.above == "line":
+            value = tables.faq_line(grid, own, vcc, v)
+        else:
+            raise BuildError(f"variant {variant.name}: unknown rule above Vcc {variant.above!r}")
+        column.append(value)
+    return column
+
+
+def build_model(pad: Pad, variant: Variant, grid, data: dict[str, CornerData | None], notes=()) -> IbisModel:
+    """One [Model] of a pad by one variant. data: column -> that corner's runs (None: every run failed)."""
+    if data.get("typ") is None:
+        raise BuildError(f"{pad.name}: the typ runs failed, so no table can be made")
+    corners = {column: data[column].corner for column in COLUMNS if data.get(column) is not None}
+    if set(corners) != set(COLUMNS):
+        missing = sorted(set(COLUMNS) - set(corners))
+        raise BuildError(f"{pad.name}: no corner data for {', '.join(missing)}")
+    vmax = max(corner.vcc for corner in corners.values())
+    for (state, axis) in sweep_plan(pad):
+        if data["typ"].sweeps.get((state, axis)) is None:
+            raise BuildError(f"{pad.name}: the typ {state} sweep ({axis} axis) failed, so no table can be made")
+
+    clamp_columns = {column: _clamps(grid, data[column], vmax) if pad.has_clamps else None for column in COLUMNS}
+    written = {"GND Clamp": False, "POWER Clamp": False}
+    if pad.has_clamps:
+        _, gnd_typ, power_typ = clamp_columns["typ"]
+        written["GND Clamp"] = variant.clamps_always or tables.clamp_written(gnd_typ)
+        written["POWER Clamp"] = variant.clamps_always or tables.clamp_written(power_typ)
+
+    pulldown, pullup = {}, {}
+    for column in COLUMNS:
+        corner_data, clamps = data[column], clamp_columns[column]
+        low, high = _current(corner_data, "low", "pad"), _current(corner_data, "high", "table")
+        vcc = corner_data.corner.vcc
+        if pad.model_type == "Output":
+            pulldown[column], pullup[column] = low, high
+            continue
+        if pad.model_type == "Input":
+            continue
+        if low is None or high is None or clamps is None:
+            pulldown[column] = pullup[column] = None
+            continue
+        voltage, gnd, power = clamps
+        gnd_table = (voltage, gnd) if written["GND Clamp"] else None
+        power_table = (voltage, power) if written["POWER Clamp"] else None
+        # Above Vcc the Pulldown's pad voltage V is the POWER Clamp's table voltage Vcc - V, and the
+        # Pullup's table voltage x is the GND Clamp's pad voltage Vcc - x.
+        power_at = (lambda v, t=power_table, c=vcc: tables.interpolate(t[0], t[1], c - v)) if power_table else None
+        gnd_at = (lambda x, t=gnd_table, c=vcc: tables.interpolate(t[0], t[1], c - x)) if gnd_table else None
+        pulldown[column] = _driver(grid, low, gnd_table, low, vcc, variant, power_at)
+        pullup[column] = _driver(grid, high, power_table, pulldown[column], vcc, variant, gnd_at)
+
+    model_tables = []
+    if pad.model_type != "Input":
+        model_tables.append(IVTable("Pulldown", tuple(grid), {c: _column(pulldown[c], len(grid)) for c in COLUMNS}))
+        model_tables.append(IVTable("Pullup", tuple(grid), {c: _column(pullup[c], len(grid)) for c in COLUMNS}))
+    if pad.has_clamps:
+        voltage = tuple(clamp_columns["typ"][0])
+        for name, index in (("GND Clamp", 1), ("POWER Clamp", 2)):
+            if written[name]:
+                model_tables.append(IVTable(name, voltage, {
+                    c: _column(None if clamp_columns[c] is None else clamp_columns[c][index], len(voltage))
+                    for c in COLUMNS}))
+
+    ramp = None
+    if pad.model_type != "Input":
+        rise = {c: data[c].ramp.get("rise") for c in COLUMNS}
+        fall = {c: data[c].ramp.get("fall") for c in COLUMNS}
+        if rise["typ"] is None or fall["typ"] is None:
+            raise BuildError(f"{pad.name}: a typ ramp run failed, so [Ramp] cannot be made")
+        ramp = Ramp(R_LOAD, rise, fall)
+    if data["typ"].c_comp is None:
+        raise BuildError(f"{pad.name}: the typ C_comp run failed")
+    c_comp = {c: data[c].c_comp for c in COLUMNS}
+    return IbisModel(pad=pad.name, model_type=pad.model_type, variant=variant.name, corners=corners, c_comp=c_comp,
+                     tables=model_tables, ramp=ramp, notes=list(notes))
+
+
+def _column(values, rows: int):
+    return tuple([None] * rows) if values is None else tuple(float(value) for value in values)

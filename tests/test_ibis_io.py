@@ -1,0 +1,226 @@
+"""ibis_write and ibis_read on small synthetic models: same bytes twice, a round trip, and each refusal."""
+
+import dataclasses
+import math
+import re
+
+import pytest
+
+from koibis.ibis_read import IbisError, parse, parse_number, read
+from koibis.ibis_write import file_name, format_number, render, write
+from koibis.model import COLUMNS, TABLE_ORDER, Corner, IbisModel, IVTable, Ramp, RampEntry
+
+COMMAND = "python -m koibis.build --pad sg13g2_IOPadInOut4mA"
+VOLTS = (-3.3, -1.0, 0.0, 1.65, 6.6)
+
+
+def corner(column, liberty, process, vdd, iovdd, temp):
+    return Corner(column, liberty, process, vdd, iovdd, temp, 50, 50, 50, 50, 20, 80, 20, 80, 0.8 * iovdd / 3.3, 2.0)
+
+
+CORNERS = {
+    "typ": corner("typ", "typ_1p2V_3p3V_25C", "tt", 1.2, 3.3, 25.0),
+    "min": corner("min", "slow_1p08V_3p0V_125C", "ss", 1.08, 3.0, 125.0),
+    "max": corner("max", "fast_1p32V_3p6V_m40C", "ff", 1.32, 3.6, -40.0),
+}
+
+
+def table(name, scale):
+    # Every value differs: a row, column and table of its own.
+    columns = {c: tuple(scale * (r + 1.37) * (1 + 0.11 * j) for r in range(5)) for j, c in enumerate(COLUMNS)}
+    if name == "Pulldown":
+        columns["typ"] = (-5.1e-3, -1.3e-3, 2.0e-7, 4e-3, 9.7e-3)
+    return IVTable(name, VOLTS, columns)
+
+
+def ramp(min_rise=RampEntry(1.8, 2.1e-10)):
+    rise = {"typ": RampEntry(1.98, 1.2e-10), "min": min_rise, "max": RampEntry(2.16, 0.9e-10)}
+    fall = {"typ": RampEntry(1.97, 1.1e-10), "min": RampEntry(1.79, 2.3e-10), "max": RampEntry(2.15, 0.8e-10)}
+    return Ramp(r_load=50.0, rise=rise, fall=fall)
+
+
+def io_model():
+    tables = [table(name, s) for name, s in zip(TABLE_ORDER, (1.1e-3, -1.7e-3, -2.3e-4, 3.1e-4))]
+    notes = ["Pullup and POWER Clamp are against Vcc - Vpad. " * 4 + "The end.", "A second note."]
+    c_comp = {"typ": 2.1e-12, "min": 1.9e-12, "max": 2.4e-12}
+    return IbisModel("sg13g2_IOPadInOut4mA", "I/O", "faq", dict(CORNERS), c_comp, tables, ramp(), 50.0, 0.0, notes)
+
+
+def output_model():
+    tables = [table("Pulldown", 2.9e-3), table("Pullup", -3.7e-3)]
+    c_comp = {"typ": 3e-12, "min": None, "max": 3.5e-12}
+    return IbisModel("sg13g2_IOPadOut16mA", "Output", "unpartitioned", dict(CORNERS), c_comp, tables, ramp(None))
+
+
+def input_model():
+    clamps = [t for t in io_model().tables if t.name.endswith("Clamp")]
+    return dataclasses.replace(io_model(), pad="sg13g2_IOPadIn", model_type="Input", tables=clamps, ramp=None)
+
+
+def line_of(text, start, after=1):
+    """1-based number of the first line from line `after` on that starts with `start`."""
+    lines = text.split("\n")
+    return next(n for n in range(after, len(lines) + 1) if lines[n - 1].startswith(start))
+
+
+def replace_line(text, number, new):
+    lines = text.split("\n")
+    lines[number - 1] = new
+    return "\n".join(lines)
+
+
+def test_render_twice_gives_the_same_bytes():
+    first, second = render(io_model(), COMMAND), render(io_model(), COMMAND)
+    assert first.encode() == second.encode()
+    assert first.endswith("[End]\n") and "\r" not in first
+    assert max(len(line) for line in first.split("\n")) <= 120
+
+
+@pytest.mark.parametrize("make", [io_model, output_model, input_model])
+def test_write_then_read_gives_the_model_back(tmp_path, make):
+    model = make()
+    path = tmp_path / "ibis" / file_name(model.pad)
+    write(model, path, COMMAND)
+    back = read(path)
+    assert (back.pad, back.model_type, back.variant, back.notes) == (model.pad, model.model_type, model.variant,
+                                                                      model.notes)
+    for column, want in model.c_comp.items():
+        assert back.c_comp[column] == (None if want is None else pytest.approx(want, rel=1e-6))
+    assert [t.name for t in back.tables] == [t.name for t in model.tables]
+    for got, want in zip(back.tables, model.tables):
+        assert got.voltage == pytest.approx(want.voltage, rel=1e-6)
+        for column in COLUMNS:
+            assert got.columns[column] == pytest.approx(want.columns[column], rel=1e-6)
+    assert (back.rref, back.cref) == ((None, None) if model.model_type == "Input" else (model.rref, model.cref))
+    assert (back.ramp is None) == (model.ramp is None)
+    for edge in ("rise", "fall") if model.ramp else ():
+        for column in COLUMNS:
+            got, want = getattr(back.ramp, edge)[column], getattr(model.ramp, edge)[column]
+            assert (got is None) == (want is None)
+            if want is not None:
+                assert (got.dv, got.dt) == pytest.approx((want.dv, want.dt), rel=1e-6)
+        assert back.ramp.r_load == model.ramp.r_load
+    for column in COLUMNS:
+        got, want = back.corners[column], model.corners[column]
+        assert got.liberty == want.liberty
+        assert (got.vcc, got.temp) == pytest.approx((want.iovdd, want.temp))
+        if model.model_type == "Input":
+            assert (got.vmeas, got.vref) == (None, None)
+        else:
+            assert (got.vmeas, got.vref) == pytest.approx((want.vmeas, want.vref))
+        if model.has_thresholds:
+            assert (got.vinl, got.vinh) == pytest.approx((want.vil, want.vih))
+        else:
+            assert (got.vinl, got.vinh) == (None, None)
+    assert render(back, COMMAND) == path.read_text()
+
+
+def test_amperes_stay_amperes(tmp_path):
+    model = io_model()
+    path = tmp_path / file_name(model.pad)
+    write(model, path, COMMAND)
+    assert "4.000000e-03" in path.read_text()
+    assert read(path).table("Pulldown").columns["typ"][3] == pytest.approx(4e-3, rel=1e-12)
+
+
+def test_number_format():
+    assert format_number(1.23456e-3) == "1.234560e-03"
+    assert format_number(-0.0) == "0.000000e+00"
+    assert format_number(None) == "NA"
+
+
+def test_scale_letters():
+    assert parse_number("1.5m") == pytest.approx(1.5e-3)
+    assert parse_number("2n") == pytest.approx(2e-9)
+    assert parse_number("50") == 50.0
+    assert parse_number("1e-3") == 1e-3
+    assert parse_number("3.3V", "V") == 3.3
+    assert parse_number("1.2pF", "F") == pytest.approx(1.2e-12)
+    assert parse_number("50ohm", "ohm") == 50.0
+    for garbled in ("1.2.3e-3", "1e-3m", "3.3V", "abc", "nan", "1x"):
+        with pytest.raises(ValueError):
+            parse_number(garbled)
+
+
+def with_table(model, name, **change):
+    tables = [dataclasses.replace(t, **change) if t.name == name else t for t in model.tables]
+    return dataclasses.replace(model, tables=tables)
+
+
+def typ_column(values):
+    return {"typ": values, "min": (None,) * len(values), "max": (None,) * len(values)}
+
+
+@pytest.mark.parametrize(
+    "change, message",
+    [
+        (lambda m: with_table(m, "Pulldown", columns=typ_column((1e-3, math.nan, 2e-3, 3e-3, 4e-3))), "finite"),
+        (lambda m: dataclasses.replace(m, c_comp={"typ": math.inf, "min": None, "max": None}), "finite"),
+        (lambda m: with_table(m, "Pulldown", columns=typ_column((1e-3, None, 2e-3, 3e-3, 4e-3))), "NA in row 2"),
+        (lambda m: with_table(m, "Pulldown", columns=typ_column((None, 1e-3, 2e-3, 3e-3, 4e-3))), "first row"),
+        (lambda m: with_table(m, "Pulldown", columns=typ_column((1e-3, 2e-3, 3e-3, 4e-3, None))), "last row"),
+        (lambda m: dataclasses.replace(m, ramp=Ramp(50.0, {**m.ramp.rise, "typ": None}, m.ramp.fall)), "typ is None"),
+        (lambda m: with_table(m, "Pulldown", voltage=tuple(range(101)), columns=typ_column((1e-3,) * 101)), "101 rows"),
+        (lambda m: dataclasses.replace(m, model_type="Bidirectional"), "Model_type"),
+    ],
+)
+def test_writer_refuses(change, message):
+    with pytest.raises(ValueError, match=message):
+        render(change(io_model()), COMMAND)
+
+
+def test_writer_refuses_a_wrong_file_name(tmp_path):
+    with pytest.raises(ValueError, match="sg13g2_iopadinout4ma.ibs"):
+        write(io_model(), tmp_path / "sg13g2_IOPadInOut4mA.ibs", COMMAND)
+
+
+def error_at(text, line, words):
+    with pytest.raises(IbisError) as caught:
+        parse(text, "pad.ibs")
+    assert str(caught.value).startswith(f"pad.ibs:{line}: ")
+    assert words in str(caught.value)
+
+
+def test_reader_errors():
+    text = render(io_model(), COMMAND)
+    n = line_of(text, "[Disclaimer]")
+    error_at(replace_line(text, n, "[Disclamer] x"), n, "unknown keyword [Disclamer]")
+    n = line_of(text, "Polarity")
+    error_at(replace_line(text, n, "Vinh+ = 2.1"), n, "unknown subparameter 'Vinh+' in [Model]")
+    n = line_of(text, "Vinl", line_of(text, "[Model Spec]"))
+    error_at(replace_line(text, n, "Vinl_bad  1 2 3"), n, "unknown subparameter 'Vinl_bad' in [Model Spec]")
+    n = line_of(text, "C_comp")
+    error_at(replace_line(text, n, "C_comp  1.2.3e-3  NA  NA"), n, "garbled number '1.2.3e-3'")
+
+    first = line_of(text, "[Pulldown]") + 2
+    last = line_of(text, "[Pullup]") - 1
+    error_at(replace_line(text, first, "-3.3  NA  NA  NA"), first, "NA in the first typ row")
+    error_at(replace_line(text, last, "6.6  NA  NA  NA"), last, "NA in the last typ row")
+    error_at(replace_line(text, first + 1, "-4.0  1m  NA  NA"), first + 1, "voltages must ascend")
+    error_at(replace_line(text, first, "-3.3 1m NA"), first, "a row of 3 columns")
+
+    lines = text.split("\n")
+    rows = [f"{-10 + 0.1 * k:.3f}  1m  NA  NA" for k in range(101)]
+    error_at("\n".join(lines[: first - 1] + rows + lines[last:]), first + 100, "IBIS allows 100")
+
+    error_at("\n".join(lines[:-2]) + "\n", len(lines) - 2, "no [End]")
+    error_at(text + "junk\n", len(lines), "text after [End]")
+    error_at(text + "| a comment\n", len(lines), "text after [End]")
+
+
+def test_reader_wants_a_ramp_on_an_output_model():
+    text = render(output_model(), COMMAND)
+    start, end = line_of(text, "[Ramp]"), line_of(text, "R_load")
+    lines = text.split("\n")
+    cut = "\n".join(lines[: start - 1] + lines[end:])
+    error_at(cut, line_of(cut, "[End]"), "no [Ramp]")
+
+
+def test_reader_wants_the_file_name(tmp_path):
+    model = io_model()
+    path = tmp_path / file_name(model.pad)
+    write(model, path, COMMAND)
+    text = path.read_text()
+    path.write_text(text.replace("[File Name]      sg13g2_iopadinout4ma.ibs", "[File Name]      other.ibs"))
+    with pytest.raises(IbisError, match=re.escape(f"{path}:2: [File Name] other.ibs differs")):
+        read(path)
