@@ -2,8 +2,8 @@
 [File Name]      sg13g2_iopadinout4ma.ibs
 [File Rev]       0.1
 [Source]         koibis: ngspice runs of the IHP SG13G2 kit netlist (sg13g2_io.spi)
-[Notes]          sg13g2_IOPadInOut4mA (I/O) by the variant full-partition: simulated up to 2 Vcc, less the written clamp
-                   that conducts there.
+[Notes]          sg13g2_IOPadInOut4mA (I/O) by the variant full-partition: outside 0..Vcc, the simulated current less
+                   the written clamps as an IBIS simulator adds them.
                  Variant: full-partition
                  Corners: typ typ_1p2V_3p3V_25C 3.300000e+00 V 2.500000e+01 C, min slow_1p08V_3p0V_125C 3.000000e+00 V
                    1.250000e+02 C, max fast_1p32V_3p6V_m40C 3.600000e+00 V -4.000000e+01 C
@@ -42,42 +42,42 @@ Vref             1.650000e+00   1.500000e+00   1.800000e+00
 [Voltage Range]       3.300000e+00   3.000000e+00   3.600000e+00
 [Pulldown]
 | Voltage        I(typ)         I(min)         I(max)
--3.600000e+00    -4.311892e-03  -3.305778e-03  -5.369747e-03
--3.500000e+00    -4.359862e-03  -3.325028e-03  -5.451522e-03
--3.400000e+00    -4.406076e-03  -3.342820e-03  -5.530874e-03
--3.300000e+00    -4.451633e-03  -3.359790e-03  -5.607578e-03
--3.200000e+00    -4.493845e-03  -3.374268e-03  -5.681377e-03
--3.100000e+00    -4.533657e-03  -3.386757e-03  -5.751976e-03
--3.000000e+00    -4.570828e-03  -3.397147e-03  -5.819042e-03
--2.900000e+00    -4.605054e-03  -3.405184e-03  -5.882198e-03
--2.800000e+00    -4.635996e-03  -3.410608e-03  -5.941020e-03
--2.700000e+00    -4.663266e-03  -3.413134e-03  -5.995030e-03
--2.600000e+00    -4.686432e-03  -3.412447e-03  -6.043689e-03
--2.500000e+00    -4.705006e-03  -3.409052e-03  -6.086393e-03
--2.400000e+00    -4.719161e-03  -3.401002e-03  -6.122456e-03
--2.300000e+00    -4.727039e-03  -3.388565e-03  -6.151105e-03
--2.200000e+00    -4.728471e-03  -3.371258e-03  -6.171462e-03
--2.100000e+00    -4.722670e-03  -3.348538e-03  -6.182526e-03
--2.000000e+00    -4.708739e-03  -3.319796e-03  -6.183154e-03
--1.900000e+00    -4.685656e-03  -3.284354e-03  -6.172033e-03
--1.800000e+00    -4.652254e-03  -3.241454e-03  -6.147647e-03
--1.700000e+00    -4.607204e-03  -3.190255e-03  -6.108244e-03
--1.600000e+00    -4.545503e-03  -3.126661e-03  -6.051786e-03
--1.500000e+00    -4.471732e-03  -3.055508e-03  -5.975901e-03
--1.400000e+00    -4.376972e-03  -2.972868e-03  -5.877819e-03
--1.300000e+00    -4.266625e-03  -2.875596e-03  -5.754310e-03
--1.200000e+00    -4.134434e-03  -2.766081e-03  -5.601619e-03
--1.100000e+00    -3.977555e-03  -2.641056e-03  -5.415412e-03
--1.000000e+00    -3.792884e-03  -2.499034e-03  -5.190780e-03
--9.000000e-01    -3.577138e-03  -2.338525e-03  -4.922481e-03
--8.000000e-01    -3.327140e-03  -2.158110e-03  -4.609027e-03
--7.000000e-01    -3.041004e-03  -1.956530e-03  -4.244623e-03
+-3.600000e+00    -4.311892e-03  -3.305759e-03  -5.369746e-03
+-3.500000e+00    -4.359862e-03  -3.325009e-03  -5.451521e-03
+-3.400000e+00    -4.406076e-03  -3.342803e-03  -5.530873e-03
+-3.300000e+00    -4.451633e-03  -3.359772e-03  -5.607577e-03
+-3.200000e+00    -4.493845e-03  -3.374251e-03  -5.681376e-03
+-3.100000e+00    -4.533657e-03  -3.386741e-03  -5.751975e-03
+-3.000000e+00    -4.570828e-03  -3.397132e-03  -5.819041e-03
+-2.900000e+00    -4.605054e-03  -3.405169e-03  -5.882197e-03
+-2.800000e+00    -4.635996e-03  -3.410593e-03  -5.941019e-03
+-2.700000e+00    -4.663266e-03  -3.413120e-03  -5.995029e-03
+-2.600000e+00    -4.686432e-03  -3.412434e-03  -6.043689e-03
+-2.500000e+00    -4.705006e-03  -3.409040e-03  -6.086392e-03
+-2.400000e+00    -4.719161e-03  -3.400990e-03  -6.122455e-03
+-2.300000e+00    -4.727039e-03  -3.388554e-03  -6.151104e-03
+-2.200000e+00    -4.728471e-03  -3.371248e-03  -6.171461e-03
+-2.100000e+00    -4.722670e-03  -3.348528e-03  -6.182526e-03
+-2.000000e+00    -4.708739e-03  -3.319787e-03  -6.183154e-03
+-1.900000e+00    -4.685656e-03  -3.284345e-03  -6.172032e-03
+-1.800000e+00    -4.652254e-03  -3.241446e-03  -6.147646e-03
+-1.700000e+00    -4.607204e-03  -3.190248e-03  -6.108243e-03
+-1.600000e+00    -4.545503e-03  -3.126654e-03  -6.051786e-03
+-1.500000e+00    -4.471732e-03  -3.055502e-03  -5.975901e-03
+-1.400000e+00    -4.376972e-03  -2.972862e-03  -5.877819e-03
+-1.300000e+00    -4.266625e-03  -2.875591e-03  -5.754310e-03
+-1.200000e+00    -4.134434e-03  -2.766076e-03  -5.601619e-03
+-1.100000e+00    -3.977555e-03  -2.641052e-03  -5.415412e-03
+-1.000000e+00    -3.792884e-03  -2.499031e-03  -5.190780e-03
+-9.000000e-01    -3.577138e-03  -2.338523e-03  -4.922481e-03
+-8.000000e-01    -3.327140e-03  -2.158108e-03  -4.609027e-03
+-7.000000e-01    -3.041004e-03  -1.956529e-03  -4.244623e-03
 -6.000000e-01    -2.701183e-03  -1.731465e-03  -3.787219e-03
 -5.000000e-01    -2.304651e-03  -1.474465e-03  -3.245264e-03
 -4.000000e-01    -1.869314e-03  -1.191460e-03  -2.644650e-03
 -3.000000e-01    -1.414167e-03  -8.954246e-04  -2.011091e-03
 -2.000000e-01    -9.467729e-04  -5.952192e-04  -1.353351e-03
--1.000000e-01    -4.727588e-04  -2.951963e-04  -6.791579e-04
+-1.000000e-01    -4.727588e-04  -2.951963e-04  -6.791578e-04
 0.000000e+00     -3.478770e-11  -3.947119e-10  -7.927949e-11
 1.000000e-01     4.608900e-04   2.843324e-04   6.682083e-04
 2.000000e-01     8.989163e-04   5.516741e-04   1.308705e-03
@@ -114,63 +114,63 @@ Vref             1.650000e+00   1.500000e+00   1.800000e+00
 3.300000e+00     4.002176e-03   2.385328e-03   6.027841e-03
 3.400000e+00     4.011158e-03   2.391193e-03   6.040803e-03
 3.500000e+00     4.019953e-03   2.397010e-03   6.053306e-03
-3.600000e+00     4.028738e-03   2.402903e-03   6.065588e-03
-3.800000e+00     4.047103e-03   2.415097e-03   6.090608e-03
-4.000000e+00     4.068180e-03   2.429499e-03   6.118488e-03
-4.200000e+00     4.094419e-03   2.448067e-03   6.152588e-03
-4.400000e+00     4.127160e-03   2.471662e-03   6.197145e-03
-4.600000e+00     4.174686e-03   2.502785e-03   6.257432e-03
-4.800000e+00     4.236813e-03   2.543946e-03   6.339036e-03
-5.000000e+00     4.320050e-03   2.598016e-03   6.452552e-03
-5.200000e+00     4.430832e-03   2.668345e-03   6.606274e-03
-5.400000e+00     4.577496e-03   2.758968e-03   6.816154e-03
-5.600000e+00     4.772034e-03   2.875003e-03   7.108216e-03
-5.800000e+00     5.034970e-03   3.023514e-03   7.547802e-03
-6.000000e+00     5.417202e-03   3.215704e-03   8.518273e-03
-6.200000e+00     6.182569e-03   3.474540e-03   9.034721e-03
-6.400000e+00     6.602877e-03   3.904232e-03   9.619952e-03
-6.600000e+00     7.066203e-03   4.299466e-03   1.028334e-02
-6.800000e+00     7.584644e-03   4.620927e-03   1.102876e-02
-7.000000e+00     8.164480e-03   4.981330e-03   1.185947e-02
-7.200000e+00     8.818716e-03   5.382723e-03   1.277840e-02
+3.600000e+00     4.028738e-03   2.402895e-03   6.065588e-03
+3.800000e+00     4.047103e-03   2.415073e-03   6.090608e-03
+4.000000e+00     4.068180e-03   2.429460e-03   6.118488e-03
+4.200000e+00     4.094419e-03   2.448012e-03   6.152587e-03
+4.400000e+00     4.127160e-03   2.471592e-03   6.197144e-03
+4.600000e+00     4.174686e-03   2.502699e-03   6.257432e-03
+4.800000e+00     4.236813e-03   2.543845e-03   6.339036e-03
+5.000000e+00     4.320050e-03   2.597899e-03   6.452551e-03
+5.200000e+00     4.430832e-03   2.668213e-03   6.606273e-03
+5.400000e+00     4.577496e-03   2.758820e-03   6.816153e-03
+5.600000e+00     4.772034e-03   2.874839e-03   7.108215e-03
+5.800000e+00     5.034970e-03   3.023335e-03   7.547801e-03
+6.000000e+00     5.417202e-03   3.215509e-03   8.518272e-03
+6.200000e+00     6.182569e-03   3.474330e-03   9.034720e-03
+6.400000e+00     6.602877e-03   3.904006e-03   9.619951e-03
+6.600000e+00     7.066203e-03   4.299225e-03   1.028334e-02
+6.800000e+00     7.584644e-03   4.620670e-03   1.102876e-02
+7.000000e+00     8.164480e-03   4.981058e-03   1.185947e-02
+7.200000e+00     8.818716e-03   5.382435e-03   1.277840e-02
 [Pullup]
 | Voltage        I(typ)         I(min)         I(max)
--3.600000e+00    8.060713e-03   4.143907e-03   1.140526e-02
--3.500000e+00    7.958681e-03   4.112835e-03   1.128371e-02
--3.400000e+00    7.853860e-03   4.079970e-03   1.115711e-02
--3.300000e+00    7.746112e-03   4.045200e-03   1.102524e-02
--3.200000e+00    7.635286e-03   4.008402e-03   1.088785e-02
--3.100000e+00    7.521219e-03   3.969443e-03   1.074466e-02
--3.000000e+00    7.403731e-03   3.928177e-03   1.059538e-02
--2.900000e+00    7.282623e-03   3.884447e-03   1.043971e-02
--2.800000e+00    7.157679e-03   3.838080e-03   1.027729e-02
--2.700000e+00    7.028659e-03   3.788889e-03   1.010775e-02
--2.600000e+00    6.895298e-03   3.736669e-03   9.930697e-03
--2.500000e+00    6.757305e-03   3.681195e-03   9.745678e-03
--2.400000e+00    6.614357e-03   3.622220e-03   9.552210e-03
--2.300000e+00    6.466093e-03   3.559473e-03   9.349761e-03
--2.200000e+00    6.312117e-03   3.492657e-03   9.137748e-03
--2.100000e+00    6.151986e-03   3.421446e-03   8.915532e-03
--2.000000e+00    5.985207e-03   3.345481e-03   8.682409e-03
--1.900000e+00    5.811234e-03   3.264364e-03   8.437606e-03
--1.800000e+00    5.629460e-03   3.177663e-03   8.180272e-03
--1.700000e+00    5.439209e-03   3.084900e-03   7.909475e-03
--1.600000e+00    5.239734e-03   2.985551e-03   7.624189e-03
--1.500000e+00    5.030211e-03   2.879045e-03   7.323299e-03
--1.400000e+00    4.809735e-03   2.764762e-03   7.005588e-03
--1.300000e+00    4.577319e-03   2.642032e-03   6.669749e-03
--1.200000e+00    4.331904e-03   2.510144e-03   6.314400e-03
--1.100000e+00    4.072389e-03   2.368355e-03   5.938159e-03
--1.000000e+00    3.797751e-03   2.215921e-03   5.540122e-03
--9.000000e-01    3.508163e-03   2.052211e-03   5.123824e-03
--8.000000e-01    3.207487e-03   1.876347e-03   4.670718e-03
--7.000000e-01    2.871444e-03   1.699046e-03   4.156688e-03
--6.000000e-01    2.493671e-03   1.501092e-03   3.590987e-03
--5.000000e-01    2.082397e-03   1.274925e-03   2.985857e-03
+-3.600000e+00    8.060713e-03   4.143666e-03   1.140526e-02
+-3.500000e+00    7.958681e-03   4.112601e-03   1.128371e-02
+-3.400000e+00    7.853860e-03   4.079745e-03   1.115711e-02
+-3.300000e+00    7.746112e-03   4.044982e-03   1.102524e-02
+-3.200000e+00    7.635286e-03   4.008192e-03   1.088785e-02
+-3.100000e+00    7.521219e-03   3.969240e-03   1.074466e-02
+-3.000000e+00    7.403731e-03   3.927982e-03   1.059538e-02
+-2.900000e+00    7.282623e-03   3.884260e-03   1.043970e-02
+-2.800000e+00    7.157679e-03   3.837901e-03   1.027729e-02
+-2.700000e+00    7.028659e-03   3.788718e-03   1.010775e-02
+-2.600000e+00    6.895298e-03   3.736506e-03   9.930696e-03
+-2.500000e+00    6.757305e-03   3.681039e-03   9.745677e-03
+-2.400000e+00    6.614357e-03   3.622072e-03   9.552209e-03
+-2.300000e+00    6.466093e-03   3.559333e-03   9.349760e-03
+-2.200000e+00    6.312117e-03   3.492525e-03   9.137747e-03
+-2.100000e+00    6.151986e-03   3.421322e-03   8.915531e-03
+-2.000000e+00    5.985207e-03   3.345364e-03   8.682408e-03
+-1.900000e+00    5.811234e-03   3.264255e-03   8.437605e-03
+-1.800000e+00    5.629460e-03   3.177562e-03   8.180272e-03
+-1.700000e+00    5.439209e-03   3.084806e-03   7.909474e-03
+-1.600000e+00    5.239734e-03   2.985465e-03   7.624189e-03
+-1.500000e+00    5.030211e-03   2.878967e-03   7.323298e-03
+-1.400000e+00    4.809735e-03   2.764692e-03   7.005587e-03
+-1.300000e+00    4.577319e-03   2.641970e-03   6.669749e-03
+-1.200000e+00    4.331904e-03   2.510090e-03   6.314399e-03
+-1.100000e+00    4.072389e-03   2.368308e-03   5.938158e-03
+-1.000000e+00    3.797751e-03   2.215882e-03   5.540122e-03
+-9.000000e-01    3.508163e-03   2.052180e-03   5.123823e-03
+-8.000000e-01    3.207487e-03   1.876324e-03   4.670718e-03
+-7.000000e-01    2.871444e-03   1.699031e-03   4.156688e-03
+-6.000000e-01    2.493671e-03   1.501084e-03   3.590987e-03
+-5.000000e-01    2.082397e-03   1.274925e-03   2.985856e-03
 -4.000000e-01    1.649745e-03   1.025328e-03   2.358435e-03
--3.000000e-01    1.215264e-03   7.626490e-04   1.736202e-03
+-3.000000e-01    1.215264e-03   7.626490e-04   1.736201e-03
 -2.000000e-01    7.940035e-04   5.003494e-04   1.134858e-03
--1.000000e-01    3.887134e-04   2.455847e-04   5.560016e-04
+-1.000000e-01    3.887134e-04   2.455847e-04   5.560013e-04
 0.000000e+00     1.386018e-09   6.437081e-09   3.029798e-10
 1.000000e-01     -3.719892e-04  -2.358694e-04  -5.331791e-04
 2.000000e-01     -7.269252e-04  -4.613665e-04  -1.043414e-03
@@ -208,24 +208,24 @@ Vref             1.650000e+00   1.500000e+00   1.800000e+00
 3.400000e+00     -4.005410e-03  -2.382096e-03  -6.239063e-03
 3.500000e+00     -4.014048e-03  -2.386445e-03  -6.255292e-03
 3.600000e+00     -4.022012e-03  -2.390469e-03  -6.270214e-03
-3.800000e+00     -4.036216e-03  -2.397582e-03  -6.296694e-03
-4.000000e+00     -4.048541e-03  -2.403902e-03  -6.319465e-03
-4.200000e+00     -4.059425e-03  -2.409814e-03  -6.339293e-03
-4.400000e+00     -4.069044e-03  -2.415363e-03  -6.356852e-03
-4.600000e+00     -4.078873e-03  -2.421142e-03  -6.372851e-03
-4.800000e+00     -4.088857e-03  -2.427238e-03  -6.387969e-03
-5.000000e+00     -4.103399e-03  -2.435852e-03  -6.404063e-03
-5.200000e+00     -4.114347e-03  -2.447697e-03  -6.422437e-03
-5.400000e+00     -4.134814e-03  -2.464671e-03  -6.442124e-03
-5.600000e+00     -4.164159e-03  -2.488441e-03  -6.475008e-03
-5.800000e+00     -4.206015e-03  -2.523691e-03  -6.521496e-03
-6.000000e+00     -4.267076e-03  -2.573066e-03  -6.588436e-03
-6.200000e+00     -4.352963e-03  -2.643947e-03  -6.684487e-03
-6.400000e+00     -4.476556e-03  -2.736441e-03  -6.820558e-03
-6.600000e+00     -4.639156e-03  -2.858440e-03  -7.018297e-03
-6.800000e+00     -4.856816e-03  -3.017140e-03  -7.281747e-03
-7.000000e+00     -5.143966e-03  -3.221149e-03  -7.640362e-03
-7.200000e+00     -5.517903e-03  -3.481176e-03  -8.125440e-03
+3.800000e+00     -4.036216e-03  -2.397580e-03  -6.296694e-03
+4.000000e+00     -4.048541e-03  -2.403899e-03  -6.319465e-03
+4.200000e+00     -4.059425e-03  -2.409810e-03  -6.339293e-03
+4.400000e+00     -4.069044e-03  -2.415357e-03  -6.356851e-03
+4.600000e+00     -4.078873e-03  -2.421136e-03  -6.372851e-03
+4.800000e+00     -4.088857e-03  -2.427230e-03  -6.387969e-03
+5.000000e+00     -4.103399e-03  -2.435842e-03  -6.404062e-03
+5.200000e+00     -4.114347e-03  -2.447687e-03  -6.422437e-03
+5.400000e+00     -4.134814e-03  -2.464659e-03  -6.442123e-03
+5.600000e+00     -4.164159e-03  -2.488429e-03  -6.475007e-03
+5.800000e+00     -4.206015e-03  -2.523677e-03  -6.521496e-03
+6.000000e+00     -4.267076e-03  -2.573051e-03  -6.588436e-03
+6.200000e+00     -4.352963e-03  -2.643930e-03  -6.684487e-03
+6.400000e+00     -4.476556e-03  -2.736423e-03  -6.820558e-03
+6.600000e+00     -4.639156e-03  -2.858421e-03  -7.018296e-03
+6.800000e+00     -4.856816e-03  -3.017120e-03  -7.281746e-03
+7.000000e+00     -5.143966e-03  -3.221128e-03  -7.640362e-03
+7.200000e+00     -5.517903e-03  -3.481153e-03  -8.125439e-03
 [GND Clamp]
 | Voltage        I(typ)         I(min)         I(max)
 -3.600000e+00    -1.066439e-02  -9.481250e-03  -1.208219e-02

@@ -2,8 +2,8 @@
 [File Name]      sg13g2_iopadout16ma.ibs
 [File Rev]       0.1
 [Source]         koibis: ngspice runs of the IHP SG13G2 kit netlist (sg13g2_io.spi)
-[Notes]          sg13g2_IOPadOut16mA (Output) by the variant full-partition: simulated up to 2 Vcc, less the written
-                   clamp that conducts there.
+[Notes]          sg13g2_IOPadOut16mA (Output) by the variant full-partition: outside 0..Vcc, the simulated current less
+                   the written clamps as an IBIS simulator adds them.
                  Variant: full-partition
                  Corners: typ typ_1p2V_3p3V_25C 3.300000e+00 V 2.500000e+01 C, min slow_1p08V_3p0V_125C 3.000000e+00 V
                    1.250000e+02 C, max fast_1p32V_3p6V_m40C 3.600000e+00 V -4.000000e+01 C

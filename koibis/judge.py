@@ -102,10 +102,10 @@ def states_of(model) -> dict[str, tuple[str, list[str]]]:
 
 
 def _peak(table, column, low=-math.inf, high=math.inf) -> float:
-    values = [abs(i) for v, i in zip(table.voltage, table.columns[column]) if low - _TOLERANCE <= v <= high + _TOLERANCE]
+    values = [i for v, i in zip(table.voltage, table.columns[column]) if low - _TOLERANCE <= v <= high + _TOLERANCE]
     if not values or any(value is None for value in values):
-        raise JudgeError(f"{table.name} {column}: no current to take a peak of")
-    return max(values)
+        raise JudgeError(f"{table.name} {column}: no current to take a peak of (no row, or NA)")
+    return max(abs(value) for value in values)
 
 
 def model_current(model, names, column: str, vcc: float, vpad: float) -> float:

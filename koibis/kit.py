@@ -90,31 +90,32 @@ def _strip_comments(text: str) -> str:
     return re.sub(r"/\*.*?\*/", lambda m: "\n" * m.group(0).count("\n"), text, flags=re.S)
 
 
-def _simple(text: str, name: str, path: Path) -> float:
-    found = re.findall(rf"^\s*{name}\s*:\s*([^;\n]*);", text, flags=re.M)
+def _simple(text: str, name: str, path: Path, offset: int = 0, whole: str | None = None) -> float:
+    """One 'name : value;' attribute of a header or a group; offset places the group in the whole header."""
+    whole = text if whole is None else whole
+    found = list(re.finditer(rf"^\s*{name}\s*:\s*([^;\n]*);", text, flags=re.M))
     if len(found) != 1:
         raise KitError(f"{path}: the header holds {len(found)} '{name}' attributes, not one")
-    return _number(found[0], name, path, text)
+    return _number(found[0].group(1), name, path, whole.count("\n", 0, offset + found[0].start(1)) + 1)
 
 
-def _number(word: str, name: str, path: Path, text: str) -> float:
+def _number(word: str, name: str, path: Path, line: int) -> float:
     try:
         return float(word.strip().strip('"'))
     except ValueError:
-        line = _line_of(text, word)
         raise KitError(f"{path}:{line}: {name} is {word.strip()!r}, not a number") from None
 
 
-def _line_of(text: str, word: str) -> int:
-    index = text.find(word)
-    return text.count("\n", 0, index) + 1 if index >= 0 else 0
+def _line_of(text: str, index: int) -> int:
+    return text.count("\n", 0, index) + 1
 
 
-def _group(text: str, head: str, path: Path) -> str:
+def _group(text: str, head: str, path: Path) -> tuple[str, int]:
+    """The body of the first group 'head { ... }' and its offset in text."""
     match = re.search(rf"^\s*{head}\s*\{{(.*?)\}}", text, flags=re.M | re.S)
     if not match:
         raise KitError(f"{path}: the header has no group '{head}'")
-    return match.group(1)
+    return match.group(1), match.start(1)
 
 
 def read_header(path: Path, column: str) -> Corner:
@@ -130,16 +131,17 @@ def read_header(path: Path, column: str) -> Corner:
     if not library:
         raise KitError(f"{path}: no library group in the header")
     if library.group(1) != f"sg13g2_io_{name}":
-        raise KitError(f"{path}:{_line_of(header, library.group(1))}: library is {library.group(1)}, not sg13g2_io_{name}")
+        raise KitError(f"{path}:{_line_of(header, library.start(1))}: library is {library.group(1)}, not sg13g2_io_{name}")
     voltages = {}
     for match in re.finditer(r"^\s*voltage_map\s*\(\s*(\w+)\s*,\s*([^)]*)\)\s*;", header, flags=re.M):
-        voltages[match.group(1)] = _number(match.group(2), f"voltage_map({match.group(1)})", path, header)
+        voltages[match.group(1)] = _number(match.group(2), f"voltage_map({match.group(1)})", path,
+                                           _line_of(header, match.start(2)))
     for rail in ("vdd", "iovdd"):
         if rail not in voltages:
             raise KitError(f"{path}: the header has no voltage_map of {rail}")
-    conditions = _group(header, r"operating_conditions\s*\([^)]*\)", path)
-    temperature = _simple(conditions, "temperature", path)
-    pad_input = _group(header, r"input_voltage\s*\(\s*pad\s*\)", path)
+    conditions, at = _group(header, r"operating_conditions\s*\([^)]*\)", path)
+    temperature = _simple(conditions, "temperature", path, at, header)
+    pad_input, pad_at = _group(header, r"input_voltage\s*\(\s*pad\s*\)", path)
     values = {attribute: _simple(header, attribute, path) for attribute in _HEADER_ATTRIBUTES}
     return Corner(
         column=column,
@@ -148,8 +150,8 @@ def read_header(path: Path, column: str) -> Corner:
         vdd=voltages["vdd"],
         iovdd=voltages["iovdd"],
         temp=temperature,
-        vil=_simple(pad_input, "vil", path),
-        vih=_simple(pad_input, "vih", path),
+        vil=_simple(pad_input, "vil", path, pad_at, header),
+        vih=_simple(pad_input, "vih", path, pad_at, header),
         **values,
     )
 

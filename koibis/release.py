@@ -19,6 +19,7 @@ from pathlib import Path
 
 from . import ibis_read, ibis_write
 from .model import COLUMNS, Ramp
+from .pads import PADS
 from .variants import CHOSEN
 
 LEFT_OUT = "signoff/left-out"
@@ -37,7 +38,8 @@ def cell_list(config: Path) -> list[str]:
         settings = tomllib.loads(Path(config).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise ReleaseError(f"{config}: {error}") from None
-    cells = settings.get("library", {}).get("cells")
+    library = settings.get("library")
+    cells = library.get("cells") if isinstance(library, dict) else None
     if not isinstance(cells, list) or not all(isinstance(cell, str) for cell in cells):
         raise ReleaseError(f"{config}: [library] cells is not a list of pad names")
     return cells
@@ -56,6 +58,10 @@ def read_left_out(path: Path) -> dict[tuple[str, str], str]:
         words = text.split(None, 2)
         if len(words) < 3 or words[1] not in COLUMNS or not re.fullmatch(r"sg13g2_\w+", words[0]):
             raise ReleaseError(f"{path}:{number}: want 'PAD COLUMN REASON' with COLUMN one of {', '.join(COLUMNS)}")
+        if words[0] not in PADS:
+            raise ReleaseError(f"{path}:{number}: {words[0]} is not a pad of the brief")
+        if (words[0], words[1]) in pairs:
+            raise ReleaseError(f"{path}:{number}: {words[0]} {words[1]} is listed twice")
         pairs[(words[0], words[1])] = words[2]
     return pairs
 
@@ -97,10 +103,15 @@ def release(root: Path, build: Path, update: bool) -> list[Path]:
     root, build = Path(root), Path(build)
     pads = cell_list(root / CONFIG)
     left_out = read_left_out(root / LEFT_OUT)
-    target = build / "release"
-    if target.exists():
-        shutil.rmtree(target)
-    target.mkdir(parents=True)
+    strays = sorted({pad for pad, _ in left_out} - set(pads))
+    if strays:
+        raise ReleaseError(f"{LEFT_OUT} lists {', '.join(strays)}, which the cell list of {CONFIG} does not release")
+    # Made aside and moved in whole, so a failed release leaves no part of a set behind.
+    target, partial = build / "release", build / "release.partial"
+    for folder in (target, partial):
+        if folder.exists():
+            shutil.rmtree(folder)
+    partial.mkdir(parents=True)
     written = []
     for pad in pads:
         name = ibis_write.file_name(pad)
@@ -111,11 +122,12 @@ def release(root: Path, build: Path, update: bool) -> list[Path]:
         columns = [column for column in COLUMNS if (pad, column) in left_out]
         if columns:
             model = with_na(model, columns)
-            ibis_write.write(model, target / name, COMMAND)
+            ibis_write.write(model, partial / name, COMMAND)
         else:
-            shutil.copyfile(source, target / name)
-        refuse_na(ibis_read.read(target / name), target / name, left_out)
+            shutil.copyfile(source, partial / name)
+        refuse_na(ibis_read.read(partial / name), source, left_out)
         written.append(target / name)
+    partial.rename(target)
     if update:
         folder = root / RELEASED
         folder.mkdir(exist_ok=True)

@@ -74,6 +74,18 @@ def render(results: dict, limits: dict[str, float]) -> str:
                                   f"(current {current['error']:.2f} %, {current['what']} {current['where']})")
     lines += ["", "## Variants that miss", ""]
     lines += [f"- {miss}" for miss in misses] or ["- none"]
+    lines += ["", "## The FAQ's Pullup extrapolation, as written and as corrected", "",
+              "The s2ibis FAQ (question 6) extrapolates the Pullup above Vcc \"using the point at Vcc and the point five",
+              "points before Vcc in the pulldown table\". faq takes that as written; faq-corrected uses the Pullup's own",
+              "two points. Worst high-state current error (Pullup + both clamps against the netlist):", "",
+              "| pad | corner | faq (as written) % | faq-corrected % |", "|---|---|---|---|"]
+    for pad in results["pads"]:
+        for column in COLUMNS:
+            cells = []
+            for variant in ("faq", "faq-corrected"):
+                found = _worst(findings, kind="current", variant=variant, pad=pad, column=column, what="high")
+                cells.append("not judged" if found is None else f"{found['error']:.2f} ({found['where']})")
+            lines.append(f"| {pad} | {column} | {cells[0]} | {cells[1]} |")
     lines += ["", "## Above Vcc on the I/O pad (design review R3)", ""]
     points = results.get("r3_points", {})
     if points:
@@ -86,6 +98,12 @@ def render(results: dict, limits: dict[str, float]) -> str:
                          f"{point['pulldown_peak_a'] * 1e3:.3f} | {point['error_pct']:.2f} |")
     else:
         lines.append("- not run: the study did not judge sg13g2_IOPadInOut4mA")
+    lines += ["", "## The darea stand-in in DC (plan, section 9)", "",
+              "Transient decks load the kit's dantenna with darea's nbv removed; DC decks use the kit's models. Each",
+              "driver state swept from 0 V to Vcc at typ with and without the stand-in:", "",
+              "| pad, state | largest difference | % of the state's peak over 0..Vcc |", "|---|---|---|"]
+    for key, found in sorted(results.get("standin_difference", {}).items()):
+        lines.append(f"| {key} | {found['max_diff_a']:.3e} A | {found['max_diff_pct']:.2e} |")
     lines += ["", "## Failed runs", ""]
     lines += [f"- {failure}" for failure in results["failures"]] or ["- none"]
     lines += [f"- no model: {line}" for line in results["left_out"]]

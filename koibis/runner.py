@@ -28,19 +28,20 @@ ITERATION_LIMITS = {"ITL1": 200, "ITL2": 100, "ITL4": 20, "GMINSTEPS": 20, "SRCS
 # The one name the darea stand-in of section 9 may redefine.
 STANDIN_NAMES = frozenset({"dantenna"})
 
+# Specific faults first, so that the reason names the cause and not ngspice's follow-on complaints.
 _FAULTS = [
-    (re.compile(r"^\s*(error|fatal)\b", re.I | re.M), "an error"),
-    (re.compile(r"\berror:", re.I), "an error"),
     (re.compile(r"timestep too small", re.I), "Timestep too small"),
     (re.compile(r"singular matrix", re.I), "a singular matrix"),
     (re.compile(r"gmin stepping failed", re.I), "gmin stepping failed"),
     (re.compile(r"source stepping failed", re.I), "source stepping failed"),
     (re.compile(r"iteration limit", re.I), "an iteration limit reached"),
-    (re.compile(r"simulation\(s\) aborted|analysis aborted|run aborted", re.I), "an aborted analysis"),
     (re.compile(r"no convergence", re.I), "no convergence"),
     (re.compile(r"^\s*\.?meas\w*\s+\w+\s+\S+.*failed!", re.I | re.M), "a failed measure"),
     (re.compile(r"unable to open|could not find|can't find|cannot open", re.I), "a missing file"),
     (re.compile(r"unknown (subckt|model|parameter)|undefined (parameter|subckt|model)", re.I), "an undefined name"),
+    (re.compile(r"simulation\(s\) aborted|analysis aborted|run aborted", re.I), "an aborted analysis"),
+    (re.compile(r"^\s*(error|fatal)\b", re.I | re.M), "an error"),
+    (re.compile(r"\berror:", re.I), "an error"),
 ]
 _REDEFINITION = re.compile(r"redefinition of \.?(\w+) +(\S+?),? +ignored", re.I)
 
@@ -100,8 +101,6 @@ class Result:
 
 def check_log(text: str, returncode: int, redefinitions: frozenset[str] = frozenset()) -> str | None:
     """The first reason why a log makes its run worthless, or None."""
-    if returncode != 0:
-        return f"ngspice exited with {returncode}"
     for pattern, what in _FAULTS:
         match = pattern.search(text)
         if match:
@@ -110,6 +109,8 @@ def check_log(text: str, returncode: int, redefinitions: frozenset[str] = frozen
     for kind, name in _REDEFINITION.findall(text):
         if name.lower() not in redefinitions:
             return f"a redefinition of .{kind} {name} that is not the stand-in's"
+    if returncode != 0:
+        return f"ngspice exited with {returncode}"
     return None
 
 

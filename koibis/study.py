@@ -13,7 +13,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import build, ibis_read, judge, kit, release, report, tables
+from . import build, ibis_read, judge, kit, release, report, runner, sweeps, tables
+from .pads import pad as pad_named
 from .model import VCC_RELATIVE
 
 # The point of the design review's R3 test: 6.55 V, off the grid, above 2 Vcc of typ less one interval.
@@ -51,7 +52,9 @@ def run(root: Path, pads, variant_names, build_dir: Path, jobs: int, stream=sys.
         findings += judge.judge_tables(judged, corner, kit.netlist_path(), models_line, standin, work / column, jobs,
                                        samples=samples)
         points.update(_r3_points(judged, column, corner.vcc, samples))
+    standin_effect = standin_difference(pads, corners["typ"], build_dir, jobs)
     results = {
+        "standin_difference": standin_effect,
         "started": started,
         "command": "koibis study " + " ".join(sys.argv[2:]) if sys.argv[1:2] == ["study"] else "koibis study",
         "ngspice": ngspice_version(),
@@ -93,3 +96,43 @@ def _r3_points(judged, column, vcc, samples) -> dict:
                         for name in names},
         }
     return found
+
+
+def standin_difference(pads, corner, build_dir: Path, jobs: int) -> dict:
+    """What the darea stand-in changes in DC: each driver state swept from 0 to Vcc at typ with and without it.
+
+    Transient decks need the stand-in (section 9 of the plan); DC decks use the kit's models as they are. The
+    largest difference, in % of the state's peak |I| over 0..Vcc, says how far the two model sets part.
+    """
+    standin = build_dir / "kit" / "diodes_standin.lib"
+    kit_lines = "\n".join([*kit.model_lines(corner.process), f".temp {corner.temp:g}"])
+    runs, keys = [], []
+    for name in pads:
+        pad = pad_named(name)
+        for state in _driver_states(pad):
+            for label, models in (("kit", kit_lines), ("standin", f".include {standin}\n{kit_lines}")):
+                run = sweeps.dc_sweep_run(pad, corner, state, (0.0, corner.vcc, sweeps.FINE_STEP), kit.netlist_path(),
+                                          build_dir / "study" / "standin" / name / f"{state}_{label}",
+                                          f"{name}/{corner.column}/standin_{state}_{label}", models)
+                if label == "standin":
+                    run.redefinitions = runner.STANDIN_NAMES
+                runs.append(run)
+                keys.append((name, state, label))
+    results = runner.Pool(jobs=jobs).run(runs, "stand-in")
+    curves = {}
+    for key, result in zip(keys, results):
+        curves[key] = sweeps.read_columns(result.output("sweep.txt"), 2)[:, 1]
+    found = {}
+    for name in pads:
+        for state in _driver_states(pad_named(name)):
+            kit_curve, standin_curve = curves[(name, state, "kit")], curves[(name, state, "standin")]
+            peak = max(abs(kit_curve))
+            found[f"{name} {state}"] = {"max_diff_a": float(max(abs(kit_curve - standin_curve))),
+                                        "peak_a": float(peak),
+                                        "max_diff_pct": float(max(abs(kit_curve - standin_curve)) / peak * 100.0)}
+    return found
+
+
+def _driver_states(pad) -> list[str]:
+    """The enabled states; the off state's current over 0..Vcc is leakage, no peak to take a share of."""
+    return [state for state in pad.states if state != "off"]

@@ -120,6 +120,9 @@ def sweep_span(grid, axis: str, vcc: float) -> tuple[float, float, float]:
     points = round((pads[-1] - pads[0]) / step) + 1
     if points > MAX_SWEEP_POINTS:
         raise ValueError(f"a sweep of {points} points is over the limit of {MAX_SWEEP_POINTS}")
+    off = [v for v in pads if abs((v - pads[0]) / step - round((v - pads[0]) / step)) > _TOLERANCE / FINE_STEP]
+    if off:
+        raise ValueError(f"grid rows {off[:3]} V do not lie on the {FINE_STEP} V sweep")
     return pads[0], pads[-1], step
 
 
@@ -165,6 +168,8 @@ def parse_dc(result: runner.Result, state: str, axis: str, grid, vcc: float) -> 
         raise runner.RunFailed(f"{result.run.name}: the sweep gave {len(data)} points where {len(wanted)} were asked for"
                                " or missed a voltage it asked for")
     rows = [int(np.argmin(np.abs(data[:, 0] - v))) for v in pad_voltages_for(grid, axis, vcc)]
+    if any(abs(data[row, 0] - v) > _TOLERANCE for row, v in zip(rows, pad_voltages_for(grid, axis, vcc))):
+        raise runner.RunFailed(f"{result.run.name}: a grid row is not among the swept voltages")
     return Sweep(state, axis, tuple(grid), tuple(float(data[row, 1]) for row in rows))
 
 
@@ -272,3 +277,19 @@ def read_ccomp(result: runner.Result) -> float:
     if value <= 0:
         raise MeasureError(f"{result.run.name}: C_comp of {value:.4g} F is not positive")
     return value
+
+
+def op_points_run(pad: Pad, corner: Corner, state: str, voltages, netlist: Path, folder: Path, name: str,
+                  models: str | None = None) -> runner.Run:
+    """A fresh operating point at each pad voltage (op_points.sp): the second simulation that sweeps are held to."""
+    values = common_values(pad, corner, netlist, f"{pad.name} {corner.column} {state}, fresh operating points", models)
+    values |= {"CONTROLS": controls_lines(pad, state, corner.vdd), "VOLTAGES": " ".join(f"{v:.6f}" for v in voltages)}
+    return runner.Run(name, folder, runner.render("op_points.sp", values), ("points.txt",))
+
+
+def read_op_points(result: runner.Result, voltages) -> list[float]:
+    """IBIS current at each asked voltage, in order; a missing or extra point fails."""
+    data = read_columns(result.output("points.txt"), 3)
+    if len(data) != len(voltages) or np.max(np.abs(data[:, 1] - np.array(voltages))) > _TOLERANCE:
+        raise runner.RunFailed(f"{result.run.name}: {len(data)} operating points where {len(voltages)} were asked for")
+    return [float(value) for value in data[:, 2]]

@@ -29,6 +29,8 @@ def interpolate(voltage: Sequence[float], current: Sequence[float | None], at: f
         raise TableError("a table needs two or more points and a current for each voltage")
     if any(value is None for value in current):
         raise TableError("the column holds NA")
+    if not all(math.isfinite(value) for value in (*current, *voltage)):
+        raise TableError("the table holds a value that is not a finite number")
     if any(b <= a for a, b in zip(voltage, voltage[1:])):
         raise TableError("voltages are not strictly ascending")
     if not math.isfinite(at):

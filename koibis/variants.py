@@ -6,7 +6,7 @@
 | unpartitioned  | none                      | as faq-corrected                                   | dropped |
 | direct-2vcc    | below 0 V                 | simulated, clamp kept in                           | dropped |
 | clamps-always  | below 0 V                 | as faq-corrected                                   | written |
-| full-partition | below 0 V and above Vcc   | simulated, less the clamp that conducts there      | dropped |
+| full-partition | below 0 V and above Vcc   | simulated, less the written clamps as added there  | dropped |
 
 "Below 0 V" and "above Vcc" are in each table's own voltage: for the Pullup, table voltage Vcc - Vpad. The FAQ
 (question 6) writes the Pullup's line through "the point at Vcc and the point five points before Vcc in the
@@ -42,7 +42,7 @@ VARIANTS = {
         Variant("direct-2vcc", True, "direct", about="simulated up to 2 Vcc with the clamp kept in"),
         Variant("clamps-always", True, "line", clamps_always=True, about="clamp tables written under 1 uA too"),
         Variant("full-partition", True, "partition",
-                about="simulated up to 2 Vcc, less the written clamp that conducts there"),
+                about="outside 0..Vcc, the simulated current less the written clamps as an IBIS simulator adds them"),
     )
 }
 # Until playback exists, full-partition is the chosen method (issue 2).
@@ -91,25 +91,24 @@ def _clamps(grid, data: CornerData | None, vmax: float):
     return tables.clamp_pair(grid, off_pad, off_table, data.corner.vcc, vmax)
 
 
-def _driver(grid, own, clamp, other_line, vcc, variant: Variant, clamp_at) -> list[float]:
+def _driver(grid, own, other_line, vcc, variant: Variant, below_at, clamps_at) -> list[float]:
     """One column of Pulldown (pad voltage) or Pullup (table voltage), by the variant's rules.
 
-    own: the enabled state's current on the grid. clamp: (voltages, values) of the written clamp that conducts
-    below 0 V in this table's voltage, or None. other_line: the table whose two points give the faq line.
-    clamp_at: the written clamp that conducts above Vcc, as a function of this table's voltage, or None.
+    own: the enabled state's current on the grid. other_line: the table whose two points give the faq line.
+    below_at: the written clamp that conducts below 0 V in this table's voltage (the FAQ's partition), or None.
+    clamps_at: every written clamp as an IBIS simulator adds it, in this table's voltage, or None.
     """
     column = []
     for row, v in enumerate(grid):
-        if v < 0:
+        if variant.above == "partition" and (v < 0 and variant.partition_below or v > vcc + 1e-9):
+            # Outside 0..Vcc the simulator adds the clamps to this table: take out just what it adds.
+            value = own[row] - (clamps_at(v) if clamps_at is not None else 0.0)
+        elif v < 0:
             value = own[row]
-            if variant.partition_below and clamp is not None:
-                value -= tables.interpolate(clamp[0], clamp[1], v)
-        elif v <= vcc + 1e-9:
+            if variant.partition_below and below_at is not None:
+                value -= below_at(v)
+        elif v <= vcc + 1e-9 or variant.above in ("direct", "partition"):
             value = own[row]
-        elif variant.above == "direct":
-            value = own[row]
-        elif variant.above == "partition":
-            value = own[row] - (clamp_at(v) if clamp_at is not None else 0.0)
         elif variant.above == "faq-as-written":
             value = tables.faq_line(grid, other_line, vcc, v)
         elif variant.above == "line":
@@ -154,14 +153,21 @@ def build_model(pad: Pad, variant: Variant, grid, data: dict[str, CornerData | N
             pulldown[column] = pullup[column] = None
             continue
         voltage, gnd, power = clamps
-        gnd_table = (voltage, gnd) if written["GND Clamp"] else None
-        power_table = (voltage, power) if written["POWER Clamp"] else None
-        # Above Vcc the Pulldown's pad voltage V is the POWER Clamp's table voltage Vcc - V, and the
-        # Pullup's table voltage x is the GND Clamp's pad voltage Vcc - x.
-        power_at = (lambda v, t=power_table, c=vcc: tables.interpolate(t[0], t[1], c - v)) if power_table else None
-        gnd_at = (lambda x, t=gnd_table, c=vcc: tables.interpolate(t[0], t[1], c - x)) if gnd_table else None
-        pulldown[column] = _driver(grid, low, gnd_table, low, vcc, variant, power_at)
-        pullup[column] = _driver(grid, high, power_table, pulldown[column], vcc, variant, gnd_at)
+        gnd_at = _evaluator(voltage, gnd) if written["GND Clamp"] else None
+        power_at = _evaluator(voltage, power) if written["POWER Clamp"] else None
+
+        # The Pulldown's pad voltage V is the POWER Clamp's table voltage Vcc - V; the Pullup's table voltage x
+        # is the GND Clamp's pad voltage Vcc - x.
+        def pulldown_clamps(v, g=gnd_at, p=power_at, c=vcc):
+            return (g(v) if g else 0.0) + (p(c - v) if p else 0.0)
+
+        def pullup_clamps(x, g=gnd_at, p=power_at, c=vcc):
+            return (p(x) if p else 0.0) + (g(c - x) if g else 0.0)
+
+        written_any = gnd_at is not None or power_at is not None
+        pulldown[column] = _driver(grid, low, low, vcc, variant, gnd_at, pulldown_clamps if written_any else None)
+        pullup[column] = _driver(grid, high, pulldown[column], vcc, variant, power_at,
+                                 pullup_clamps if written_any else None)
 
     model_tables = []
     if pad.model_type != "Input":
@@ -187,6 +193,10 @@ def build_model(pad: Pad, variant: Variant, grid, data: dict[str, CornerData | N
     c_comp = {c: data[c].c_comp for c in COLUMNS}
     return IbisModel(pad=pad.name, model_type=pad.model_type, variant=variant.name, corners=corners, c_comp=c_comp,
                      tables=model_tables, ramp=ramp, notes=list(notes))
+
+
+def _evaluator(voltage, current):
+    return lambda at: tables.interpolate(voltage, current, at)
 
 
 def _column(values, rows: int):

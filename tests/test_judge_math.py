@@ -1,0 +1,172 @@
+"""The judge's arithmetic on hand-made models, and the ramp and wrdata readers it shares with the build."""
+
+import dataclasses
+
+import numpy as np
+import pytest
+
+from koibis import judge, sweeps
+from koibis.ibis_read import CornerRange
+from koibis.judge import Finding, JudgeCorner, JudgeError
+from koibis.model import IbisModel, IVTable, RampEntry
+from koibis.sweeps import MeasureError
+
+VCC = 1.0
+V = (-1.0, -0.5, 0.0, 0.5, 1.0, 1.5, 2.0)
+CLAMP_V = (-1.0, -0.5, 0.0, 0.5, 1.0)
+# Peak |I| of the Pulldown: 9 mA within 0..Vcc, 400 mA over the whole table.
+PULLDOWN = (-7e-3, -3e-3, 1e-4, 6e-3, 9e-3, 120e-3, 400e-3)
+PULLUP = (8e-3, 2.5e-3, -1e-4, -5e-3, -8e-3, -90e-3, -300e-3)
+GND = (-20e-3, -4e-3, -1e-6, 2e-6, 3e-6)
+POWER = (25e-3, 5e-3, 2e-6, -1e-6, -3e-6)  # against table voltage Vcc - Vpad
+LOW = ["Pulldown", "GND Clamp", "POWER Clamp"]
+
+
+def table(name, voltage, typ):
+    return IVTable(name, voltage, {"typ": typ, "min": tuple(0.8 * i for i in typ), "max": tuple(1.3 * i for i in typ)})
+
+
+def model(pulldown=PULLDOWN):
+    ranges = {c: CornerRange(v, t, 0.5 * v, 0.5 * v, 0.3 * v, 0.7 * v, f"{c}_corner")
+              for c, v, t in (("typ", 3.3, 25.0), ("min", 3.0, 125.0), ("max", 3.6, -40.0))}
+    tables = [table("Pulldown", V, pulldown), table("Pullup", V, PULLUP),
+              table("GND Clamp", CLAMP_V, GND), table("POWER Clamp", CLAMP_V, POWER)]
+    return IbisModel("sg13g2_IOPadInOut4mA", "I/O", "full-partition", ranges, {}, tables)
+
+
+def test_states_of_an_io_model():
+    states = judge.states_of(model())
+    assert states["low"] == ("Pulldown", LOW)
+    assert states["high"] == ("Pullup", ["Pullup", "GND Clamp", "POWER Clamp"])
+    assert states["off"] == ("POWER Clamp", ["GND Clamp", "POWER Clamp"])  # 25 mA against 20 mA
+
+
+@pytest.mark.parametrize("vpad, want", [
+    # Pulldown(-0.25) + GND Clamp(-0.25) + POWER Clamp(1.25), the last past its table: end slope.
+    (-0.25, -1.45e-3 - 2.0005e-3 - 4e-6),
+    # Pulldown(1.25) + GND Clamp(1.25), past its table + POWER Clamp(-0.25).
+    (1.25, 64.5e-3 + 3.5e-6 + 2.501e-3),
+])
+def test_model_current_low_state_by_hand(vpad, want):
+    assert judge.model_current(model(), LOW, "typ", VCC, vpad) == pytest.approx(want, rel=1e-9)
+
+
+def errors(m, vpad, offset):
+    # The netlist's current: the model's own plus an offset, point by point.
+    ipad = [judge.model_current(m, LOW, "typ", VCC, v) + d for v, d in zip(vpad, offset)]
+    return judge.current_errors(m, "low", "Pulldown", LOW, "typ", VCC, vpad, ipad)
+
+
+def test_current_errors_by_hand():
+    m = model()
+    # 0.5 V is a row: skipped however wrong. 1.75 V is above Vcc: 8 mA of the 400 mA peak is 2 %.
+    assert errors(m, [0.5, 1.75], [1.0, 8e-3]) == (pytest.approx(2.0, rel=1e-9), 1.75)
+    # 0.25 V is within 0..Vcc: 0.9 mA of the 9 mA peak there is 10 %.
+    assert errors(m, [0.25, 0.5, 1.75], [0.9e-3, 1.0, 8e-3]) == (pytest.approx(10.0, rel=1e-9), 0.25)
+    with pytest.raises(JudgeError, match="off the grid"):
+        errors(m, [0.0, 0.5, 2.0], [1.0, 1.0, 1.0])
+
+
+def test_a_halved_drive_current_does_not_hide_behind_the_clamp_current():
+    true, halved = model(), model(tuple(i / 2 if 0.0 <= v <= VCC else i for v, i in zip(V, PULLDOWN)))
+    vpad = [round(-1.0 + 0.025 * k, 9) for k in range(121)]
+    ipad = [judge.model_current(true, LOW, "typ", VCC, v) for v in vpad]
+    error, at = judge.current_errors(halved, "low", "Pulldown", LOW, "typ", VCC, vpad, ipad)
+    assert error > 20.0 and 0.0 < at < VCC
+
+
+def test_peak_of_an_na_column():
+    na = dataclasses.replace(model().table("Pulldown"), columns={"typ": PULLDOWN, "min": (None,) * 7,
+                                                                 "max": PULLDOWN})
+    with pytest.raises(JudgeError):
+        judge._peak(na, "min")
+
+
+def finding(error):
+    return Finding("current", "sg13g2_IOPadInOut4mA", "typ", "low", error, "Pulldown")
+
+
+def test_worst_picks_the_larger_in_either_order():
+    small, large, ramp = finding(3.0), finding(7.5), Finding("ramp", "p", "typ", "rise", 50.0, "")
+    assert judge.worst([small, large, ramp], "current") is large
+    assert judge.worst([large, small, ramp], "current") is large
+    assert judge.worst([small], "ramp") is None
+
+
+def test_ramp_error_by_hand():
+    # Model 1.0 V/ns against the netlist's 0.8 V/ns.
+    assert judge.ramp_error(RampEntry(0.6, 0.6e-9), RampEntry(0.48, 0.6e-9)) == pytest.approx(25.0, rel=1e-9)
+    rise, fall = RampEntry(0.6, 0.6e-9), RampEntry(0.42, 0.6e-9)  # netlist: 1.0 and 0.7 V/ns
+    assert judge.ramp_error(fall, rise) == pytest.approx(30.0, rel=1e-9)  # a model with its edges swapped
+    assert judge.ramp_error(rise, fall) == pytest.approx(300.0 / 7.0, rel=1e-9)
+
+
+A = ".subckt a p q\nr1 p q 1k\n.ends a\n"
+B = ".SUBCKT b p\nc1 p 0 1p\n.ends\n"
+
+
+def test_dedupe_netlist():
+    assert judge.dedupe_netlist("* top\n" + A + B + A) == "* top\n" + A + B
+    with pytest.raises(JudgeError, match="twice"):
+        judge.dedupe_netlist(A + B + A.replace("1k", "2k"))
+    with pytest.raises(JudgeError, match=".ends"):
+        judge.dedupe_netlist(A + ".subckt c p\nr1 p 0 1k\n")
+
+
+def test_check_ranges():
+    m = model()
+    judge.check_ranges(m, JudgeCorner("min", 1.08, 3.0, 125.0), "x.ibs")
+    with pytest.raises(JudgeError, match="Voltage Range"):
+        judge.check_ranges(m, JudgeCorner("min", 1.08, 3.3, 125.0), "x.ibs")
+    with pytest.raises(JudgeError, match="Temperature Range"):
+        judge.check_ranges(m, JudgeCorner("min", 1.08, 3.0, 25.0), "x.ibs")
+    with pytest.raises(JudgeError):
+        judge.check_ranges(m, JudgeCorner("nom", 1.2, 3.3, 25.0), "x.ibs")
+
+
+TIME = np.arange(2001) * 5e-12  # 0 to 10 ns
+
+
+def edge(end=3e-9):
+    # 0.1 V, a straight edge to 0.9 V from 2 ns to `end`, then flat.
+    return np.interp(TIME, [0.0, 2e-9, end, 10e-9], [0.1, 0.1, 0.9, 0.9])
+
+
+def test_ramp_entry_by_hand():
+    for volts in (edge(), 1.0 - edge()):
+        entry = sweeps.ramp_entry(TIME, volts)
+        assert entry.dv == pytest.approx(0.6 * 0.8, rel=1e-9)
+        assert entry.dt == pytest.approx(0.6e-9, rel=1e-6)
+    assert sweeps.crossing(TIME, edge(), 0.26, True, 1e-9) == pytest.approx(2.2e-9, rel=1e-6)
+    assert sweeps.crossing(TIME, 1.0 - edge(), 0.74, False, 1e-9) == pytest.approx(2.2e-9, rel=1e-6)
+
+
+def test_ramp_entry_refuses():
+    with pytest.raises(MeasureError, match="settled"):
+        sweeps.ramp_entry(TIME, np.interp(TIME, [0.0, 2e-9, 10e-9], [0.1, 0.1, 0.9]))
+    with pytest.raises(MeasureError, match="settled"):
+        sweeps.ramp_entry(TIME, np.full(len(TIME), 0.1))  # no swing
+    with pytest.raises(MeasureError, match="never crosses"):
+        sweeps.crossing(TIME, edge(), 0.95, True)
+    with pytest.raises(MeasureError, match="never crosses"):
+        sweeps.crossing(TIME, edge(), 0.5, False)
+
+
+@pytest.mark.parametrize("text, match", [
+    ("0 1e-3\n1e-9 2.5e-3x\n", r"wave.txt:2: not a number"),
+    ("0 1e-3\n\n1e-9 2e-3 7\n", r"wave.txt:3: 3 columns"),
+    ("0 1e-3\n1e-9 nan\n", r"wave.txt:2: not a finite"),
+    ("", "no data"),
+    ("\n  \n", "no data"),
+])
+def test_read_columns_refuses(tmp_path, text, match):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=match):
+        sweeps.read_columns(path, 2)
+
+
+def test_read_columns(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" 0.0  1.5e-3\n\n1e-9 -2.5e-3\n")
+    assert sweeps.read_columns(path, 2).tolist() == [[0.0, 1.5e-3], [1e-9, -2.5e-3]]

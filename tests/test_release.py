@@ -1,0 +1,159 @@
+"""koibis release: the left-out list, the cell list, NA refusal, and a release of one synthetic Output pad."""
+
+import dataclasses
+
+import pytest
+
+from koibis import ibis_read, ibis_write, release
+from koibis.model import COLUMNS, Corner, IbisModel, IVTable, Ramp, RampEntry
+from koibis.release import ReleaseError
+
+PAD = "sg13g2_IOPadOut16mA"
+FILE = "sg13g2_iopadout16ma.ibs"
+VOLTS = (-3.3, -1.0, 0.0, 1.65, 6.6)
+
+
+def corner(column, liberty, vcc, temp):
+    return Corner(column, liberty, "tt", 1.2, vcc, temp, 50, 50, 50, 50, 20, 80, 20, 80, 0.8, 2.0)
+
+
+def output_model():
+    corners = {"typ": corner("typ", "typ_1p2V_3p3V_25C", 3.3, 25.0),
+               "min": corner("min", "slow_1p08V_3p0V_125C", 3.0, 125.0),
+               "max": corner("max", "fast_1p32V_3p6V_m40C", 3.6, -40.0)}
+
+    def table(name, scale):
+        return IVTable(name, VOLTS, {c: tuple(scale * (r + 1.37) ** 1.4 * (1 + 0.11 * j) for r in range(5))
+                                     for j, c in enumerate(COLUMNS)})
+
+    rise = {"typ": RampEntry(1.98, 1.2e-10), "min": RampEntry(1.8, 2.1e-10), "max": RampEntry(2.16, 0.9e-10)}
+    fall = {"typ": RampEntry(1.97, 1.1e-10), "min": RampEntry(1.79, 2.3e-10), "max": RampEntry(2.15, 0.8e-10)}
+    return IbisModel(PAD, "Output", "full-partition", corners, {"typ": 3e-12, "min": 2.8e-12, "max": 3.5e-12},
+                     [table("Pulldown", 2.9e-3), table("Pullup", -3.7e-3)], Ramp(50.0, rise, fall))
+
+
+def test_read_left_out(tmp_path):
+    path = tmp_path / "left-out"
+    path.write_text("# PAD COLUMN REASON\n\nsg13g2_IOPadOut16mA min the slow ramp fails  # see pending\n"
+                    "   # an indented comment\nsg13g2_IOPadInOut4mA max fast DC sweep\n")
+    assert release.read_left_out(path) == {(PAD, "min"): "the slow ramp fails",
+                                           ("sg13g2_IOPadInOut4mA", "max"): "fast DC sweep"}
+
+
+def test_read_left_out_missing(tmp_path):
+    with pytest.raises(ReleaseError, match="missing"):
+        release.read_left_out(tmp_path / "left-out")
+
+
+@pytest.mark.parametrize("bad", ["sg13g2_IOPadOut16mA min", "sg13g2_IOPadOut16mA nom a reason",
+                                 "IOPadOut16mA min a reason", "nokit_IOPadOut16mA max a reason",
+                                 "sg13g2_IOPadNokit min a pad the brief does not have",
+                                 "sg13g2_IOPadInOut4mA max listed a second time"])
+def test_read_left_out_garbled_line(tmp_path, bad):
+    path = tmp_path / "left-out"
+    path.write_text(f"# header\nsg13g2_IOPadInOut4mA max fast DC sweep\n{bad}\n")
+    with pytest.raises(ReleaseError, match=r"left-out:3:"):
+        release.read_left_out(path)
+
+
+def test_cell_list(tmp_path):
+    path = tmp_path / "koibis.toml"
+    path.write_text(f'[library]\ncells = ["{PAD}", "sg13g2_IOPadInOut4mA"]\n')
+    assert release.cell_list(path) == [PAD, "sg13g2_IOPadInOut4mA"]
+
+
+@pytest.mark.parametrize("text", ['[library]\nschematic = "x.spi"\n', '[library]\ncells = "sg13g2_IOPadIn"\n',
+                                  '[library\ncells = ["sg13g2_IOPadIn"]\n', '[other]\ncells = ["sg13g2_IOPadIn"]\n'])
+def test_cell_list_refuses(tmp_path, text):
+    path = tmp_path / "koibis.toml"
+    path.write_text(text)
+    with pytest.raises(ReleaseError):
+        release.cell_list(path)
+
+
+def test_cell_list_missing_file(tmp_path):
+    with pytest.raises(ReleaseError):
+        release.cell_list(tmp_path / "koibis.toml")
+
+
+def test_cell_list_library_not_a_table(tmp_path):
+    path = tmp_path / "koibis.toml"
+    path.write_text("library = 3\n")
+    with pytest.raises(ReleaseError):
+        release.cell_list(path)
+
+
+def na_min_ramp():
+    model = output_model()
+    rise = dict(model.ramp.rise, min=None)
+    return dataclasses.replace(model, ramp=Ramp(50.0, rise, model.ramp.fall))
+
+
+def test_na_needs_a_left_out_pair():
+    model = na_min_ramp()
+    assert release.na_columns(model) == ["min"]
+    assert release.na_columns(output_model()) == []
+    with pytest.raises(ReleaseError, match="min"):
+        release.refuse_na(model, FILE, {})
+    with pytest.raises(ReleaseError):
+        release.refuse_na(model, FILE, {(PAD, "max"): "fast DC sweep"})
+    release.refuse_na(model, FILE, {(PAD, "min"): "the slow ramp fails"})
+
+
+def test_with_na_refuses_typ():
+    with pytest.raises(ReleaseError, match="typ"):
+        release.with_na(output_model(), ["typ"])
+
+
+def project(tmp_path, cells=(PAD,), left_out=""):
+    (tmp_path / "signoff").mkdir()
+    quoted = ", ".join(f'"{cell}"' for cell in cells)
+    (tmp_path / "signoff" / "koibis.toml").write_text(f"[library]\ncells = [{quoted}]\n")
+    (tmp_path / "signoff" / "left-out").write_text("# PAD COLUMN REASON\n" + left_out)
+    source = tmp_path / "build" / "ibis" / "full-partition" / FILE
+    ibis_write.write(output_model(), source, "koibis build")
+    (tmp_path / "ibis").mkdir()
+    (tmp_path / "ibis" / "other.ibs").write_text("stale\n")
+    return source
+
+
+def test_release_without_update_leaves_ibis_alone(tmp_path):
+    source = project(tmp_path)
+    written = release.release(tmp_path, tmp_path / "build", update=False)
+    assert written == [tmp_path / "build" / "release" / FILE]
+    assert written[0].read_bytes() == source.read_bytes()
+    assert sorted(p.name for p in (tmp_path / "ibis").iterdir()) == ["other.ibs"]
+
+
+def test_release_with_update_replaces_ibis(tmp_path):
+    source = project(tmp_path)
+    release.release(tmp_path, tmp_path / "build", update=True)
+    assert sorted(p.name for p in (tmp_path / "ibis").iterdir()) == [FILE]
+    assert (tmp_path / "ibis" / FILE).read_bytes() == source.read_bytes()
+
+
+def test_release_left_out_min_gives_na_there_only(tmp_path):
+    source = project(tmp_path, left_out=f"{PAD} min the slow ramp fails\n")
+    (path,) = release.release(tmp_path, tmp_path / "build", update=False)
+    before, after = ibis_read.read(source), ibis_read.read(path)
+    for name in ("Pulldown", "Pullup"):
+        assert after.table(name).columns["min"] == (None,) * len(VOLTS)
+        for column in ("typ", "max"):
+            assert after.table(name).columns[column] == before.table(name).columns[column]
+    for edges, old in ((after.ramp.rise, before.ramp.rise), (after.ramp.fall, before.ramp.fall)):
+        assert edges["min"] is None and (edges["typ"], edges["max"]) == (old["typ"], old["max"])
+    assert after.c_comp == dict(before.c_comp, min=None)
+
+
+def test_release_of_a_pad_with_no_build_file(tmp_path):
+    project(tmp_path, cells=(PAD, "sg13g2_IOPadInOut4mA"))
+    with pytest.raises(ReleaseError, match="sg13g2_iopadinout4ma.ibs is missing"):
+        release.release(tmp_path, tmp_path / "build", update=False)
+
+
+def test_release_refuses_a_left_out_pad_that_is_not_released(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff/koibis.toml").write_text(f'[library]\ncells = ["{PAD}"]\n')
+    (tmp_path / "signoff/left-out").write_text("sg13g2_IOPadInOut4mA min not on the cell list\n")
+    with pytest.raises(ReleaseError, match="does not release"):
+        release.release(tmp_path, tmp_path / "build", update=False)

@@ -1,0 +1,185 @@
+"""Figures that signoff does not re-simulate, each held once to a hand calculation or a second simulation.
+
+Tolerances are tight enough to catch a factor of 2, a swapped edge or a flipped sense of current.
+"""
+
+import numpy as np
+import pytest
+
+from koibis import build, kit, pads, runner, sweeps, tables, variants
+from koibis.model import COLUMNS
+
+INOUT4 = pads.pad("sg13g2_IOPadInOut4mA")
+OUT16 = pads.pad("sg13g2_IOPadOut16mA")
+
+
+@pytest.fixture(scope="module")
+def setup(tmp_path_factory):
+    root = tmp_path_factory.mktemp("simulated")
+    corners = kit.corners()
+    grid = sweeps.iv_grid([corner.vcc for corner in corners.values()])
+    netlist, standin = build.kit_copies(root)
+    return root, corners, grid, netlist, standin
+
+
+@pytest.fixture(scope="module")
+def inout4(setup):
+    """The characteriser's runs of InOut4mA at the three real corners: column -> (CornerData, results)."""
+    root, corners, grid, netlist, standin = setup
+    runs = {column: build.plan_runs(INOUT4, corners[column], grid, netlist, standin, root) for column in COLUMNS}
+    results = runner.Pool(jobs=2, quiet=True).run([run for column in COLUMNS for run in runs[column]])
+    found, start = {}, 0
+    for column in COLUMNS:
+        mine = results[start:start + len(runs[column])]
+        start += len(runs[column])
+        data = build.read_results(INOUT4, corners[column], grid, mine)
+        assert not data.failures, data.failures
+        found[column] = (data, mine)
+    return found
+
+
+def model(inout4, setup, name):
+    _, _, grid, _, _ = setup
+    return variants.build_model(INOUT4, variants.VARIANTS[name], grid, {c: inout4[c][0] for c in COLUMNS})
+
+
+def at(model, name, voltage, column="typ"):
+    table = model.table(name)
+    return tables.interpolate(table.voltage, table.columns[column], voltage)
+
+
+def peak_to_vcc(model, name, vcc, column="typ"):
+    """The table's peak |I| over table voltages 0..Vcc: the drive current, the same in every variant."""
+    table = model.table(name)
+    return max(abs(i) for v, i in zip(table.voltage, table.columns[column]) if -1e-9 <= v <= vcc + 1e-9)
+
+
+def low_sum(model, vpad, vcc):
+    # What an IBIS simulator adds in the low state: Pulldown and both clamps, the POWER Clamp at Vcc - Vpad.
+    return at(model, "Pulldown", vpad) + at(model, "GND Clamp", vpad) + at(model, "POWER Clamp", vcc - vpad)
+
+
+def fresh(setup, pad, column, state, voltages, name):
+    root, corners, _, netlist, _ = setup
+    run = sweeps.op_points_run(pad, corners[column], state, voltages, netlist, root / name, name)
+    return sweeps.read_op_points(runner.execute(run), voltages)
+
+
+def test_ibis_current_sign(setup, inout4):
+    vcc = setup[1]["typ"].vcc
+    built = model(inout4, setup, "full-partition")
+
+    # Low state, pad at -1 V: the GND-side diode and the Pulldown both pull current out of the pad.
+    (low,) = fresh(setup, INOUT4, "typ", "low", [-1.0], "sign_low")
+    assert low < 0
+    assert at(built, "Pulldown", -1.0) < 0
+    assert at(built, "GND Clamp", -1.0) < 0
+    pulldown_peak = peak_to_vcc(built, "Pulldown", vcc)
+    print(f"low at -1 V: fresh {low * 1e3:.4f} mA, tables {low_sum(built, -1.0, vcc) * 1e3:.4f} mA, "
+          f"Pulldown peak {pulldown_peak * 1e3:.4f} mA")
+    assert abs(low_sum(built, -1.0, vcc) - low) < 0.02 * pulldown_peak
+
+    # High state, pad at 0 V (Pullup table voltage Vcc): the pad sources current, so the current into it is negative.
+    (high,) = fresh(setup, INOUT4, "typ", "high", [0.0], "sign_high")
+    assert high < 0
+    assert at(built, "Pullup", vcc) < 0
+    high_sum = at(built, "Pullup", vcc) + at(built, "GND Clamp", 0.0) + at(built, "POWER Clamp", vcc)
+    pullup_peak = peak_to_vcc(built, "Pullup", vcc)
+    print(f"high at 0 V: fresh {high * 1e3:.4f} mA, tables {high_sum * 1e3:.4f} mA")
+    assert abs(high_sum - high) < 0.02 * pullup_peak
+
+
+def test_ccomp_matches_charge(setup, inout4):
+    root, corners, _, netlist, _ = setup
+    typ = corners["typ"]
+    (ccomp_result,) = [r for r in inout4["typ"][1] if r.run.name.endswith("/ccomp_off")]
+    c_comp = sweeps.read_ccomp(ccomp_result)
+
+    # The pad source steps 100 mV around Vcc/2 in 1 ns; the charge it delivers, less the DC leakage, is C dV.
+    v0, v1 = typ.vcc / 2 - 0.05, typ.vcc / 2 + 0.05
+    deck = "\n".join([
+        f"* C_comp by charge: {INOUT4.name} off, typ",
+        *kit.model_lines(typ.process), f".temp {typ.temp:g}", f".include {netlist}",
+        ".global sub!", "vsub sub! 0 0",
+        ".option itl1=200 itl2=100 itl4=20 gminsteps=20 srcsteps=20",
+        "vvss vss 0 0", f"vvdd vdd 0 {typ.vdd:g}", "viovss iovss 0 0", f"viovdd iovdd 0 {typ.iovdd:g}",
+        sweeps.controls_lines(INOUT4, "off", typ.vdd),
+        f"vpad pad 0 pwl(0 {v0:.6f} 1n {v0:.6f} 2n {v1:.6f})",
+        f"xpad {' '.join(INOUT4.ports)} {INOUT4.name}",
+        ".control", "set num_threads=1", "set wr_singlescale", "option numdgt=10",
+        "tran 5p 5n", "wrdata charge.txt -i(vpad)", ".endc", ".end", ""])
+    result = runner.execute(runner.Run("ccomp_charge", root / "ccomp_charge", deck, ("charge.txt",)))
+    data = sweeps.read_columns(result.output("charge.txt"), 2)
+    time, current = data[:, 0], data[:, 1]
+    before = np.mean(current[(time > 0.5e-9) & (time <= 1e-9)])
+    after = np.mean(current[time >= 4.5e-9])
+    leakage = np.interp(time, [1e-9, 2e-9], [before, after])
+    window = time >= 1e-9
+    charge = np.trapezoid(current[window] - leakage[window], time[window])
+    c_charge = charge / (v1 - v0)
+    print(f"C_comp {c_comp * 1e12:.4f} pF (AC), {c_charge * 1e12:.4f} pF (charge)")
+    assert c_charge == pytest.approx(c_comp, rel=0.05)
+
+
+def slope_by_hand(time, volts):
+    """dV/dt from the settled levels and the 20 % and 80 % times on the monotonic stretch through 50 %."""
+    start, end = volts[time <= sweeps.T0][-1], volts[-1]
+    swing = end - start
+    sense = np.sign(swing)
+    middle = int(np.argmax(sense * (volts - (start + 0.5 * swing)) >= 0))
+    low = high = middle
+    while low > 0 and sense * (volts[low] - volts[low - 1]) > 0:
+        low -= 1
+    while high < len(volts) - 1 and sense * (volts[high + 1] - volts[high]) > 0:
+        high += 1
+    edge_t, edge_v = time[low:high + 1], sense * volts[low:high + 1]
+    levels = sense * (start + np.array([0.2, 0.8]) * swing)
+    assert edge_v[0] <= levels[0] and levels[1] <= edge_v[-1], "20 % or 80 % lies off the monotonic stretch"
+    t20, t80 = np.interp(levels, edge_v, edge_t)
+    return 0.6 * abs(swing) / (t80 - t20)
+
+
+def test_ramp_slope_by_hand(setup):
+    root, corners, _, netlist, standin = setup
+    _, stop = sweeps.transient_counts(OUT16)
+    slopes = {}
+    for edge in ("rise", "fall"):
+        result = runner.execute(sweeps.ramp_run(OUT16, corners["typ"], edge, netlist, standin, root))
+        time, volts = sweeps.read_wave(result, stop)
+        entry = sweeps.ramp_entry(time, volts)
+        slopes[edge] = slope_by_hand(time, volts)
+        print(f"{edge}: by hand {slopes[edge] / 1e9:.4f} V/ns, ramp_entry {entry.dv / entry.dt / 1e9:.4f} V/ns")
+        assert entry.dv / entry.dt == pytest.approx(slopes[edge], rel=0.005)
+    # The edges differ by far more than 5 %, so a swapped edge would show.
+    assert abs(slopes["rise"] - slopes["fall"]) > 0.05 * max(slopes.values())
+
+
+def test_min_column_above_vcc_matches_a_fresh_point(setup):
+    root, corners, grid, netlist, _ = setup
+    slow = corners["min"]
+    result = runner.execute(sweeps.dc_run(OUT16, slow, "low", "pad", grid, netlist, root / "r2"))
+    swept = sweeps.parse_dc(result, "low", "pad", grid, slow.vcc).current[sweeps.grid_index(grid, 6.6)]
+    (point,) = fresh(setup, OUT16, "min", "low", [6.6], "r2_op")
+    print(f"Out16mA low, min, 6.6 V: sweep {swept * 1e3:.3f} mA, fresh .op {point * 1e3:.3f} mA")
+    assert swept == pytest.approx(point, rel=0.001)
+    # The review's figure; the 6.0 V current it found written in this row was 83.8 mA.
+    assert point == pytest.approx(0.1079, rel=0.005)
+
+
+def test_full_partition_above_vcc(setup, inout4):
+    vcc = setup[1]["typ"].vcc
+    (point,) = fresh(setup, INOUT4, "typ", "low", [6.55], "r3_op")
+    partitioned = model(inout4, setup, "full-partition")
+    faq = model(inout4, setup, "faq")
+    # The Pulldown's drive peak over 0..Vcc is the same in both variants; below Vcc they share the table.
+    peak = peak_to_vcc(partitioned, "Pulldown", vcc)
+    assert peak == peak_to_vcc(faq, "Pulldown", vcc)
+    miss = {name: abs(low_sum(m, 6.55, vcc) - point) / peak * 100 for name, m in
+            (("full-partition", partitioned), ("faq", faq))}
+    whole = max(abs(i) for i in partitioned.table("Pulldown").columns["typ"])
+    print(f"InOut4mA low, typ, 6.55 V: fresh .op {point * 1e3:.4f} mA, Pulldown peak {peak * 1e3:.4f} mA; "
+          f"full-partition {low_sum(partitioned, 6.55, vcc) * 1e3:.4f} mA ({miss['full-partition']:.2f} %); "
+          f"faq {low_sum(faq, 6.55, vcc) * 1e3:.4f} mA, the named miss: {miss['faq']:.1f} % "
+          f"({abs(low_sum(faq, 6.55, vcc) - point) / whole * 100:.1f} % of full-partition's whole-table peak)")
+    assert miss["full-partition"] < 2
+    assert miss["faq"] > 2
