@@ -17,11 +17,8 @@ TIE_LINES = (".global sub!", "vsub sub! 0 0")
 
 
 @pytest.fixture(scope="module")
-def setup(tmp_path_factory):
-    root = tmp_path_factory.mktemp("runner")
-    corners = kit.corners()
-    grid = sweeps.iv_grid([corner.vcc for corner in corners.values()])
-    netlist, standin = build.kit_copies(root)
+def setup(kit_setup):
+    root, corners, grid, netlist, standin = kit_setup
     return root, corners["typ"], grid, netlist, standin
 
 

@@ -14,12 +14,8 @@ OUT16 = pads.pad("sg13g2_IOPadOut16mA")
 
 
 @pytest.fixture(scope="module")
-def setup(tmp_path_factory):
-    root = tmp_path_factory.mktemp("simulated")
-    corners = kit.corners()
-    grid = sweeps.iv_grid([corner.vcc for corner in corners.values()])
-    netlist, standin = build.kit_copies(root)
-    return root, corners, grid, netlist, standin
+def setup(kit_setup):
+    return kit_setup
 
 
 @pytest.fixture(scope="module")
