@@ -1,0 +1,100 @@
+"""Reading ngspice's output into figures: a sweep that misses a grid voltage, a garbled file, a bad C_comp."""
+
+import pytest
+
+from koibis import build, kit, runner, sweeps, variants
+from koibis.model import Corner
+from koibis.pads import pad
+
+OUT16 = pad("sg13g2_IOPadOut16mA")
+GRID = sweeps.iv_grid([3.0, 3.3, 3.6])
+SLOW = Corner("min", "slow_1p08V_3p0V_125C", "ss", 1.08, 3.0, 125.0, 50, 50, 50, 50, 10, 90, 10, 90, 0.0, 3.3)
+
+
+def result(tmp_path, name, text, outputs=("sweep.txt",)):
+    folder = tmp_path / name
+    folder.mkdir()
+    for output in outputs:
+        (folder / output).write_text(text)
+    return runner.Result(runner.Run(f"{OUT16.name}/min/{name}", folder, "", outputs))
+
+
+def sweep_text(skip=None):
+    # Currents that differ at every point, so a row taken from the wrong voltage shows.
+    voltages = sweeps.sweep_voltages(GRID, "pad", SLOW.vcc)
+    return "".join(f" {v:.10e} {1e-3 * v + 1e-5 * v * v:.10e}\n" for v in voltages if skip is None or abs(v - skip) > 1e-9)
+
+
+def test_parse_dc_takes_the_grid_rows(tmp_path):
+    sweep = sweeps.parse_dc(result(tmp_path, "dc_low_pad", sweep_text()), "low", "pad", GRID, SLOW.vcc)
+    row = sweeps.grid_index(GRID, 6.6)
+    assert len(sweep.current) == 91
+    assert sweep.current[row] == pytest.approx(1e-3 * 6.6 + 1e-5 * 6.6 * 6.6, rel=1e-9)
+
+
+def test_a_sweep_that_misses_a_grid_voltage_fails(tmp_path):
+    with pytest.raises(runner.RunFailed, match="asked for"):
+        sweeps.parse_dc(result(tmp_path, "dc_low_pad", sweep_text(skip=6.6)), "low", "pad", GRID, SLOW.vcc)
+
+
+def test_a_garbled_sweep_fails(tmp_path):
+    # 6.6 V is the 103rd point of the 0.1 V sweep from -3.6 V.
+    text = sweep_text().replace("6.6000000000e+00", "6.6e+0O", 1)
+    with pytest.raises(sweeps.MeasureError, match=":103:"):
+        sweeps.parse_dc(result(tmp_path, "dc_low_pad", text), "low", "pad", GRID, SLOW.vcc)
+
+
+def test_a_failed_run_gives_no_number(tmp_path):
+    failed = result(tmp_path, "dc_low_pad", sweep_text())
+    failed.failure = "Timestep too small"
+    with pytest.raises(runner.RunFailed, match="Timestep too small"):
+        sweeps.parse_dc(failed, "low", "pad", GRID, SLOW.vcc)
+
+
+def test_a_min_sweep_missing_a_voltage_becomes_an_na_column(tmp_path):
+    corners = kit.corners()
+    data = {}
+    for column, corner in corners.items():
+        folder = tmp_path / column
+        folder.mkdir()
+        results = []
+        for run in build.plan_runs(OUT16, corner, GRID, tmp_path / "netlist.spi", tmp_path / "standin.lib", folder):
+            run.folder.mkdir(parents=True)
+            if "/dc_" in run.name:
+                axis = run.name.rsplit("_", 1)[1]
+                voltages = sweeps.sweep_voltages(GRID, axis, corner.vcc)
+                skip = 6.6 if column == "min" and axis == "pad" else None
+                (run.folder / "sweep.txt").write_text("".join(
+                    f" {v:.10e} {2e-3 * v - 1e-4 * v * v:.10e}\n" for v in voltages if skip is None or abs(v - skip) > 1e-9))
+            elif "/ramp_" in run.name:
+                step, stop = sweeps.transient_counts(OUT16)
+                rising = run.name.endswith("rise")
+                lines = []
+                for k in range(int(round(stop / 1e-11)) + 1):
+                    t = k * 1e-11
+                    share = min(max((t - 1.5e-9) / 0.5e-9, 0.0), 1.0)
+                    lines.append(f" {t:.10e} {(0.1 + 0.6 * share) if rising else (3.2 - 0.6 * share):.10e}\n")
+                (run.folder / "wave.txt").write_text("".join(lines))
+            else:
+                (run.folder / "ccomp.txt").write_text(f" 1.0000000000e+07 3.{len(results)}e-13 0.0000000000e+00\n")
+            results.append(runner.Result(run))
+        data[column] = build.read_results(OUT16, corner, GRID, results)
+    assert data["min"].sweeps[("low", "pad")] is None
+    assert any("dc_low_pad" in failure for failure in data["min"].failures)
+    model = variants.build_model(OUT16, variants.VARIANTS["full-partition"], GRID, data)
+    pulldown = model.table("Pulldown")
+    assert all(value is None for value in pulldown.columns["min"])
+    assert all(value is not None for value in pulldown.columns["typ"] + pulldown.columns["max"])
+    # Output pads: C_comp is the mean of the low and high runs.
+    assert model.c_comp["typ"] == pytest.approx((3.0e-13 + 3.1e-13) / 2)
+
+
+@pytest.mark.parametrize("text, error", [
+    (" 1.0000000000e+07 3.0e-13\n", sweeps.MeasureError),  # an AC vector has a real and an imaginary part
+    (" 1.0000000000e+07 3.0e-13 1.0e-20\n", runner.RunFailed),
+    (" 1.0000000000e+06 3.0e-13 0.0\n", runner.RunFailed),  # not at 10 MHz
+    (" 1.0000000000e+07 -3.0e-13 0.0\n", sweeps.MeasureError),
+])
+def test_read_ccomp_refuses(tmp_path, text, error):
+    with pytest.raises(error):
+        sweeps.read_ccomp(result(tmp_path, "ccomp_off", text, ("ccomp.txt",)))
