@@ -88,6 +88,31 @@ class Ramp:
     fall: dict[str, RampEntry | None]
 
 
+@dataclass(frozen=True)
+class Waveform:
+    """An IBIS [Rising Waveform] or [Falling Waveform]: the pad's voltage into one fixture, time from the stimulus.
+
+    Only V_fixture and R_fixture (the SpiTran notes, VT-1 and VT-2 pages): no C, L or package parts.
+    """
+
+    edge: str  # rising or falling
+    r_fixture: float  # ohm
+    v_fixture: dict[str, float]  # column -> V (typ, min, max)
+    time: tuple[float, ...]  # s, ascending, from 0
+    columns: dict[str, tuple[float | None, ...]]  # column -> V at each time; None = NA
+
+    def __post_init__(self):
+        if self.edge not in ("rising", "falling"):
+            raise ValueError(f"a waveform edge is rising or falling, not {self.edge!r}")
+        if tuple(self.columns) != COLUMNS or tuple(self.v_fixture) != COLUMNS:
+            raise ValueError(f"waveform columns and V_fixture must be {COLUMNS}")
+        for column, values in self.columns.items():
+            if len(values) != len(self.time):
+                raise ValueError(f"{self.edge} waveform {column}: {len(values)} values for {len(self.time)} times")
+        if any(b <= a for a, b in zip(self.time, self.time[1:])):
+            raise ValueError(f"{self.edge} waveform: times are not strictly ascending")
+
+
 @dataclass
 class IbisModel:
     """One pad as one [Model], with what its [Component] needs."""
@@ -102,6 +127,7 @@ class IbisModel:
     rref: float = 50.0
     cref: float = 0.0
     notes: list[str] = field(default_factory=list)
+    waveforms: list[Waveform] = field(default_factory=list)  # rising ones first, then falling
 
     @property
     def has_enable(self) -> bool:
