@@ -25,7 +25,7 @@ test: venv
 
 # CI never writes ibis/: signoff's [[rebuilt]] compares the committed ibis/ with this fresh build/release/.
 release-build: venv
-	$(PY) -m koibis build --variants full-partition --jobs $(JOBS)
+	$(PY) -m koibis build --chosen --jobs $(JOBS)
 	$(PY) -m koibis release
 
 signoff: release-build

@@ -39,7 +39,9 @@ def plan_runs(pad: Pad, corner, grid, netlist: Path, standin: Path, build: Path)
     folder = build / "runs" / pad.name / corner.column
     runs = [sweeps.dc_run(pad, corner, state, axis, grid, netlist, folder) for state, axis in variants.sweep_plan(pad)]
     if pad.has_c2p:
-        runs += [sweeps.ramp_run(pad, corner, edge, netlist, standin, folder) for edge in ("rise", "fall")]
+        # Each edge into 50 ohm to GND and to Vcc: the [Ramp] takes one of each, the V-t waveforms all four.
+        runs += [sweeps.ramp_run(pad, corner, edge, netlist, standin, folder, terminal=terminal)
+                 for edge in ("rise", "fall") for terminal in ("gnd", "vcc")]
     runs += [sweeps.ccomp_run(pad, corner, state, netlist, folder) for state in sweeps.ccomp_states(pad)]
     return runs
 
@@ -63,7 +65,11 @@ def read_results(pad: Pad, corner, grid, results: list[runner.Result]) -> varian
                                              lambda r, s=state, a=axis: sweeps.parse_dc(r, s, a, grid, corner.vcc))
     if pad.has_c2p:
         for edge in ("rise", "fall"):
-            data.ramp[edge] = attempt(f"ramp_{edge}", lambda r: sweeps.ramp_entry(*sweeps.read_wave(r, stop)))
+            for terminal in ("gnd", "vcc"):
+                data.waves[(edge, terminal)] = attempt(sweeps.fixture_name(edge, terminal),
+                                                       lambda r: sweeps.read_wave(r, stop))
+            wave = data.waves[(edge, sweeps.RAMP_TERMINAL[edge])]
+            data.ramp[edge] = None if wave is None else attempt(f"ramp_{edge}", lambda r, w=wave: sweeps.ramp_entry(*w))
     states = sweeps.ccomp_states(pad)
     values = [attempt(f"ccomp_{state}", sweeps.read_ccomp) for state in states]
     # Output pads: C_comp is the mean of the low and high states; every variant uses the same C_comp.

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from . import build, ibis_read, judge, kit, release, report, runner, study, sweeps, variants
-from .pads import PADS
+from .pads import PADS, STUDY_PADS
 
 
 def _names(text: str | None, known, what: str) -> list[str]:
@@ -36,13 +36,14 @@ def main(argv=None) -> int:
         sub = commands.add_parser(name, help=about)
         sub.add_argument("--pads", help="comma-separated pads (default: the cell list of signoff/koibis.toml)")
         sub.add_argument("--variants", help=f"comma-separated variants (default: all: {', '.join(variants.VARIANTS)})")
+        sub.add_argument("--chosen", action="store_true", help="only the variant that signoff/method names")
         sub.add_argument("--jobs", type=_jobs, default=os.cpu_count() or 1, help="ngspice runs at once")
         sub.add_argument("--build", type=Path, default=Path("build"))
     sub = commands.add_parser("release", help="copy the chosen method's files to build/release/ (and ibis/)")
     sub.add_argument("--build", type=Path, default=Path("build"))
     sub.add_argument("--update", action="store_true", help="also replace ibis/*.ibs, the committed released set")
     sub = commands.add_parser("judge", help="a signoff bench: koibis judge tables")
-    sub.add_argument("bench", choices=["tables"])
+    sub.add_argument("bench", choices=["tables", "playback"])
     sub = commands.add_parser("report", help="write reports/ from the last study's results")
     sub.add_argument("--build", type=Path, default=Path("build"))
     args = parser.parse_args(argv)
@@ -58,9 +59,14 @@ def main(argv=None) -> int:
         if args.command == "report":
             report.write_reports(root, args.build)
             return 0
-        pads = _names(args.pads, release.cell_list(root / release.CONFIG) if args.pads is None else PADS,
-                      "pads")
-        chosen = _names(args.variants, variants.VARIANTS, "variants")
+        if args.command == "build":
+            default_pads = release.cell_list(root / release.CONFIG)
+        else:
+            default_pads = STUDY_PADS
+        pads = _names(args.pads, default_pads if args.pads is None else PADS, "pads")
+        if args.chosen and args.variants:
+            raise SystemExit("koibis: --chosen and --variants exclude each other")
+        chosen = [release.chosen_method(root)] if args.chosen else _names(args.variants, variants.VARIANTS, "variants")
         if args.command == "build":
             result = build.build(pads, chosen, args.build, args.jobs, release.COMMAND)
             return _summary(result)

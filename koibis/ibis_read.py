@@ -11,7 +11,15 @@ vmeas, vref, vinl, vinh, liberty) instead of a Corner. vmeas and vref are None f
 None for Output and 3-state; liberty comes from the "Corners: " note. For an Input model rref and cref are None:
 the file holds none. The "Variant: " note gives IbisModel.variant; the "Corners: " and "Command: " notes are the
 writer's own and stay out of IbisModel.notes, so render(read(path), command) with the command of the file gives
-back its bytes (tests/test_ibis_io.py holds this for an I/O, an Output and an Input model).
+back its bytes (tests/test_ibis_io.py holds this for an I/O model with and without waveforms, an Output and an
+Input model).
+
+[Rising Waveform] and [Falling Waveform] may repeat. They come after [Ramp] and last in the [Model], all rising
+ones before all falling ones, as ibis_write writes them; IbisModel.waveforms keeps their file order. Each needs
+R_fixture, V_fixture, V_fixture_min and V_fixture_max before its rows; any other subparameter (C_fixture,
+L_fixture, R_dut, L_dut, C_dut) is refused. Rows start at time 0, ascend, have a number in every typ cell, and a
+min or max column is all numbers or all NA. A V-t table has 2 to 150 rows and a model at most 100 of them: the
+caps are koibis's own, as in ibis_write.
 
 Numbers are IBIS numbers: E notation or one scale letter (T G M k m u n p f), then optionally the unit of the
 field (V, A, F, H, s, ohm). "1.5m" is 1.5e-3, "3.3V" is 3.3, "1e-3m" is an error.
@@ -24,11 +32,14 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from koibis.model import COLUMNS, TABLE_ORDER, IbisModel, IVTable, Ramp, RampEntry
+from koibis.model import COLUMNS, TABLE_ORDER, IbisModel, IVTable, Ramp, RampEntry, Waveform
 
 MODEL_TYPES = ("Input", "Output", "3-state", "I/O")
 MAX_LINE = 120
 MAX_ROWS = 100
+MAX_WAVE_ROWS = 150  # koibis's own cap, as in ibis_write
+MAX_WAVEFORMS = 100  # koibis's own cap, rising and falling together
+WAVEFORMS = {"Rising Waveform": "rising", "Falling Waveform": "falling"}
 
 # Each keyword with its section: 0 file header, 1 [Component], 2 [Model], 3 [End].
 SECTIONS = {
@@ -48,6 +59,7 @@ SECTIONS = {
     "Voltage Range": 2,
     **{name: 2 for name in TABLE_ORDER},
     "Ramp": 2,
+    **{name: 2 for name in WAVEFORMS},
     "End": 3,
 }
 SECTION_OPENERS = {0: "IBIS Ver", 1: "Component", 2: "Model", 3: "End"}
@@ -75,6 +87,8 @@ WORDS = {"Model_type": MODEL_TYPES, "Polarity": ("Non-Inverting",), "Enable": ("
 SPEC = ("Vinl", "Vinh", "Vmeas", "Vref")
 PACKAGE = {"R_pkg": "ohm", "L_pkg": "H", "C_pkg": "F"}
 PIN_COLUMNS = ["signal_name", "model_name", "R_pin", "L_pin", "C_pin"]
+# Waveform subparameters, with their units, in the order ibis_write writes them.
+FIXTURE = {"R_fixture": "ohm", "V_fixture": "V", "V_fixture_min": "V", "V_fixture_max": "V"}
 
 
 class IbisError(ValueError):
@@ -165,6 +179,7 @@ class _Reader:
         self.pins: list[tuple[int, str, str]] = []
         self.corner_note = None
         self.ramp = None
+        self.waveforms: list[tuple[int, Waveform]] = []
 
     def fail(self, line: int, message: str):
         raise IbisError(f"{self.source}:{line}: {message}")
@@ -190,16 +205,19 @@ class _Reader:
         section = 0
         for block in blocks:
             first = self.blocks.get(block.keyword)
-            if first is not None:
+            if first is not None and block.keyword not in WAVEFORMS:
                 self.fail(block.line, f"a second [{block.keyword}]; the first is on line {first.line}")
             rank = SECTIONS[block.keyword]
+            if self.waveforms and rank == 2 and block.keyword not in WAVEFORMS:
+                self.fail(block.line, f"[{block.keyword}] after the waveform on line {self.waveforms[0][0]}: "
+                          "waveforms come last in a [Model]")
             if rank < section:
                 self.fail(block.line, f"[{block.keyword}] out of place: IBIS order is header, [Component], [Model]")
             for missing in range(section + 1, rank + 1):
                 if block.keyword != SECTION_OPENERS[missing]:
                     self.fail(block.line, f"no [{SECTION_OPENERS[missing]}] before [{block.keyword}]")
             section = rank
-            self.blocks[block.keyword] = block
+            self.blocks.setdefault(block.keyword, block)
             getattr(self, "do_" + block.keyword.lower().replace(" ", "_"))(block)
         end = self.blocks["End"].line
         for keyword in REQUIRED:
@@ -518,6 +536,78 @@ class _Reader:
             self.fail(line, f"ramp entry {text!r}: dv and dt must be above zero")
         return RampEntry(dv=dv, dt=dt)
 
+    def do_waveform(self, block):
+        self.no_rest(block)
+        keyword, edge = block.keyword, WAVEFORMS[block.keyword]
+        if self.model_type == "Input":
+            self.fail(block.line, f"[{keyword}] on an Input model")
+        if self.ramp is None:
+            self.fail(block.line, f"[{keyword}] before [Ramp]: IBIS puts the waveforms after [Ramp]")
+        if len(self.waveforms) == MAX_WAVEFORMS:
+            self.fail(block.line, f"waveform {MAX_WAVEFORMS + 1}: koibis's own cap is {MAX_WAVEFORMS} a model")
+        falling = next((line for line, waveform in self.waveforms if waveform.edge == "falling"), None)
+        if edge == "rising" and falling is not None:
+            self.fail(block.line, f"[{keyword}] after the [Falling Waveform] on line {falling}: rising ones come first")
+        fixture: dict[str, tuple[int, float]] = {}
+        times, columns = [], {column: [] for column in COLUMNS}
+        rows = 0
+        for number, line in block.body:
+            text = line.strip()
+            name = re.split(r"[\s=]", text, maxsplit=1)[0]
+            # A time is a number; a word is a subparameter.
+            if name[0].isalpha() and name != "NA":
+                if name not in FIXTURE:
+                    self.fail(number, f"unknown subparameter {name!r} in [{keyword}]")
+                match = re.fullmatch(rf"{name}\s*=\s*(\S+)", text)
+                if match is None:
+                    self.fail(number, f"{name} wants '{name} = <value>'")
+                if name in fixture:
+                    self.fail(number, f"a second {name} (the first is on line {fixture[name][0]})")
+                if rows:
+                    self.fail(number, f"{name} after the rows of [{keyword}]: the fixture comes first")
+                fixture[name] = (number, self.number(number, match.group(1), FIXTURE[name]))
+                continue
+            rows += 1
+            if rows > MAX_WAVE_ROWS:
+                self.fail(number, f"[{keyword}] has over {MAX_WAVE_ROWS} rows, koibis's own cap for a V-t table")
+            tokens = text.split()
+            if len(tokens) != 4:
+                self.fail(number, f"a row of {len(tokens)} columns, want time, typ, min and max")
+            time = self.number(number, tokens[0], "s")
+            if not times and time != 0.0:
+                self.fail(number, f"first time {tokens[0]}: a waveform starts at time 0")
+            if times and time <= times[-1]:
+                self.fail(number, f"time {tokens[0]} not above the row before: times must ascend")
+            if tokens[1] == "NA":
+                self.fail(number, f"NA in typ of [{keyword}]: IBIS needs every typ value")
+            times.append(time)
+            for column, token in zip(COLUMNS, tokens[1:]):
+                columns[column].append((number, self.number(number, token, "V", na=True)))
+        for name in FIXTURE:
+            if name not in fixture:
+                self.fail(block.line, f"[{keyword}] has no {name}")
+        line_r, r_fixture = fixture["R_fixture"]
+        if not r_fixture > 0:
+            self.fail(line_r, f"R_fixture {r_fixture!r}: a fixture resistance is above zero")
+        if rows < 2:
+            self.fail(block.line, f"[{keyword}] has {rows} row(s): a V-t table needs at least two")
+        for column in ("min", "max"):
+            first_na = columns[column][0][1] is None
+            for number, value in columns[column]:
+                if (value is None) != first_na:
+                    self.fail(number, f"{column} is NA in some rows of [{keyword}] only: want all numbers or all NA")
+        waveform = Waveform(
+            edge=edge,
+            r_fixture=r_fixture,
+            v_fixture={"typ": fixture["V_fixture"][1], "min": fixture["V_fixture_min"][1],
+                       "max": fixture["V_fixture_max"][1]},
+            time=tuple(times),
+            columns={column: tuple(value for _, value in values) for column, values in columns.items()},
+        )
+        self.waveforms.append((block.line, waveform))
+
+    do_rising_waveform = do_falling_waveform = do_waveform
+
     def do_end(self, block):
         pass
 
@@ -567,4 +657,5 @@ class _Reader:
             rref=params.get("Rref"),
             cref=params.get("Cref"),
             notes=self.notes,
+            waveforms=[waveform for _, waveform in self.waveforms],
         )

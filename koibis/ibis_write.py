@@ -9,6 +9,11 @@ koibis.ibis_read would refuse, rather than write a file that one of them turns a
 [Notes] lines: each note starts at column 18; a note too long for one line goes on at column 20. The reader joins
 the deeper lines back onto their note. The last three notes are the writer's own: "Variant: ", "Corners: " and
 "Command: ".
+
+[Rising Waveform] and [Falling Waveform] follow [Ramp]: all rising ones first, then all falling ones, each edge in
+the order of IbisModel.waveforms. Each holds R_fixture, V_fixture (typ), V_fixture_min and V_fixture_max, then
+"time V(typ) V(min) V(max)" rows. Nothing else of the fixture is written: koibis models have no C_fixture,
+L_fixture or DUT parts.
 """
 
 from __future__ import annotations
@@ -19,7 +24,7 @@ import re
 import textwrap
 from pathlib import Path
 
-from koibis.model import COLUMNS, TABLE_ORDER, IbisModel
+from koibis.model import COLUMNS, TABLE_ORDER, IbisModel, Waveform
 
 IBIS_VER = "5.0"
 FILE_REV = "0.1"
@@ -34,6 +39,10 @@ OWN_NOTES = ("Variant: ", "Corners: ", "Command: ")
 MAX_LINE = 120  # IBIS line length limit
 MAX_ROWS = 100  # IBIS limit for the rows of an I-V table
 MAX_NAME = 40  # IBIS limit for a [Model] name and for a file base name
+# koibis's own caps for V-t tables, not IBIS limits.
+MAX_WAVE_ROWS = 150
+MAX_WAVEFORMS = 100  # rising and falling together
+WAVE_KEYWORDS = {"rising": "Rising Waveform", "falling": "Falling Waveform"}
 
 KEY_WIDTH = 17  # keyword and subparameter column
 RANGE_WIDTH = 22  # [Temperature Range] and [Voltage Range] are longer than KEY_WIDTH
@@ -133,6 +142,10 @@ def _check_model(model: IbisModel, command: str) -> None:
     for name in set(names):
         if names.count(name) > 1:
             raise ValueError(f"{pad}: [{name}] appears {names.count(name)} times")
+    if model.waveforms and model.model_type == "Input":
+        raise ValueError(f"{pad}: an Input model has no [Rising Waveform] or [Falling Waveform]")
+    if model.waveforms and model.ramp is None:
+        raise ValueError(f"{pad}: waveforms without [Ramp]; IBIS puts them after the [Ramp] of a driver")
     if model.model_type == "Input":
         for name in ("Pulldown", "Pullup"):
             if name in names:
@@ -149,6 +162,7 @@ def _check_model(model: IbisModel, command: str) -> None:
         _check_table(pad, table)
     if model.ramp is not None:
         _check_ramp(pad, model.ramp)
+    _check_waveforms(model)
 
     _check_text(pad, "variant", model.variant)
     _check_text(pad, "command", command)
@@ -193,6 +207,44 @@ def _check_ramp(pad: str, ramp) -> None:
     _value(ramp.r_load, f"{pad} [Ramp] R_load")
     if not ramp.r_load > 0:
         raise ValueError(f"{pad} [Ramp]: R_load {ramp.r_load!r} must be > 0")
+
+
+def _check_waveforms(model: IbisModel) -> None:
+    pad = model.pad
+    if len(model.waveforms) > MAX_WAVEFORMS:
+        raise ValueError(f"{pad}: {len(model.waveforms)} waveforms; koibis's own cap is {MAX_WAVEFORMS} a model")
+    for index, waveform in enumerate(model.waveforms, 1):
+        if not isinstance(waveform, Waveform):
+            raise ValueError(f"{pad}: waveform {index} is a {type(waveform).__name__}, not a Waveform")
+        _check_waveform(f"{pad} waveform {index} [{WAVE_KEYWORDS[waveform.edge]}]", waveform)
+
+
+def _check_waveform(where: str, waveform: Waveform) -> None:
+    _value(waveform.r_fixture, f"{where} R_fixture")
+    if not waveform.r_fixture > 0:
+        raise ValueError(f"{where}: R_fixture {waveform.r_fixture!r} must be > 0")
+    for column in COLUMNS:
+        _value(waveform.v_fixture[column], f"{where} V_fixture {column}")
+    rows = len(waveform.time)
+    if rows < 2:
+        raise ValueError(f"{where}: {rows} row(s); a V-t table needs at least two")
+    if rows > MAX_WAVE_ROWS:
+        raise ValueError(f"{where}: {rows} rows; koibis's own cap for a V-t table is {MAX_WAVE_ROWS}")
+    for row, time in enumerate(waveform.time, 1):
+        _value(time, f"{where} row {row} time")
+    if waveform.time[0] != 0.0:
+        raise ValueError(f"{where}: the first time is {waveform.time[0]!r}; a waveform starts at time 0")
+    for row, value in enumerate(waveform.columns["typ"], 1):
+        if value is None:
+            raise ValueError(f"{where}: typ is NA in row {row}; IBIS needs every typ value")
+    # koibis's own rule, stricter than IBIS: a min or max column is all numbers or all NA.
+    for column in ("min", "max"):
+        values = waveform.columns[column]
+        if any(value is None for value in values) and not all(value is None for value in values):
+            row = next(row for row, value in enumerate(values, 1) if value is None)
+            raise ValueError(f"{where}: {column} is NA in row {row} but not in every row; want all numbers or all NA")
+        for row, value in enumerate(values, 1):
+            _na(value, f"{where} row {row} {column}")
 
 
 def _check_text(pad: str, what: str, text: str) -> None:
@@ -325,6 +377,8 @@ def _model(model: IbisModel) -> list[str]:
 
     if model.ramp is not None:
         lines += _ramp(model.ramp)
+    for edge in WAVE_KEYWORDS:
+        lines += [line for waveform in model.waveforms if waveform.edge == edge for line in _waveform(waveform)]
     return lines
 
 
@@ -346,3 +400,18 @@ def _ramp(ramp) -> list[str]:
         _cells(["dV/dt_f"] + [entry(ramp.fall[column]) for column in COLUMNS], widths),
         f"R_load = {format_number(ramp.r_load)}",
     ]
+
+
+def _waveform(waveform: Waveform) -> list[str]:
+    v_fixture = waveform.v_fixture
+    lines = [
+        f"[{WAVE_KEYWORDS[waveform.edge]}]",
+        f"R_fixture = {format_number(waveform.r_fixture)}",
+        f"V_fixture = {format_number(v_fixture['typ'])}",
+        f"V_fixture_min = {format_number(v_fixture['min'])}",
+        f"V_fixture_max = {format_number(v_fixture['max'])}",
+        _column_header("time", [f"V({column})" for column in COLUMNS]),
+    ]
+    for row, time in enumerate(waveform.time):
+        lines.append(_column_row(format_number(time), [format_number(waveform.columns[c][row]) for c in COLUMNS]))
+    return lines

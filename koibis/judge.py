@@ -28,7 +28,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ibis_read, kit, release, runner, sweeps, tables
+from . import ibis_read, kit, playback, release, runner, sweeps, tables
 from .model import VCC_RELATIVE
 from .pads import pad as pad_named
 
@@ -246,7 +246,9 @@ def worst(findings, kind: str) -> Finding | None:
     return chosen
 
 
-def tables_bench(root: Path, env, jobs: int, stream=sys.stdout) -> dict[str, float]:
+def _setup(root: Path, env, stream):
+    """What both benches start from: signoff's corner, the netlist (deduplicated), the header, the stand-in, and
+    the released models to judge at this corner."""
     corner = corner_from_env(env)
     netlist_text = Path(env["SIGNOFF_NETLIST"]).read_text()
     header = Path(env["SIGNOFF_HEADER"])
@@ -266,17 +268,22 @@ def tables_bench(root: Path, env, jobs: int, stream=sys.stdout) -> dict[str, flo
             continue
         check_ranges(model, corner, path)
         release.refuse_na(model, path, left_out)
+        if model.pad not in netlist_text:
+            raise JudgeError(f"$SIGNOFF_NETLIST does not hold {model.pad}; list it in the bench's cell list")
         judged.append((path, model))
     if not judged:
         raise JudgeError(f"no released model to judge at {corner.column}: ibis/ holds "
                          f"{len(models)} file(s), all left out at this corner" if models else
                          "no released model to judge: ibis/ holds no .ibs file")
-    findings = judge_tables(judged, corner, netlist, f".include {header}", standin, work, jobs, netlist_text)
+    return corner, judged, netlist, f".include {header}", standin, work
+
+
+def _report(findings, figures_of, stream) -> dict[str, float]:
     for finding in findings:
         print(f"{finding.kind} {finding.pad} {finding.column} {finding.what}: {finding.error:.3f} %, {finding.where}",
               file=stream)
     figures = {}
-    for kind, figure in (("current", "current_err_pct"), ("ramp", "ramp_err_pct")):
+    for kind, figure in figures_of:
         found = worst(findings, kind)
         if found is not None:
             figures[figure] = found.error
@@ -284,16 +291,146 @@ def tables_bench(root: Path, env, jobs: int, stream=sys.stdout) -> dict[str, flo
     return figures
 
 
+def tables_bench(root: Path, env, jobs: int, stream=sys.stdout) -> dict[str, float]:
+    corner, judged, netlist, models_line, standin, work = _setup(root, env, stream)
+    findings = judge_tables(judged, corner, netlist, models_line, standin, work, jobs)
+    return _report(findings, (("current", "current_err_pct"), ("ramp", "ramp_err_pct")), stream)
+
+
+PLAYBACK_FIGURES = (("delay", "delay_err_pct"), ("edge", "edge_err_pct"), ("edge_r", "edge_r_err_pct"),
+                    ("level", "level_err_pct"), ("overshoot", "overshoot_err_pct"))
+
+
+def on_resistance(pad, corner, netlist: Path, models_line: str, work: Path) -> float:
+    """(Vcc/2) / |I| of the weaker of the enabled low and high states, the pad held at Vcc/2 (signoff/loads.toml)."""
+    currents = []
+    for state in ("low", "high"):
+        run = sweeps.op_points_run(pad, corner, state, [corner.vcc / 2], netlist, work / f"r_on_{state}",
+                                   f"{pad.name}/{corner.column}/r_on_{state}", models_line)
+        result = runner.execute(run)
+        if not result.ok:
+            raise JudgeError(f"{run.name}: {result.failure}")
+        currents.append(abs(sweeps.read_op_points(result, [corner.vcc / 2])[0]))
+    if min(currents) <= 0:
+        raise JudgeError(f"{pad.name} {corner.column}: no current at Vcc/2, so no on-resistance")
+    return corner.vcc / 2 / min(currents)
+
+
+def judge_playback(judged, corner, netlist: Path, models_line: str, standin: Path, work: Path, jobs: int,
+                   loads_path: Path, speed: dict | None = None, unplayable: list | None = None) -> list[Finding]:
+    """Every model on every unseen load of its kind and the reference load, both edges, against the netlist.
+
+    The netlist runs once per pad, load and edge, whatever the number of models of that pad. speed, where given,
+    gets (netlist core-s, playback core-s) per (pad, variant) summed over the loads, for the ratio of section 13.
+    A model that cannot be played back, or whose edge cannot be measured, is an error; the study passes a list as
+    unplayable to collect those models by name instead, since a broken variant is one of its findings.
+    """
+    entries = playback.read_loads(loads_path)
+    by_pad: dict[str, list] = {}
+    for path, model in judged:
+        by_pad.setdefault(model.pad, []).append(model)
+    runs, plans = [], []
+    for pad_name, models in by_pad.items():
+        pad = pad_named(pad_name)
+        if not pad.has_c2p:
+            raise JudgeError(f"{pad_name}: receiver playback (driven-through-r loads) is not built yet")
+        folder = work / pad_name
+        r_on = on_resistance(pad, corner, netlist, models_line, folder)
+        loads = playback.driver_loads(entries, r_on)
+        for model in models:
+            playback.refuse_seen_loads(loads, model)
+        rref = {model.rref for model in models}
+        if len(rref) != 1:
+            raise JudgeError(f"{pad_name}: the models give Rref {sorted(rref)}; one reference load is needed")
+        reference = playback.Load("reference", "reference", r=rref.pop())
+        for load in [reference, *loads]:
+            step_stop = playback.window(pad, load, r_on)
+            for edge in ("rise", "fall"):
+                key = (pad_name, load.name, edge)
+                name = f"{pad_name}/{corner.column}/netlist_{load.name}_{edge}"
+                runs.append(playback.netlist_run(pad, corner, load, edge, netlist, standin, folder / name.rsplit("/", 1)[1],
+                                                 name, models_line, step_stop))
+                plans.append(("netlist", key, None, name, step_stop))
+                for model in models:
+                    name = f"{pad_name}/{model.variant}/{corner.column}/playback_{load.name}_{edge}"
+                    try:
+                        runs.append(playback.model_run(model, corner.column, load, edge,
+                                                       work / model.variant / pad_name / f"{load.name}_{edge}", name,
+                                                       step_stop))
+                    except playback.PlaybackError as error:
+                        if unplayable is None:
+                            raise
+                        unplayable.append((model.variant, pad_name, corner.column, f"{load.name} {edge}", str(error)))
+                        continue
+                    plans.append(("model", key, model, name, step_stop))
+        for load in loads:
+            plans.append(("kind", (pad_name, load.name), load, None, None))
+    results = {result.run.name: result for result in runner.Pool(jobs=jobs, stream=sys.stderr).run(runs, "playback")}
+    failed = [f"{name}: {result.failure}" for name, result in results.items() if not result.ok
+              and (unplayable is None or "/netlist_" in name)]
+    if failed:
+        raise JudgeError("runs failed: " + "; ".join(failed))
+    edges, kinds, seconds = {}, {}, {}
+    for what, key, item, name, step_stop in plans:
+        if what == "kind":
+            kinds[key] = item.kind
+            continue
+        model = item
+        vmeas = (model.corners[corner.column].vmeas if model is not None else
+                 by_pad[key[0]][0].corners[corner.column].vmeas)
+        try:
+            edges[(what, key, None if model is None else model.variant)] = playback.read_edge(results[name],
+                                                                                              step_stop[1], vmeas)
+        except (runner.RunFailed, sweeps.MeasureError) as error:
+            if unplayable is None or model is None:
+                raise
+            unplayable.append((model.variant, key[0], corner.column, f"{key[1]} {key[2]}", str(error)))
+        if speed is not None:
+            label = "netlist" if model is None else model.variant
+            seconds[(key[0], label)] = seconds.get((key[0], label), 0.0) + results[name].seconds
+    findings = []
+    for pad_name, models in by_pad.items():
+        for model in models:
+            if speed is not None and (pad_name, model.variant) in seconds:
+                speed[(pad_name, model.variant)] = (seconds[(pad_name, "netlist")], seconds[(pad_name, model.variant)])
+            for (pad_key, load_name), kind in sorted(kinds.items()):
+                if pad_key != pad_name:
+                    continue
+                for edge in ("rise", "fall"):
+                    net = edges[("netlist", (pad_name, load_name, edge), None)]
+                    net_ref = edges[("netlist", (pad_name, "reference", edge), None)]
+                    played = edges.get(("model", (pad_name, load_name, edge), model.variant))
+                    played_ref = edges.get(("model", (pad_name, "reference", edge), model.variant))
+                    if played is None or played_ref is None:
+                        continue  # listed in unplayable
+                    errors = playback.compare(net, net_ref, played, played_ref, model.corners[corner.column].vcc)
+                    edge_kind = "edge_r" if kind in ("r-to-ground", "r-to-supply") else "edge"
+                    where = f"{load_name} {edge}"
+                    detail = (f"netlist delay {net.delay * 1e12:.1f} ps, 20-80 {net.t20_80 * 1e12:.1f} ps; "
+                              f"model delay {played.delay * 1e12:.1f} ps, 20-80 {played.t20_80 * 1e12:.1f} ps")
+                    for figure, value in (("delay", errors.delay_pct), (edge_kind, errors.edge_pct),
+                                          ("level", errors.level_pct), ("overshoot", errors.overshoot_pct)):
+                        findings.append(Finding(figure, pad_name, corner.column, where, value, detail, model.variant))
+    return findings
+
+
+def playback_bench(root: Path, env, jobs: int, stream=sys.stdout) -> dict[str, float]:
+    corner, judged, netlist, models_line, standin, work = _setup(root, env, stream)
+    findings = judge_playback(judged, corner, netlist, models_line, standin, work, jobs, root / playback.LOADS)
+    return _report(findings, PLAYBACK_FIGURES, stream)
+
+
 def main(argv) -> int:
-    if argv != ["tables"]:
-        print("usage: koibis judge tables   (run by signoff as a [[bench]] command)", file=sys.stderr)
+    benches = {"tables": tables_bench, "playback": playback_bench}
+    if len(argv) != 1 or argv[0] not in benches:
+        print("usage: koibis judge tables|playback   (run by signoff as a [[bench]] command)", file=sys.stderr)
         return 2
     root = Path.cwd()
     jobs = int(os.environ.get("KOIBIS_JUDGE_JOBS", "2"))
     try:
-        figures = tables_bench(root, os.environ, jobs)
+        figures = benches[argv[0]](root, os.environ, jobs)
     except (JudgeError, runner.RunFailed, sweeps.MeasureError, ibis_read.IbisError, release.ReleaseError,
-            OSError) as error:
+            playback.PlaybackError, OSError) as error:
         print(f"judge failed: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -71,3 +71,7 @@ def pad(name: str) -> Pad:
         return PADS[name]
     except KeyError:
         raise ValueError(f"unknown pad {name!r}; the pads are {', '.join(PADS)}") from None
+
+
+# The pads the study builds and judges so far; the released ones are the cell list of signoff/koibis.toml.
+STUDY_PADS = ("sg13g2_IOPadOut16mA", "sg13g2_IOPadInOut4mA")

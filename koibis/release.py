@@ -5,7 +5,8 @@ NA in that corner's columns; no other verdict is applied, so a planted fault's r
 the judge reads. Any other NA (a failed min or max run) stops the release: such a pair is either fixed or listed
 in signoff/left-out, never shipped silently.
 
-The release is written to build/release/. ibis/ is updated only with --update, which developers and the faults'
+The chosen method is the one that signoff/method names; `koibis study` writes that file. The release is written to
+build/release/. ibis/ is updated only with --update, which developers and the faults'
 builds use; CI never does, so [[rebuilt]] compares the committed ibis/ with a fresh build/release/.
 """
 
@@ -20,9 +21,10 @@ from pathlib import Path
 from . import ibis_read, ibis_write
 from .model import COLUMNS, Ramp
 from .pads import PADS
-from .variants import CHOSEN
+from .variants import VARIANTS
 
 LEFT_OUT = "signoff/left-out"
+METHOD = "signoff/method"
 CONFIG = "signoff/koibis.toml"
 RELEASED = "ibis"
 # The command named in every file's [Notes]: fixed, so a rebuild in CI gives the committed bytes.
@@ -43,6 +45,27 @@ def cell_list(config: Path) -> list[str]:
     if not isinstance(cells, list) or not all(isinstance(cell, str) for cell in cells):
         raise ReleaseError(f"{config}: [library] cells is not a list of pad names")
     return cells
+
+
+def chosen_method(root: Path) -> str:
+    """The variant that `koibis study` chose (signoff/method, first word of its first line that is no comment)."""
+    path = Path(root) / METHOD
+    if not path.is_file():
+        raise ReleaseError(f"{path} is missing: `make study` writes it with the chosen method")
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        text = line.split("#", 1)[0].strip()
+        if text:
+            name = text.split()[0]
+            if name not in VARIANTS:
+                raise ReleaseError(f"{path}:{number}: {name} is not a variant of koibis")
+            return name
+    raise ReleaseError(f"{path} names no method")
+
+
+def write_method(root: Path, name: str, why: str) -> None:
+    (Path(root) / METHOD).write_text(
+        "# koibis: the chosen method, written by `koibis study` (koibis/study.py); `koibis release` copies its files.\n"
+        f"{name}\n# {why}\n")
 
 
 def read_left_out(path: Path) -> dict[tuple[str, str], str]:
@@ -102,6 +125,7 @@ def with_na(model, columns):
 def release(root: Path, build: Path, update: bool) -> list[Path]:
     root, build = Path(root), Path(build)
     pads = cell_list(root / CONFIG)
+    method = chosen_method(root)
     left_out = read_left_out(root / LEFT_OUT)
     strays = sorted({pad for pad, _ in left_out} - set(pads))
     if strays:
@@ -115,7 +139,7 @@ def release(root: Path, build: Path, update: bool) -> list[Path]:
     written = []
     for pad in pads:
         name = ibis_write.file_name(pad)
-        source = build / "ibis" / CHOSEN / name
+        source = build / "ibis" / method / name
         if not source.is_file():
             raise ReleaseError(f"{source} is missing: run koibis build for {pad} first")
         model = ibis_read.read(source)

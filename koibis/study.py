@@ -8,12 +8,13 @@ koibis.report turns them into reports/.
 from __future__ import annotations
 
 import json
+import math
 import subprocess
 import sys
 import time
 from pathlib import Path
 
-from . import build, ibis_read, judge, kit, release, report, runner, sweeps, tables
+from . import build, ibis_read, judge, kit, playback, release, report, runner, sweeps, tables, variants
 from .pads import pad as pad_named
 from .model import VCC_RELATIVE
 
@@ -30,6 +31,49 @@ def ngspice_version() -> str:
     return "ngspice (version not printed)"
 
 
+# Spec figure of each kind of finding; edge_r is the stretch row, printed and gating nothing.
+GATED = {"current": "tables.current_err_pct", "ramp": "tables.ramp_err_pct", "delay": "playback.delay_err_pct",
+         "edge": "playback.edge_err_pct", "level": "playback.level_err_pct",
+         "overshoot": "playback.overshoot_err_pct"}
+
+
+def worst_ratios(findings, limits: dict[str, float]) -> dict[tuple[str, str], tuple[float, dict]]:
+    """(variant, pad) -> (worst error / limit over every gated figure and corner, that finding)."""
+    found = {}
+    for finding in findings:
+        figure = GATED.get(finding["kind"])
+        if figure is None:
+            continue
+        ratio = finding["error"] / limits[figure]
+        key = (finding["variant"], finding["pad"])
+        if key not in found or ratio > found[key][0]:
+            found[key] = (ratio, finding)
+    return found
+
+
+def choose_method(findings, limits, candidates, pads) -> tuple[str, str]:
+    """The candidate that meets every bound on the most pads, then with the least worst-case error over all pads.
+
+    Returns (variant, a line that says why, with each candidate's worst figure)."""
+    ratios = worst_ratios(findings, limits)
+    scored = []
+    for variant in candidates:
+        per_pad = [ratios.get((variant, pad)) for pad in pads]
+        if any(entry is None for entry in per_pad):
+            continue
+        met = [pad for pad, (ratio, _) in zip(pads, per_pad) if ratio <= 1.0]
+        worst_ratio, worst_finding = max(per_pad, key=lambda entry: entry[0])
+        scored.append((-len(met), worst_ratio, variant, met, worst_finding))
+    if not scored:
+        raise judge.JudgeError("no candidate method was judged on every pad")
+    scored.sort(key=lambda entry: (entry[0], entry[1]))
+    parts = []
+    for _, worst_ratio, variant, met, found in scored:
+        parts.append(f"{variant} meets every bound on {', '.join(met) or 'no pad'}; its worst is {found['kind']} "
+                     f"{found['error']:.2f} % ({found['pad']} {found['column']} {found['what']})")
+    return scored[0][2], "; ".join(parts)
+
+
 def run(root: Path, pads, variant_names, build_dir: Path, jobs: int, stream=sys.stderr) -> int:
     build_dir = Path(build_dir).resolve()
     started = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
@@ -38,20 +82,37 @@ def run(root: Path, pads, variant_names, build_dir: Path, jobs: int, stream=sys.
         print(f"failed: {failure}", file=stream)
     for line in made.left_out:
         print(f"no model: {line}", file=stream)
-    written = release.release(root, build_dir, update=True)
-    print(f"[release] {len(written)} file(s) to ibis/ and {build_dir / 'release'}", file=stream)
 
     corners = kit.corners()
     work = build_dir / "study" / "judge"
     standin = build_dir / "kit" / "diodes_standin.lib"
-    findings, points = [], {}
+    findings, points, speed, unplayable = [], {}, {}, []
+    judged = [(path, ibis_read.read(path)) for (variant, pad), path in sorted(made.models.items())]
     for column, corner in corners.items():
-        judged = [(path, ibis_read.read(path)) for (variant, pad), path in sorted(made.models.items())]
         models_line = "\n".join([*kit.model_lines(corner.process), f".temp {corner.temp:g}"])
-        samples = {}
+        samples, timing = {}, {}
         findings += judge.judge_tables(judged, corner, kit.netlist_path(), models_line, standin, work / column, jobs,
                                        samples=samples)
+        findings += judge.judge_playback(judged, corner, kit.netlist_path(), models_line, standin,
+                                         work / column / "playback", jobs, root / playback.LOADS, timing, unplayable)
         points.update(_r3_points(judged, column, corner.vcc, samples))
+        for (pad, variant), (netlist_s, model_s) in timing.items():
+            speed[f"{pad} {variant} {column}"] = {"netlist_core_s": netlist_s, "playback_core_s": model_s,
+                                                  "ratio": netlist_s / model_s}
+    rows = [finding.__dict__ for finding in findings]
+    # A model that could not be played back on a load misses every playback figure there.
+    for variant, pad, column, where, why in unplayable:
+        for kind in ("delay", "edge", "level", "overshoot"):
+            rows.append({"kind": kind, "pad": pad, "column": column, "what": where, "error": math.inf,
+                         "where": f"not played back: {why}", "variant": variant})
+    limits = report.spec_limits(root)
+    candidates = [name for name in variants.CANDIDATES if name in variant_names]
+    if candidates:
+        method, why = choose_method(rows, limits, candidates, list(pads))
+        release.write_method(root, method, f"chosen by the study run started {started}: {why}")
+        print(f"[study] chosen method: {method}: {why}", file=stream)
+    written = release.release(root, build_dir, update=True)
+    print(f"[release] {len(written)} file(s) to ibis/ and {build_dir / 'release'}", file=stream)
     standin_effect = standin_difference(pads, corners["typ"], build_dir, jobs)
     results = {
         "standin_difference": standin_effect,
@@ -60,10 +121,15 @@ def run(root: Path, pads, variant_names, build_dir: Path, jobs: int, stream=sys.
         "ngspice": ngspice_version(),
         "pads": list(pads),
         "variants": list(variant_names),
+        "method": release.chosen_method(root),
+        "method_why": why if candidates else "no candidate among the variants studied",
+        "released": [path.name for path in written],
         "failures": made.failures,
         "left_out": made.left_out,
         "characterisation_core_s": {f"{pad} {column}": seconds for (pad, column), seconds in made.seconds.items()},
-        "findings": [finding.__dict__ for finding in findings],
+        "playback_speed": speed,
+        "unplayable": [list(entry) for entry in unplayable],
+        "findings": rows,
         "r3_points": points,
     }
     folder = build_dir / "study"

@@ -1,6 +1,7 @@
 """The characteriser's runs of one pad at one corner, and the measurements read from them.
 
-DC sweeps (dc_iv.sp) on the one voltage grid that serves every corner; the ramp into R_load (ramp.sp); C_comp
+DC sweeps (dc_iv.sp) on the one voltage grid that serves every corner; the edges into R_load and the V-t fixtures
+(load.sp, the pad on a 50 ohm fixture; the plan names it ramp.sp and vt_fixture.sp); C_comp
 from an AC run (ccomp.sp). Every figure comes from a run that passed the run check; a failed run gives none.
 """
 
@@ -13,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from . import kit, runner
+from .measure import MeasureError, crossing, settled_levels  # noqa: F401 (the ramp and the tests read them here)
 from .model import Corner, RampEntry
 from .pads import Pad
 
@@ -26,13 +28,8 @@ T0, T_EDGE = 1e-9, 100e-12  # the ideal core-side edge: 0 to vdd in 100 ps at 1 
 CCOMP_FREQ = 10e6
 # Transient counts of the pad's expected edge: stop time and print step (section 3).
 STOP_EDGES, STEPS_PER_EDGE = 12, 100
-SETTLE_FRACTION, SETTLE_TOLERANCE = 0.1, 1e-3  # the last 10 % of the run moves by under 0.1 % of the swing
 
 _TOLERANCE = 1e-6  # V: how close a swept voltage must be to the one asked for
-
-
-class MeasureError(RuntimeError):
-    """A waveform or sweep does not hold what a figure needs."""
 
 
 def iv_grid(vcc_values) -> tuple[float, ...]:
@@ -188,24 +185,50 @@ def transient_counts(pad: Pad) -> tuple[float, float]:
     return step, stop
 
 
-def ramp_run(pad: Pad, corner: Corner, edge: str, netlist: Path, standin: Path, folder: Path,
+def edge_run(pad: Pad, corner: Corner, edge: str, load: str, netlist: Path, standin: Path, folder: Path, name: str,
              models: str | None = None, step_stop: tuple[float, float] | None = None) -> runner.Run:
-    """Rising: c2p 0 to vdd, R_load to GND. Falling: c2p vdd to 0, R_load to Vcc."""
+    """The pad netlist on a load (load.sp): one core-side edge, enabled where the pad has an enable.
+
+    Rising: c2p 0 to vdd; falling: c2p vdd to 0. load holds the SPICE lines of the load on node pad.
+    """
     if edge not in ("rise", "fall"):
         raise ValueError(f"unknown edge {edge!r}")
     step, stop = step_stop or transient_counts(pad)
     v0, v1 = (0.0, corner.vdd) if edge == "rise" else (corner.vdd, 0.0)
     enable = {"c2p_en": corner.vdd} if pad.has_enable else {}
-    values = common_values(pad, corner, netlist, f"{pad.name} {corner.column} {edge} into {R_LOAD:g} ohm", models)
+    values = common_values(pad, corner, netlist, f"{pad.name} {corner.column} {edge}, {name.rsplit('/', 1)[-1]}", models)
     values |= {
         "STANDIN": standin, "TEDGE": f"{T_EDGE:g}", "T0": f"{T0:g}", "T1": f"{T0 + T_EDGE:g}",
-        "V0": f"{v0:g}", "V1": f"{v1:g}", "VTERM": f"{0.0 if edge == 'rise' else corner.vcc:g}",
-        "RLOAD": f"{R_LOAD:g}", "STEP": f"{step:.6g}", "STOP": f"{stop:.6g}",
-        "CONTROLS": "\n".join(f"v{name} {name} 0 {value:g}" for name, value in enable.items()) or "* no enable pin",
+        "V0": f"{v0:g}", "V1": f"{v1:g}", "LOAD": load, "STEP": f"{step:.6g}", "STOP": f"{stop:.6g}",
+        "CONTROLS": "\n".join(f"v{pin} {pin} 0 {value:g}" for pin, value in enable.items()) or "* no enable pin",
     }
-    deck = runner.render("ramp.sp", values)
-    return runner.Run(f"{pad.name}/{corner.column}/ramp_{edge}", folder / f"ramp_{edge}", deck, ("wave.txt",),
-                      runner.STANDIN_NAMES)
+    return runner.Run(name, folder, runner.render("load.sp", values), ("wave.txt",), runner.STANDIN_NAMES)
+
+
+def fixture_load(v_fixture: float, r_fixture: float) -> str:
+    return f"vterm term 0 {v_fixture:g}\nrload pad term {r_fixture:g}"
+
+
+# The [Ramp]'s R_load: to GND for the rising edge and to Vcc for the falling edge. The V-t waveforms add the
+# other terminal of each edge (the SpiTran notes, VT-1 and VT-2 pages: V_fixture and R_fixture only).
+RAMP_TERMINAL = {"rise": "gnd", "fall": "vcc"}
+
+
+def fixture_name(edge: str, terminal: str) -> str:
+    return f"ramp_{edge}" if RAMP_TERMINAL[edge] == terminal else f"vt_{edge}_{terminal}"
+
+
+def ramp_run(pad: Pad, corner: Corner, edge: str, netlist: Path, standin: Path, folder: Path,
+             models: str | None = None, step_stop: tuple[float, float] | None = None,
+             terminal: str | None = None) -> runner.Run:
+    """The edge into R_fixture = R_load = 50 ohm to GND or to Vcc; by default the [Ramp]'s terminal."""
+    terminal = terminal or RAMP_TERMINAL.get(edge, "gnd")
+    if terminal not in ("gnd", "vcc"):
+        raise ValueError(f"unknown fixture terminal {terminal!r}")
+    label = fixture_name(edge, terminal) if edge in RAMP_TERMINAL else f"ramp_{edge}"
+    load = fixture_load(0.0 if terminal == "gnd" else corner.vcc, R_LOAD)
+    return edge_run(pad, corner, edge, load, netlist, standin, folder / label, f"{pad.name}/{corner.column}/{label}",
+                    models, step_stop)
 
 
 def read_wave(result: runner.Result, stop: float) -> tuple[np.ndarray, np.ndarray]:
@@ -214,32 +237,6 @@ def read_wave(result: runner.Result, stop: float) -> tuple[np.ndarray, np.ndarra
     if time[-1] < stop * (1 - 1e-6):
         raise runner.RunFailed(f"{result.run.name}: the transient ended at {time[-1]:.4g} s, before its stop {stop:.4g} s")
     return time, volts
-
-
-def crossing(time: np.ndarray, volts: np.ndarray, level: float, rising: bool, after: float = 0.0) -> float:
-    """The first time after `after` that the waveform crosses `level` in the given sense, interpolated."""
-    sense = 1.0 if rising else -1.0
-    above = sense * (volts - level) >= 0
-    for index in range(1, len(time)):
-        if time[index] > after and above[index] and not above[index - 1]:
-            t0, t1, v0, v1 = time[index - 1], time[index], volts[index - 1], volts[index]
-            return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
-    raise MeasureError(f"the waveform never crosses {level:.4g} V {'rising' if rising else 'falling'} after {after:.3g} s")
-
-
-def settled_levels(time: np.ndarray, volts: np.ndarray, t_start: float) -> tuple[float, float]:
-    """The level before the stimulus and the settled level at the end; an unsettled end is an error."""
-    before = volts[time <= t_start]
-    if len(before) == 0:
-        raise MeasureError("no point before the stimulus")
-    start_level = float(before[-1])
-    tail = volts[time >= time[-1] * (1 - SETTLE_FRACTION)]
-    end_level = float(volts[-1])
-    swing = abs(end_level - start_level)
-    if swing == 0 or np.max(np.abs(tail - end_level)) > SETTLE_TOLERANCE * swing:
-        raise MeasureError(f"the waveform has not settled: the last {SETTLE_FRACTION:.0%} moves by "
-                           f"{np.max(np.abs(tail - end_level)):.3g} V of a {swing:.3g} V swing")
-    return start_level, end_level
 
 
 def ramp_entry(time: np.ndarray, volts: np.ndarray, t_start: float = T0) -> RampEntry:

@@ -7,6 +7,8 @@
 | direct-2vcc    | below 0 V                 | simulated, clamp kept in                           | dropped |
 | clamps-always  | below 0 V                 | as faq-corrected                                   | written |
 | full-partition | below 0 V and above Vcc   | simulated, less the written clamps as added there  | dropped |
+| vt-waveforms   | as faq-corrected, with V-t waveforms of two fixtures each edge                  | dropped |
+| full-vt        | as full-partition, with the same V-t waveforms                                   | dropped |
 
 "Below 0 V" and "above Vcc" are in each table's own voltage: for the Pullup, table voltage Vcc - Vpad. The FAQ
 (question 6) writes the Pullup's line through "the point at Vcc and the point five points before Vcc in the
@@ -18,10 +20,12 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
+import numpy as np
+
 from . import tables
-from .model import COLUMNS, Corner, IbisModel, IVTable, Ramp, RampEntry
+from .model import COLUMNS, Corner, IbisModel, IVTable, Ramp, RampEntry, Waveform
 from .pads import Pad
-from .sweeps import R_LOAD, Sweep
+from .sweeps import R_LOAD, T0, T_EDGE, Sweep
 
 
 @dataclass(frozen=True)
@@ -30,6 +34,7 @@ class Variant:
     partition_below: bool  # subtract the clamp below 0 V (table voltage)
     above: str  # faq-as-written, line, direct, partition
     clamps_always: bool = False
+    vt: bool = False  # V-t waveforms of two fixtures each edge, beside the [Ramp]
     about: str = ""
 
 
@@ -43,10 +48,13 @@ VARIANTS = {
         Variant("clamps-always", True, "line", clamps_always=True, about="clamp tables written under 1 uA too"),
         Variant("full-partition", True, "partition",
                 about="outside 0..Vcc, the simulated current less the written clamps as an IBIS simulator adds them"),
+        Variant("vt-waveforms", True, "line", vt=True,
+                about="as faq-corrected, with V-t waveforms of 50 ohm fixtures to GND and to Vcc"),
+        Variant("full-vt", True, "partition", vt=True, about="as full-partition, with the same V-t waveforms"),
     )
 }
-# Until playback exists, full-partition is the chosen method (issue 2).
-CHOSEN = "full-partition"
+# The candidates for the released method: the variants that partition on both sides (koibis.study chooses).
+CANDIDATES = ("full-partition", "full-vt")
 
 
 class BuildError(RuntimeError):
@@ -60,6 +68,8 @@ class CornerData:
     corner: Corner
     sweeps: dict[tuple[str, str], Sweep | None] = field(default_factory=dict)  # (state, axis) -> sweep
     ramp: dict[str, RampEntry | None] = field(default_factory=dict)  # rise, fall
+    # (edge, fixture terminal) -> (time, V) of the pad into 50 ohm to gnd or vcc, time from 0 of the run
+    waves: dict[tuple[str, str], tuple | None] = field(default_factory=dict)
     c_comp: float | None = None
     failures: list[str] = field(default_factory=list)
 
@@ -188,11 +198,12 @@ def build_model(pad: Pad, variant: Variant, grid, data: dict[str, CornerData | N
         if rise["typ"] is None or fall["typ"] is None:
             raise BuildError(f"{pad.name}: a typ ramp run failed, so [Ramp] cannot be made")
         ramp = Ramp(R_LOAD, rise, fall)
+    waveforms = vt_waveforms(pad, data) if variant.vt else []
     if data["typ"].c_comp is None:
         raise BuildError(f"{pad.name}: the typ C_comp run failed")
     c_comp = {c: data[c].c_comp for c in COLUMNS}
     return IbisModel(pad=pad.name, model_type=pad.model_type, variant=variant.name, corners=corners, c_comp=c_comp,
-                     tables=model_tables, ramp=ramp, notes=list(notes))
+                     tables=model_tables, ramp=ramp, notes=list(notes), waveforms=waveforms)
 
 
 def _evaluator(voltage, current):
@@ -201,3 +212,53 @@ def _evaluator(voltage, current):
 
 def _column(values, rows: int):
     return tuple([None] * rows) if values is None else tuple(float(value) for value in values)
+
+
+VT_ROWS = 150  # the plan's cap on a V-t table
+_FINE_POINTS = 6000
+
+
+def vt_time_base(waves, rows: int = VT_ROWS) -> np.ndarray:
+    """One time column for the typ, min and max waveforms of one fixture: rows placed evenly along the curves.
+
+    Each wave is (time, V) from the stimulus. The distance between rows counts time and every wave's voltage
+    (each in its own swing), so the rows gather on the edges and thin out where the pad is settled.
+    """
+    end = min(float(time[-1]) for time, _ in waves)
+    fine = np.linspace(0.0, end, _FINE_POINTS)
+    step = np.full(len(fine) - 1, 1.0 / (len(fine) - 1)) ** 2
+    for time, volts in waves:
+        values = np.interp(fine, time, volts)
+        swing = max(float(np.ptp(values)), 1e-12)
+        step = step + (np.diff(values) / swing) ** 2
+    distance = np.concatenate([[0.0], np.cumsum(np.sqrt(step))])
+    wanted = np.linspace(0.0, distance[-1], rows)
+    picked = np.unique(np.searchsorted(distance, wanted).clip(0, len(fine) - 1))
+    if len(picked) < 2:
+        raise BuildError("the V-t waveforms give no time base")
+    return fine[picked]
+
+
+def vt_waveforms(pad: Pad, data) -> list[Waveform]:
+    """Rising and falling waveforms into 50 ohm to GND and to Vcc, time from the stimulus' 50 % point."""
+    stimulus = T0 + T_EDGE / 2
+    waveforms = []
+    for edge, name in (("rise", "rising"), ("fall", "falling")):
+        for terminal in ("gnd", "vcc"):
+            waves = {}
+            for column in COLUMNS:
+                found = data[column].waves.get((edge, terminal)) if data.get(column) is not None else None
+                if found is None:
+                    if column == "typ":
+                        raise BuildError(f"{pad.name}: the typ {edge} run into 50 ohm to {terminal} failed")
+                    continue
+                time, volts = found
+                keep = time >= stimulus
+                waves[column] = (np.concatenate([[0.0], time[keep] - stimulus]),
+                                 np.concatenate([[np.interp(stimulus, time, volts)], volts[keep]]))
+            base = vt_time_base(list(waves.values()))
+            columns = {column: (tuple(float(v) for v in np.interp(base, *waves[column])) if column in waves
+                                else tuple([None] * len(base))) for column in COLUMNS}
+            fixture = {column: (0.0 if terminal == "gnd" else data[column].corner.vcc) for column in COLUMNS}
+            waveforms.append(Waveform(name, R_LOAD, fixture, tuple(float(t) for t in base), columns))
+    return waveforms

@@ -8,7 +8,7 @@ import pytest
 
 from koibis.ibis_read import IbisError, parse, parse_number, read
 from koibis.ibis_write import file_name, format_number, render, write
-from koibis.model import COLUMNS, TABLE_ORDER, Corner, IbisModel, IVTable, Ramp, RampEntry
+from koibis.model import COLUMNS, TABLE_ORDER, Corner, IbisModel, IVTable, Ramp, RampEntry, Waveform
 
 COMMAND = "python -m koibis.build --pad sg13g2_IOPadInOut4mA"
 VOLTS = (-3.3, -1.0, 0.0, 1.65, 6.6)
@@ -57,6 +57,33 @@ def input_model():
     return dataclasses.replace(io_model(), pad="sg13g2_IOPadIn", model_type="Input", tables=clamps, ramp=None)
 
 
+VCC = {column: CORNERS[column].iovdd for column in COLUMNS}
+GROUND = {column: 0.0 for column in COLUMNS}
+
+
+def waveform(edge, v_fixture, k, rows=6, min_na=False):
+    # Every time and voltage differs across rows, columns and waveforms (k).
+    time = tuple(r * (1.1e-10 + 3.7e-12 * k) for r in range(rows))
+    start, stop = (0.13 + 0.01 * k, 3.05 - 0.02 * k)[:: 1 if edge == "rising" else -1]
+    columns = {
+        c: tuple(start + (stop - start) * (r / (rows - 1)) ** (1.3 + 0.1 * j) + 1e-4 * j for r in range(rows))
+        for j, c in enumerate(COLUMNS)
+    }
+    if min_na:
+        columns["min"] = (None,) * rows
+    return Waveform(edge, 50.0, dict(v_fixture), time, columns)
+
+
+def io_model_with_waveforms():
+    waves = [
+        waveform("rising", GROUND, 0),
+        waveform("rising", VCC, 1, min_na=True),
+        waveform("falling", GROUND, 2),
+        waveform("falling", VCC, 3, rows=7),
+    ]
+    return dataclasses.replace(io_model(), waveforms=waves)
+
+
 def line_of(text, start, after=1):
     """1-based number of the first line from line `after` on that starts with `start`."""
     lines = text.split("\n")
@@ -76,7 +103,7 @@ def test_render_twice_gives_the_same_bytes():
     assert max(len(line) for line in first.split("\n")) <= 120
 
 
-@pytest.mark.parametrize("make", [io_model, output_model, input_model])
+@pytest.mark.parametrize("make", [io_model, output_model, input_model, io_model_with_waveforms])
 def test_write_then_read_gives_the_model_back(tmp_path, make):
     model = make()
     path = tmp_path / "ibis" / file_name(model.pad)
@@ -112,7 +139,50 @@ def test_write_then_read_gives_the_model_back(tmp_path, make):
             assert (got.vinl, got.vinh) == pytest.approx((want.vil, want.vih))
         else:
             assert (got.vinl, got.vinh) == (None, None)
+    assert [w.edge for w in back.waveforms] == [w.edge for w in model.waveforms]
+    for got, want in zip(back.waveforms, model.waveforms):
+        assert got.r_fixture == pytest.approx(want.r_fixture, rel=1e-6)
+        assert got.v_fixture == pytest.approx(want.v_fixture, rel=1e-6)
+        assert got.time == pytest.approx(want.time, rel=1e-6)
+        for column in COLUMNS:
+            if want.columns[column][0] is None:
+                assert got.columns[column] == want.columns[column]
+            else:
+                assert got.columns[column] == pytest.approx(want.columns[column], rel=1e-6)
     assert render(back, COMMAND) == path.read_text()
+
+
+def test_waveform_values_all_differ():
+    # A swapped column, row or waveform in the round trip would go unseen if two values were equal.
+    values = [v for w in io_model_with_waveforms().waveforms for column in w.columns.values() for v in column if v]
+    times = [t for w in io_model_with_waveforms().waveforms for t in w.time[1:]]
+    assert len(set(values)) == len(values) and len(set(times)) == len(times)
+
+
+def test_waveform_layout():
+    text = render(io_model_with_waveforms(), COMMAND)
+    lines = text.split("\n")
+    keywords = [line for line in lines if line.startswith("[")]
+    assert keywords[-6:] == ["[Ramp]", "[Rising Waveform]", "[Rising Waveform]", "[Falling Waveform]",
+                             "[Falling Waveform]", "[End]"]
+    n = line_of(text, "[Rising Waveform]", line_of(text, "[Rising Waveform]") + 1)
+    assert lines[n - 1 : n + 6] == [
+        "[Rising Waveform]",
+        "R_fixture = 5.000000e+01",
+        "V_fixture = 3.300000e+00",
+        "V_fixture_min = 3.000000e+00",
+        "V_fixture_max = 3.600000e+00",
+        "| time           V(typ)         V(min)         V(max)",
+        "0.000000e+00     1.400000e-01   NA             1.402000e-01",
+    ]
+    assert "C_fixture" not in text and "_dut" not in text
+
+
+def test_writer_puts_rising_waveforms_first():
+    model = io_model_with_waveforms()
+    rise1, rise2, fall1, fall2 = model.waveforms
+    mixed = dataclasses.replace(model, waveforms=[fall1, rise1, fall2, rise2])
+    assert render(mixed, COMMAND) == render(model, COMMAND)
 
 
 def test_amperes_stay_amperes(tmp_path):
@@ -167,6 +237,40 @@ def typ_column(values):
 def test_writer_refuses(change, message):
     with pytest.raises(ValueError, match=message):
         render(change(io_model()), COMMAND)
+
+
+def with_waveform(model, index=0, **change):
+    waves = list(model.waveforms)
+    waves[index] = dataclasses.replace(waves[index], **change)
+    return dataclasses.replace(model, waveforms=waves)
+
+
+def min_column(values):
+    return lambda m: with_waveform(m, columns={**m.waveforms[0].columns, "min": values})
+
+
+@pytest.mark.parametrize(
+    "change, message",
+    [
+        (lambda m: with_waveform(m, time=tuple(1e-12 * r for r in range(151)),
+                                 columns={c: (1.0,) * 151 for c in COLUMNS}), "151 rows; koibis's own cap"),
+        (lambda m: with_waveform(m, columns={**m.waveforms[0].columns, "typ": (0.1, 0.2, None, 0.4, 0.5, 0.6)}),
+         "typ is NA in row 3"),
+        (min_column((None, 0.2, 0.3, 0.4, 0.5, 0.6)), "min is NA in row 1 but not in every row"),
+        (min_column((0.1, 0.2, 0.3, 0.4, 0.5, None)), "min is NA in row 6 but not in every row"),
+        (min_column((0.1, 0.2, None, 0.4, 0.5, 0.6)), "min is NA in row 3 but not in every row"),
+        (lambda m: with_waveform(m, time=tuple(1e-12 + 1e-10 * r for r in range(6))), "starts at time 0"),
+        (lambda m: with_waveform(m, r_fixture=0.0), "R_fixture 0.0 must be > 0"),
+        (lambda m: with_waveform(m, r_fixture=-50.0), "R_fixture -50.0 must be > 0"),
+        (lambda m: with_waveform(m, time=(0.0,), columns={c: (1.0,) for c in COLUMNS}), "at least two"),
+        (lambda m: dataclasses.replace(m, waveforms=m.waveforms * 25 + m.waveforms[:1]), "101 waveforms"),
+        (lambda m: dataclasses.replace(output_model(), ramp=None, waveforms=m.waveforms), "waveforms without [Ramp]"),
+        (lambda m: dataclasses.replace(input_model(), waveforms=m.waveforms), "an Input model has no [Rising"),
+    ],
+)
+def test_writer_refuses_a_waveform(change, message):
+    with pytest.raises(ValueError, match=re.escape(message)):
+        render(change(io_model_with_waveforms()), COMMAND)
 
 
 def test_writer_refuses_a_wrong_file_name(tmp_path):
@@ -224,3 +328,74 @@ def test_reader_wants_the_file_name(tmp_path):
     path.write_text(text.replace("[File Name]      sg13g2_iopadinout4ma.ibs", "[File Name]      other.ibs"))
     with pytest.raises(IbisError, match=re.escape(f"{path}:2: [File Name] other.ibs differs")):
         read(path)
+
+
+WAVE_TEXT = render(io_model_with_waveforms(), COMMAND)
+RISE = line_of(WAVE_TEXT, "[Rising Waveform]")  # the first waveform: 50.0 ohm to 0 V, 6 rows
+RISE_ROW = RISE + 6  # its first row, after four subparameters and the column header
+FALL = line_of(WAVE_TEXT, "[Falling Waveform]")
+
+
+@pytest.mark.parametrize("name", ["R_fixture", "V_fixture", "V_fixture_min", "V_fixture_max"])
+def test_reader_wants_each_fixture_subparameter(name):
+    # A comment keeps the line numbers of the rest.
+    n = line_of(WAVE_TEXT, f"{name} =", RISE)
+    error_at(replace_line(WAVE_TEXT, n, "| gone"), RISE, f"[Rising Waveform] has no {name}")
+
+
+@pytest.mark.parametrize("name", ["C_fixture", "L_fixture", "R_dut", "L_dut", "C_dut"])
+def test_reader_refuses_other_fixture_parts(name):
+    error_at(replace_line(WAVE_TEXT, RISE + 1, f"{name} = 1.0"), RISE + 1,
+             f"unknown subparameter {name!r} in [Rising Waveform]")
+
+
+def test_reader_waveform_errors():
+    t = WAVE_TEXT
+    error_at(replace_line(t, RISE + 2, "V_fixture = 1.2.3"), RISE + 2, "garbled number '1.2.3'")
+    error_at(replace_line(t, RISE_ROW + 1, "1.2.3e-10  0.5  0.5  0.5"), RISE_ROW + 1, "garbled number '1.2.3e-10'")
+    error_at(replace_line(t, RISE_ROW + 1, "1.0e-10  0.5  0.5"), RISE_ROW + 1, "a row of 3 columns")
+    error_at(replace_line(t, RISE_ROW + 2, "1.0e-10  0.5  0.5  0.5"), RISE_ROW + 2, "times must ascend")
+    error_at(replace_line(t, RISE_ROW + 1, "0.0  0.5  0.5  0.5"), RISE_ROW + 1, "times must ascend")
+    error_at(replace_line(t, RISE_ROW + 3, "3.3e-10  NA  0.5  0.5"), RISE_ROW + 3, "NA in typ of [Rising Waveform]")
+    error_at(replace_line(t, RISE_ROW, "1e-12  0.5  0.5  0.5"), RISE_ROW, "a waveform starts at time 0")
+    error_at(replace_line(t, RISE + 1, "R_fixture = 0"), RISE + 1, "R_fixture 0.0: a fixture resistance is above")
+    error_at(replace_line(t, RISE_ROW + 2, "2.2e-10  0.5  NA  0.5"), RISE_ROW + 2, "min is NA in some rows")
+
+    lines = t.split("\n")
+    rows = [f"{k}e-12  0.5  0.5  0.5" for k in range(151)]
+    long = "\n".join(lines[:RISE_ROW - 1] + rows + lines[RISE_ROW + 5:])
+    error_at(long, RISE_ROW + 150, "over 150 rows, koibis's own cap")
+
+
+def test_reader_wants_waveforms_after_ramp_and_rising_first():
+    lines = WAVE_TEXT.split("\n")
+    ramp, end = line_of(WAVE_TEXT, "[Ramp]"), line_of(WAVE_TEXT, "[End]")
+    first_rise = lines[RISE - 1 : RISE_ROW + 5]
+    # A copy of the first [Rising Waveform] before [Ramp].
+    early = "\n".join(lines[: ramp - 1] + first_rise + lines[ramp - 1 :])
+    error_at(early, ramp, "[Rising Waveform] before [Ramp]")
+    # The same copy after the falling ones.
+    late = "\n".join(lines[: end - 1] + first_rise + lines[end - 1 :])
+    error_at(late, end, f"after the [Falling Waveform] on line {FALL}: rising ones come first")
+    # [Pulldown] moved after the waveforms.
+    start, stop = line_of(WAVE_TEXT, "[Pulldown]"), line_of(WAVE_TEXT, "[Pullup]")
+    moved = "\n".join(lines[: start - 1] + lines[stop - 1 : end - 1] + lines[start - 1 : stop - 1] + lines[end - 1 :])
+    rise = RISE - (stop - start)
+    error_at(moved, line_of(moved, "[Pulldown]"), f"[Pulldown] after the waveform on line {rise}")
+
+
+def test_reader_refuses_a_waveform_on_an_input_model():
+    text = render(input_model(), COMMAND)
+    lines = text.split("\n")
+    end = line_of(text, "[End]")
+    first_rise = WAVE_TEXT.split("\n")[RISE - 1 : RISE_ROW + 5]
+    error_at("\n".join(lines[: end - 1] + first_rise + lines[end - 1 :]), end, "[Rising Waveform] on an Input model")
+
+
+def test_reader_caps_the_waveforms_of_a_model():
+    lines = WAVE_TEXT.split("\n")
+    end = line_of(WAVE_TEXT, "[End]")
+    pair = lines[FALL - 1 : end - 1]  # the two falling waveforms
+    # 2 rising, then 50 pairs of falling: waveform 101 opens the 50th pair.
+    many = lines[: FALL - 1] + pair * 50 + lines[end - 1 :]
+    error_at("\n".join(many), FALL + 49 * len(pair), "waveform 101: koibis's own cap is 100")

@@ -85,4 +85,4 @@ def test_missing_signoff_variable_fails(project, monkeypatch, capsys):
 
 
 def test_unknown_bench_is_a_usage_error(capsys):
-    assert judge.main(["playback"]) == 2
+    assert judge.main(["noise"]) == 2

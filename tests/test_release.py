@@ -109,6 +109,7 @@ def project(tmp_path, cells=(PAD,), left_out=""):
     (tmp_path / "signoff").mkdir()
     quoted = ", ".join(f'"{cell}"' for cell in cells)
     (tmp_path / "signoff" / "koibis.toml").write_text(f"[library]\ncells = [{quoted}]\n")
+    release.write_method(tmp_path, "full-partition", "a test project")
     (tmp_path / "signoff" / "left-out").write_text("# PAD COLUMN REASON\n" + left_out)
     source = tmp_path / "build" / "ibis" / "full-partition" / FILE
     ibis_write.write(output_model(), source, "koibis build")
@@ -155,5 +156,20 @@ def test_release_refuses_a_left_out_pad_that_is_not_released(tmp_path):
     (tmp_path / "signoff").mkdir()
     (tmp_path / "signoff/koibis.toml").write_text(f'[library]\ncells = ["{PAD}"]\n')
     (tmp_path / "signoff/left-out").write_text("sg13g2_IOPadInOut4mA min not on the cell list\n")
+    release.write_method(tmp_path, "full-partition", "a test project")
     with pytest.raises(ReleaseError, match="does not release"):
         release.release(tmp_path, tmp_path / "build", update=False)
+
+
+def test_chosen_method(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    with pytest.raises(ReleaseError, match="missing"):
+        release.chosen_method(tmp_path)
+    release.write_method(tmp_path, "full-vt", "a test project")
+    assert release.chosen_method(tmp_path) == "full-vt"
+    (tmp_path / "signoff/method").write_text("# only a comment\n")
+    with pytest.raises(ReleaseError, match="names no method"):
+        release.chosen_method(tmp_path)
+    (tmp_path / "signoff/method").write_text("fastest-vt\n")
+    with pytest.raises(ReleaseError, match=":1: fastest-vt is not a variant"):
+        release.chosen_method(tmp_path)

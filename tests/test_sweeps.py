@@ -66,7 +66,7 @@ def test_a_min_sweep_missing_a_voltage_becomes_an_na_column(tmp_path):
                 skip = 6.6 if column == "min" and axis == "pad" else None
                 (run.folder / "sweep.txt").write_text("".join(
                     f" {v:.10e} {2e-3 * v - 1e-4 * v * v:.10e}\n" for v in voltages if skip is None or abs(v - skip) > 1e-9))
-            elif "/ramp_" in run.name:
+            elif "/ramp_" in run.name or "/vt_" in run.name:
                 step, stop = sweeps.transient_counts(OUT16)
                 rising = run.name.endswith("rise")
                 lines = []

@@ -2,6 +2,7 @@
 
 import math
 
+import numpy as np
 import pytest
 
 from koibis import sweeps, tables
@@ -48,10 +49,21 @@ def high_t(x, column, power=3e-3):
     return drive_high(v, column) + off(v, column, power)
 
 
+def waves(column):
+    """Edges into each fixture: flat, then a tanh edge 0.4 ns after the stimulus, levels that all differ."""
+    time = np.linspace(0.0, 7e-9, 1401)
+    found = {}
+    for number, key in enumerate((("rise", "gnd"), ("rise", "vcc"), ("fall", "gnd"), ("fall", "vcc"))):
+        low, high = 0.05 * (number + 1), VCC[column] - 0.07 * (number + 1)
+        share = 0.5 + 0.5 * np.tanh((time - 1.45e-9 - 0.1e-9 * number) / 0.2e-9)
+        found[key] = (time, low + (high - low) * (share if key[0] == "rise" else 1 - share))
+    return found
+
+
 def corner_data(column, kind=IO, power=3e-3):
     vcc = VCC[column]
     data = CornerData(corner(column), ramp={"rise": RampEntry(0.48, 3e-10), "fall": RampEntry(0.47, 2.9e-10)},
-                      c_comp=C_COMP[column])
+                      c_comp=C_COMP[column], waves=waves(column))
     data.sweeps[("low", "pad")] = Sweep("low", "pad", GRID, tuple(low(v, column, power) for v in GRID))
     data.sweeps[("high", "table")] = Sweep("high", "table", GRID, tuple(high_t(x, column, power) for x in GRID))
     if kind.has_clamps:
@@ -195,3 +207,29 @@ def test_failed_typ_runs_raise():
 def test_c_comp_is_kept():
     assert build("faq").c_comp == C_COMP
     assert build("faq", OUT).c_comp == C_COMP
+
+
+def test_vt_waveforms_of_full_vt():
+    model = build("full-vt")
+    assert [(w.edge, w.v_fixture["min"]) for w in model.waveforms] == [
+        ("rising", 0.0), ("rising", VCC["min"]), ("falling", 0.0), ("falling", VCC["min"])]
+    stimulus = 1.05e-9
+    for waveform, key in zip(model.waveforms, (("rise", "gnd"), ("rise", "vcc"), ("fall", "gnd"), ("fall", "vcc"))):
+        assert waveform.r_fixture == 50.0
+        assert 2 <= len(waveform.time) <= 150 and waveform.time[0] == 0.0
+        for column in COLUMNS:
+            time, volts = waves(column)[key]
+            # Off the run's own points: each row is the run's voltage at stimulus + row time.
+            for row in (0, len(waveform.time) // 3, len(waveform.time) - 1):
+                want = np.interp(stimulus + waveform.time[row], time, volts)
+                assert waveform.columns[column][row] == pytest.approx(want, abs=2e-4)
+    # The rows gather on the edge: more of them in the 0.8 ns around it than in the settled 4 ns after.
+    time = np.array(model.waveforms[0].time)
+    assert np.sum((time > 0.0) & (time < 0.8e-9)) > np.sum((time > 2e-9) & (time < 6e-9))
+
+
+def test_a_failed_typ_fixture_run_gives_no_vt_model():
+    failed = corner_data("typ")
+    failed.waves[("fall", "gnd")] = None
+    with pytest.raises(BuildError, match="typ fall run into 50 ohm to gnd"):
+        build("vt-waveforms", typ=failed)

@@ -1,5 +1,5 @@
-* koibis ramp: {{TITLE}}
-* One core-side edge of {{TEDGE}} s at {{T0}} s into R_load to {{VTERM}} V; v(pad) is written for the 20-80 slope.
+* koibis load: {{TITLE}}
+* The pad netlist on a test load: one core-side edge of {{TEDGE}} s at {{T0}} s; v(pad) is written.
 * The darea stand-in (section 9 of the plan) comes first, so ngspice keeps its dantenna over the kit's.
 .include {{STANDIN}}
 {{MODELS}}
@@ -16,9 +16,10 @@ viovss iovss 0 0
 viovdd iovdd 0 {{IOVDD}}
 vc2p c2p 0 pwl(0 {{V0}} {{T0}} {{V0}} {{T1}} {{V1}})
 {{CONTROLS}}
-vterm term 0 {{VTERM}}
-rload pad term {{RLOAD}}
 xpad {{PORTS}} {{PAD}}
+
+* The test load.
+{{LOAD}}
 
 .control
 set num_threads=1

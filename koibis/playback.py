@@ -1,0 +1,306 @@
+"""Playback: an IBIS model as an ngspice behavioural driver (playback.sp), the pad netlist on the same test load
+(load.sp), and the loads of the locked signoff/loads.toml.
+
+The driver is section 6 of the plan, current into the pad:
+
+    I(pad) = Ku(t) Ipu(Vcc - V) + Kd(t) Ipd(V) + Ipc(Vcc - V) + Igc(V) + C_comp dV/dt
+
+Ku and Kd: for a model with a [Ramp] only, linear over dt/0.6 from the stimulus; for a model with V-t waveforms,
+solved at each time point of the two fixtures' waveforms of that edge (two equations, two unknowns), and held at
+their end values after the table. Time 0 of a V-t table and the start of a ramp are the stimulus' 50 % point.
+"""
+
+from __future__ import annotations
+
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import runner, tables
+from .measure import Edge, MeasureError, measure_edge
+from .model import VCC_RELATIVE
+from .pads import Pad
+from .sweeps import T0, T_EDGE, edge_run, read_wave
+
+STIMULUS = T0 + T_EDGE / 2  # the stimulus' 50 % point: delays and V-t times count from it
+LOADS = "signoff/loads.toml"
+DRIVER_KINDS = ("r-to-ground", "r-to-supply", "lumped-c", "series-rc")
+RECEIVER_KINDS = ("driven-through-r",)
+FIXTURE_MARGIN = 0.10  # a load within 10 % of a fixture's R was seen by the tables: the bench fails
+DELAY_FLOOR = 40e-12  # s, the least divisor of a delay or edge error
+K_SETTLED_TOLERANCE = 0.1  # a settled Ku or Kd farther than this from 0 or 1 means the I-V tables are wrong
+MAX_STEP, MIN_STEP = 50e-12, 2.5e-12
+EDGE_STEPS = 100  # print steps in the pad's expected edge
+SETTLE_TAUS = 12  # RC time constants of the load that the run lasts past the edge
+INTRINSIC = 4e-9  # s after the stimulus that every pad's edge has passed Vmeas (slow corner, heaviest R load)
+
+
+class PlaybackError(RuntimeError):
+    """A model cannot be played back, or a load cannot be judged."""
+
+
+@dataclass(frozen=True)
+class Load:
+    name: str
+    kind: str  # r-to-ground, r-to-supply, lumped-c, series-rc, reference
+    r: float | None = None  # ohm
+    c: float | None = None  # F
+
+    def lines(self, vcc: float, vref: float) -> str:
+        if self.kind == "r-to-ground":
+            return f"rload pad 0 {self.r:.6g}"
+        if self.kind == "r-to-supply":
+            return f"vterm term 0 {vcc:g}\nrload pad term {self.r:.6g}"
+        if self.kind == "lumped-c":
+            return f"cload pad 0 {self.c:.6g}"
+        if self.kind == "series-rc":
+            return f"rload pad mid {self.r:.6g}\ncload mid 0 {self.c:.6g}"
+        if self.kind == "reference":
+            return f"vterm term 0 {vref:g}\nrload pad term {self.r:.6g}"
+        raise PlaybackError(f"load {self.name}: unknown kind {self.kind!r}")
+
+    def tau(self, r_on: float) -> float:
+        """The load's RC time constant with the pad's own on-resistance; 0 for a resistive load."""
+        if self.c is None:
+            return 0.0
+        return (r_on + (self.r or 0.0)) * self.c
+
+
+def read_loads(path: Path) -> list[dict]:
+    """The locked loads, strictly: each entry a name, a kind, and the values its kind needs."""
+    try:
+        entries = tomllib.loads(Path(path).read_text()).get("load")
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise PlaybackError(f"{path}: {error}") from None
+    if not isinstance(entries, list) or not entries:
+        raise PlaybackError(f"{path}: no [[load]] entries")
+    needs = {"r-to-ground": {"r_on"}, "r-to-supply": {"r_on"}, "lumped-c": {"c"}, "series-rc": {"r", "c"},
+             "driven-through-r": {"r", "edge"}}
+    names = set()
+    for entry in entries:
+        if not isinstance(entry, dict):
+            raise PlaybackError(f"{path}: a [[load]] entry is not a table")
+        kind, name = entry.get("kind"), entry.get("name")
+        if kind not in needs or not isinstance(name, str) or name in names:
+            raise PlaybackError(f"{path}: load {name!r} of kind {kind!r} is not a load the bench knows")
+        names.add(name)
+        values = set(entry) - {"name", "kind"}
+        if values != needs[kind] or not all(_positive_number(entry[key]) for key in values):
+            raise PlaybackError(f"{path}: load {name} wants {sorted(needs[kind])} as positive numbers")
+    return entries
+
+
+def _positive_number(value) -> bool:
+    # TOML's true is a Python bool, which is an int: it is no resistance.
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value) and value > 0
+
+
+def driver_loads(entries, r_on: float) -> list[Load]:
+    loads = []
+    for entry in entries:
+        if entry["kind"] in ("r-to-ground", "r-to-supply"):
+            loads.append(Load(entry["name"], entry["kind"], r=entry["r_on"] * r_on))
+        elif entry["kind"] == "lumped-c":
+            loads.append(Load(entry["name"], entry["kind"], c=entry["c"]))
+        elif entry["kind"] == "series-rc":
+            loads.append(Load(entry["name"], entry["kind"], r=entry["r"], c=entry["c"]))
+    return loads
+
+
+def fixture_resistances(model) -> list[float]:
+    found = [model.ramp.r_load] if model.ramp is not None else []
+    return found + [waveform.r_fixture for waveform in model.waveforms]
+
+
+def refuse_seen_loads(loads, model) -> None:
+    """A load that a table saw is no unseen load: within 10 % of a fixture's R fails the bench."""
+    for load in loads:
+        if load.kind in ("r-to-ground", "r-to-supply"):
+            for fixture in fixture_resistances(model):
+                if abs(load.r - fixture) <= FIXTURE_MARGIN * fixture:
+                    raise PlaybackError(f"load {load.name} of {load.r:.4g} ohm is within 10 % of the fixture's "
+                                        f"{fixture:g} ohm that the tables saw")
+
+
+def window(pad: Pad, load: Load, r_on: float) -> tuple[float, float]:
+    """(step, stop): print step from the pad's edge or the load's RC, stop past the settling; whole steps."""
+    tau = load.tau(r_on)
+    step = min(MAX_STEP, max(MIN_STEP, pad.edge / EDGE_STEPS, tau / EDGE_STEPS))
+    step = float(f"{step:.2g}")
+    span = STIMULUS + INTRINSIC + SETTLE_TAUS * (tau + pad.edge)
+    count = math.ceil(span / step)
+    return step, count * step
+
+
+def netlist_run(pad: Pad, corner, load: Load, edge: str, netlist: Path, standin: Path, folder: Path, name: str,
+                models: str, step_stop) -> runner.Run:
+    return edge_run(pad, corner, edge, load.lines(corner.vcc, corner.vcc / 2), netlist, standin, folder, name, models,
+                    step_stop)
+
+
+def _pwl_function(argument: str, voltage, current) -> str:
+    pairs = ", ".join(f"{v:.6e},{i:.6e}" for v, i in zip(voltage, current))
+    return f"pwl({argument}, {pairs})"
+
+
+def driver_subckt(model, column: str) -> str:
+    """The model's I-V tables and C_comp at one corner as the subcircuit ibis_driver (pad ku kd)."""
+    vcc = model.corners[column].vcc
+    lines = [f"* {model.pad}, variant {model.variant}, {column} column, Vcc = {vcc:g} V",
+             ".subckt ibis_driver pad ku kd"]
+    scale = {"Pullup": "v(ku) * ", "Pulldown": "v(kd) * ", "GND Clamp": "", "POWER Clamp": ""}
+    for number, table in enumerate(model.tables):
+        values = table.columns[column]
+        if any(value is None for value in values):
+            raise PlaybackError(f"{model.pad} [{table.name}] has NA at {column}; it cannot be played back")
+        argument = f"{vcc:g} - v(pad)" if table.name in VCC_RELATIVE else "v(pad)"
+        lines.append(f"b{number} pad 0 I = {scale[table.name]}{_pwl_function(argument, table.voltage, values)}")
+    c_comp = model.c_comp.get(column)
+    if c_comp is None:
+        raise PlaybackError(f"{model.pad} C_comp is NA at {column}")
+    lines += [f"ccomp pad 0 {c_comp:.6e}", ".ends ibis_driver"]
+    # ngspice wants continuation lines under a length; one pair a line keeps every table readable too.
+    return "\n".join(_wrap(line) for line in lines)
+
+
+def _wrap(line: str, width: int = 100) -> str:
+    if len(line) <= width:
+        return line
+    parts, current = [], ""
+    for word in line.split(" "):
+        if current and len(current) + len(word) + 1 > width:
+            parts.append(current)
+            current = "+ " + word
+        else:
+            current = f"{current} {word}" if current else word
+    return "\n".join(parts + [current])
+
+
+def ramp_switching(model, column: str, edge: str):
+    """(times, Ku, Kd): linear over dt/0.6 from the stimulus, dt the [Ramp] entry's t80 - t20."""
+    if model.ramp is None:
+        raise PlaybackError(f"{model.pad} has neither [Ramp] nor V-t waveforms to switch by")
+    entries = model.ramp.rise if edge == "rise" else model.ramp.fall
+    entry = entries.get(column)
+    if entry is None:
+        raise PlaybackError(f"{model.pad} [Ramp] {edge} is NA at {column}")
+    full = entry.dt / 0.6
+    times = [0.0, STIMULUS, STIMULUS + full]
+    rising = [0.0, 0.0, 1.0]
+    falling = [1.0, 1.0, 0.0]
+    return (times, rising, falling) if edge == "rise" else (times, falling, rising)
+
+
+def _table_current(model, name: str, column: str, vcc: float, vpad: float) -> float:
+    table = model.table(name)
+    if table is None:
+        return 0.0
+    at = vcc - vpad if name in VCC_RELATIVE else vpad
+    return tables.interpolate(table.voltage, table.columns[column], at)
+
+
+def vt_switching(model, column: str, edge: str):
+    """(times, Ku, Kd) solved from the two fixtures' waveforms of an edge at each of their time points.
+
+    For fixture j: (V_fixture_j - V_j)/R_fixture_j - C_comp dV_j/dt - Ipc(Vcc - V_j) - Igc(V_j)
+    = Ku Ipu(Vcc - V_j) + Kd Ipd(V_j). A settled Ku or Kd far from 0 or 1 means the I-V tables do not fit the
+    waveforms, and is an error rather than a model that restores the right levels from wrong tables.
+    """
+    name = "rising" if edge == "rise" else "falling"
+    found = [waveform for waveform in model.waveforms if waveform.edge == name]
+    if len(found) != 2:
+        raise PlaybackError(f"{model.pad} has {len(found)} {name} waveforms; the solve takes exactly two fixtures")
+    first, second = found[:2]
+    vcc = model.corners[column].vcc
+    c_comp = model.c_comp[column]
+    times = np.array(sorted(set(first.time) | set(second.time)))
+    rows = []
+    for waveform in (first, second):
+        values = waveform.columns[column]
+        if any(value is None for value in values):
+            raise PlaybackError(f"{model.pad} {name} waveform has NA at {column}")
+        volts = np.interp(times, waveform.time, values)
+        slope = np.gradient(volts, times)
+        rows.append((waveform, volts, slope))
+    ku, kd = [], []
+    for k in range(len(times)):
+        matrix, rhs = [], []
+        for waveform, volts, slope in rows:
+            v = float(volts[k])
+            load = (waveform.v_fixture[column] - v) / waveform.r_fixture
+            clamps = _table_current(model, "POWER Clamp", column, vcc, v) + _table_current(model, "GND Clamp", column, vcc, v)
+            rhs.append(load - c_comp * float(slope[k]) - clamps)
+            matrix.append([_table_current(model, "Pullup", column, vcc, v), _table_current(model, "Pulldown", column, vcc, v)])
+        matrix = np.array(matrix)
+        if abs(np.linalg.det(matrix)) < 1e-12 * max(1e-30, np.max(np.abs(matrix))) ** 2:
+            raise PlaybackError(f"{model.pad} {name} at {column}: the two fixtures give no solution at "
+                                f"{times[k]:.4g} s (their equations are parallel)")
+        up, down = np.linalg.solve(matrix, np.array(rhs))
+        ku.append(float(up))
+        kd.append(float(down))
+    start_up, end_up = (0.0, 1.0) if edge == "rise" else (1.0, 0.0)
+    for label, value, want in (("Ku at the start", ku[0], start_up), ("Ku at the end", ku[-1], end_up),
+                               ("Kd at the start", kd[0], 1.0 - start_up), ("Kd at the end", kd[-1], 1.0 - end_up)):
+        if abs(value - want) > K_SETTLED_TOLERANCE:
+            raise PlaybackError(f"{model.pad} {name} at {column}: {label} is {value:.3f}, not {want:g}: the I-V tables "
+                                "do not fit the waveforms")
+    return [0.0] + [STIMULUS + t for t in times], [ku[0]] + ku, [kd[0]] + kd
+
+
+def switching(model, column: str, edge: str):
+    return vt_switching(model, column, edge) if model.waveforms else ramp_switching(model, column, edge)
+
+
+def _pwl_source(times, values) -> str:
+    pairs, last = [], None
+    for t, value in zip(times, values):
+        if last is not None and t <= last:
+            continue  # ngspice wants strictly rising times
+        pairs.append(f"{t:.6e} {value:.6e}")
+        last = t
+    return _wrap(" ".join(pairs))
+
+
+def model_run(model, column: str, load: Load, edge: str, folder: Path, name: str, step_stop) -> runner.Run:
+    ranges = model.corners[column]
+    times, ku, kd = switching(model, column, edge)
+    step, stop = step_stop
+    values = {
+        "TITLE": f"{model.pad} ({model.variant}) {column} {edge} into {load.name}",
+        "DRIVER": driver_subckt(model, column), "KU": _pwl_source(times, ku), "KD": _pwl_source(times, kd),
+        "LOAD": load.lines(ranges.vcc, ranges.vcc / 2), "STEP": f"{step:.6g}", "STOP": f"{stop:.6g}",
+        **runner.ITERATION_LIMITS,
+    }
+    return runner.Run(name, folder, runner.render("playback.sp", values), ("wave.txt",))
+
+
+def read_edge(result: runner.Result, stop: float, vmeas: float) -> Edge:
+    time, volts = read_wave(result, stop)
+    try:
+        return measure_edge(time, volts, STIMULUS, vmeas)
+    except MeasureError as error:
+        raise MeasureError(f"{result.run.name}: {error}") from None
+
+
+@dataclass(frozen=True)
+class EdgeErrors:
+    delay_pct: float
+    edge_pct: float
+    level_pct: float
+    overshoot_pct: float
+
+
+def compare(netlist: Edge, netlist_ref: Edge, played: Edge, played_ref: Edge, vcc: float) -> EdgeErrors:
+    """Errors of one edge into one load. Delay as flight time (into the load less into the reference load, the
+    IBIS convention for buffer delay), in % of the netlist's whole delay into the load; 20-80 time in % of the
+    netlist's; both divisors at least 40 ps. Levels and overshoot in % of the swing (Vcc)."""
+    flight_netlist = netlist.delay - netlist_ref.delay
+    flight_played = played.delay - played_ref.delay
+    delay = abs(flight_played - flight_netlist) / max(netlist.delay, DELAY_FLOOR) * 100.0
+    edge = abs(played.t20_80 - netlist.t20_80) / max(netlist.t20_80, DELAY_FLOOR) * 100.0
+    level = max(abs(played.start - netlist.start), abs(played.end - netlist.end)) / vcc * 100.0
+    overshoot = abs(played.overshoot - netlist.overshoot) / vcc * 100.0
+    return EdgeErrors(delay, edge, level, overshoot)
