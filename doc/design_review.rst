@@ -11,8 +11,8 @@ Held. Output pads keep their protection current in the Pulldown and Pullup above
 every error by the table's peak, which the protection sets: 36 to 40 mA for the I/O pad's low state at 7.2 V
 against a drive of about 4 mA (reports/study.md, direct-2vcc). A Pulldown halved between 0 V and Vcc then
 read about 1 %. Fixed in the judge: points between 0 V and Vcc of a driver state are divided by the main table's
-peak over 0..Vcc. tests/test_judge_math.py holds a halved Pulldown to over 20 %. The playback half, a settled Ku
-or Kd far from 0 or 1, is a rule for the playback bench and stands in signoff/pending until it is built.
+peak over 0..Vcc. tests/test_judge_math.py holds a halved Pulldown to over 20 %. The playback half is fixed too:
+the V-t solve fails a settled Ku or Kd farther than 0.1 from 0 or 1 (tests/test_playback.py).
 
 2. A failed min or max run ships as NA
 --------------------------------------
@@ -25,10 +25,12 @@ release and judge refuse NA in any table, [Ramp] entry or C_comp unless signoff/
 ---------------------------------------
 
 Held by reading the locked loads: R to a rail, lumped C, series R-C and a source resistor settle without ringing,
-so the overshoot row can only read near 0. Not built yet: playback comes with the next issue. The rule, an
-open-ended line of an impedance well above the pad's on-resistance among the judged loads, the Input pad driven
-through a line, and the netlist's excursion required to reach the clamps, stands in the koibis:spec:playback_*
-row of signoff/pending. Not simulated in this landing.
+so the overshoot row could only read near 0. Fixed in part: the judge adds an open-ended line of Z0 = 3 r_on and
+1 ns beside the locked loads, and gates delay, levels and overshoot on it. A driver whose own on-resistance feeds
+a line overshoots by at most about Vcc/8 (3 r_on is where that peak falls); the netlist went 0.27 to 0.37 V beyond
+the rail on it (reports/study.md has the run), where the released clamp tables carry a few uA at most (5 uA for the POWER Clamp 0.35 V past Vcc at min). So the line tests the
+overshoot figure but does not reach the clamps; the Input pad driven through a line from a stiff source would,
+and is not built yet.
 
 4. The rebuilt check compares two fresh outputs
 -----------------------------------------------

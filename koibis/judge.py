@@ -336,7 +336,7 @@ def judge_playback(judged, corner, netlist: Path, models_line: str, standin: Pat
             raise JudgeError(f"{pad_name}: receiver playback (driven-through-r loads) is not built yet")
         folder = work / pad_name
         r_on = on_resistance(pad, corner, netlist, models_line, folder)
-        loads = playback.driver_loads(entries, r_on)
+        loads = playback.driver_loads(entries, r_on) + playback.line_loads(r_on)
         for model in models:
             playback.refuse_seen_loads(loads, model)
         rref = {model.rref for model in models}
@@ -406,10 +406,14 @@ def judge_playback(judged, corner, netlist: Path, models_line: str, standin: Pat
                     errors = playback.compare(net, net_ref, played, played_ref, model.corners[corner.column].vcc)
                     edge_kind = "edge_r" if kind in ("r-to-ground", "r-to-supply") else "edge"
                     where = f"{load_name} {edge}"
-                    detail = (f"netlist delay {net.delay * 1e12:.1f} ps, 20-80 {net.t20_80 * 1e12:.1f} ps; "
-                              f"model delay {played.delay * 1e12:.1f} ps, 20-80 {played.t20_80 * 1e12:.1f} ps")
-                    for figure, value in (("delay", errors.delay_pct), (edge_kind, errors.edge_pct),
-                                          ("level", errors.level_pct), ("overshoot", errors.overshoot_pct)):
+                    detail = (f"netlist delay {net.delay * 1e12:.1f} ps, 20-80 {net.t20_80 * 1e12:.1f} ps, "
+                              f"overshoot {net.overshoot * 1e3:.1f} mV; model delay {played.delay * 1e12:.1f} ps, "
+                              f"20-80 {played.t20_80 * 1e12:.1f} ps, overshoot {played.overshoot * 1e3:.1f} mV")
+                    figures = [("delay", errors.delay_pct), (edge_kind, errors.edge_pct), ("level", errors.level_pct),
+                               ("overshoot", errors.overshoot_pct)]
+                    if kind == "open-line":
+                        figures.pop(1)
+                    for figure, value in figures:
                         findings.append(Finding(figure, pad_name, corner.column, where, value, detail, model.variant))
     return findings
 

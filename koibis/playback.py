@@ -29,6 +29,7 @@ STIMULUS = T0 + T_EDGE / 2  # the stimulus' 50 % point: delays and V-t times cou
 LOADS = "signoff/loads.toml"
 DRIVER_KINDS = ("r-to-ground", "r-to-supply", "lumped-c", "series-rc")
 RECEIVER_KINDS = ("driven-through-r",)
+LINE_SECTIONS = 40
 FIXTURE_MARGIN = 0.10  # a load within 10 % of a fixture's R was seen by the tables: the bench fails
 DELAY_FLOOR = 40e-12  # s, the least divisor of a delay or edge error
 K_SETTLED_TOLERANCE = 0.1  # a settled Ku or Kd farther than this from 0 or 1 means the I-V tables are wrong
@@ -45,9 +46,10 @@ class PlaybackError(RuntimeError):
 @dataclass(frozen=True)
 class Load:
     name: str
-    kind: str  # r-to-ground, r-to-supply, lumped-c, series-rc, reference
-    r: float | None = None  # ohm
+    kind: str  # r-to-ground, r-to-supply, lumped-c, series-rc, reference, open-line
+    r: float | None = None  # ohm; an open line's Z0
     c: float | None = None  # F
+    td: float | None = None  # s, an open line's one-way delay
 
     def lines(self, vcc: float, vref: float) -> str:
         if self.kind == "r-to-ground":
@@ -58,12 +60,23 @@ class Load:
             return f"cload pad 0 {self.c:.6g}"
         if self.kind == "series-rc":
             return f"rload pad mid {self.r:.6g}\ncload mid 0 {self.c:.6g}"
+        if self.kind == "open-line":
+            # A ladder of LINE_SECTIONS L-C sections: ngspice's lossless T element ended netlist runs with
+            # "Timestep too small" on these pads, a ladder does not. Z0 = sqrt(L/C), td = sections sqrt(L C).
+            inductance = self.r * self.td / LINE_SECTIONS
+            capacitance = self.td / self.r / LINE_SECTIONS
+            lines = [f"l{k} {'pad' if k == 0 else f'n{k}'} n{k + 1} {inductance:.6g}\nc{k} n{k + 1} 0 {capacitance:.6g}"
+                     for k in range(LINE_SECTIONS)]
+            return "\n".join(lines)
         if self.kind == "reference":
             return f"vterm term 0 {vref:g}\nrload pad term {self.r:.6g}"
         raise PlaybackError(f"load {self.name}: unknown kind {self.kind!r}")
 
     def tau(self, r_on: float) -> float:
         """The load's RC time constant with the pad's own on-resistance; 0 for a resistive load."""
+        if self.kind == "open-line":
+            # Near the rails the driver is stiffer than r_on, so the reflections die slowly: 48 round trips.
+            return 8 * self.td
         if self.c is None:
             return 0.0
         return (r_on + (self.r or 0.0)) * self.c
@@ -110,6 +123,17 @@ def driver_loads(entries, r_on: float) -> list[Load]:
     return loads
 
 
+# The judge's own loads beside the locked ones (issue 5, case 3): an open-ended line whose Z0 is three times the
+# pad's on-resistance, where a linear driver's first reflection overshoots most (by Vcc/8). None of the locked
+# loads rings, so without it the overshoot row could only read 0. Its 20-80 time is a staircase of round trips
+# and is not compared; delay, levels and overshoot are.
+LINE_LOADS = (("line_3ron", 3.0, 1e-9),)
+
+
+def line_loads(r_on: float) -> list[Load]:
+    return [Load(name, "open-line", r=ratio * r_on, td=delay) for name, ratio, delay in LINE_LOADS]
+
+
 def fixture_resistances(model) -> list[float]:
     found = [model.ramp.r_load] if model.ramp is not None else []
     return found + [waveform.r_fixture for waveform in model.waveforms]
@@ -129,6 +153,8 @@ def window(pad: Pad, load: Load, r_on: float) -> tuple[float, float]:
     """(step, stop): print step from the pad's edge or the load's RC, stop past the settling; whole steps."""
     tau = load.tau(r_on)
     step = min(MAX_STEP, max(MIN_STEP, pad.edge / EDGE_STEPS, tau / EDGE_STEPS))
+    if load.kind == "open-line":
+        step = min(step, load.td / 50)
     step = float(f"{step:.2g}")
     span = STIMULUS + INTRINSIC + SETTLE_TAUS * (tau + pad.edge)
     count = math.ceil(span / step)

@@ -104,6 +104,18 @@ def render(results: dict, limits: dict[str, float]) -> str:
               f"Released by it: {', '.join(results.get('released', [])) or 'nothing'}.",
               "", "Histograms of every variant's errors per figure (generated next to this file):",
               "![by method](study_by_method.png)", "![by pad](study_by_pad.png)"]
+    method = results.get("method")
+    line = [f for f in findings if f["kind"] == "overshoot" and f["what"].startswith("line_") and f["variant"] == method]
+    if line:
+        lines += ["", "## Overshoot on the judge's open line (issue 5, case 3)", "",
+                  f"{method} on the open-ended line of Z0 = 3 r_on and 1 ns, beside the locked loads. The excursion",
+                  "beyond the settled level, netlist and model, and the error in % of the swing:", "",
+                  "| pad | corner | edge | netlist, model | error % |", "|---|---|---|---|---|"]
+        for found in sorted(line, key=lambda f: (f["pad"], COLUMNS.index(f["column"]), f["what"])):
+            netlist_mv = found["where"].split(";")[0].split(",")[-1].strip()
+            model_mv = found["where"].split(";")[1].split(",")[-1].strip()
+            lines.append(f"| {found['pad']} | {found['column']} | {found['what'].split()[-1]} | "
+                         f"{netlist_mv}, {model_mv} | {found['error']:.2f} |")
     speed = results.get("playback_speed", {})
     if speed:
         slowest = min(speed.items(), key=lambda item: item[1]["ratio"])

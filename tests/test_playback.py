@@ -365,3 +365,16 @@ def test_worst_picks_the_larger_error():
         assert judge.worst(findings, "delay") is large
         assert judge.worst(findings, "level") is other
         assert judge.worst(findings, "overshoot") is None
+
+
+def test_open_line_ladder_has_its_z0_and_delay():
+    # The judge's line load (issue 5, case 3): Z0 = 3 r_on, td = 1 ns, as a ladder of L-C sections.
+    (line,) = playback.line_loads(117.0)
+    assert line.kind == "open-line" and line.r == pytest.approx(351.0) and line.td == pytest.approx(1e-9)
+    text = line.lines(3.3, 1.65).splitlines()
+    inductors = [float(row.split()[3]) for row in text if row.startswith("l")]
+    capacitors = [float(row.split()[3]) for row in text if row.startswith("c")]
+    assert len(inductors) == len(capacitors) == playback.LINE_SECTIONS
+    assert (sum(inductors) / sum(capacitors)) ** 0.5 == pytest.approx(351.0, rel=1e-4)
+    assert (sum(inductors) * sum(capacitors)) ** 0.5 == pytest.approx(1e-9, rel=1e-4)
+    assert text[0].startswith("l0 pad n1") and text[-1].startswith(f"c{playback.LINE_SECTIONS - 1} n{playback.LINE_SECTIONS} 0")
