@@ -29,8 +29,8 @@ so the overshoot row could only read near 0. Fixed in part: the judge adds an op
 1 ns beside the locked loads, and gates delay, levels and overshoot on it. A driver whose own on-resistance feeds
 a line overshoots by at most about Vcc/8 (3 r_on is where that peak falls); the netlist went 0.27 to 0.37 V beyond
 the rail on it (reports/study.md has the run), where the released clamp tables carry a few uA at most (5 uA for the POWER Clamp 0.35 V past Vcc at min). So the line tests the
-overshoot figure but does not reach the clamps; the Input pad driven through a line from a stiff source would,
-and is not built yet.
+overshoot figure but does not reach the clamps; the Input pad driven through a line from a stiff source would.
+That rule stands in the brief:pad:sg13g2_IOPadIn/* row of signoff/pending until the Input pad is built.
 
 4. The rebuilt check compares two fresh outputs
 -----------------------------------------------

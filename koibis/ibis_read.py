@@ -490,6 +490,10 @@ class _Reader:
             voltages.append(voltage)
             for column, token in zip(COLUMNS, tokens[1:]):
                 columns[column].append(self.number(number, token, "A", na=True))
+        later = [name for name in self.tables if TABLE_ORDER.index(name) > TABLE_ORDER.index(block.keyword)]
+        if later:
+            self.fail(block.line, f"[{block.keyword}] after [{later[0]}]: the tables come in the order "
+                                  f"{', '.join(TABLE_ORDER)}")
         table = IVTable(block.keyword, tuple(voltages), {column: tuple(values) for column, values in columns.items()})
         self.tables[block.keyword] = table
 
@@ -507,6 +511,8 @@ class _Reader:
                 if r_load is not None:
                     self.fail(number, "a second R_load")
                 r_load = self.number(number, match.group(1), "ohm")
+                if not r_load > 0:
+                    self.fail(number, f"R_load of {match.group(1)}: a load resistance is above 0 ohm")
                 continue
             tokens = text.split()
             if tokens[0] not in ("dV/dt_r", "dV/dt_f"):

@@ -187,15 +187,13 @@ class Finding:
 
 
 def judge_tables(judged, corner, netlist: Path, models_line: str, standin: Path, work: Path, jobs: int,
-                 netlist_text: str | None = None, samples: dict | None = None) -> list[Finding]:
+                 samples: dict | None = None) -> list[Finding]:
     """Every table and [Ramp] entry of the given (path, model) pairs against the netlist at one corner.
 
     samples, where given, gets the netlist's sweep of each (variant, pad, column, state) as (vpad, ipad)."""
     runs, plans = [], []
     for path, model in judged:
         pad = pad_named(model.pad)
-        if netlist_text is not None and model.pad not in netlist_text:
-            raise JudgeError(f"$SIGNOFF_NETLIST does not hold {model.pad}; list it in the bench's cell list")
         for state, (main, names) in states_of(model).items():
             span = sweep_span(model, state, main, corner.vcc)
             name = f"{model.pad}/{model.variant}/{corner.column}/judge_{state}"

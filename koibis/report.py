@@ -163,7 +163,11 @@ def render(results: dict, limits: dict[str, float]) -> str:
     return "\n".join(lines) + "\n"
 
 
-def histograms(results: dict, folder: Path) -> list[Path]:
+FIGURE_OF = {"current": "tables.current_err_pct", "delay": "playback.delay_err_pct", "edge": "playback.edge_err_pct",
+             "edge_r": "playback.edge_r_err_pct", "level": "playback.level_err_pct"}
+
+
+def histograms(results: dict, folder: Path, limits: dict[str, float]) -> list[Path]:
     """Error histograms per method and per pad, every corner, load and edge pooled; small PNG files."""
     import matplotlib
 
@@ -176,15 +180,21 @@ def histograms(results: dict, folder: Path) -> list[Path]:
                               ("study_by_pad.png", "pad", results["pads"])):
         figure, axes = pyplot.subplots(1, len(kinds), figsize=(3.0 * len(kinds), 2.6), dpi=80)
         for axis, kind in zip(axes, kinds):
+            finite = [f for f in results["findings"] if f["kind"] == kind and math.isfinite(f["error"])]
+            top = max((f["error"] for f in finite), default=1.0)
+            # Shared bins, so the groups can be read against each other; the dashed line is the limit.
+            edges = [top * k / 24 for k in range(25)]
             for group in groups:
-                values = [f["error"] for f in results["findings"] if f["kind"] == kind and f[key] == group
-                          and math.isfinite(f["error"])]
+                values = [f["error"] for f in finite if f[key] == group]
                 if values:
-                    axis.hist(values, bins=20, histtype="step", label=group)
+                    axis.hist(values, bins=edges, histtype="step", label=group)
+            bound = limits.get(FIGURE_OF[kind])
+            if bound is not None:
+                axis.axvline(bound, linestyle="--", color="black", linewidth=0.8)
             axis.set_title(f"{kind} error %", fontsize=8)
             axis.set_yscale("log")
             axis.tick_params(labelsize=7)
-        axes[0].legend(fontsize=5)
+        axes[0].legend(fontsize=5, loc="upper right")
         figure.tight_layout()
         path = Path(folder) / name
         figure.savefig(path)
@@ -201,5 +211,5 @@ def write_reports(root: Path, build_dir: Path) -> Path:
     target = Path(root) / "reports" / "study.md"
     target.parent.mkdir(exist_ok=True)
     target.write_text(render(results, spec_limits(root)))
-    histograms(results, target.parent)
+    histograms(results, target.parent, spec_limits(root))
     return target

@@ -399,3 +399,15 @@ def test_reader_caps_the_waveforms_of_a_model():
     # 2 rising, then 50 pairs of falling: waveform 101 opens the 50th pair.
     many = lines[: FALL - 1] + pair * 50 + lines[end - 1 :]
     error_at("\n".join(many), FALL + 49 * len(pair), "waveform 101: koibis's own cap is 100")
+
+
+def test_reader_wants_tables_in_order_and_a_positive_r_load():
+    text = render(io_model(), COMMAND)
+    lines = text.split("\n")
+    down, up = line_of(text, "[Pulldown]"), line_of(text, "[Pullup]")
+    after = line_of(text, "[GND Clamp]")
+    swapped = lines[: down - 1] + lines[up - 1 : after - 1] + lines[down - 1 : up - 1] + lines[after - 1 :]
+    moved = "\n".join(swapped)
+    error_at(moved, line_of(moved, "[Pulldown]"), "[Pulldown] after [Pullup]")
+    n = line_of(text, "R_load")
+    error_at(replace_line(text, n, "R_load = 0"), n, "above 0 ohm")

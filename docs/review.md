@@ -26,5 +26,5 @@ The four cases are entered, in the project's own words, in doc/design_review.rst
 |---|---|
 | 1. table_current passes a halved drive current | Fixed in the judge: for a driver state, points at table voltages from 0 to Vcc are divided by the main table's peak over 0..Vcc (koibis/judge.py, current_errors). A Pulldown halved between 0 V and Vcc gives over 20 % where the whole-table peak would give about 1 % (tests/test_judge_math.py::test_a_halved_drive_current_does_not_hide_behind_the_clamp_current). Playback half fixed: the V-t solve fails a settled Ku or Kd farther than 0.1 from 0 or 1 (koibis/playback.py; tests/test_playback.py holds a halved Pulldown to that error). |
 | 2. a failed min or max run ships as NA | Fixed: `koibis release` and the judge refuse any NA in a table, [Ramp] entry or C_comp unless signoff/left-out names that pad and corner (release.refuse_na; tests/test_release.py::test_na_needs_a_left_out_pair, tests/test_judge.py::test_na_that_left_out_does_not_list_fails_at_any_corner). |
-| 3. no playback load can cause overshoot | Fixed in part. The judge adds its own load beside the locked ones: an open-ended line of Z0 = 3 r_on and 1 ns (a 40-section L-C ladder), where a linear driver's first reflection overshoots most, by Vcc/8. It gates delay, levels and overshoot there. The netlist's excursion on it is 0.27 to 0.37 V beyond the rail (reports/study.md), where the released clamp tables carry a few uA at most (5 uA for the POWER Clamp 0.35 V past Vcc at min): a driver whose own on-resistance feeds the line cannot take the pad much past Vcc/8 beyond the rail, so this load does not reach the clamps. The Input pad driven through a line from a stiff source would, and comes with the Input pad (brief:pad:sg13g2_IOPadIn/*). |
+| 3. no playback load can cause overshoot | Fixed in part. The judge adds its own load beside the locked ones: an open-ended line of Z0 = 3 r_on and 1 ns (a 40-section L-C ladder), where a linear driver's first reflection overshoots most, by Vcc/8. It gates delay, levels and overshoot there. The netlist's excursion on it is 0.27 to 0.37 V beyond the rail (reports/study.md), where the released clamp tables carry a few uA at most (5 uA for the POWER Clamp 0.35 V past Vcc at min): a driver whose own on-resistance feeds the line cannot take the pad much past Vcc/8 beyond the rail, so this load does not reach the clamps. The Input pad driven through a line from a stiff source would; that rule stands in the reason of brief:pad:sg13g2_IOPadIn/* in signoff/pending until the Input pad is built. |
 | 4. [[rebuilt]] compares two fresh outputs | Fixed: `koibis release` writes build/release/ only; ibis/ changes only with --update, which `make study` and the faults' builds use and `make check` never does (Makefile; tests/test_release.py::test_release_without_update_leaves_ibis_alone). |
