@@ -155,6 +155,12 @@ def render(results: dict, limits: dict[str, float]) -> str:
               "| pad, state | largest difference | % of the state's peak over 0..Vcc |", "|---|---|---|"]
     for key, found in sorted(results.get("standin_difference", {}).items()):
         lines.append(f"| {key} | {found['max_diff_a']:.3e} A | {found['max_diff_pct']:.2e} |")
+    unplayable = results.get("unplayable", [])
+    lines += ["", "## Models that could not be played back", "",
+              "Each counts as a miss of every playback figure on that load (inf above).", ""]
+    lines += [f"- {variant} on {pad} at {column}, {where}: {why}" for variant, pad, column, where, why in unplayable]
+    if not unplayable:
+        lines.append("- none")
     lines += ["", "## Failed runs", ""]
     lines += [f"- {failure}" for failure in results["failures"]] or ["- none"]
     lines += [f"- no model: {line}" for line in results["left_out"]]

@@ -91,13 +91,18 @@ From the `make study` run named in reports/study.md and in signoff/method (2026-
   playback_delay on sg13g2_IOPadOut16mA at every corner (worst 7.67 % at max, 8 r_on to ground, rising; limit 5 %),
   so Out16mA is left out of ibis/ and stands in signoff/pending with those figures. full-partition ([Ramp] only)
   misses delay on both pads (worst 15.7 %).
-- faq, faq-corrected, unpartitioned, direct-2vcc and clamps-always miss table_current on the I/O pad above Vcc;
-  reports/study.md names each miss. The FAQ's Pullup line as written misses by over 120 % of the Pullup's peak.
+- faq, faq-corrected, unpartitioned, direct-2vcc, clamps-always and vt-waveforms miss table_current on the I/O pad
+  above Vcc; reports/study.md names each miss. The FAQ's Pullup line as written misses by over 120 % of the
+  Pullup's peak, and at min its high level settles at -1.6 V, so its falling edges cannot be measured at all.
+  On the judge's open line, the variants that do not partition above Vcc also miss playback_overshoot at max.
 - The 20-80 edge on the R loads (the stretch row playback_edge_r) misses: 21 % on InOut4mA at max.
 - Playback runs 29 to 45 times faster than the netlist on the same loads (core-seconds, same run).
 
-signoff (`make check`, the run in this landing's closing note): SIGNOFF PASS on sg13g2_IOPadInOut4mA, with the
-four planted faults caught. Its figures are printed by `signoff run` and kept in build/signoff/koibis/report.json.
+signoff (`make check` of 2026-12-20, the run in this landing's closing note): SIGNOFF PASS on
+sg13g2_IOPadInOut4mA at typ, min and max, with the four planted faults caught. Worst figures: table_current
+1.17 %, table_ramp 0.034 %, playback_delay 3.15 %, playback_edge 0.71 %, playback_level 0.038 %,
+playback_overshoot 0.80 % (limits 2, 2, 5, 5, 2 and 2 %); the stretch row playback_edge_r 21.2 % (limit 5 %).
+`signoff run` prints them and keeps them in build/signoff/koibis/report.json.
 
 ## Layout
 

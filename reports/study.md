@@ -273,6 +273,16 @@ driver state swept from 0 V to Vcc at typ with and without the stand-in:
 | sg13g2_IOPadOut16mA high | 9.041e-10 A | 5.66e-06 |
 | sg13g2_IOPadOut16mA low | 3.756e-09 A | 2.35e-05 |
 
+## Models that could not be played back
+
+Each counts as a miss of every playback figure on that load (inf above).
+
+- faq on sg13g2_IOPadInOut4mA at min, c_5p fall: sg13g2_IOPadInOut4mA/faq/min/playback_c_5p_fall: the edge from -1.597 V to 4.165e-07 V never crosses Vmeas = 1.5 V
+- faq on sg13g2_IOPadInOut4mA at min, c_20p fall: sg13g2_IOPadInOut4mA/faq/min/playback_c_20p_fall: the edge from -1.597 V to 4.165e-07 V never crosses Vmeas = 1.5 V
+- faq on sg13g2_IOPadInOut4mA at min, rc_33_10p fall: sg13g2_IOPadInOut4mA/faq/min/playback_rc_33_10p_fall: the edge from -1.597 V to 4.165e-07 V never crosses Vmeas = 1.5 V
+- faq on sg13g2_IOPadInOut4mA at min, rc_22_20p fall: sg13g2_IOPadInOut4mA/faq/min/playback_rc_22_20p_fall: the edge from -1.597 V to 4.164e-07 V never crosses Vmeas = 1.5 V
+- faq on sg13g2_IOPadInOut4mA at min, line_3ron fall: sg13g2_IOPadInOut4mA/faq/min/playback_line_3ron_fall: the edge from -1.597 V to -4.732e-05 V never crosses Vmeas = 1.5 V
+
 ## Failed runs
 
 - none
