@@ -203,11 +203,13 @@ def judge_tables(judged, corner, netlist: Path, models_line: str, standin: Path,
         if model.ramp is not None:
             step, stop = sweeps.transient_counts(pad)
             for edge in ("rise", "fall"):
-                run = sweeps.ramp_run(pad, corner, edge, netlist, standin, work, models_line, (step / 2, stop))
-                run.name = f"{model.pad}/{model.variant}/{corner.column}/judge_ramp_{edge}"
-                run.folder = work / model.variant / model.pad / f"ramp_{edge}"
-                runs.append(run)
-                plans.append(("ramp", model, edge, stop, run.name))
+                # Into the file's own R_load, to the terminal of the [Ramp]: GND rising, Vcc falling.
+                v_fixture = 0.0 if sweeps.RAMP_TERMINAL[edge] == "gnd" else corner.vcc
+                name = f"{model.pad}/{model.variant}/{corner.column}/judge_ramp_{edge}"
+                runs.append(sweeps.edge_run(pad, corner, edge, sweeps.fixture_load(v_fixture, model.ramp.r_load),
+                                            netlist, standin, work / model.variant / model.pad / f"ramp_{edge}", name,
+                                            models_line, (step / 2, stop)))
+                plans.append(("ramp", model, edge, stop, name))
     results = {result.run.name: result for result in runner.Pool(jobs=jobs, stream=sys.stderr).run(runs, "judge")}
     failed = [f"{name}: {result.failure}" for name, result in results.items() if not result.ok]
     if failed:

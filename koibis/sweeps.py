@@ -222,10 +222,12 @@ def ramp_run(pad: Pad, corner: Corner, edge: str, netlist: Path, standin: Path, 
              models: str | None = None, step_stop: tuple[float, float] | None = None,
              terminal: str | None = None) -> runner.Run:
     """The edge into R_fixture = R_load = 50 ohm to GND or to Vcc; by default the [Ramp]'s terminal."""
-    terminal = terminal or RAMP_TERMINAL.get(edge, "gnd")
+    if edge not in RAMP_TERMINAL:
+        raise ValueError(f"unknown edge {edge!r}")
+    terminal = terminal or RAMP_TERMINAL[edge]
     if terminal not in ("gnd", "vcc"):
         raise ValueError(f"unknown fixture terminal {terminal!r}")
-    label = fixture_name(edge, terminal) if edge in RAMP_TERMINAL else f"ramp_{edge}"
+    label = fixture_name(edge, terminal)
     load = fixture_load(0.0 if terminal == "gnd" else corner.vcc, R_LOAD)
     return edge_run(pad, corner, edge, load, netlist, standin, folder / label, f"{pad.name}/{corner.column}/{label}",
                     models, step_stop)

@@ -177,14 +177,18 @@ def test_ramp_with_project_counts_passes(ramp_normal):
     assert time[-1] == pytest.approx(stop, rel=1e-6)
 
 
+def assert_timestep_too_small(run, label):
+    result = runner.execute(run)
+    print(f"{label}: {result.failure}; {fault_lines(result.log)}")
+    assert not result.ok
+    assert "timestep too small" in result.log.lower()
+
+
 def test_ramp_stopping_half_a_step_past_fails(setup):
     root, typ, _, netlist, standin = setup
     run = sweeps.ramp_run(OUT16, typ, "rise", netlist, standin, root / "ramp_sliver", step_stop=(5e-12, 7.1025e-9))
     assert "tran 5e-12 7.1025e-09" in run.deck
-    result = runner.execute(run)
-    print(f"stop 7.1025 ns: {result.failure}; {fault_lines(result.log)}")
-    assert not result.ok
-    assert "timestep too small" in result.log.lower()
+    assert_timestep_too_small(run, "stop 7.1025 ns")
 
 
 def test_ramp_without_standin_fails(setup):
@@ -194,10 +198,7 @@ def test_ramp_without_standin_fails(setup):
     lines = run.deck.splitlines()
     assert lines.count(include) == 1
     run.deck = "\n".join(line for line in lines if line != include) + "\n"
-    result = runner.execute(run)
-    print(f"no stand-in: {result.failure}; {fault_lines(result.log)}")
-    assert not result.ok
-    assert "timestep too small" in result.log.lower()
+    assert_timestep_too_small(run, "no stand-in")
 
 
 def test_ramp_with_kit_diodes_before_standin_fails(setup):
