@@ -1,37 +1,46 @@
-# koibis: the two commands of the README, and the steps under them.
-#   make study   set up, then run the whole study (every pad of the cell list, corner and variant),
-#                release the chosen method's files into ibis/ and write reports/.
-#   make check   set up, then the tests, a fresh build of the released set into build/release/, and
-#                `signoff run signoff/koibis.toml`. .ci/run calls it.
+# koibis study and checks
 PYTHON ?= python3.11
 VENV := .venv
 PY := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
 
-.PHONY: venv study check test release-build signoff clean
+.PHONY: venv study check test release-build signoff clean need-python need-simulation need-signoff
 
-$(VENV)/installed: pyproject.toml
+# Stop on a missing tool with one line
+need-python:
+	@command -v $(PYTHON) >/dev/null || { echo "koibis: $(PYTHON) is not on PATH; the study needs Python 3.11" >&2; exit 1; }
+
+need-simulation:
+	@command -v ngspice >/dev/null || { echo "koibis: ngspice is not on PATH; koibis runs every deck with ngspice 45" >&2; exit 1; }
+	@[ -d "$${PDK_ROOT:-/nonexistent}/ihp-sg13g2" ] || { echo "koibis: PDK_ROOT does not hold the ihp-sg13g2 kit" >&2; exit 1; }
+
+need-signoff:
+	@command -v signoff >/dev/null || { echo "koibis: signoff is not on PATH; make check signs off with it" >&2; exit 1; }
+
+# Set up the virtual environment
+$(VENV)/installed: pyproject.toml | need-python
 	$(PYTHON) -m venv $(VENV)
 	$(PY) -m pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 
 venv: $(VENV)/installed
 
-study: venv
+study: need-simulation venv
 	$(PY) -m koibis study --jobs $(JOBS)
 
-test: venv
-	$(PY) -m pytest -q
+test: need-simulation venv
+	$(PY) -m pytest -v
 
-# CI never writes ibis/: signoff's [[rebuilt]] compares the committed ibis/ with this fresh build/release/.
-release-build: venv
+# Rebuild the released set into build/release/ only
+# CI never writes ibis/, so signoff's [[rebuilt]] compares the committed ibis/ with this fresh build.
+release-build: need-simulation venv
 	$(PY) -m koibis build --chosen --jobs $(JOBS)
 	$(PY) -m koibis release
 
-signoff: release-build
+signoff: need-signoff release-build
 	signoff run signoff/koibis.toml
 
-check: test signoff
+check: need-simulation need-signoff test signoff
 
 clean:
 	rm -rf build

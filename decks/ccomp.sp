@@ -1,18 +1,19 @@
 * koibis ccomp: {{TITLE}}
-* C_comp = Im(Y)/(2 pi f) at {{FREQ}} Hz, the pad held at {{VBIAS}} V by vpad with an AC magnitude of 1 V.
 {{MODELS}}
 .include {{NETLIST}}
 
-* Fixture, not an edit of the netlist: sub! is tied to 0 V (see dc_iv.sp).
+* Tie sub! to 0 V, a fixture as in dc_iv.sp
 .global sub!
 vsub sub! 0 0
 
 .option itl1={{ITL1}} itl2={{ITL2}} itl4={{ITL4}} gminsteps={{GMINSTEPS}} srcsteps={{SRCSTEPS}}
+* Hold the supplies and the control pins
 vvss vss 0 0
 vvdd vdd 0 {{VDD}}
 viovss iovss 0 0
 viovdd iovdd 0 {{IOVDD}}
 {{CONTROLS}}
+* Hold the pad at {{VBIAS}} V with an AC magnitude of 1 V. C_comp = Im(Y)/(2 pi f) at {{FREQ}} Hz.
 vpad pad 0 dc {{VBIAS}} ac 1
 xpad {{PORTS}} {{PAD}}
 

@@ -1,20 +1,20 @@
 * koibis dc_iv: {{TITLE}}
-* The pad is held by vpad and swept with .dc; control pins are held at the state's levels.
-* IBIS current is the current into the pad: -i(vpad).
 {{MODELS}}
 .include {{NETLIST}}
 
-* Fixture, not an edit of the netlist: the rppd body terminal sub! (sg13g2_SecondaryProtection) is driven by
-* nothing, which leaves the DC matrix singular. It is tied to 0 V here.
+* Tie sub! to 0 V, because nothing drives sub!, the rppd body terminal in sg13g2_SecondaryProtection, and the DC
+* matrix would be singular. The tie is a fixture, not an edit of the netlist.
 .global sub!
 vsub sub! 0 0
 
 .option itl1={{ITL1}} itl2={{ITL2}} itl4={{ITL4}} gminsteps={{GMINSTEPS}} srcsteps={{SRCSTEPS}}
+* Hold the supplies and the control pins
 vvss vss 0 0
 vvdd vdd 0 {{VDD}}
 viovss iovss 0 0
 viovdd iovdd 0 {{IOVDD}}
 {{CONTROLS}}
+* Sweep the pad with vpad. The IBIS current, into the pad, is -i(vpad).
 vpad pad 0 0
 xpad {{PORTS}} {{PAD}}
 

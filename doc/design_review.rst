@@ -1,39 +1,335 @@
-koibis: cases of the second design review
-==========================================
+koibis review table
+===================
 
-The cases of issue 5, found by reading the plan and the specification, each with the shortest run that shows it
-and what was done. The review table of the whole project is docs/review.md.
+This table holds every finding of the design reviews of koibis, one row each. A row gives the failing case, its
+severity, the fix or the reason for none, and the test or run that covers it. You can use it to find out why a rule
+of the method exists and which test fails when that rule is broken.
 
-1. A halved drive current passes table_current
-----------------------------------------------
+The findings come from three sources:
 
-Held. Output pads keep their protection current in the Pulldown and Pullup above Vcc, and the judge divided
-every error by the table's peak, which the protection sets: 36 to 40 mA for the I/O pad's low state at 7.2 V
-against a drive of about 4 mA (reports/study.md, direct-2vcc). A Pulldown halved between 0 V and Vcc then
-read about 1 %. Fixed in the judge: points between 0 V and Vcc of a driver state are divided by the main table's
-peak over 0..Vcc. tests/test_judge_math.py holds a halved Pulldown to over 20 %. The playback half is fixed too:
-the V-t solve fails a settled Ku or Kd farther than 0.1 from 0 or 1 (tests/test_playback.py).
+- R1 to R9, the first round of the design review of the plan of record.
+- I5.1 to I5.4, the cases of a second review of the plan and the specification (issue 5), found by reading.
+- R10 to R19, the second and third rounds of the design review (the gate-sliced variant, the receiver line, C_comp
+  and the gate-aware variant). Most of their parts are not built yet, and each such row names the issue that
+  builds it.
 
-2. A failed min or max run ships as NA
---------------------------------------
+The first round gave no severities. Those of R1 to R9 were labelled by reading each failing case: high where a
+released table or figure is wrong without any check failing, medium where a run fails or a budget is missed, so the
+fault cannot pass unseen. The rows W1 to W5 are weaknesses that the project found in its own work and left as they
+are, each with its reason.
 
-Held for the plan as written: release copied any file, and the judge had nothing to compare an NA with. Fixed:
-release and judge refuse NA in any table, [Ramp] entry or C_comp unless signoff/left-out names the pad and corner
-(tests/test_release.py, tests/test_judge.py).
+"Run" means ``.ci/run`` (the tests, then ``signoff run signoff/koibis.toml``) or ``make study``. A test is named as
+``file::function`` under tests/.
 
-3. No playback load can cause overshoot
----------------------------------------
+First round
+-----------
 
-Held by reading the locked loads: R to a rail, lumped C, series R-C and a source resistor settle without ringing,
-so the overshoot row could only read near 0. Fixed in part: the judge adds an open-ended line of Z0 = 3 r_on and
-1 ns beside the locked loads, and gates delay, levels and overshoot on it. A driver whose own on-resistance feeds
-a line overshoots by at most about Vcc/8 (3 r_on is where that peak falls); the netlist went 0.27 to 0.37 V beyond
-the rail on it (reports/study.md has the run), where the released clamp tables carry a few uA at most (5 uA for the POWER Clamp 0.35 V past Vcc at min). So the line tests the
-overshoot figure but does not reach the clamps; the Input pad driven through a line from a stiff source would.
-That rule stands in the brief:pad:sg13g2_IOPadIn/* row of signoff/pending until the Input pad is built.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
 
-4. The rebuilt check compares two fresh outputs
------------------------------------------------
+   * - ID
+     - finding and failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Floating sub! makes DC sweeps singular. The rppd body terminal sub! in sg13g2_SecondaryProtection is driven by
+       nothing. sg13g2_IOPadIn off at typ warns "singular matrix", exits 0, and the current flips sign from point to
+       point (+0.33 mA at 0 V, -0.24 mA at 1.7 V). InOut30mA low at typ never finished.
+     - high
+     - Every deck ties sub! (``.global sub!`` and ``vsub sub! 0 0``), a fixture stated in the README.
+       ``runner.execute`` refuses a deck without the tie. "singular matrix" and failed gmin or source stepping fail a
+       run. Every run is bounded by itl1, itl2, itl4, gminsteps and srcsteps, set in each deck.
+     - test_runner.py::test_execute_refuses_an_untied_deck,
+       test_runner.py::test_untied_dc_sweep_fails_the_run_check,
+       test_runner.py::test_tied_off_current_is_monotonic_and_matches_fresh_points (within 1 nA and 2 % of fresh
+       operating points from 0 V to Vcc)
+   * - R2
+     - Each corner swept on its own grid. Out16mA low at min, swept from -3.0 to 6.0 V, puts its 6.0 V current in
+       the 6.6 V row beside typ (83.8 mA where the netlist gives 107.9 mA, 29 % of the peak).
+     - high
+     - One grid for all corners, -3.6 V to 7.2 V, 0.1 V steps up to 3.6 V and 0.2 V above (91 rows). A sweep that
+       misses a grid voltage fails its run, and that column becomes NA.
+     - test_tables.py::test_iv_grid_of_the_kit_corners,
+       test_simulated.py::test_min_column_above_vcc_matches_a_fresh_point (107.948 mA, within 0.1 %),
+       test_variants.py::test_failed_min_sweep_gives_na_min
+   * - R3
+     - No variant of the FAQ meets table_current above Vcc. TriOut30mA low at typ at 6.6 V draws 208.1 mA, of which
+       155.1 mA is the POWER Clamp. The FAQ's line gives the Pulldown 32.6 mA where 53.1 mA is true, a miss of 58 % of
+       the Pulldown's peak.
+     - high
+     - The study keeps faq, faq-corrected and direct-2vcc and names their misses. full-partition takes out, outside
+       0..Vcc, exactly the written clamps that an IBIS simulator adds there, and full-vt adds V-t waveforms to it.
+     - test_simulated.py::test_full_partition_above_vcc (InOut4mA at typ, 6.55 V, within 0.14 % of the drive peak,
+       faq 64.9 %). reports/study.md names every variant that misses, per pad and corner.
+   * - R4
+     - The stand-in loses when the header comes first. With the kit's dio_tt ahead of the nbv-free copy, ngspice
+       ignores the second dantenna and Out16mA's typ edge stops with "Timestep too small" at 2.76 ns.
+     - high
+     - Transient decks include the stand-in ahead of any kit model line (decks/load.sp, used by the characteriser
+       and the judge). Any "redefinition ... ignored" warning other than dantenna's fails a run.
+     - test_runner.py::test_ramp_without_standin_fails,
+       test_runner.py::test_ramp_with_kit_diodes_before_standin_fails,
+       test_runner.py::test_ramp_with_project_counts_passes,
+       test_runner.py::test_standin_redefinition_passes_only_when_allowed
+   * - R5
+     - A verdict filter in the release hides planted faults. If the fault's build remakes only build/ibis/, or the
+       release drops pads that miss, the ramp-swap fault on Out16mA (an 18 % swap) is never judged.
+     - high
+     - ``koibis release`` is a plain copy of the chosen method's files for the listed pads, with NA only for the
+       pairs in signoff/left-out. Each fault's build runs ``koibis build --chosen`` and ``koibis release --update``
+       in signoff's copy.
+     - test_release.py (every test), and signoff's faults check in every run (four faults caught)
+   * - R6
+     - A judge with nothing released prints nothing. At the first landing ibis/ was empty and signoff reported that
+       no figure was printed. The Input pad has no edge to judge.
+     - medium
+     - Both benches exit non-zero with "no released model to judge". The playback bench refuses an Input model
+       rather than judging it as a driver. The Input pad's receiver playback is not built yet
+       (``brief:pad:sg13g2_IOPadIn/*`` in signoff/pending).
+     - test_judge.py::test_nothing_released_exits_non_zero_and_says_so,
+       test_judge.py::test_every_model_left_out_exits_non_zero
+   * - R7
+     - CharLib at its defaults takes hours a pad. CharLib 1.0.0 runs 200,014 points and 111 s for one 0.1 ns point on
+       Out4mA into 1 pF, about 18 h a corner.
+     - medium
+     - Not built yet: ``brief:peer:charlib`` in signoff/pending. The fix (simulation_timestep, a cut index, a budget of
+       its own) comes with the peer.
+     - not built yet
+   * - R8
+     - 60 s a pad and corner cannot hold with the judge's transients. With 18 netlist transients a pad and corner,
+       InOut30mA takes about 135 s.
+     - medium
+     - The 60 s budget holds for characterisation runs alone. The judge's transients count in the study's budget.
+     - The build prints core-seconds per pad and corner against 60 s, and reports/study.md lists them with the
+       playback speed for the ``make study`` run it names.
+   * - R9
+     - The two-fixture V-t model misses the 20-80 edge on light R loads. A probe on Out16mA at typ missed by 15 to 61 %
+       on 1 kohm loads.
+     - high
+     - None that an I-V and time-only model can make. The edge on R loads is the stretch row playback_edge_r,
+       printed and listed while it misses, and the study's histograms show every variant's error there.
+     - Open. full-vt misses playback_edge_r by 21.2 % on InOut4mA at max (``brief:playback:edge-on-r-loads``). On Out16mA
+       the same cause shows in the gated delay (7.67 % at max), so Out16mA is left out of ibis/
+       (``brief:pad:sg13g2_IOPadOut16mA/*``). Both figures are from the ``make study`` run named in reports/study.md.
 
-Held for the plan as written. Fixed: ``koibis release`` writes build/release/ only, and ibis/ changes only with
-``--update``, which ``make study`` and the planted faults' builds use and ``make check`` never does.
+Second review of the plan (issue 5)
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - finding and failing case
+     - severity
+     - fix
+     - covered by
+   * - I5.1
+     - table_current passes a halved drive current. Driver tables keep their protection current above Vcc (36 to
+       40 mA on the I/O pad's low state at 7.2 V against a drive of about 4 mA). Divided by that peak, a Pulldown
+       halved between 0 V and Vcc reads about 1 %. With V-t waveforms, Kd settles at 2 and restores the levels.
+     - high
+     - Fixed. For a driver state, points from 0 V to Vcc are divided by the main table's peak over 0..Vcc. The V-t
+       solve fails a settled Ku or Kd farther than 0.1 from 0 or 1.
+     - test_judge_math.py::test_a_halved_drive_current_does_not_hide_behind_the_clamp_current (over 20 %),
+       test_playback.py::test_vt_switching_refuses_a_pulldown_that_does_not_fit
+   * - I5.2
+     - A failed min or max run ships as NA. The release copied any file, and the judge had nothing to compare an
+       NA with, so a missing corner shipped unlisted.
+     - high
+     - Fixed. ``koibis release`` and the judge refuse NA in any table, [Ramp] entry or C_comp unless
+       signoff/left-out names that pad and corner.
+     - test_release.py::test_na_needs_a_left_out_pair,
+       test_judge.py::test_na_that_left_out_does_not_list_fails_at_any_corner
+   * - I5.3
+     - No playback load can cause overshoot. R to a rail, lumped C, series R-C and a source resistor settle without
+       ringing, so playback_overshoot reads about 0 whatever the clamps do.
+     - high
+     - Fixed in part. The judge adds an open-ended line of Z0 = 3 r_on and 1 ns (a 40-section L-C ladder) and gates
+       delay, levels and overshoot there. The netlist goes only 0.27 to 0.37 V past the rail on it, where the clamp
+       tables carry a few uA at most, so the clamps are not yet judged where they work. The Input pad, and the
+       3-state and I/O pads with the driver off, driven through a line from a stiff source will reach them.
+     - test_playback.py::test_open_line_ladder_has_its_z0_and_delay. Open for the clamps:
+       ``brief:pad:sg13g2_IOPadIn/*`` in signoff/pending holds the rule.
+   * - I5.4
+     - The rebuilt check compared two fresh outputs. Release overwrote ibis/ in CI's clone before [[rebuilt]]
+       compared it, so stale committed files passed.
+     - high
+     - Fixed. ``koibis release`` writes build/release/ only, and ibis/ changes only with ``--update``, which
+       ``make study`` and the faults' builds use and ``make check`` never does.
+     - test_release.py::test_release_without_update_leaves_ibis_alone, and signoff's [[rebuilt]] check in every run
+
+Second and third rounds of the design review
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - finding and failing case
+     - severity
+     - fix
+     - covered by
+   * - R10
+     - Gate slices lose every current that does not depend on the gates. Out16mA low at 6.6 V draws 111.5 mA, of
+       which only 28.3 mA is in the gate slices, a miss of 59 % of the peak.
+     - high
+     - The gate-sliced top model carries GND Clamp and POWER Clamp tables taken with both gates off, on every pad.
+     - not built yet (issue 9, named in the row ``brief:pad:sg13g2_IOPadOut16mA/*`` of signoff/pending)
+   * - R11
+     - "Off" delays used as turn-off times make the slices fight. Pullup slices stay on through the falling edge,
+       and the pad settles at 1.545 V.
+     - high
+     - Each slice switches with Rise_on_dly and Fall_on_dly only, both off delays NA.
+     - not built yet (issue 9)
+   * - R12
+     - A scheduled file holds 2N+1 models, and each slice fails the tables bench alone (0.16 to 5.59 mA where the
+       state gives 14.63 mA).
+     - high
+     - One top model and its scheduled models per file, a written exception. The tables bench judges the scheduled
+       tables only as their sum with the top model's clamps.
+     - not built yet (issue 9)
+   * - R13
+     - Six pads, the forced-gate runs and ten models do not fit the 5-minute study (2,500 to 2,975 core-s against
+       2,400).
+     - medium
+     - Forced-gate runs and training loads move to ``koibis budget``. The study runs every stage and pad in one pool
+       and prints how busy it kept the cores.
+     - not built yet (issues 8 and 9, and the four pads' rows of signoff/pending)
+   * - R14
+     - C_comp written by value gives each corner another corner's capacitance. Out16mA low is 0.373 pF at ss and
+       0.300 pF at ff, and the max column's 73 fF too many move the delay into 1 kohm by 3.4 %.
+     - medium
+     - C_comp by value as the IBIS specification rules, with [C Comp Corner] by corner, which the playback uses.
+     - not built yet (issue 8)
+   * - R15
+     - C_comp counts the gate path twice in the gate-aware rung (0.334 pF where 0.125 pF is the residual, 4.9 % late).
+     - high
+     - The rung's C_comp is the pad's capacitance with the gates held less the gate-to-pad charge tables.
+     - not built yet (issue 10)
+   * - R16
+     - A recorded lvld_n follows absolute time, not D_drive or D_enable, so a two-edge pattern gives one edge and the
+       off state cannot be played.
+     - high
+     - lvld_n is derived inside the subcircuit from D_drive and D_enable.
+     - not built yet (issue 10)
+   * - R17
+     - Release, [[rebuilt]], the faults and the tables bench do not see the SPICE file of an [External Model].
+     - high
+     - Release the .sp beside the .ibs, compare both, judge the subcircuit's DC current per state.
+     - not built yet (issue 10)
+   * - R18
+     - The surfaces stop at the rails, but the gates ring past them (pgate 3.98 V on TriOut30mA's off-state line).
+     - medium
+     - Gate and driver-output axes from -1 V to Vcc + 1 V, with flat-ended hats.
+     - not built yet (issue 10)
+   * - R19
+     - "Language SPICE" is Berkeley SPICE 3F5, not ngspice.
+     - medium
+     - Name the dialect in [Notes] and the README, and keep the native tables in the same [Model].
+     - not built yet (issue 10)
+
+Weaknesses left as they are
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - finding and failing case
+     - severity
+     - reason for no fix
+     - covered by
+   * - W1
+     - Above Vcc the judge divides by the peak of the model's own main table, which depends on the variant
+       (full-partition 8.8 mA, faq 4.7 mA on InOut4mA at typ).
+     - low
+     - The specification defines the divisor as the peak of that state's main table.
+     - reports/study.md prints each variant's figure and where it falls.
+   * - W2
+     - Between 0 V and Vcc both clamp tables hold the off-state leakage, so a simulator counts it twice (nA).
+     - low
+     - The s2ibis FAQ's per-pin plan (question 6) writes both tables this way, and the error is nanoamperes.
+     - none
+   * - W3
+     - [[rebuilt]] compares bytes. A rebuild on another CPU could differ in the last digits of a table.
+     - low
+     - Runs on one machine give the same bytes, and CI builds on the machine that compares.
+     - signoff's [[rebuilt]] check in every run
+   * - W4
+     - The V-t solve takes a one-sided dV/dt at the first row.
+     - low
+     - The first row lies before the edge, where dV/dt is about 0.
+     - test_playback.py::test_vt_switching_gives_back_ku_and_kd
+   * - W5
+     - Level and overshoot errors are divided by Vcc, even on R loads, whose swing is smaller.
+     - low
+     - The specification divides them by the swing, Vcc.
+     - none
+
+Found during the repairs of issue 7
+-----------------------------------
+
+These cases were found while the code was restyled and its repeated parts merged. Each was reproduced before it
+was fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - finding and failing case
+     - severity
+     - fix
+     - covered by
+   * - I7.1
+     - A missing ngspice ended ``koibis build`` in a 40-line traceback with FileNotFoundError, and the judge printed
+       a raw OSError.
+     - medium
+     - The runner finds ngspice once before any run and raises a one-line error. Every command, and the Makefile
+       for ngspice, signoff and the kit, stops with one line that names what is missing.
+     - test_runner.py (PATH narrowed), test_cli.py::test_missing_ngspice_is_one_line,
+       test_cli.py::test_judge_without_ngspice_is_one_line, test_cli.py::test_make_stops_on_a_missing_tool
+   * - I7.2
+     - The IBIS reader crashed with IndexError, not a line-numbered error, on a waveform row that starts with "=".
+     - low
+     - The reader refuses such a row with its line number.
+     - test_ibis_io.py::test_reader_waveform_errors
+   * - I7.3
+     - An empty [Disclaimer] was reported as "[Source] is empty".
+     - low
+     - The message names the keyword that is empty.
+     - test_ibis_io.py::test_reader_errors
+   * - I7.4
+     - reports/study.md could not be written when the chosen method had a model that could not be played back on
+       the open line, because the report split the row's text on ";" (IndexError).
+     - medium
+     - The open-line table says "not played back" for such a row.
+     - test_report.py::test_render_names_an_open_line_that_was_not_played_back
+   * - I7.5
+     - The study counted a model not played back on an R load as a miss of the 20-80 edge on C loads, not of the
+       edge on R loads, and gave the open line an edge figure it never has.
+     - low
+     - The study counts each unplayed load as a miss of exactly the figures of its load kind.
+     - test_report.py::test_unplayed_loads_miss_only_the_figures_of_their_kind
+   * - I7.6
+     - A flat waveform was reported as "has not settled" with a swing of 0 V.
+     - low
+     - The measurement says the waveform has no edge.
+     - test_playback.py::test_flat_waveform_has_no_edge
+   * - W6
+     - The ramp-swap fault also acts on sg13g2_IOPadOut16mA, which is left out of ibis/, so only its half on
+       sg13g2_IOPadInOut4mA is caught in signoff.
+     - low
+     - None needed while Out16mA is left out. The patch's header says so.
+     - signoff's faults check in every run
+   * - W7
+     - tests/test_faults.py shows only that each patch applies and says it is a deliberate test bug. Whether a fault
+       is caught is shown by signoff alone.
+     - low
+     - signoff's faults check is the project's sign-off, and the project writes no copy of it.
+     - signoff's faults check in every run

@@ -1,8 +1,4 @@
-"""koibis build: the characteriser's runs of each pad at each corner, and one IBIS file per pad and variant.
-
-The netlist is copied from the kit into build/kit/ at run time, and the darea stand-in is made there; every run
-reads those copies. Files land in build/ibis/VARIANT/, one [Model] a file.
-"""
+"""The koibis build command."""
 
 from __future__ import annotations
 
@@ -25,7 +21,7 @@ class BuildReport:
 
 
 def kit_copies(build: Path) -> tuple[Path, Path]:
-    """The run-time copies of the kit's netlist and the darea stand-in, in build/kit/."""
+    """Copy the kit's netlist into build/kit/ and make the darea stand-in there, for every run to read."""
     folder = build / "kit"
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "sg13g2_io.spi"
@@ -39,7 +35,7 @@ def plan_runs(pad: Pad, corner, grid, netlist: Path, standin: Path, build: Path)
     folder = build / "runs" / pad.name / corner.column
     runs = [sweeps.dc_run(pad, corner, state, axis, grid, netlist, folder) for state, axis in variants.sweep_plan(pad)]
     if pad.has_c2p:
-        # Each edge into 50 ohm to GND and to Vcc: the [Ramp] takes one of each, the V-t waveforms all four.
+        # Run each edge into 50 ohm to GND and to Vcc. The [Ramp] takes one of each, the V-t waveforms all four.
         runs += [sweeps.ramp_run(pad, corner, edge, netlist, standin, folder, terminal=terminal)
                  for edge in ("rise", "fall") for terminal in ("gnd", "vcc")]
     runs += [sweeps.ccomp_run(pad, corner, state, netlist, folder) for state in sweeps.ccomp_states(pad)]
@@ -47,7 +43,7 @@ def plan_runs(pad: Pad, corner, grid, netlist: Path, standin: Path, build: Path)
 
 
 def read_results(pad: Pad, corner, grid, results: list[runner.Result]) -> variants.CornerData:
-    """What the runs of one pad and corner gave; a failed run or measurement leaves None and a named failure."""
+    """What the runs of one pad and corner gave. A failed run or measurement leaves None and a named failure."""
     data = variants.CornerData(corner)
     by_name = {result.run.name.rsplit("/", 1)[1]: result for result in results}
     _, stop = sweeps.transient_counts(pad)
@@ -60,9 +56,12 @@ def read_results(pad: Pad, corner, grid, results: list[runner.Result]) -> varian
             data.failures.append(f"{result.run.name}: {error}")
             return None
 
+    # Read the DC sweeps
     for state, axis in variants.sweep_plan(pad):
         data.sweeps[(state, axis)] = attempt(f"dc_{state}_{axis}",
                                              lambda r, s=state, a=axis: sweeps.parse_dc(r, s, a, grid, corner.vcc))
+
+    # Read the edges and their [Ramp] entries
     if pad.has_c2p:
         for edge in ("rise", "fall"):
             for terminal in ("gnd", "vcc"):
@@ -70,9 +69,10 @@ def read_results(pad: Pad, corner, grid, results: list[runner.Result]) -> varian
                                                        lambda r: sweeps.read_wave(r, stop))
             wave = data.waves[(edge, sweeps.RAMP_TERMINAL[edge])]
             data.ramp[edge] = None if wave is None else attempt(f"ramp_{edge}", lambda r, w=wave: sweeps.ramp_entry(*w))
+
+    # Read C_comp, the mean of the low and high states on Output pads
     states = sweeps.ccomp_states(pad)
     values = [attempt(f"ccomp_{state}", sweeps.read_ccomp) for state in states]
-    # Output pads: C_comp is the mean of the low and high states; every variant uses the same C_comp.
     data.c_comp = None if any(value is None for value in values) else sum(values) / len(values)
     return data
 
@@ -85,6 +85,8 @@ def build(pad_names, variant_names, build_dir: Path, jobs: int, command: str, st
     netlist, standin = kit_copies(build_dir)
     pads = [pad_named(name) for name in pad_names]
     chosen = [variants.VARIANTS[name] for name in variant_names]
+
+    # Plan and run every pad at every corner
     runs, owner = [], {}
     for pad in pads:
         for column, corner in corners.items():
@@ -92,6 +94,8 @@ def build(pad_names, variant_names, build_dir: Path, jobs: int, command: str, st
                 runs.append(run)
                 owner[run.name] = (pad.name, column)
     results = runner.Pool(jobs=jobs, stream=stream).run(runs, label="characterise")
+
+    # Group the results by pad and corner
     report = BuildReport()
     grouped: dict[tuple[str, str], list[runner.Result]] = {}
     for result in results:
@@ -100,6 +104,8 @@ def build(pad_names, variant_names, build_dir: Path, jobs: int, command: str, st
             report.failures.append(f"{result.run.name}: {result.failure}")
     for (pad_name, column), group in grouped.items():
         report.seconds[(pad_name, column)] = sum(result.seconds for result in group)
+
+    # Build and write each pad's models
     for pad in pads:
         data = {}
         for column in COLUMNS:
@@ -116,6 +122,8 @@ def build(pad_names, variant_names, build_dir: Path, jobs: int, command: str, st
             path = build_dir / "ibis" / variant.name / ibis_write.file_name(pad.name)
             ibis_write.write(model, path, command)
             report.models[(variant.name, pad.name)] = path
+
+    # Print the core-seconds against the budget
     for (pad_name, column), seconds in sorted(report.seconds.items()):
         print(f"[characterise] {pad_name} {column}: {seconds:.1f} core-s (budget 60 core-s)", file=stream)
     return report

@@ -1,4 +1,4 @@
-"""koibis build | release | judge | study | report."""
+"""koibis command line."""
 
 from __future__ import annotations
 
@@ -9,6 +9,10 @@ from pathlib import Path
 
 from . import build, ibis_read, judge, kit, release, report, runner, study, sweeps, variants
 from .pads import PADS, STUDY_PADS
+
+# Print these errors as one line
+EXPECTED_ERRORS = (kit.KitError, release.ReleaseError, report.ReportError, ibis_read.IbisError, runner.DeckError,
+                   variants.BuildError, judge.JudgeError, sweeps.MeasureError, runner.RunFailed)
 
 
 def _names(text: str | None, known, what: str) -> list[str]:
@@ -22,59 +26,92 @@ def _names(text: str | None, known, what: str) -> list[str]:
 
 
 def _jobs(value: str) -> int:
-    jobs = int(value)
+    try:
+        jobs = int(value)
+    except ValueError:
+        jobs = 0
     if jobs < 1:
-        raise argparse.ArgumentTypeError("--jobs takes a whole number of 1 or more")
+        raise argparse.ArgumentTypeError(f"--jobs takes a whole number of 1 or more, not {value!r}")
     return jobs
 
 
-def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="koibis", description="SPICE-to-IBIS methods on the IHP SG13G2 I/O pads")
-    commands = parser.add_subparsers(dest="command", required=True)
+def require_simulation() -> None:
+    """Stop before any run when ngspice or the kit is missing."""
+    runner.require_ngspice()
+    kit.corners()
+    kit.netlist_path()
+    kit.spiceinit_path()
+
+
+def parser() -> argparse.ArgumentParser:
+    top = argparse.ArgumentParser(prog="koibis", description="SPICE-to-IBIS methods on the IHP SG13G2 I/O pads")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    # Add build and study
     for name, about in (("build", "characterise pads and write build/ibis/VARIANT/*.ibs"),
                         ("study", "build every variant, release, judge every variant, write reports/")):
         sub = commands.add_parser(name, help=about)
-        sub.add_argument("--pads", help="comma-separated pads (default: the cell list of signoff/koibis.toml)")
+        sub.add_argument("--pads", help="comma-separated pads (build: the cell list of signoff/koibis.toml; "
+                                        f"study: {', '.join(STUDY_PADS)})")
         sub.add_argument("--variants", help=f"comma-separated variants (default: all: {', '.join(variants.VARIANTS)})")
         sub.add_argument("--chosen", action="store_true", help="only the variant that signoff/method names")
         sub.add_argument("--jobs", type=_jobs, default=os.cpu_count() or 1, help="ngspice runs at once")
         sub.add_argument("--build", type=Path, default=Path("build"))
+
+    # Add release, judge and report
     sub = commands.add_parser("release", help="copy the chosen method's files to build/release/ (and ibis/)")
     sub.add_argument("--build", type=Path, default=Path("build"))
     sub.add_argument("--update", action="store_true", help="also replace ibis/*.ibs, the committed released set")
-    sub = commands.add_parser("judge", help="a signoff bench: koibis judge tables")
+    sub = commands.add_parser("judge", help="a signoff bench: koibis judge tables|playback")
     sub.add_argument("bench", choices=["tables", "playback"])
     sub = commands.add_parser("report", help="write reports/ from the last study's results")
     sub.add_argument("--build", type=Path, default=Path("build"))
-    args = parser.parse_args(argv)
+    return top
+
+
+def main(argv=None) -> int:
+    args = parser().parse_args(argv)
     root = Path.cwd()
     try:
-        if args.command == "judge":
-            return judge.main([args.bench])
-        if args.command == "release":
-            written = release.release(root, args.build, args.update)
-            print(f"released {len(written)} file(s) to {args.build / 'release'}" +
-                  (" and ibis/" if args.update else ""), file=sys.stderr)
-            return 0
-        if args.command == "report":
-            report.write_reports(root, args.build)
-            return 0
-        if args.command == "build":
-            default_pads = release.cell_list(root / release.CONFIG)
-        else:
-            default_pads = STUDY_PADS
-        pads = _names(args.pads, default_pads if args.pads is None else PADS, "pads")
-        if args.chosen and args.variants:
-            raise SystemExit("koibis: --chosen and --variants exclude each other")
-        chosen = [release.chosen_method(root)] if args.chosen else _names(args.variants, variants.VARIANTS, "variants")
-        if args.command == "build":
-            result = build.build(pads, chosen, args.build, args.jobs, release.COMMAND)
-            return _summary(result)
-        return study.run(root, pads, chosen, args.build, args.jobs)
-    except (kit.KitError, release.ReleaseError, report.ReportError, ibis_read.IbisError, runner.DeckError, variants.BuildError,
-            judge.JudgeError, sweeps.MeasureError, runner.RunFailed) as error:
-        print(f"koibis {args.command}: {error}", file=sys.stderr)
+        return _run(args, root)
+    except EXPECTED_ERRORS as error:
+        print(f"koibis {args.command}: {_one_line(error)}", file=sys.stderr)
         return 1
+    except OSError as error:
+        # Print a missing or unwritable file as one line
+        print(f"koibis {args.command}: {error.strerror or error}: {error.filename or ''}".rstrip(": "), file=sys.stderr)
+        return 1
+
+
+def _run(args, root: Path) -> int:
+    if args.command == "judge":
+        return judge.main([args.bench])
+
+    if args.command == "release":
+        written = release.release(root, args.build, args.update)
+        print(f"released {len(written)} file(s) to {args.build / 'release'}" + (" and ibis/" if args.update else ""),
+              file=sys.stderr)
+        return 0
+
+    if args.command == "report":
+        report.write_reports(root, args.build)
+        return 0
+
+    # Resolve pads and variants
+    default_pads = release.cell_list(root / release.CONFIG) if args.command == "build" else STUDY_PADS
+    pads = _names(args.pads, default_pads if args.pads is None else PADS, "pads")
+    if args.chosen and args.variants:
+        raise SystemExit("koibis: --chosen and --variants exclude each other")
+    chosen = [release.chosen_method(root)] if args.chosen else _names(args.variants, variants.VARIANTS, "variants")
+
+    require_simulation()
+    if args.command == "build":
+        return _summary(build.build(pads, chosen, args.build, args.jobs, release.COMMAND))
+    return study.run(root, pads, chosen, args.build, args.jobs)
+
+
+def _one_line(error: Exception) -> str:
+    return " ".join(str(error).split())
 
 
 def _summary(result) -> int:

@@ -1,49 +1,38 @@
-"""Write one pad's IbisModel as an IBIS 5.0 file: one [Component], one [Model].
-
-The text is a pure function of the model and the command that made it: no date, one number format, "\\n" line
-ends. A rebuild gives the same bytes, so a diff of ibis/ shows only what the data changed.
-
-Every number goes through format_number: E notation with 6 decimals, NA for None. The writer refuses what IBIS or
-koibis.ibis_read would refuse, rather than write a file that one of them turns away.
-
-[Notes] lines: each note starts at column 18; a note too long for one line goes on at column 20. The reader joins
-the deeper lines back onto their note. The last three notes are the writer's own: "Variant: ", "Corners: " and
-"Command: ".
-
-[Rising Waveform] and [Falling Waveform] follow [Ramp]: all rising ones first, then all falling ones, each edge in
-the order of IbisModel.waveforms. Each holds R_fixture, V_fixture (typ), V_fixture_min and V_fixture_max, then
-"time V(typ) V(min) V(max)" rows. Nothing else of the fixture is written: koibis models have no C_fixture,
-L_fixture or DUT parts.
-"""
+"""Writer of koibis IBIS files."""
 
 from __future__ import annotations
 
-import math
-import numbers
-import re
 import textwrap
 from pathlib import Path
 
-from koibis.model import COLUMNS, TABLE_ORDER, IbisModel, Waveform
+from koibis.ibis_format import (
+    CARRIES,
+    COMMAND_NOTE,
+    CORNERS_NOTE,
+    DRIVER_TABLES,
+    IBIS_VERSION,
+    MAX_LINE,
+    MAX_NAME,
+    MAX_ROWS,
+    MAX_WAVE_ROWS,
+    MAX_WAVEFORMS,
+    MODEL_TYPES,
+    OWN_NOTES,
+    RAMP_EDGES,
+    TABLE_ORDER,
+    VARIANT_NOTE,
+    WAVE_KEYWORDS,
+    file_name,
+    format_number,
+)
+from koibis.model import COLUMNS, IbisModel, Waveform
 
-IBIS_VER = "5.0"
 FILE_REV = "0.1"
 SOURCE = "koibis: ngspice runs of the IHP SG13G2 kit netlist (sg13g2_io.spi)"
 DISCLAIMER = "A study model: see the koibis README for its measured errors."
 MANUFACTURER = "IHP SG13G2 open kit, characterised by koibis"
 
-MODEL_TYPES = ("Input", "Output", "3-state", "I/O")
-# The writer's own [Notes] lines; a model's notes may not start with these, or the reader could not tell them apart.
-OWN_NOTES = ("Variant: ", "Corners: ", "Command: ")
-
-MAX_LINE = 120  # IBIS line length limit
-MAX_ROWS = 100  # IBIS limit for the rows of an I-V table
-MAX_NAME = 40  # IBIS limit for a [Model] name and for a file base name
-# koibis's own caps for V-t tables, not IBIS limits.
-MAX_WAVE_ROWS = 150
-MAX_WAVEFORMS = 100  # rising and falling together
-WAVE_KEYWORDS = {"rising": "Rising Waveform", "falling": "Falling Waveform"}
-
+# Set the column widths
 KEY_WIDTH = 17  # keyword and subparameter column
 RANGE_WIDTH = 22  # [Temperature Range] and [Voltage Range] are longer than KEY_WIDTH
 CELL_WIDTH = 15  # one number with its sign and a 3-digit exponent, and a space
@@ -51,36 +40,9 @@ RAMP_WIDTH = 27  # dv/dt
 NOTE_INDENT = " " * KEY_WIDTH
 NOTE_MORE = " " * (KEY_WIDTH + 2)
 
-# Characters IBIS allows in a file name (lower case only before IBIS 7.0).
-_FILE_CHARS = re.compile(r"[a-z0-9_^$~!#%&\-{}()@'`]+")
-
-
-def file_name(pad: str) -> str:
-    """The IBIS file name of a pad: lower case, as IBIS wants, with the .ibs extension."""
-    base = pad.lower()
-    if not _FILE_CHARS.fullmatch(base):
-        raise ValueError(f"pad {pad!r}: its lower-case name holds a character IBIS does not allow in a file name")
-    if len(base) > MAX_NAME:
-        raise ValueError(f"pad {pad!r}: file base name of {len(base)} characters, IBIS allows {MAX_NAME}")
-    return base + ".ibs"
-
-
-def format_number(x: float | None) -> str:
-    """The one number format of a koibis IBIS file; NA for None."""
-    if x is None:
-        return "NA"
-    if isinstance(x, bool) or not isinstance(x, numbers.Real):
-        raise ValueError(f"not a number: {x!r}")
-    x = float(x)
-    if not math.isfinite(x):
-        raise ValueError(f"not a finite number: {x!r}")
-    if x == 0.0:
-        x = 0.0  # -0.0 would print as -0.000000e+00
-    return f"{x:.6e}"
-
 
 def _value(x: float | None, where: str) -> str:
-    # A number where IBIS allows no NA.
+    """A number where IBIS allows no NA."""
     if x is None:
         raise ValueError(f"{where}: None where IBIS needs a number")
     try:
@@ -138,22 +100,24 @@ def _check_model(model: IbisModel, command: str) -> None:
     if model.c_comp["typ"] is None:
         raise ValueError(f"{pad}: C_comp typ is None; IBIS needs a typ value")
 
+    # Check the keywords of the Model_type
     names = [table.name for table in model.tables]
     for name in set(names):
         if names.count(name) > 1:
             raise ValueError(f"{pad}: [{name}] appears {names.count(name)} times")
-    if model.waveforms and model.model_type == "Input":
+    driver = CARRIES[model.model_type].driver
+    if model.waveforms and not driver:
         raise ValueError(f"{pad}: an Input model has no [Rising Waveform] or [Falling Waveform]")
     if model.waveforms and model.ramp is None:
         raise ValueError(f"{pad}: waveforms without [Ramp]; IBIS puts them after the [Ramp] of a driver")
-    if model.model_type == "Input":
-        for name in ("Pulldown", "Pullup"):
+    if not driver:
+        for name in DRIVER_TABLES:
             if name in names:
                 raise ValueError(f"{pad}: an Input model has no [{name}]")
         if model.ramp is not None:
             raise ValueError(f"{pad}: an Input model has no [Ramp]")
     else:
-        for name in ("Pulldown", "Pullup"):
+        for name in DRIVER_TABLES:
             if name not in names:
                 raise ValueError(f"{pad}: a {model.model_type} model needs [{name}]")
         if model.ramp is None:
@@ -164,6 +128,7 @@ def _check_model(model: IbisModel, command: str) -> None:
         _check_ramp(pad, model.ramp)
     _check_waveforms(model)
 
+    # Check the text of the notes
     _check_text(pad, "variant", model.variant)
     _check_text(pad, "command", command)
     for note in model.notes:
@@ -190,7 +155,7 @@ def _check_table(pad: str, table) -> None:
 
 
 def _check_ramp(pad: str, ramp) -> None:
-    for edge, entries in (("dV/dt_r", ramp.rise), ("dV/dt_f", ramp.fall)):
+    for edge, entries in zip(RAMP_EDGES, (ramp.rise, ramp.fall)):
         if set(entries) != set(COLUMNS):
             raise ValueError(f"{pad} [Ramp] {edge}: columns {sorted(entries)}, want {list(COLUMNS)}")
         if entries["typ"] is None:
@@ -237,7 +202,7 @@ def _check_waveform(where: str, waveform: Waveform) -> None:
     for row, value in enumerate(waveform.columns["typ"], 1):
         if value is None:
             raise ValueError(f"{where}: typ is NA in row {row}; IBIS needs every typ value")
-    # koibis's own rule, stricter than IBIS: a min or max column is all numbers or all NA.
+    # A min or max column is all numbers or all NA, a koibis rule stricter than IBIS.
     for column in ("min", "max"):
         values = waveform.columns[column]
         if any(value is None for value in values) and not all(value is None for value in values):
@@ -283,7 +248,7 @@ def _notes(model: IbisModel, command: str) -> list[str]:
         f"{format_number(model.corners[column].temp)} C"
         for column in COLUMNS
     )
-    notes = list(model.notes) + [f"Variant: {model.variant}", f"Corners: {corners}", f"Command: {command}"]
+    notes = list(model.notes) + [VARIANT_NOTE + model.variant, CORNERS_NOTE + corners, COMMAND_NOTE + command]
     wrapper = textwrap.TextWrapper(
         width=MAX_LINE,
         initial_indent=NOTE_INDENT,
@@ -298,7 +263,7 @@ def _notes(model: IbisModel, command: str) -> list[str]:
 
 def _header(model: IbisModel, command: str) -> list[str]:
     return [
-        _key("[IBIS Ver]", IBIS_VER),
+        _key("[IBIS Ver]", IBIS_VERSION),
         _key("[File Name]", file_name(model.pad)),
         _key("[File Rev]", FILE_REV),
         _key("[Source]", SOURCE),
@@ -308,7 +273,7 @@ def _header(model: IbisModel, command: str) -> list[str]:
 
 
 def _component(model: IbisModel) -> list[str]:
-    # koibis models the die pad only: the package is zero, and min and max follow typ.
+    # koibis models the die pad only, so the package is zero and min and max follow typ.
     zero = ["0.000000e+00", "NA", "NA"]
     return [
         _key("[Component]", model.pad),
@@ -327,6 +292,7 @@ def _component(model: IbisModel) -> list[str]:
 
 def _model(model: IbisModel) -> list[str]:
     pad = model.pad
+    carries = CARRIES[model.model_type]
     corners = [model.corners[column] for column in COLUMNS]
     typ = model.corners["typ"]
 
@@ -334,17 +300,18 @@ def _model(model: IbisModel) -> list[str]:
         cells = [_value(getattr(model.corners[column], attribute), f"{pad} {name} {column}") for column in COLUMNS]
         return _column_row(name, cells)
 
+    # Write the subparameters
     lines = [
         _key("[Model]", pad),
         _key("Model_type", model.model_type),
         _key("Polarity", "Non-Inverting"),
     ]
-    if model.has_enable:
+    if carries.enable:
         lines.append(_key("Enable", "Active-High"))
-    if model.has_thresholds:
+    if carries.thresholds:
         lines.append(f"Vinl = {_value(typ.vil, f'{pad} Vinl')}")
         lines.append(f"Vinh = {_value(typ.vih, f'{pad} Vinh')}")
-    if model.model_type != "Input":
+    if carries.driver:
         lines.append(f"Vmeas = {_value(typ.vmeas, f'{pad} Vmeas')}")
         lines.append(f"Cref = {_value(model.cref, f'{pad} Cref')}")
         lines.append(f"Rref = {_value(model.rref, f'{pad} Rref')}")
@@ -352,18 +319,19 @@ def _model(model: IbisModel) -> list[str]:
     lines.append(_column_header("variable"))
     lines.append(_column_row("C_comp", [_na(model.c_comp[column], f"{pad} C_comp {column}") for column in COLUMNS]))
 
+    # Write the corners
     lines.append("[Model Spec]")
     lines.append(_column_header("variable"))
-    if model.has_thresholds:
+    if carries.thresholds:
         lines += [spec("Vinl", "vil"), spec("Vinh", "vih")]
-    if model.model_type != "Input":
+    if carries.driver:
         lines += [spec("Vmeas", "vmeas"), spec("Vref", "vref")]
-
     temps = [_value(corner.temp, f"{pad} temperature {column}") for column, corner in zip(COLUMNS, corners)]
     vccs = [_value(corner.iovdd, f"{pad} iovdd {column}") for column, corner in zip(COLUMNS, corners)]
     lines.append(_cells(["[Temperature Range]"] + temps, [RANGE_WIDTH] + [CELL_WIDTH] * 2))
     lines.append(_cells(["[Voltage Range]"] + vccs, [RANGE_WIDTH] + [CELL_WIDTH] * 2))
 
+    # Write the I-V tables
     for name in TABLE_ORDER:
         table = model.table(name)
         if table is None:
@@ -375,6 +343,7 @@ def _model(model: IbisModel) -> list[str]:
             cells = [_na(table.columns[column][row], f"{where} {column}") for column in COLUMNS]
             lines.append(_column_row(_value(voltage, f"{where} voltage"), cells))
 
+    # Write [Ramp], then the rising and the falling waveforms
     if model.ramp is not None:
         lines += _ramp(model.ramp)
     for edge in WAVE_KEYWORDS:
@@ -383,7 +352,7 @@ def _model(model: IbisModel) -> list[str]:
 
 
 def _na(x: float | None, where: str) -> str:
-    # A number or NA.
+    """A number or NA."""
     return "NA" if x is None else _value(x, where)
 
 
@@ -393,13 +362,11 @@ def _ramp(ramp) -> list[str]:
     def entry(value):
         return "NA" if value is None else f"{format_number(value.dv)}/{format_number(value.dt)}"
 
-    return [
-        "[Ramp]",
-        _cells(["| variable"] + list(COLUMNS), widths),
-        _cells(["dV/dt_r"] + [entry(ramp.rise[column]) for column in COLUMNS], widths),
-        _cells(["dV/dt_f"] + [entry(ramp.fall[column]) for column in COLUMNS], widths),
-        f"R_load = {format_number(ramp.r_load)}",
+    edges = [
+        _cells([edge] + [entry(entries[column]) for column in COLUMNS], widths)
+        for edge, entries in zip(RAMP_EDGES, (ramp.rise, ramp.fall))
     ]
+    return ["[Ramp]", _cells(["| variable"] + list(COLUMNS), widths), *edges, f"R_load = {format_number(ramp.r_load)}"]
 
 
 def _waveform(waveform: Waveform) -> list[str]:
@@ -413,5 +380,6 @@ def _waveform(waveform: Waveform) -> list[str]:
         _column_header("time", [f"V({column})" for column in COLUMNS]),
     ]
     for row, time in enumerate(waveform.time):
-        lines.append(_column_row(format_number(time), [format_number(waveform.columns[c][row]) for c in COLUMNS]))
+        cells = [format_number(waveform.columns[column][row]) for column in COLUMNS]
+        lines.append(_column_row(format_number(time), cells))
     return lines

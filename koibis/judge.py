@@ -1,21 +1,4 @@
-"""The judge: the released IBIS models against fresh ngspice runs of the kit's pad netlist.
-
-signoff runs it as the [[bench]] command "tables" at every corner. It reads the netlist from $SIGNOFF_NETLIST and
-the models, temperature and parameters from $SIGNOFF_HEADER, never the project's copies, with one stated
-exception: its decks tie sub! (section 3 of the plan), and its transient decks include the darea stand-in ahead of
-the header (section 9). It prints each figure as "name = number" and exits non-zero when any run fails, when a
-model's corner does not match the header, or when nothing released can be judged at this corner.
-
-Bench "tables":
-- current_err_pct: every table of every released model, at the points of a 25 mV sweep of the netlist that are
-  off the main table's grid (mid-interval, last interval and the extrapolated parts among them). The model's
-  current in a state is what an IBIS simulator adds in it (low: Pulldown and both clamps; high: Pullup and both
-  clamps; off: both clamps). Error in % of the peak |I| of that state's main table (Pulldown, Pullup, or the
-  larger clamp); for a driver state at table voltages from 0 to Vcc, in % of the main table's peak over 0..Vcc
-  alone, so that a wrong drive current cannot hide behind the protection current above Vcc.
-- ramp_err_pct: each [Ramp] entry against the judge's own 20-80 slope into R_load on the netlist, at half the
-  characteriser's print step.
-"""
+"""The judge of released IBIS models against the pad netlist."""
 
 from __future__ import annotations
 
@@ -28,11 +11,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ibis_read, kit, playback, release, runner, sweeps, tables
+from . import ibis_read, kit, playback, release, runner, sweeps
 from .model import VCC_RELATIVE
 from .pads import pad as pad_named
 
-JUDGE_STEP = 0.025  # V, the judge's sweep step: four points in every 0.1 V interval of the grid
+JUDGE_STEP = 0.025  # V, four points in every 0.1 V interval of the grid
 _TOLERANCE = 1e-6
 
 
@@ -42,7 +25,7 @@ class JudgeError(RuntimeError):
 
 @dataclass(frozen=True)
 class JudgeCorner:
-    """The corner as signoff states it; the sweeps' decks need no more."""
+    """The corner as signoff states it, which is all the sweeps' decks need."""
 
     column: str
     vdd: float
@@ -65,10 +48,8 @@ def corner_from_env(env) -> JudgeCorner:
 
 
 def dedupe_netlist(text: str) -> str:
-    """$SIGNOFF_NETLIST holds each cell's hierarchy, so subcircuits that two pads share come twice.
-
-    An identical second copy is dropped; a different one is an error, since ngspice would keep the first.
-    """
+    """Drop the second copy of a subcircuit that two pads share; a copy that differs is an error."""
+    # $SIGNOFF_NETLIST holds each cell's whole hierarchy. ngspice would keep the first of two different copies.
     blocks = re.split(r"(?im)^(?=\.subckt\s)", text)
     kept, seen = [blocks[0]], {}
     for block in blocks[1:]:
@@ -109,16 +90,15 @@ def _peak(table, column, low=-math.inf, high=math.inf) -> float:
 
 
 def model_current(model, names, column: str, vcc: float, vpad: float) -> float:
+    """Sum of the named tables at a pad voltage, as an IBIS simulator adds them."""
     total = 0.0
     for name in names:
-        table = model.table(name)
-        at = vcc - vpad if name in VCC_RELATIVE else vpad
-        total += tables.interpolate(table.voltage, table.columns[column], at)
+        total += playback.table_current(model, name, column, vcc, vpad)
     return total
 
 
 def sweep_span(model, state: str, main: str, vcc: float) -> tuple[float, float, float]:
-    """The judge's sweep in pad voltage over the state's tables, from where the characteriser's sweep starts."""
+    """(start, stop, step) in pad voltage over the state's tables, starting where the characteriser's sweep does."""
     if state == "low":
         table = model.table(main)
         return table.voltage[0], table.voltage[-1], JUDGE_STEP
@@ -137,24 +117,26 @@ def sweep_span(model, state: str, main: str, vcc: float) -> tuple[float, float, 
 
 
 def current_errors(model, state: str, main: str, names, column: str, vcc: float, vpad, ipad):
-    """(worst error in %, at pad voltage) over the sweep's points off the main table's grid."""
+    """(worst error in %, pad voltage) over the sweep's points off the main table's grid."""
     table = model.table(main)
     relative = main in VCC_RELATIVE
     whole = _peak(table, column)
     driver = state in ("low", "high")
     inside = _peak(table, column, 0.0, vcc) if driver else whole
-    worst = (-1.0, None)
+    largest = (-1.0, None)
     for v, i in zip(vpad, ipad):
         own = vcc - v if relative else v
         if any(abs(own - row) < _TOLERANCE for row in table.voltage):
             continue
+        # Divide a driver's error within 0..Vcc by its peak within 0..Vcc, so that a wrong drive current cannot
+        # hide behind the protection current above Vcc.
         divisor = inside if driver and -_TOLERANCE <= own <= vcc + _TOLERANCE else whole
         error = abs(model_current(model, names, column, vcc, v) - i) / divisor * 100.0
-        if error > worst[0]:
-            worst = (error, v)
-    if worst[1] is None:
+        if error > largest[0]:
+            largest = (error, v)
+    if largest[1] is None:
         raise JudgeError(f"{model.pad} {state}: no sweep point lies off the grid of {main}")
-    return worst
+    return largest
 
 
 def ramp_error(entry, measured) -> float:
@@ -175,7 +157,7 @@ def check_ranges(model, corner: JudgeCorner, path: Path) -> None:
 
 @dataclass
 class Finding:
-    """One judged figure: its kind (current or ramp), the error in %, and where."""
+    """One judged figure: its kind, the error in % and where it was found."""
 
     kind: str
     pad: str
@@ -188,9 +170,11 @@ class Finding:
 
 def judge_tables(judged, corner, netlist: Path, models_line: str, standin: Path, work: Path, jobs: int,
                  samples: dict | None = None) -> list[Finding]:
-    """Every table and [Ramp] entry of the given (path, model) pairs against the netlist at one corner.
+    """Every table and [Ramp] entry of the (path, model) pairs against the netlist at one corner.
 
     samples, where given, gets the netlist's sweep of each (variant, pad, column, state) as (vpad, ipad)."""
+
+    # Plan the sweeps and the edges
     runs, plans = [], []
     for path, model in judged:
         pad = pad_named(model.pad)
@@ -203,17 +187,22 @@ def judge_tables(judged, corner, netlist: Path, models_line: str, standin: Path,
         if model.ramp is not None:
             step, stop = sweeps.transient_counts(pad)
             for edge in ("rise", "fall"):
-                # Into the file's own R_load, to the terminal of the [Ramp]: GND rising, Vcc falling.
+                # Drive the file's own R_load, tied to GND for the rising edge and to Vcc for the falling one, and
+                # print at half the characteriser's step.
                 v_fixture = 0.0 if sweeps.RAMP_TERMINAL[edge] == "gnd" else corner.vcc
                 name = f"{model.pad}/{model.variant}/{corner.column}/judge_ramp_{edge}"
                 runs.append(sweeps.edge_run(pad, corner, edge, sweeps.fixture_load(v_fixture, model.ramp.r_load),
                                             netlist, standin, work / model.variant / model.pad / f"ramp_{edge}", name,
                                             models_line, (step / 2, stop)))
                 plans.append(("ramp", model, edge, stop, name))
+
+    # Run them
     results = {result.run.name: result for result in runner.Pool(jobs=jobs, stream=sys.stderr).run(runs, "judge")}
     failed = [f"{name}: {result.failure}" for name, result in results.items() if not result.ok]
     if failed:
         raise JudgeError("runs failed: " + "; ".join(failed))
+
+    # Compare each model with the netlist
     findings = []
     for kind, model, what, extra, name in plans:
         result = results[name]
@@ -238,27 +227,33 @@ def judge_tables(judged, corner, netlist: Path, models_line: str, standin: Path,
     return findings
 
 
-def worst(findings, kind: str) -> Finding | None:
+def worst(findings, **match) -> Finding | None:
+    """The finding of greatest error among those whose attributes equal every keyword; the first of equals."""
     chosen = None
     for finding in findings:
-        if finding.kind == kind and (chosen is None or finding.error > chosen.error):
-            chosen = finding
+        if all(getattr(finding, key) == value for key, value in match.items()):
+            if chosen is None or finding.error > chosen.error:
+                chosen = finding
     return chosen
 
 
 def _setup(root: Path, env, stream):
-    """What both benches start from: signoff's corner, the netlist (deduplicated), the header, the stand-in, and
-    the released models to judge at this corner."""
+    """Signoff's corner, the netlist, the header, the stand-in and the released models to judge at this corner."""
     corner = corner_from_env(env)
     netlist_text = Path(env["SIGNOFF_NETLIST"]).read_text()
     header = Path(env["SIGNOFF_HEADER"])
-    header.read_text()  # signoff watches that the command reads it
+    # Read the header, because signoff checks that the command reads it.
+    header.read_text()
+
+    # Write the netlist and the stand-in
     work = Path(env["SIGNOFF_DIR"]) / "judge"
     work.mkdir(parents=True, exist_ok=True)
     netlist = work / "netlist.spi"
     netlist.write_text(dedupe_netlist(netlist_text))
     standin = work / "diodes_standin.lib"
     standin.write_text(kit.standin_diodes())
+
+    # Choose the models to judge
     left_out = release.read_left_out(root / release.LEFT_OUT)
     models = release.released_models(root)
     judged = []
@@ -284,7 +279,7 @@ def _report(findings, figures_of, stream) -> dict[str, float]:
               file=stream)
     figures = {}
     for kind, figure in figures_of:
-        found = worst(findings, kind)
+        found = worst(findings, kind=kind)
         if found is not None:
             figures[figure] = found.error
             print(f"worst {kind}: {found.pad} {found.what}, {found.where}", file=stream)
@@ -302,7 +297,7 @@ PLAYBACK_FIGURES = (("delay", "delay_err_pct"), ("edge", "edge_err_pct"), ("edge
 
 
 def on_resistance(pad, corner, netlist: Path, models_line: str, work: Path) -> float:
-    """(Vcc/2) / |I| of the weaker of the enabled low and high states, the pad held at Vcc/2 (signoff/loads.toml)."""
+    """(Vcc/2) / |I| of the weaker of the enabled low and high states, with the pad held at Vcc/2."""
     currents = []
     for state in ("low", "high"):
         run = sweeps.op_points_run(pad, corner, state, [corner.vcc / 2], netlist, work / f"r_on_{state}",
@@ -318,13 +313,12 @@ def on_resistance(pad, corner, netlist: Path, models_line: str, work: Path) -> f
 
 def judge_playback(judged, corner, netlist: Path, models_line: str, standin: Path, work: Path, jobs: int,
                    loads_path: Path, speed: dict | None = None, unplayable: list | None = None) -> list[Finding]:
-    """Every model on every unseen load of its kind and the reference load, both edges, against the netlist.
+    """Every model on every unseen load of its kind and on the reference load, both edges, against the netlist.
 
-    The netlist runs once per pad, load and edge, whatever the number of models of that pad. speed, where given,
-    gets (netlist core-s, playback core-s) per (pad, variant) summed over the loads, for the ratio of section 13.
-    A model that cannot be played back, or whose edge cannot be measured, is an error; the study passes a list as
-    unplayable to collect those models by name instead, since a broken variant is one of its findings.
+    speed, where given, gets (netlist core-s, playback core-s) per (pad, variant), summed over the loads.
+    unplayable, where given, collects the models that cannot be played back or measured instead of failing.
     """
+    # Plan one netlist run per pad, load and edge, and one playback run per model
     entries = playback.read_loads(loads_path)
     by_pad: dict[str, list] = {}
     for path, model in judged:
@@ -365,11 +359,15 @@ def judge_playback(judged, corner, netlist: Path, models_line: str, standin: Pat
                     plans.append(("model", key, model, name, step_stop))
         for load in loads:
             plans.append(("kind", (pad_name, load.name), load, None, None))
+
+    # Run them, failing on a netlist run and, unless unplayable is given, on a playback run
     results = {result.run.name: result for result in runner.Pool(jobs=jobs, stream=sys.stderr).run(runs, "playback")}
     failed = [f"{name}: {result.failure}" for name, result in results.items() if not result.ok
               and (unplayable is None or "/netlist_" in name)]
     if failed:
         raise JudgeError("runs failed: " + "; ".join(failed))
+
+    # Measure every edge
     edges, kinds, seconds = {}, {}, {}
     for what, key, item, name, step_stop in plans:
         if what == "kind":
@@ -388,6 +386,8 @@ def judge_playback(judged, corner, netlist: Path, models_line: str, standin: Pat
         if speed is not None:
             label = "netlist" if model is None else model.variant
             seconds[(key[0], label)] = seconds.get((key[0], label), 0.0) + results[name].seconds
+
+    # Compare each model with the netlist, load by load
     findings = []
     for pad_name, models in by_pad.items():
         for model in models:
@@ -397,20 +397,27 @@ def judge_playback(judged, corner, netlist: Path, models_line: str, standin: Pat
                 if pad_key != pad_name:
                     continue
                 for edge in ("rise", "fall"):
-                    net = edges[("netlist", (pad_name, load_name, edge), None)]
-                    net_ref = edges[("netlist", (pad_name, "reference", edge), None)]
+                    netlist_edge = edges[("netlist", (pad_name, load_name, edge), None)]
+                    netlist_reference = edges[("netlist", (pad_name, "reference", edge), None)]
                     played = edges.get(("model", (pad_name, load_name, edge), model.variant))
-                    played_ref = edges.get(("model", (pad_name, "reference", edge), model.variant))
-                    if played is None or played_ref is None:
-                        continue  # listed in unplayable
-                    errors = playback.compare(net, net_ref, played, played_ref, model.corners[corner.column].vcc)
+                    played_reference = edges.get(("model", (pad_name, "reference", edge), model.variant))
+
+                    # Skip an edge that unplayable already lists
+                    if played is None or played_reference is None:
+                        continue
+
+                    errors = playback.compare(netlist_edge, netlist_reference, played, played_reference,
+                                              model.corners[corner.column].vcc)
                     edge_kind = "edge_r" if kind in ("r-to-ground", "r-to-supply") else "edge"
                     where = f"{load_name} {edge}"
-                    detail = (f"netlist delay {net.delay * 1e12:.1f} ps, 20-80 {net.t20_80 * 1e12:.1f} ps, "
-                              f"overshoot {net.overshoot * 1e3:.1f} mV; model delay {played.delay * 1e12:.1f} ps, "
+                    detail = (f"netlist delay {netlist_edge.delay * 1e12:.1f} ps, "
+                              f"20-80 {netlist_edge.t20_80 * 1e12:.1f} ps, "
+                              f"overshoot {netlist_edge.overshoot * 1e3:.1f} mV; "
+                              f"model delay {played.delay * 1e12:.1f} ps, "
                               f"20-80 {played.t20_80 * 1e12:.1f} ps, overshoot {played.overshoot * 1e3:.1f} mV")
                     figures = [("delay", errors.delay_pct), (edge_kind, errors.edge_pct), ("level", errors.level_pct),
                                ("overshoot", errors.overshoot_pct)]
+                    # Leave out the open line's 20-80 time, a staircase of round trips
                     if kind == "open-line":
                         figures.pop(1)
                     for figure, value in figures:

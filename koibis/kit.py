@@ -1,8 +1,4 @@
-"""What is read from the kit, never typed: corners from the io Liberty headers, the netlist, the model sections.
-
-The three IBIS columns are the kit's io Liberty corners below. Their supplies, temperature and thresholds are read
-from each Liberty header; only the choice of the three files and their device sections is written here.
-"""
+"""What koibis reads from the kit."""
 
 from __future__ import annotations
 
@@ -17,7 +13,8 @@ class KitError(RuntimeError):
     """A kit file is missing or does not hold what koibis reads from it."""
 
 
-# IBIS column -> (io Liberty corner, device section of cornerMOShv, cornerMOSlv and cornerDIO).
+# The io Liberty corner of each IBIS column, and its device section in cornerMOShv, cornerMOSlv and cornerDIO.
+# Supplies, temperature and thresholds are read from the Liberty header, never written here.
 LIBERTY_CORNERS = {
     "typ": ("typ_1p2V_3p3V_25C", "tt"),
     "min": ("slow_1p08V_3p0V_125C", "ss"),
@@ -39,6 +36,7 @@ _HEADER_ATTRIBUTES = (
 
 
 def pdk_root() -> Path:
+    """The kit's folder under $PDK_ROOT."""
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise KitError("PDK_ROOT is not set; it names the folder that holds ihp-sg13g2")
@@ -75,7 +73,7 @@ def spiceinit_path() -> Path:
 
 
 def model_lines(process: str) -> list[str]:
-    """The .lib lines that load one corner's devices: the sections signoff loads for corners tt, ss and ff."""
+    """The .lib lines that load one corner's devices, the sections that signoff loads for tt, ss and ff."""
     folder = models_dir()
     return [
         f".lib {folder}/cornerMOSlv.lib mos_{process}",
@@ -86,12 +84,12 @@ def model_lines(process: str) -> list[str]:
 
 
 def _strip_comments(text: str) -> str:
-    # Liberty comments are C style; keep line count so errors can name the line.
-    return re.sub(r"/\*.*?\*/", lambda m: "\n" * m.group(0).count("\n"), text, flags=re.S)
+    # Each comment keeps its newlines, so that an error can still name its line.
+    return re.sub(r"/\*.*?\*/", lambda match: "\n" * match.group(0).count("\n"), text, flags=re.S)
 
 
 def _simple(text: str, name: str, path: Path, offset: int = 0, whole: str | None = None) -> float:
-    """One 'name : value;' attribute of a header or a group; offset places the group in the whole header."""
+    """One 'name : value;' attribute of a header or a group. The offset places the group in the whole header."""
     whole = text if whole is None else whole
     found = list(re.finditer(rf"^\s*{name}\s*:\s*([^;\n]*);", text, flags=re.M))
     if len(found) != 1:
@@ -123,15 +121,22 @@ def read_header(path: Path, column: str) -> Corner:
     path = Path(path)
     if not path.is_file():
         raise KitError(f"the io Liberty is missing: {path}")
+
+    # Cut the header
     text = _strip_comments(path.read_text(errors="replace"))
     cell = re.search(r"^\s*cell\s*\(", text, flags=re.M)
     header = text[: cell.start()] if cell else text
+
+    # Check the library name
     name, process = LIBERTY_CORNERS[column]
     library = re.search(r"^\s*library\s*\(\s*([^)\s]+)\s*\)", header, flags=re.M)
     if not library:
         raise KitError(f"{path}: no library group in the header")
     if library.group(1) != f"sg13g2_io_{name}":
-        raise KitError(f"{path}:{_line_of(header, library.start(1))}: library is {library.group(1)}, not sg13g2_io_{name}")
+        line = _line_of(header, library.start(1))
+        raise KitError(f"{path}:{line}: library is {library.group(1)}, not sg13g2_io_{name}")
+
+    # Read the supplies
     voltages = {}
     for match in re.finditer(r"^\s*voltage_map\s*\(\s*(\w+)\s*,\s*([^)]*)\)\s*;", header, flags=re.M):
         voltages[match.group(1)] = _number(match.group(2), f"voltage_map({match.group(1)})", path,
@@ -139,6 +144,8 @@ def read_header(path: Path, column: str) -> Corner:
     for rail in ("vdd", "iovdd"):
         if rail not in voltages:
             raise KitError(f"{path}: the header has no voltage_map of {rail}")
+
+    # Read temperature, input levels and thresholds
     conditions, at = _group(header, r"operating_conditions\s*\([^)]*\)", path)
     temperature = _simple(conditions, "temperature", path, at, header)
     pad_input, pad_at = _group(header, r"input_voltage\s*\(\s*pad\s*\)", path)
@@ -161,28 +168,30 @@ def corners(columns=COLUMNS) -> dict[str, Corner]:
 
 
 def standin_diodes(text: str | None = None) -> str:
-    """The darea stand-in of the plan's section 9, made from the kit's diodes.lib at run time.
-
-    ngspice 45 aborts every output pad's transient at the gate antenna diode: darea's breakdown coefficient
-    (nbv = 48.9) puts the edge of its breakdown region above 0 V, so the model jumps where the junction crosses 0 V.
-    The stand-in is the kit's darea without nbv, under a name of its own, and the kit's dantenna subcircuit
-    pointing at it. Transient decks include it ahead of any kit model line; ngspice keeps the first dantenna.
-    """
+    """The darea stand-in: the kit's darea without nbv as darea_standin, and the kit's dantenna using it."""
+    # ngspice 45 aborts every output pad's transient at the gate antenna diode. darea's nbv = 48.9 puts the edge of
+    # its breakdown region above 0 V, so the model jumps where the junction crosses 0 V. Transient decks include the
+    # stand-in ahead of any kit model line, because ngspice keeps the first dantenna.
     source = models_dir() / "diodes.lib"
     text = source.read_text() if text is None else text
+
+    # Drop nbv from darea
     model = re.search(r"^\.MODEL\s+darea\s+D\s*\((.*)\)\s*$", text, flags=re.M | re.I)
     if not model:
         raise KitError(f"{source}: no .MODEL darea line")
     parameters, removed = re.subn(r"\s+nbv\s*=\s*[-+0-9.eE]+", "", model.group(1))
     if removed != 1:
         raise KitError(f"{source}: darea holds {removed} nbv parameters, not one")
+
+    # Point dantenna at the stand-in
     block = re.search(r"^\.subckt\s+dantenna\b.*?^\.ends\s+dantenna\b[^\n]*", text, flags=re.M | re.S | re.I)
     if not block:
         raise KitError(f"{source}: no .subckt dantenna")
     body, used = re.subn(r"(?m)^(D\w*\s+\S+\s+\S+\s+)darea\b", r"\1darea_standin", block.group(0))
     if used != 1:
         raise KitError(f"{source}: dantenna uses darea {used} times, not once")
+
     return (
-        "* koibis: darea stand-in, made at run time from the kit's diodes.lib (nbv removed; plan section 9)\n"
+        "* koibis: darea stand-in, made at run time from the kit's diodes.lib with nbv removed\n"
         f".MODEL darea_standin D ({parameters.strip()})\n{body}\n"
     )

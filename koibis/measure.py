@@ -1,8 +1,4 @@
-"""Measurements on a pad waveform, the same for the netlist and for an IBIS model played back.
-
-Levels, crossings and edges are read between the two settled levels; a waveform that has not settled, or never
-crosses a level, is an error, never a zero.
-"""
+"""Edge measurements on a pad waveform."""
 
 from __future__ import annotations
 
@@ -10,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-SETTLE_FRACTION, SETTLE_TOLERANCE = 0.1, 1e-3  # the last 10 % of the run moves by under 0.1 % of the swing
+SETTLE_FRACTION, SETTLE_TOLERANCE = 0.1, 1e-3  # the last 10 % of a settled run moves by under 0.1 % of the swing
 
 
 class MeasureError(RuntimeError):
@@ -41,11 +37,12 @@ def settled_levels(time: np.ndarray, volts: np.ndarray, t_start: float) -> tuple
     if swing > 0 and np.max(np.abs(settling - start_level)) > SETTLE_TOLERANCE * swing:
         raise MeasureError(f"the waveform has not settled before the stimulus: it moves by "
                            f"{np.max(np.abs(settling - start_level)):.3g} V of a {swing:.3g} V swing")
-    if swing == 0 or np.max(np.abs(tail - end_level)) > SETTLE_TOLERANCE * swing:
+    if swing == 0:
+        raise MeasureError(f"the waveform has no edge: it starts and ends at {end_level:.4g} V")
+    if np.max(np.abs(tail - end_level)) > SETTLE_TOLERANCE * swing:
         raise MeasureError(f"the waveform has not settled: the last {SETTLE_FRACTION:.0%} moves by "
                            f"{np.max(np.abs(tail - end_level)):.3g} V of a {swing:.3g} V swing")
     return start_level, end_level
-
 
 
 @dataclass(frozen=True)
@@ -61,14 +58,19 @@ class Edge:
 
 def measure_edge(time: np.ndarray, volts: np.ndarray, t_stimulus: float, vmeas: float) -> Edge:
     """Delay at Vmeas, 20-80 time between the settled levels, and overshoot past the end level."""
+    # Find the settled levels
     start, end = settled_levels(time, volts, t_stimulus)
     swing = end - start
     rising = swing > 0
+
+    # Time the crossings
     if not (min(start, end) < vmeas < max(start, end)):
         raise MeasureError(f"the edge from {start:.4g} V to {end:.4g} V never crosses Vmeas = {vmeas:.4g} V")
     t_cross = crossing(time, volts, vmeas, rising, t_stimulus)
     t20 = crossing(time, volts, start + 0.2 * swing, rising, t_stimulus)
     t80 = crossing(time, volts, start + 0.8 * swing, rising, t20)
+
+    # Measure the overshoot
     after = volts[time >= t_stimulus]
     beyond = (after.max() - end) if rising else (end - after.min())
     return Edge(start, end, t_cross - t_stimulus, t80 - t20, max(0.0, float(beyond)))

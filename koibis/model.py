@@ -1,18 +1,15 @@
-"""The data that flows between the stages: corners, I-V tables, ramps and one IBIS [Model].
-
-IBIS columns are typ, min and max. In koibis they are the kit's io Liberty corners typ, slow and fast (koibis.kit
-reads them), so the min column holds the slow corner and its 125 C. A value of None is IBIS's NA.
-"""
+"""Data passed between the stages."""
 
 from __future__ import annotations
 
 from dataclasses import dataclass, field
 
+from koibis.ibis_format import CARRIES, TABLE_ORDER
+
+# The min column holds the kit's slow corner (125 C), and max the fast one. None is IBIS's NA.
 COLUMNS = ("typ", "min", "max")
 
-# IBIS keyword of each table, in the order a [Model] lists them.
-TABLE_ORDER = ("Pulldown", "Pullup", "GND Clamp", "POWER Clamp")
-# Tables whose voltage column is Vcc - Vpad (the IBIS specification's Vcc-relative tables).
+# Tables whose voltage column is Vcc - Vpad (the IBIS specification's Vcc-relative tables)
 VCC_RELATIVE = ("Pullup", "POWER Clamp")
 
 
@@ -52,10 +49,7 @@ class Corner:
 
 @dataclass(frozen=True)
 class IVTable:
-    """An IBIS I-V table: current into the pad (A) against the table's own voltage (V).
-
-    For Pullup and POWER Clamp the voltage is Vcc - Vpad; for Pulldown and GND Clamp it is Vpad.
-    """
+    """An IBIS I-V table, current into the pad (A) against Vpad, or Vcc - Vpad for VCC_RELATIVE tables (V)."""
 
     name: str
     voltage: tuple[float, ...]
@@ -90,15 +84,15 @@ class Ramp:
 
 @dataclass(frozen=True)
 class Waveform:
-    """An IBIS [Rising Waveform] or [Falling Waveform]: the pad's voltage into one fixture, time from the stimulus.
-
-    Only V_fixture and R_fixture (the SpiTran notes, VT-1 and VT-2 pages): no C, L or package parts.
-    """
+    """An IBIS [Rising Waveform] or [Falling Waveform], the pad's voltage into one fixture."""
 
     edge: str  # rising or falling
+
+    # The fixture is R_fixture and V_fixture only, with no C, L or package parts, as in the SpiTran notes (VT-1
+    # and VT-2 pages).
     r_fixture: float  # ohm
     v_fixture: dict[str, float]  # column -> V (typ, min, max)
-    time: tuple[float, ...]  # s, ascending, from 0
+    time: tuple[float, ...]  # s from the stimulus, ascending, from 0
     columns: dict[str, tuple[float | None, ...]]  # column -> V at each time; None = NA
 
     def __post_init__(self):
@@ -131,11 +125,13 @@ class IbisModel:
 
     @property
     def has_enable(self) -> bool:
-        return self.model_type in ("3-state", "I/O")
+        carries = CARRIES.get(self.model_type)
+        return carries is not None and carries.enable
 
     @property
     def has_thresholds(self) -> bool:
-        return self.model_type in ("Input", "I/O")
+        carries = CARRIES.get(self.model_type)
+        return carries is not None and carries.thresholds
 
     def table(self, name: str) -> IVTable | None:
         return next((table for table in self.tables if table.name == name), None)

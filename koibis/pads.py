@@ -1,8 +1,4 @@
-"""The six pads of the brief: IBIS Model_type, ports in the kit's order, states and transient counts.
-
-Ports, in the kit's order: vss vdd iovss iovdd [p2c] [c2p] [c2p_en] pad. p2c is the core-side output of the pads
-that have one; it is left to float on its own node.
-"""
+"""The six I/O pads."""
 
 from __future__ import annotations
 
@@ -14,7 +10,7 @@ class Pad:
     name: str
     model_type: str  # Input, Output, 3-state, I/O
     ports: tuple[str, ...]
-    # The expected 20-80 edge into R_load at typ (s): transient stop time and print step are counts of it.
+    # The expected 20-80 edge into R_load at typ (s). Transient stop time and print step are counts of it.
     edge: float
 
     @property
@@ -50,6 +46,7 @@ class Pad:
 
 
 def _ports(*middle: str) -> tuple[str, ...]:
+    """Ports in the kit's order: vss vdd iovss iovdd, the given ports, then pad."""
     return ("vss", "vdd", "iovss", "iovdd", *middle, "pad")
 
 
@@ -73,5 +70,5 @@ def pad(name: str) -> Pad:
         raise ValueError(f"unknown pad {name!r}; the pads are {', '.join(PADS)}") from None
 
 
-# The pads the study builds and judges so far; the released ones are the cell list of signoff/koibis.toml.
+# The pads the study builds and judges so far. The released pads are the cell list of signoff/koibis.toml.
 STUDY_PADS = ("sg13g2_IOPadOut16mA", "sg13g2_IOPadInOut4mA")

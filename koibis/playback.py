@@ -1,14 +1,4 @@
-"""Playback: an IBIS model as an ngspice behavioural driver (playback.sp), the pad netlist on the same test load
-(load.sp), and the loads of the locked signoff/loads.toml.
-
-The driver is section 6 of the plan, current into the pad:
-
-    I(pad) = Ku(t) Ipu(Vcc - V) + Kd(t) Ipd(V) + Ipc(Vcc - V) + Igc(V) + C_comp dV/dt
-
-Ku and Kd: for a model with a [Ramp] only, linear over dt/0.6 from the stimulus; for a model with V-t waveforms,
-solved at each time point of the two fixtures' waveforms of that edge (two equations, two unknowns), and held at
-their end values after the table. Time 0 of a V-t table and the start of a ramp are the stimulus' 50 % point.
-"""
+"""Playback of IBIS models in ngspice."""
 
 from __future__ import annotations
 
@@ -23,16 +13,14 @@ from . import runner, tables
 from .measure import Edge, MeasureError, measure_edge
 from .model import VCC_RELATIVE
 from .pads import Pad
-from .sweeps import T0, T_EDGE, edge_run, read_wave
+from .sweeps import T0, T_EDGE, edge_run, fixture_load, read_wave
 
-STIMULUS = T0 + T_EDGE / 2  # the stimulus' 50 % point: delays and V-t times count from it
+STIMULUS = T0 + T_EDGE / 2  # s, the stimulus' 50 % point, from which delays and V-t times count
 LOADS = "signoff/loads.toml"
-DRIVER_KINDS = ("r-to-ground", "r-to-supply", "lumped-c", "series-rc")
-RECEIVER_KINDS = ("driven-through-r",)
 LINE_SECTIONS = 40
-FIXTURE_MARGIN = 0.10  # a load within 10 % of a fixture's R was seen by the tables: the bench fails
+FIXTURE_MARGIN = 0.10  # an R load this close to a fixture's R is refused
 DELAY_FLOOR = 40e-12  # s, the least divisor of a delay or edge error
-K_SETTLED_TOLERANCE = 0.1  # a settled Ku or Kd farther than this from 0 or 1 means the I-V tables are wrong
+K_SETTLED_TOLERANCE = 0.1  # largest distance of a settled Ku or Kd from 0 or 1
 MAX_STEP, MIN_STEP = 50e-12, 2.5e-12
 EDGE_STEPS = 100  # print steps in the pad's expected edge
 SETTLE_TAUS = 12  # RC time constants of the load that the run lasts past the edge
@@ -55,27 +43,28 @@ class Load:
         if self.kind == "r-to-ground":
             return f"rload pad 0 {self.r:.6g}"
         if self.kind == "r-to-supply":
-            return f"vterm term 0 {vcc:g}\nrload pad term {self.r:.6g}"
+            return fixture_load(vcc, self.r)
         if self.kind == "lumped-c":
             return f"cload pad 0 {self.c:.6g}"
         if self.kind == "series-rc":
             return f"rload pad mid {self.r:.6g}\ncload mid 0 {self.c:.6g}"
         if self.kind == "open-line":
-            # A ladder of LINE_SECTIONS L-C sections: ngspice's lossless T element ended netlist runs with
-            # "Timestep too small" on these pads, a ladder does not. Z0 = sqrt(L/C), td = sections sqrt(L C).
+            # Build the line as an L-C ladder, because ngspice's lossless T element ended netlist runs on these
+            # pads with "Timestep too small". Z0 = sqrt(L/C) and td = LINE_SECTIONS sqrt(L C).
             inductance = self.r * self.td / LINE_SECTIONS
             capacitance = self.td / self.r / LINE_SECTIONS
             lines = [f"l{k} {'pad' if k == 0 else f'n{k}'} n{k + 1} {inductance:.6g}\nc{k} n{k + 1} 0 {capacitance:.6g}"
                      for k in range(LINE_SECTIONS)]
             return "\n".join(lines)
         if self.kind == "reference":
-            return f"vterm term 0 {vref:g}\nrload pad term {self.r:.6g}"
+            return fixture_load(vref, self.r)
         raise PlaybackError(f"load {self.name}: unknown kind {self.kind!r}")
 
     def tau(self, r_on: float) -> float:
         """The load's RC time constant with the pad's own on-resistance; 0 for a resistive load."""
         if self.kind == "open-line":
-            # Near the rails the driver is stiffer than r_on, so the reflections die slowly: 48 round trips.
+            # Allow 48 round trips, because near the rails the driver is stiffer than r_on and the reflections
+            # die slowly.
             return 8 * self.td
         if self.c is None:
             return 0.0
@@ -83,7 +72,7 @@ class Load:
 
 
 def read_loads(path: Path) -> list[dict]:
-    """The locked loads, strictly: each entry a name, a kind, and the values its kind needs."""
+    """Read the locked loads, refusing any entry but a name, a kind and the values that kind needs."""
     try:
         entries = tomllib.loads(Path(path).read_text()).get("load")
     except (OSError, tomllib.TOMLDecodeError) as error:
@@ -107,7 +96,7 @@ def read_loads(path: Path) -> list[dict]:
 
 
 def _positive_number(value) -> bool:
-    # TOML's true is a Python bool, which is an int: it is no resistance.
+    # Refuse bools, because TOML's true reads as a Python bool, which is an int.
     return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value) and value > 0
 
 
@@ -123,10 +112,8 @@ def driver_loads(entries, r_on: float) -> list[Load]:
     return loads
 
 
-# The judge's own loads beside the locked ones (issue 5, case 3): an open-ended line whose Z0 is three times the
-# pad's on-resistance, where a linear driver's first reflection overshoots most (by Vcc/8). None of the locked
-# loads rings, so without it the overshoot row could only read 0. Its 20-80 time is a staircase of round trips
-# and is not compared; delay, levels and overshoot are.
+# The judge adds an open-ended line with Z0 = 3 r_on to the locked loads, because none of those rings and the
+# overshoot row would read 0 without it. Its 20-80 time is a staircase of round trips and is not compared.
 LINE_LOADS = (("line_3ron", 3.0, 1e-9),)
 
 
@@ -140,7 +127,7 @@ def fixture_resistances(model) -> list[float]:
 
 
 def refuse_seen_loads(loads, model) -> None:
-    """A load that a table saw is no unseen load: within 10 % of a fixture's R fails the bench."""
+    """Refuse an R load within 10 % of a fixture's R, since the tables saw that load."""
     for load in loads:
         if load.kind in ("r-to-ground", "r-to-supply"):
             for fixture in fixture_resistances(model):
@@ -150,7 +137,7 @@ def refuse_seen_loads(loads, model) -> None:
 
 
 def window(pad: Pad, load: Load, r_on: float) -> tuple[float, float]:
-    """(step, stop): print step from the pad's edge or the load's RC, stop past the settling; whole steps."""
+    """(step, stop) of a run: a print step from the pad's edge or the load's RC, and a stop past the settling."""
     tau = load.tau(r_on)
     step = min(MAX_STEP, max(MIN_STEP, pad.edge / EDGE_STEPS, tau / EDGE_STEPS))
     if load.kind == "open-line":
@@ -188,7 +175,7 @@ def driver_subckt(model, column: str) -> str:
     if c_comp is None:
         raise PlaybackError(f"{model.pad} C_comp is NA at {column}")
     lines += [f"ccomp pad 0 {c_comp:.6e}", ".ends ibis_driver"]
-    # ngspice wants continuation lines under a length; one pair a line keeps every table readable too.
+    # Continue long lines with "+", because ngspice limits the length of a line.
     return "\n".join(_wrap(line) for line in lines)
 
 
@@ -206,7 +193,7 @@ def _wrap(line: str, width: int = 100) -> str:
 
 
 def ramp_switching(model, column: str, edge: str):
-    """(times, Ku, Kd): linear over dt/0.6 from the stimulus, dt the [Ramp] entry's t80 - t20."""
+    """(times, Ku, Kd) running linearly over dt/0.6 from the stimulus, with dt the [Ramp] entry's t80 - t20."""
     if model.ramp is None:
         raise PlaybackError(f"{model.pad} has neither [Ramp] nor V-t waveforms to switch by")
     entries = model.ramp.rise if edge == "rise" else model.ramp.fall
@@ -220,7 +207,8 @@ def ramp_switching(model, column: str, edge: str):
     return (times, rising, falling) if edge == "rise" else (times, falling, rising)
 
 
-def _table_current(model, name: str, column: str, vcc: float, vpad: float) -> float:
+def table_current(model, name: str, column: str, vcc: float, vpad: float) -> float:
+    """Current of one I-V table at a pad voltage; a table the model lacks gives 0."""
     table = model.table(name)
     if table is None:
         return 0.0
@@ -229,12 +217,7 @@ def _table_current(model, name: str, column: str, vcc: float, vpad: float) -> fl
 
 
 def vt_switching(model, column: str, edge: str):
-    """(times, Ku, Kd) solved from the two fixtures' waveforms of an edge at each of their time points.
-
-    For fixture j: (V_fixture_j - V_j)/R_fixture_j - C_comp dV_j/dt - Ipc(Vcc - V_j) - Igc(V_j)
-    = Ku Ipu(Vcc - V_j) + Kd Ipd(V_j). A settled Ku or Kd far from 0 or 1 means the I-V tables do not fit the
-    waveforms, and is an error rather than a model that restores the right levels from wrong tables.
-    """
+    """(times, Ku, Kd) solved from the two fixtures' waveforms of an edge at each of their time points."""
     name = "rising" if edge == "rise" else "falling"
     found = [waveform for waveform in model.waveforms if waveform.edge == name]
     if len(found) != 2:
@@ -242,6 +225,8 @@ def vt_switching(model, column: str, edge: str):
     first, second = found[:2]
     vcc = model.corners[column].vcc
     c_comp = model.c_comp[column]
+
+    # Sample both fixtures on one time axis
     times = np.array(sorted(set(first.time) | set(second.time)))
     rows = []
     for waveform in (first, second):
@@ -251,15 +236,17 @@ def vt_switching(model, column: str, edge: str):
         volts = np.interp(times, waveform.time, values)
         slope = np.gradient(volts, times)
         rows.append((waveform, volts, slope))
+
+    # Solve for Ku and Kd at each time point
     ku, kd = [], []
     for k in range(len(times)):
         matrix, rhs = [], []
         for waveform, volts, slope in rows:
             v = float(volts[k])
             load = (waveform.v_fixture[column] - v) / waveform.r_fixture
-            clamps = _table_current(model, "POWER Clamp", column, vcc, v) + _table_current(model, "GND Clamp", column, vcc, v)
+            clamps = table_current(model, "POWER Clamp", column, vcc, v) + table_current(model, "GND Clamp", column, vcc, v)
             rhs.append(load - c_comp * float(slope[k]) - clamps)
-            matrix.append([_table_current(model, "Pullup", column, vcc, v), _table_current(model, "Pulldown", column, vcc, v)])
+            matrix.append([table_current(model, "Pullup", column, vcc, v), table_current(model, "Pulldown", column, vcc, v)])
         matrix = np.array(matrix)
         if abs(np.linalg.det(matrix)) < 1e-12 * max(1e-30, np.max(np.abs(matrix))) ** 2:
             raise PlaybackError(f"{model.pad} {name} at {column}: the two fixtures give no solution at "
@@ -267,6 +254,8 @@ def vt_switching(model, column: str, edge: str):
         up, down = np.linalg.solve(matrix, np.array(rhs))
         ku.append(float(up))
         kd.append(float(down))
+
+    # Refuse a settled Ku or Kd far from 0 or 1. Such a model would restore the right levels from wrong I-V tables.
     start_up, end_up = (0.0, 1.0) if edge == "rise" else (1.0, 0.0)
     for label, value, want in (("Ku at the start", ku[0], start_up), ("Ku at the end", ku[-1], end_up),
                                ("Kd at the start", kd[0], 1.0 - start_up), ("Kd at the end", kd[-1], 1.0 - end_up)):
@@ -283,8 +272,9 @@ def switching(model, column: str, edge: str):
 def _pwl_source(times, values) -> str:
     pairs, last = [], None
     for t, value in zip(times, values):
+        # Skip a repeated time, because ngspice wants strictly rising times.
         if last is not None and t <= last:
-            continue  # ngspice wants strictly rising times
+            continue
         pairs.append(f"{t:.6e} {value:.6e}")
         last = t
     return _wrap(" ".join(pairs))
@@ -320,9 +310,9 @@ class EdgeErrors:
 
 
 def compare(netlist: Edge, netlist_ref: Edge, played: Edge, played_ref: Edge, vcc: float) -> EdgeErrors:
-    """Errors of one edge into one load. Delay as flight time (into the load less into the reference load, the
-    IBIS convention for buffer delay), in % of the netlist's whole delay into the load; 20-80 time in % of the
-    netlist's; both divisors at least 40 ps. Levels and overshoot in % of the swing (Vcc)."""
+    """Errors in % of one edge into one load."""
+    # Compare flight times, the delay into the load less the delay into the reference load (the IBIS convention
+    # for buffer delay), but divide by the netlist's whole delay into the load.
     flight_netlist = netlist.delay - netlist_ref.delay
     flight_played = played.delay - played_ref.delay
     delay = abs(flight_played - flight_netlist) / max(netlist.delay, DELAY_FLOOR) * 100.0

@@ -1,14 +1,4 @@
-"""koibis release: the released set, a plain copy of the chosen method's file for each listed pad.
-
-The pads are the [library] cells of signoff/koibis.toml. A pad and corner in the committed signoff/left-out gets
-NA in that corner's columns; no other verdict is applied, so a planted fault's rebuild lands in the very file that
-the judge reads. Any other NA (a failed min or max run) stops the release: such a pair is either fixed or listed
-in signoff/left-out, never shipped silently.
-
-The chosen method is the one that signoff/method names; `koibis study` writes that file. The release is written to
-build/release/. ibis/ is updated only with --update, which developers and the faults'
-builds use; CI never does, so [[rebuilt]] compares the committed ibis/ with a fresh build/release/.
-"""
+"""The released set of IBIS files."""
 
 from __future__ import annotations
 
@@ -27,7 +17,7 @@ LEFT_OUT = "signoff/left-out"
 METHOD = "signoff/method"
 CONFIG = "signoff/koibis.toml"
 RELEASED = "ibis"
-# The command named in every file's [Notes]: fixed, so a rebuild in CI gives the committed bytes.
+# The command named in every file's [Notes]. It is fixed, so that a rebuild in CI gives the committed bytes.
 COMMAND = "koibis build; koibis release (make study)"
 
 
@@ -36,6 +26,7 @@ class ReleaseError(RuntimeError):
 
 
 def cell_list(config: Path) -> list[str]:
+    """The pads to release, the [library] cells of signoff/koibis.toml."""
     try:
         settings = tomllib.loads(Path(config).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
@@ -48,7 +39,7 @@ def cell_list(config: Path) -> list[str]:
 
 
 def chosen_method(root: Path) -> str:
-    """The variant that `koibis study` chose (signoff/method, first word of its first line that is no comment)."""
+    """The variant that `koibis study` chose, the first word of signoff/method that is not a comment."""
     path = Path(root) / METHOD
     if not path.is_file():
         raise ReleaseError(f"{path} is missing: `make study` writes it with the chosen method")
@@ -69,7 +60,7 @@ def write_method(root: Path, name: str, why: str) -> None:
 
 
 def read_left_out(path: Path) -> dict[tuple[str, str], str]:
-    """(pad, column) -> reason. Lines: PAD COLUMN REASON; '#' starts a comment. A garbled line is an error."""
+    """The reason for each left-out (pad, column), from lines of PAD COLUMN REASON. A garbled line is an error."""
     path = Path(path)
     if not path.is_file():
         raise ReleaseError(f"{path} is missing; it lists the pad and corner pairs left out (it may hold none)")
@@ -82,7 +73,7 @@ def read_left_out(path: Path) -> dict[tuple[str, str], str]:
         if len(words) < 3 or words[1] not in COLUMNS or not re.fullmatch(r"sg13g2_\w+", words[0]):
             raise ReleaseError(f"{path}:{number}: want 'PAD COLUMN REASON' with COLUMN one of {', '.join(COLUMNS)}")
         if words[0] not in PADS:
-            raise ReleaseError(f"{path}:{number}: {words[0]} is not a pad of the brief")
+            raise ReleaseError(f"{path}:{number}: {words[0]} is not a pad of koibis")
         if (words[0], words[1]) in pairs:
             raise ReleaseError(f"{path}:{number}: {words[0]} {words[1]} is listed twice")
         pairs[(words[0], words[1])] = words[2]
@@ -102,6 +93,7 @@ def na_columns(model) -> list[str]:
 
 
 def refuse_na(model, path, left_out) -> None:
+    """Raise ReleaseError where the model holds NA in a column that left_out does not list for its pad."""
     unlisted = [column for column in na_columns(model) if (model.pad, column) not in left_out]
     if unlisted:
         raise ReleaseError(f"{path}: NA at {', '.join(unlisted)} where {LEFT_OUT} does not list {model.pad}: a failed "
@@ -112,30 +104,40 @@ def with_na(model, columns):
     """The model with NA in the given columns (never typ)."""
     if "typ" in columns:
         raise ReleaseError(f"{model.pad}: typ cannot be NA; take the pad off the cell list instead")
-    tables = [dataclasses.replace(table, columns={c: (tuple([None] * len(table.voltage)) if c in columns else values)
-                                                  for c, values in table.columns.items()}) for table in model.tables]
+    tables = []
+    for table in model.tables:
+        blank = tuple([None] * len(table.voltage))
+        tables.append(dataclasses.replace(table, columns={column: (blank if column in columns else values)
+                                                          for column, values in table.columns.items()}))
     ramp = None
     if model.ramp is not None:
-        ramp = Ramp(model.ramp.r_load, {c: (None if c in columns else e) for c, e in model.ramp.rise.items()},
-                    {c: (None if c in columns else e) for c, e in model.ramp.fall.items()})
-    c_comp = {c: (None if c in columns else value) for c, value in model.c_comp.items()}
+        ramp = Ramp(model.ramp.r_load,
+                    {column: (None if column in columns else entry) for column, entry in model.ramp.rise.items()},
+                    {column: (None if column in columns else entry) for column, entry in model.ramp.fall.items()})
+    c_comp = {column: (None if column in columns else value) for column, value in model.c_comp.items()}
     return dataclasses.replace(model, tables=tables, ramp=ramp, c_comp=c_comp)
 
 
 def release(root: Path, build: Path, update: bool) -> list[Path]:
+    """Write the released set to build/release/, and with update to ibis/ too."""
     root, build = Path(root), Path(build)
+
+    # Read the cell list, the method and the left-out pairs
     pads = cell_list(root / CONFIG)
     method = chosen_method(root)
     left_out = read_left_out(root / LEFT_OUT)
     strays = sorted({pad for pad, _ in left_out} - set(pads))
     if strays:
         raise ReleaseError(f"{LEFT_OUT} lists {', '.join(strays)}, which the cell list of {CONFIG} does not release")
-    # Made aside and moved in whole, so a failed release leaves no part of a set behind.
+
+    # The set is made aside and moved in whole, so that a failed release leaves no part of a set behind.
     target, partial = build / "release", build / "release.partial"
     for folder in (target, partial):
         if folder.exists():
             shutil.rmtree(folder)
     partial.mkdir(parents=True)
+
+    # Copy each pad's file
     written = []
     for pad in pads:
         name = ibis_write.file_name(pad)
@@ -143,6 +145,8 @@ def release(root: Path, build: Path, update: bool) -> list[Path]:
         if not source.is_file():
             raise ReleaseError(f"{source} is missing: run koibis build for {pad} first")
         model = ibis_read.read(source)
+        # Only the left-out pairs get NA, so that a planted fault's rebuild reaches the file that the judge reads.
+        # Any other NA, such as a failed min or max run, stops the release.
         columns = [column for column in COLUMNS if (pad, column) in left_out]
         if columns:
             model = with_na(model, columns)
@@ -152,6 +156,8 @@ def release(root: Path, build: Path, update: bool) -> list[Path]:
         refuse_na(ibis_read.read(partial / name), source, left_out)
         written.append(target / name)
     partial.rename(target)
+
+    # Replace ibis/
     if update:
         folder = root / RELEASED
         folder.mkdir(exist_ok=True)

@@ -1,9 +1,4 @@
-"""ngspice runs: deck templates filled, one folder a run, a pool of workers, and the run check of section 3.
-
-A run fails when ngspice exits non-zero or its log shows any fault below, or when it did not write every point it
-was asked for. A failed run gives no number: its Result carries the reason and nothing else is read from it.
-Runs are bounded by ngspice's iteration counts (set in every deck), never by seconds.
-"""
+"""Deck templates and ngspice runs."""
 
 from __future__ import annotations
 
@@ -22,13 +17,15 @@ from . import kit
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 
-# ngspice's iteration limits, the same in every deck; a run that reaches one fails.
+# Every deck sets these iteration limits, and a run that reaches one fails. Runs are bounded by them, never by
+# seconds.
 ITERATION_LIMITS = {"ITL1": 200, "ITL2": 100, "ITL4": 20, "GMINSTEPS": 20, "SRCSTEPS": 20}
 
-# The one name the darea stand-in of section 9 may redefine.
+# The darea stand-in redefines dantenna, and a redefinition of any other name fails the run. ngspice keeps the
+# first definition and ignores the later one.
 STANDIN_NAMES = frozenset({"dantenna"})
 
-# Specific faults first, so that the reason names the cause and not ngspice's follow-on complaints.
+# Specific faults come first, so that the reason names the cause and not ngspice's follow-on complaints.
 _FAULTS = [
     (re.compile(r"timestep too small", re.I), "Timestep too small"),
     (re.compile(r"singular matrix", re.I), "a singular matrix"),
@@ -45,6 +42,8 @@ _FAULTS = [
 ]
 _REDEFINITION = re.compile(r"redefinition of \.?(\w+) +(\S+?),? +ignored", re.I)
 
+NGSPICE_MISSING = "ngspice is not on PATH; koibis runs every deck with ngspice 45"
+
 
 class DeckError(ValueError):
     """A template could not be filled."""
@@ -54,8 +53,12 @@ class RunFailed(RuntimeError):
     """A run, or a run a figure needs, failed."""
 
 
+class ToolMissing(RunFailed):
+    """ngspice is not on PATH."""
+
+
 def render(template: str, values: dict[str, object]) -> str:
-    """Fill {{NAME}} placeholders of decks/TEMPLATE; a missing or unused value is an error."""
+    """Fill the {{NAME}} placeholders of a template in decks/. A missing or unused value is an error."""
     path = DECKS / template
     if not path.is_file():
         raise DeckError(f"no deck template {path}")
@@ -65,10 +68,11 @@ def render(template: str, values: dict[str, object]) -> str:
     unused = set(values) - wanted
     if missing or unused:
         raise DeckError(f"{template}: missing {sorted(missing)}, unused {sorted(unused)}")
-    return re.sub(r"\{\{(\w+)\}\}", lambda m: str(values[m.group(1)]), text)
+    return re.sub(r"\{\{(\w+)\}\}", lambda match: str(values[match.group(1)]), text)
 
 
 def has_substrate_tie(deck: str) -> bool:
+    """Whether the deck ties sub! to ground with .global sub! and a 0 V source."""
     lines = [line.strip().lower() for line in deck.splitlines()]
     return ".global sub!" in lines and any(re.fullmatch(r"v\w*\s+sub!\s+0\s+(dc\s+)?0", line) for line in lines)
 
@@ -114,27 +118,48 @@ def check_log(text: str, returncode: int, redefinitions: frozenset[str] = frozen
     return None
 
 
+def require_ngspice() -> None:
+    """Raise ToolMissing unless ngspice is on PATH."""
+    if shutil.which("ngspice") is None:
+        raise ToolMissing(NGSPICE_MISSING)
+
+
 def execute(run: Run) -> Result:
     """Run one deck in its own folder with the kit's .spiceinit beside it."""
+    require_ngspice()
+    return _execute(run)
+
+
+def _execute(run: Run) -> Result:
     if not has_substrate_tie(run.deck):
         return Result(run, "the deck does not tie sub! (.global sub! and a 0 V source on it)")
+    spiceinit = kit.spiceinit_path()
+
+    # Write the deck and the kit's .spiceinit
     if run.folder.exists():
         shutil.rmtree(run.folder)
     run.folder.mkdir(parents=True)
     (run.folder / "deck.sp").write_text(run.deck)
-    shutil.copyfile(kit.spiceinit_path(), run.folder / ".spiceinit")
+    shutil.copyfile(spiceinit, run.folder / ".spiceinit")
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     environment.pop("SPICE_USERINIT_DIR", None)
+
+    # Run ngspice
     with open(run.folder / "run.log", "w") as log_file:
-        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=run.folder, env=environment, stdout=log_file,
-                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-        # wait4 gives this run's own CPU time, which os.times cannot split between concurrent runs.
+        try:
+            process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=run.folder, env=environment,
+                                       stdout=log_file, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        except OSError as error:
+            raise RunFailed(f"{run.name}: ngspice could not be started: {error}") from error
+        # wait4 gives this run's own CPU time, which os.times cannot split between concurrent runs. The exit code
+        # goes back into the Popen object, because wait4 has already reaped the process.
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
+
+    # Check the log and the outputs
     log = (run.folder / "run.log").read_text(errors="replace")
     seconds = usage.ru_utime + usage.ru_stime
-    done = process
-    failure = check_log(log, done.returncode, run.redefinitions)
+    failure = check_log(log, process.returncode, run.redefinitions)
     if failure is None:
         missing = [name for name in run.outputs if not (run.folder / name).is_file()]
         if missing:
@@ -144,7 +169,7 @@ def execute(run: Run) -> Result:
 
 @dataclass
 class Pool:
-    """N workers, each holding one ngspice run at a time; progress is printed as runs finish."""
+    """Workers that run the decks, one ngspice each at a time, and print progress as runs finish."""
 
     jobs: int = field(default_factory=lambda: os.cpu_count() or 1)
     stream: object = sys.stderr
@@ -154,23 +179,27 @@ class Pool:
         names = [run.name for run in runs]
         if len(set(names)) != len(names):
             raise DeckError("two runs share a name")
+        require_ngspice()
         lock, done, failed = threading.Lock(), [0], []
         start = time.monotonic()
 
         def one(run: Run) -> Result:
-            result = execute(run)
+            result = _execute(run)
             with lock:
                 done[0] += 1
                 if not result.ok:
                     failed.append(run.name)
                 if not self.quiet:
                     state = "ok" if result.ok else f"FAILED: {result.failure}"
-                    print(f"[{label} {done[0]}/{len(runs)}] {run.name} {result.seconds:.1f} s {state}", file=self.stream,
-                          flush=True)
+                    print(f"[{label} {done[0]}/{len(runs)}] {run.name} {result.seconds:.1f} s {state}",
+                          file=self.stream, flush=True)
             return result
 
+        # Run the decks
         with ThreadPoolExecutor(max_workers=max(1, self.jobs)) as pool:
             results = list(pool.map(one, runs))
+
+        # Print the summary
         if not self.quiet:
             cpu = sum(result.seconds for result in results)
             print(f"[{label}] {len(runs)} runs, {len(failed)} failed, {cpu:.1f} core-s, "

@@ -1,9 +1,4 @@
-"""koibis study: build every variant, release the chosen one, and judge every variant outside signoff.
-
-The study's judge is the bench's own code (koibis.judge) run on the kit's netlist and the kit's model sections of
-each corner, so a variant that signoff never sees is measured the same way. Results go to build/study/study.json;
-koibis.report turns them into reports/.
-"""
+"""Study of every variant against the netlist."""
 
 from __future__ import annotations
 
@@ -18,7 +13,7 @@ from . import build, ibis_read, judge, kit, playback, release, report, runner, s
 from .pads import pad as pad_named
 from .model import VCC_RELATIVE
 
-# The point of the design review's R3 test: 6.55 V, off the grid, above 2 Vcc of typ less one interval.
+# Design review R3 tests 6.55 V, which lies off the grid and above 2 Vcc of typ less one interval
 R3_POINT = 6.55
 R3_PAD = "sg13g2_IOPadInOut4mA"
 
@@ -31,14 +26,14 @@ def ngspice_version() -> str:
     return "ngspice (version not printed)"
 
 
-# Spec figure of each kind of finding; edge_r is the stretch row, printed and gating nothing.
+# Limit of each kind of finding that gates the choice. edge_r is the stretch row and gates nothing.
 GATED = {"current": "tables.current_err_pct", "ramp": "tables.ramp_err_pct", "delay": "playback.delay_err_pct",
          "edge": "playback.edge_err_pct", "level": "playback.level_err_pct",
          "overshoot": "playback.overshoot_err_pct"}
 
 
 def worst_ratios(findings, limits: dict[str, float]) -> dict[tuple[str, str], tuple[float, dict]]:
-    """(variant, pad) -> (worst error / limit over every gated figure and corner, that finding)."""
+    """Worst error over its limit for each (variant, pad), with the finding that gives it."""
     found = {}
     for finding in findings:
         figure = GATED.get(finding["kind"])
@@ -52,9 +47,7 @@ def worst_ratios(findings, limits: dict[str, float]) -> dict[tuple[str, str], tu
 
 
 def choose_method(findings, limits, candidates, pads) -> tuple[str, str]:
-    """The candidate that meets every bound on the most pads, then with the least worst-case error over all pads.
-
-    Returns (variant, a line that says why, with each candidate's worst figure)."""
+    """Candidate that meets every bound on the most pads, then has the least worst error, and why."""
     ratios = worst_ratios(findings, limits)
     scored = []
     for variant in candidates:
@@ -74,7 +67,24 @@ def choose_method(findings, limits, candidates, pads) -> tuple[str, str]:
     return scored[0][2], "; ".join(parts)
 
 
+def unplayable_rows(unplayable, load_kinds: dict[str, str]) -> list[dict]:
+    """Rows of infinite error for the figures that each unplayed load and edge would have given."""
+    rows = []
+    for variant, pad, column, where, why in unplayable:
+        load_kind = load_kinds.get(where.split()[0], "reference")
+        kinds = ["delay", "level", "overshoot"]
+        if load_kind in ("r-to-ground", "r-to-supply"):
+            kinds.insert(1, "edge_r")
+        elif load_kind in ("lumped-c", "series-rc", "reference"):
+            kinds.insert(1, "edge")
+        for kind in kinds:
+            rows.append({"kind": kind, "pad": pad, "column": column, "what": where, "error": math.inf,
+                         "where": f"{report.NOT_PLAYED}{why}", "variant": variant})
+    return rows
+
+
 def run(root: Path, pads, variant_names, build_dir: Path, jobs: int, stream=sys.stderr) -> int:
+    # Build every variant
     build_dir = Path(build_dir).resolve()
     started = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
     made = build.build(pads, variant_names, build_dir, jobs, release.COMMAND, stream)
@@ -83,6 +93,7 @@ def run(root: Path, pads, variant_names, build_dir: Path, jobs: int, stream=sys.
     for line in made.left_out:
         print(f"no model: {line}", file=stream)
 
+    # Judge every model at each corner
     corners = kit.corners()
     work = build_dir / "study" / "judge"
     standin = build_dir / "kit" / "diodes_standin.lib"
@@ -99,12 +110,13 @@ def run(root: Path, pads, variant_names, build_dir: Path, jobs: int, stream=sys.
         for (pad, variant), (netlist_s, model_s) in timing.items():
             speed[f"{pad} {variant} {column}"] = {"netlist_core_s": netlist_s, "playback_core_s": model_s,
                                                   "ratio": netlist_s / model_s}
-    rows = [finding.__dict__ for finding in findings]
-    # A model that could not be played back on a load misses every playback figure there.
-    for variant, pad, column, where, why in unplayable:
-        for kind in ("delay", "edge", "level", "overshoot"):
-            rows.append({"kind": kind, "pad": pad, "column": column, "what": where, "error": math.inf,
-                         "where": f"not played back: {why}", "variant": variant})
+
+    # Count a model that could not be played back on a load as a miss of every playback figure there
+    load_kinds = {entry["name"]: entry["kind"] for entry in playback.read_loads(root / playback.LOADS)}
+    load_kinds |= {name: "open-line" for name, _, _ in playback.LINE_LOADS}
+    rows = [finding.__dict__ for finding in findings] + unplayable_rows(unplayable, load_kinds)
+
+    # Choose and release the method
     limits = report.spec_limits(root)
     candidates = [name for name in variants.CANDIDATES if name in variant_names]
     if candidates:
@@ -113,6 +125,8 @@ def run(root: Path, pads, variant_names, build_dir: Path, jobs: int, stream=sys.
         print(f"[study] chosen method: {method}: {why}", file=stream)
     written = release.release(root, build_dir, update=True)
     print(f"[release] {len(written)} file(s) to ibis/ and {build_dir / 'release'}", file=stream)
+
+    # Write the results and the reports
     standin_effect = standin_difference(pads, corners["typ"], build_dir, jobs)
     results = {
         "standin_difference": standin_effect,
@@ -140,7 +154,7 @@ def run(root: Path, pads, variant_names, build_dir: Path, jobs: int, stream=sys.
 
 
 def _r3_points(judged, column, vcc, samples) -> dict:
-    """Each variant's low-state sum on the I/O pad at R3_POINT against the netlist, in % of the Pulldown peak."""
+    """Low-state sum of each variant on R3_PAD at R3_POINT against the netlist."""
     found = {}
     for path, model in judged:
         key = (model.variant, model.pad, column, "low")
@@ -165,11 +179,7 @@ def _r3_points(judged, column, vcc, samples) -> dict:
 
 
 def standin_difference(pads, corner, build_dir: Path, jobs: int) -> dict:
-    """What the darea stand-in changes in DC: each driver state swept from 0 to Vcc at typ with and without it.
-
-    Transient decks need the stand-in (section 9 of the plan); DC decks use the kit's models as they are. The
-    largest difference, in % of the state's peak |I| over 0..Vcc, says how far the two model sets part.
-    """
+    """Largest DC difference that the darea stand-in makes in each driver state at typ."""
     standin = build_dir / "kit" / "diodes_standin.lib"
     kit_lines = "\n".join([*kit.model_lines(corner.process), f".temp {corner.temp:g}"])
     runs, keys = [], []
@@ -200,5 +210,5 @@ def standin_difference(pads, corner, build_dir: Path, jobs: int) -> dict:
 
 
 def _driver_states(pad) -> list[str]:
-    """The enabled states; the off state's current over 0..Vcc is leakage, no peak to take a share of."""
+    """Enabled states only, because the off state's current over 0..Vcc is leakage with no peak to divide by."""
     return [state for state in pad.states if state != "off"]

@@ -1,9 +1,4 @@
-"""The characteriser's runs of one pad at one corner, and the measurements read from them.
-
-DC sweeps (dc_iv.sp) on the one voltage grid that serves every corner; the edges into R_load and the V-t fixtures
-(load.sp, the pad on a 50 ohm fixture; the plan names it ramp.sp and vt_fixture.sp); C_comp
-from an AC run (ccomp.sp). Every figure comes from a run that passed the run check; a failed run gives none.
-"""
+"""Characterisation runs and their readings."""
 
 from __future__ import annotations
 
@@ -13,55 +8,54 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, runner
-from .measure import MeasureError, crossing, settled_levels  # noqa: F401 (the ramp and the tests read them here)
+from . import kit, runner, tables
+from .measure import MeasureError, crossing, settled_levels
 from .model import Corner, RampEntry
 from .pads import Pad
 
-# The s2ibis FAQ, question 5: a sweep of more than 150 points breaks the table reader.
+# A sweep of more than 150 points breaks the table reader (the s2ibis FAQ, question 5).
 MAX_SWEEP_POINTS = 150
-# The IBIS specification's limit for an I-V table.
+# The IBIS specification's limit for an I-V table
 MAX_IV_ROWS = 100
 FINE_STEP, COARSE_STEP = 0.1, 0.2
 R_LOAD = 50.0
-T0, T_EDGE = 1e-9, 100e-12  # the ideal core-side edge: 0 to vdd in 100 ps at 1 ns
+T0, T_EDGE = 1e-9, 100e-12  # ideal core-side edge, 0 to vdd in 100 ps from 1 ns
 CCOMP_FREQ = 10e6
-# Transient counts of the pad's expected edge: stop time and print step (section 3).
+# Stop time and print step, in edges of the pad
 STOP_EDGES, STEPS_PER_EDGE = 12, 100
 
-_TOLERANCE = 1e-6  # V: how close a swept voltage must be to the one asked for
+_TOLERANCE = 1e-6  # V, between a swept voltage and the one asked for
 
 
 def iv_grid(vcc_values) -> tuple[float, ...]:
-    """One voltage column for every corner: -Vcc to 2 Vcc of the highest corner, fine up to Vcc, coarse above."""
+    """One voltage column for every corner, from -Vcc to 2 Vcc of the highest corner."""
+    # Check the steps
     top = max(vcc_values)
     fine = round(top / FINE_STEP)
     coarse = round(top / COARSE_STEP)
     if not math.isclose(fine * FINE_STEP, top) or not math.isclose(coarse * COARSE_STEP, top):
         raise ValueError(f"the highest Vcc {top} V is not a whole number of {FINE_STEP} V and {COARSE_STEP} V steps")
+
+    # Lay out fine rows up to Vcc and coarse rows above
     grid = [round(i * FINE_STEP, 9) for i in range(-fine, fine + 1)]
     grid += [round(top + i * COARSE_STEP, 9) for i in range(1, coarse + 1)]
+
+    # Check the row limit and the FAQ's points below each Vcc
     if len(grid) > MAX_IV_ROWS:
         raise ValueError(f"the grid has {len(grid)} rows, over the IBIS limit of {MAX_IV_ROWS}")
     for vcc in vcc_values:
-        row = grid_index(grid, vcc)
-        if row < 5 or abs(grid[row - 5] - (vcc - 5 * FINE_STEP)) > _TOLERANCE:
+        row = tables.row_of(grid, vcc)
+        before = tables.POINTS_BEFORE_VCC
+        if row < before or abs(grid[row - before] - (vcc - before * FINE_STEP)) > _TOLERANCE:
             raise ValueError(f"the grid lacks the point five before Vcc = {vcc} V")
     return tuple(grid)
 
 
-def grid_index(grid, voltage: float) -> int:
-    for index, value in enumerate(grid):
-        if abs(value - voltage) < _TOLERANCE:
-            return index
-    raise ValueError(f"{voltage} V is not on the grid")
-
-
 @dataclass(frozen=True)
 class Sweep:
-    """The pad's current (A, into the pad) at each grid row, in one state.
+    """Current into the pad (A) at each grid row, in one state.
 
-    axis 'pad': the row's voltage is Vpad. axis 'table': the row's voltage is Vcc - Vpad.
+    A row's voltage is Vpad on the 'pad' axis and Vcc - Vpad on the 'table' axis.
     """
 
     state: str
@@ -90,9 +84,9 @@ def common_values(pad: Pad, corner: Corner, netlist: Path, title: str, models: s
 
 def dc_run(pad: Pad, corner: Corner, state: str, axis: str, grid, netlist: Path, folder: Path,
            models: str | None = None) -> runner.Run:
-    """One .dc sweep at the fine step over the grid's whole span; the table keeps the grid's rows.
+    """One .dc sweep at the fine step over the grid's whole span, read back at the grid's rows.
 
-    One continuous sweep, not one a step size: a fresh operating point above Vcc fails at the fast corner
+    Use one continuous sweep, not one per step size. A fresh operating point above Vcc fails at the fast corner
     (gmin and source stepping fail at the gate antenna diode), while the sweep walks there from the last point.
     """
     start, stop, step = sweep_span(grid, axis, corner.vcc)
@@ -102,7 +96,7 @@ def dc_run(pad: Pad, corner: Corner, state: str, axis: str, grid, netlist: Path,
 
 def dc_sweep_run(pad: Pad, corner: Corner, state: str, span: tuple[float, float, float], netlist: Path, folder: Path,
                  name: str, models: str | None = None) -> runner.Run:
-    """A .dc sweep of vpad from start to stop by step (V), in one state; writes sweep.txt."""
+    """A .dc sweep of vpad from start to stop by step (V) in one state, written to sweep.txt."""
     start, stop, step = span
     values = common_values(pad, corner, netlist, f"{pad.name} {corner.column} {state}, {start:g} to {stop:g} V", models)
     sweep = f"dc vpad {start:.6f} {stop:.6f} {step:.6f}\nwrdata sweep.txt -i(vpad)"
@@ -111,7 +105,7 @@ def dc_sweep_run(pad: Pad, corner: Corner, state: str, span: tuple[float, float,
 
 
 def sweep_span(grid, axis: str, vcc: float) -> tuple[float, float, float]:
-    """(start, stop, step) in pad voltage; the sweep holds every grid row and stays within the point limit."""
+    """(start, stop, step) in pad voltage. The sweep holds every grid row and stays within the point limit."""
     pads = pad_voltages_for(grid, axis, vcc)
     step = FINE_STEP if pads[-1] > pads[0] else -FINE_STEP
     points = round((pads[-1] - pads[0]) / step) + 1
@@ -137,7 +131,7 @@ def pad_voltages_for(grid, axis: str, vcc: float) -> list[float]:
 
 
 def read_columns(path: Path, columns: int) -> np.ndarray:
-    """A wrdata file: rows of numbers; anything else is an error naming the line."""
+    """The rows of numbers of a wrdata file. Anything else is an error that names the line."""
     rows = []
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         words = line.split()
@@ -158,12 +152,15 @@ def read_columns(path: Path, columns: int) -> np.ndarray:
 
 
 def parse_dc(result: runner.Result, state: str, axis: str, grid, vcc: float) -> Sweep:
-    """The sweep's currents at the grid rows; a missing or extra voltage fails the run."""
+    """The sweep's currents at the grid rows. A missing or extra voltage fails the run."""
+    # Check the swept voltages
     wanted = sweep_voltages(grid, axis, vcc)
     data = read_columns(result.output("sweep.txt"), 2)
     if len(data) != len(wanted) or np.max(np.abs(data[:, 0] - np.array(wanted))) > _TOLERANCE:
         raise runner.RunFailed(f"{result.run.name}: the sweep gave {len(data)} points where {len(wanted)} were asked for"
                                " or missed a voltage it asked for")
+
+    # Pick the grid rows
     rows = [int(np.argmin(np.abs(data[:, 0] - v))) for v in pad_voltages_for(grid, axis, vcc)]
     if any(abs(data[row, 0] - v) > _TOLERANCE for row, v in zip(rows, pad_voltages_for(grid, axis, vcc))):
         raise runner.RunFailed(f"{result.run.name}: a grid row is not among the swept voltages")
@@ -171,11 +168,12 @@ def parse_dc(result: runner.Result, state: str, axis: str, grid, vcc: float) -> 
 
 
 def transient_counts(pad: Pad) -> tuple[float, float]:
-    """(step, stop): a whole number of print steps, stop rounded up to 0.1 ns.
+    """(step, stop) with the stop rounded up to 0.1 ns and a whole number of print steps.
 
-    ngspice 45 can end a transient with "Timestep too small" at exactly its stop time, from a last sliver of a
-    step; with Out16mA at typ it did so with the stop half a step past a whole number of 5 ps steps (7.1025 ns),
-    and not at whole numbers (tests/test_runner.py holds that deck to failing).
+    Keep the stop on a whole number of steps. ngspice 45 can end a transient with "Timestep too small" at
+    exactly its stop time, from a last sliver of a step. With Out16mA at typ it did so with the stop half a step
+    past a whole number of 5 ps steps (7.1025 ns), and not at whole numbers (tests/test_runner.py holds that deck
+    to failing).
     """
     step = pad.edge / STEPS_PER_EDGE
     stop = math.ceil((T0 + T_EDGE + STOP_EDGES * pad.edge) / 1e-10 - 1e-9) * 1e-10
@@ -187,9 +185,9 @@ def transient_counts(pad: Pad) -> tuple[float, float]:
 
 def edge_run(pad: Pad, corner: Corner, edge: str, load: str, netlist: Path, standin: Path, folder: Path, name: str,
              models: str | None = None, step_stop: tuple[float, float] | None = None) -> runner.Run:
-    """The pad netlist on a load (load.sp): one core-side edge, enabled where the pad has an enable.
+    """One core-side edge of the pad netlist into a load (load.sp), enabled where the pad has an enable.
 
-    Rising: c2p 0 to vdd; falling: c2p vdd to 0. load holds the SPICE lines of the load on node pad.
+    load holds the SPICE lines of the load on node pad.
     """
     if edge not in ("rise", "fall"):
         raise ValueError(f"unknown edge {edge!r}")
@@ -209,8 +207,8 @@ def fixture_load(v_fixture: float, r_fixture: float) -> str:
     return f"vterm term 0 {v_fixture:g}\nrload pad term {r_fixture:g}"
 
 
-# The [Ramp]'s R_load: to GND for the rising edge and to Vcc for the falling edge. The V-t waveforms add the
-# other terminal of each edge (the SpiTran notes, VT-1 and VT-2 pages: V_fixture and R_fixture only).
+# The [Ramp]'s R_load goes to GND for the rising edge and to Vcc for the falling edge. The V-t waveforms add
+# the other terminal of each edge, with V_fixture and R_fixture only (the SpiTran notes, pages VT-1 and VT-2).
 RAMP_TERMINAL = {"rise": "gnd", "fall": "vcc"}
 
 
@@ -221,7 +219,7 @@ def fixture_name(edge: str, terminal: str) -> str:
 def ramp_run(pad: Pad, corner: Corner, edge: str, netlist: Path, standin: Path, folder: Path,
              models: str | None = None, step_stop: tuple[float, float] | None = None,
              terminal: str | None = None) -> runner.Run:
-    """The edge into R_fixture = R_load = 50 ohm to GND or to Vcc; by default the [Ramp]'s terminal."""
+    """The edge into R_fixture = R_load = 50 ohm to GND or to Vcc, by default the [Ramp]'s terminal."""
     if edge not in RAMP_TERMINAL:
         raise ValueError(f"unknown edge {edge!r}")
     terminal = terminal or RAMP_TERMINAL[edge]
@@ -242,7 +240,7 @@ def read_wave(result: runner.Result, stop: float) -> tuple[np.ndarray, np.ndarra
 
 
 def ramp_entry(time: np.ndarray, volts: np.ndarray, t_start: float = T0) -> RampEntry:
-    """dV/dt as IBIS writes it: 60 % of the swing between the settled levels, over t80 - t20."""
+    """dV/dt as IBIS writes it, 60 % of the swing between the settled levels over t80 - t20."""
     start, end = settled_levels(time, volts, t_start)
     swing = end - start
     rising = swing > 0
@@ -263,12 +261,12 @@ def ccomp_run(pad: Pad, corner: Corner, state: str, netlist: Path, folder: Path,
 
 
 def ccomp_states(pad: Pad) -> tuple[str, ...]:
-    """The off state where the pad has one; else the mean of low and high (Output pads)."""
+    """The off state where the pad has one, else low and high, whose mean is taken (Output pads)."""
     return ("off",) if "off" in pad.states else ("low", "high")
 
 
 def read_ccomp(result: runner.Result) -> float:
-    # An AC vector is complex: frequency, real and imaginary parts; ccomp's imaginary part is 0.
+    # Read frequency, real and imaginary part. The AC vector is complex, but ccomp's imaginary part must be 0.
     data = read_columns(result.output("ccomp.txt"), 3)
     if len(data) != 1 or not math.isclose(data[0, 0], CCOMP_FREQ, rel_tol=1e-6) or data[0, 2] != 0:
         raise runner.RunFailed(f"{result.run.name}: the AC run did not give one point at {CCOMP_FREQ:g} Hz")
@@ -280,14 +278,14 @@ def read_ccomp(result: runner.Result) -> float:
 
 def op_points_run(pad: Pad, corner: Corner, state: str, voltages, netlist: Path, folder: Path, name: str,
                   models: str | None = None) -> runner.Run:
-    """A fresh operating point at each pad voltage (op_points.sp): the second simulation that sweeps are held to."""
+    """A fresh operating point at each pad voltage (op_points.sp), the second simulation that sweeps are held to."""
     values = common_values(pad, corner, netlist, f"{pad.name} {corner.column} {state}, fresh operating points", models)
     values |= {"CONTROLS": controls_lines(pad, state, corner.vdd), "VOLTAGES": " ".join(f"{v:.6f}" for v in voltages)}
     return runner.Run(name, folder, runner.render("op_points.sp", values), ("points.txt",))
 
 
 def read_op_points(result: runner.Result, voltages) -> list[float]:
-    """IBIS current at each asked voltage, in order; a missing or extra point fails."""
+    """IBIS current at each asked voltage, in order. A missing or extra point fails."""
     data = read_columns(result.output("points.txt"), 3)
     if len(data) != len(voltages) or np.max(np.abs(data[:, 1] - np.array(voltages))) > _TOLERANCE:
         raise runner.RunFailed(f"{result.run.name}: {len(data)} operating points where {len(voltages)} were asked for")

@@ -1,20 +1,4 @@
-"""The methods under study: one IBIS [Model] per pad and variant, all made from the same runs.
-
-| variant        | partitioning              | above Vcc                                         | clamps under 1 uA |
-| faq            | below 0 V                 | line through the Pulldown table's two points       | dropped |
-| faq-corrected  | below 0 V                 | line through its own two points                    | dropped |
-| unpartitioned  | none                      | as faq-corrected                                   | dropped |
-| direct-2vcc    | below 0 V                 | simulated, clamp kept in                           | dropped |
-| clamps-always  | below 0 V                 | as faq-corrected                                   | written |
-| full-partition | below 0 V and above Vcc   | simulated, less the written clamps as added there  | dropped |
-| vt-waveforms   | as faq-corrected, with V-t waveforms of two fixtures each edge                  | dropped |
-| full-vt        | as full-partition, with the same V-t waveforms                                   | dropped |
-
-"Below 0 V" and "above Vcc" are in each table's own voltage: for the Pullup, table voltage Vcc - Vpad. The FAQ
-(question 6) writes the Pullup's line through "the point at Vcc and the point five points before Vcc in the
-pulldown table"; faq takes that as written, faq-corrected takes the Pullup's own points. Output pads have their
-Pullup and Pulldown as simulated over the whole grid, and no clamps, in every variant.
-"""
+"""The model variants under study."""
 
 from __future__ import annotations
 
@@ -31,8 +15,8 @@ from .sweeps import R_LOAD, T0, T_EDGE, Sweep
 @dataclass(frozen=True)
 class Variant:
     name: str
-    partition_below: bool  # subtract the clamp below 0 V (table voltage)
-    above: str  # faq-as-written, line, direct, partition
+    partition_below: bool  # subtract the clamp below 0 V, in table voltage
+    above: str  # rule above Vcc: faq-as-written, line, direct or partition
     clamps_always: bool = False
     vt: bool = False  # V-t waveforms of two fixtures each edge, beside the [Ramp]
     about: str = ""
@@ -53,7 +37,7 @@ VARIANTS = {
         Variant("full-vt", True, "partition", vt=True, about="as full-partition, with the same V-t waveforms"),
     )
 }
-# The candidates for the released method: the variants that partition on both sides (koibis.study chooses).
+# The candidates for the released method, which partition on both sides (koibis.study chooses)
 CANDIDATES = ("full-partition", "full-vt")
 
 
@@ -63,20 +47,22 @@ class BuildError(RuntimeError):
 
 @dataclass
 class CornerData:
-    """What one corner's runs gave; None where a run failed."""
+    """What one corner's runs gave, with None where a run failed."""
 
     corner: Corner
     sweeps: dict[tuple[str, str], Sweep | None] = field(default_factory=dict)  # (state, axis) -> sweep
     ramp: dict[str, RampEntry | None] = field(default_factory=dict)  # rise, fall
-    # (edge, fixture terminal) -> (time, V) of the pad into 50 ohm to gnd or vcc, time from 0 of the run
+    # (edge, fixture terminal) -> (time, V) of the pad into 50 ohm to gnd or vcc, time from the run's start
     waves: dict[tuple[str, str], tuple | None] = field(default_factory=dict)
     c_comp: float | None = None
     failures: list[str] = field(default_factory=list)
 
 
 def sweep_plan(pad: Pad) -> list[tuple[str, str]]:
-    """(state, axis) of each DC sweep a pad needs: Pulldown on the pad axis, Pullup on the table axis,
-    and the off state on both for the clamps."""
+    """(state, axis) of each DC sweep that a pad needs.
+
+    The Pulldown is swept on the pad axis, the Pullup on the table axis and the off state on both for the clamps.
+    """
     plan = []
     if "low" in pad.states:
         plan.append(("low", "pad"))
@@ -104,14 +90,14 @@ def _clamps(grid, data: CornerData | None, vmax: float):
 def _driver(grid, own, other_line, vcc, variant: Variant, below_at, clamps_at) -> list[float]:
     """One column of Pulldown (pad voltage) or Pullup (table voltage), by the variant's rules.
 
-    own: the enabled state's current on the grid. other_line: the table whose two points give the faq line.
-    below_at: the written clamp that conducts below 0 V in this table's voltage (the FAQ's partition), or None.
-    clamps_at: every written clamp as an IBIS simulator adds it, in this table's voltage, or None.
+    own is the enabled state's current on the grid, and other_line the table whose two points give the faq line.
+    below_at is the written clamp that conducts below 0 V in this table's voltage (the FAQ's partition), and
+    clamps_at every written clamp as an IBIS simulator adds it, in this table's voltage. Either can be None.
     """
     column = []
     for row, v in enumerate(grid):
         if variant.above == "partition" and (v < 0 and variant.partition_below or v > vcc + 1e-9):
-            # Outside 0..Vcc the simulator adds the clamps to this table: take out just what it adds.
+            # Outside 0..Vcc the simulator adds the clamps to this table, so take out just what it adds.
             value = own[row] - (clamps_at(v) if clamps_at is not None else 0.0)
         elif v < 0:
             value = own[row]
@@ -130,7 +116,8 @@ def _driver(grid, own, other_line, vcc, variant: Variant, below_at, clamps_at) -
 
 
 def build_model(pad: Pad, variant: Variant, grid, data: dict[str, CornerData | None], notes=()) -> IbisModel:
-    """One [Model] of a pad by one variant. data: column -> that corner's runs (None: every run failed)."""
+    """One [Model] of a pad by one variant. data maps each column to that corner's runs, None if all failed."""
+    # Check the corners and the typ sweeps
     if data.get("typ") is None:
         raise BuildError(f"{pad.name}: the typ runs failed, so no table can be made")
     corners = {column: data[column].corner for column in COLUMNS if data.get(column) is not None}
@@ -142,6 +129,7 @@ def build_model(pad: Pad, variant: Variant, grid, data: dict[str, CornerData | N
         if data["typ"].sweeps.get((state, axis)) is None:
             raise BuildError(f"{pad.name}: the typ {state} sweep ({axis} axis) failed, so no table can be made")
 
+    # Choose the clamp tables to write
     clamp_columns = {column: _clamps(grid, data[column], vmax) if pad.has_clamps else None for column in COLUMNS}
     written = {"GND Clamp": False, "POWER Clamp": False}
     if pad.has_clamps:
@@ -149,6 +137,7 @@ def build_model(pad: Pad, variant: Variant, grid, data: dict[str, CornerData | N
         written["GND Clamp"] = variant.clamps_always or tables.clamp_written(gnd_typ)
         written["POWER Clamp"] = variant.clamps_always or tables.clamp_written(power_typ)
 
+    # Make the Pulldown and Pullup columns
     pulldown, pullup = {}, {}
     for column in COLUMNS:
         corner_data, clamps = data[column], clamp_columns[column]
@@ -166,19 +155,21 @@ def build_model(pad: Pad, variant: Variant, grid, data: dict[str, CornerData | N
         gnd_at = _evaluator(voltage, gnd) if written["GND Clamp"] else None
         power_at = _evaluator(voltage, power) if written["POWER Clamp"] else None
 
-        # The Pulldown's pad voltage V is the POWER Clamp's table voltage Vcc - V; the Pullup's table voltage x
-        # is the GND Clamp's pad voltage Vcc - x.
-        def pulldown_clamps(v, g=gnd_at, p=power_at, c=vcc):
-            return (g(v) if g else 0.0) + (p(c - v) if p else 0.0)
+        # Sum the written clamps in each table's voltage. The Pulldown's pad voltage V is the POWER Clamp's table
+        # voltage Vcc - V, and the Pullup's table voltage x is the GND Clamp's pad voltage Vcc - x. The defaults
+        # bind this corner's clamps and Vcc, since the functions are made in a loop.
+        def pulldown_clamps(v, gnd=gnd_at, power=power_at, vcc=vcc):
+            return (gnd(v) if gnd else 0.0) + (power(vcc - v) if power else 0.0)
 
-        def pullup_clamps(x, g=gnd_at, p=power_at, c=vcc):
-            return (p(x) if p else 0.0) + (g(c - x) if g else 0.0)
+        def pullup_clamps(x, gnd=gnd_at, power=power_at, vcc=vcc):
+            return (power(x) if power else 0.0) + (gnd(vcc - x) if gnd else 0.0)
 
         written_any = gnd_at is not None or power_at is not None
         pulldown[column] = _driver(grid, low, low, vcc, variant, gnd_at, pulldown_clamps if written_any else None)
         pullup[column] = _driver(grid, high, pulldown[column], vcc, variant, power_at,
                                  pullup_clamps if written_any else None)
 
+    # Collect the tables
     model_tables = []
     if pad.model_type != "Input":
         model_tables.append(IVTable("Pulldown", tuple(grid), {c: _column(pulldown[c], len(grid)) for c in COLUMNS}))
@@ -191,6 +182,7 @@ def build_model(pad: Pad, variant: Variant, grid, data: dict[str, CornerData | N
                     c: _column(None if clamp_columns[c] is None else clamp_columns[c][index], len(voltage))
                     for c in COLUMNS}))
 
+    # Add the [Ramp], the V-t waveforms and C_comp
     ramp = None
     if pad.model_type != "Input":
         rise = {c: data[c].ramp.get("rise") for c in COLUMNS}
@@ -214,12 +206,12 @@ def _column(values, rows: int):
     return tuple([None] * rows) if values is None else tuple(float(value) for value in values)
 
 
-VT_ROWS = 150  # the plan's cap on a V-t table
+VT_ROWS = 150  # most rows of a V-t table
 _FINE_POINTS = 6000
 
 
 def vt_time_base(waves, rows: int = VT_ROWS) -> np.ndarray:
-    """One time column for the typ, min and max waveforms of one fixture: rows placed evenly along the curves.
+    """One time column for the typ, min and max waveforms of one fixture, its rows placed evenly along the curves.
 
     Each wave is (time, V) from the stimulus. The distance between rows counts time and every wave's voltage
     (each in its own swing), so the rows gather on the edges and thin out where the pad is settled.
@@ -240,7 +232,7 @@ def vt_time_base(waves, rows: int = VT_ROWS) -> np.ndarray:
 
 
 def vt_waveforms(pad: Pad, data) -> list[Waveform]:
-    """Rising and falling waveforms into 50 ohm to GND and to Vcc, time from the stimulus' 50 % point."""
+    """Rising and falling waveforms into 50 ohm to GND and to Vcc, with time from the stimulus' 50 % point."""
     stimulus = T0 + T_EDGE / 2
     waveforms = []
     for edge, name in (("rise", "rising"), ("fall", "falling")):

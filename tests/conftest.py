@@ -7,7 +7,7 @@ from koibis import build, kit, sweeps
 
 @pytest.fixture(scope="session")
 def kit_setup(tmp_path_factory):
-    """(run root, corners, grid, netlist copy, darea stand-in): what the characteriser reads, made once."""
+    """The run root, corners, grid, netlist copy and darea stand-in that the characteriser reads, made once."""
     root = tmp_path_factory.mktemp("kit")
     corners = kit.corners()
     grid = sweeps.iv_grid([corner.vcc for corner in corners.values()])

@@ -1,8 +1,4 @@
-"""The planted faults: each patch says it is a deliberate test bug and applies to the tree as it is now.
-
-signoff's faults check plants them and needs each one caught; a patch that no longer applies is an error there,
-so it is held here too, where it shows sooner.
-"""
+"""The planted faults' patches."""
 
 import subprocess
 import tomllib
@@ -19,6 +15,7 @@ def test_every_patch_is_a_listed_fault():
     assert {f"tests/faults/{patch.name}" for patch in PATCHES} == listed
 
 
+# signoff's faults check fails on a patch that no longer applies, so the same check runs here, where it shows sooner.
 @pytest.mark.parametrize("patch", PATCHES, ids=lambda path: path.stem)
 def test_patch_says_deliberate_and_applies(patch):
     assert "deliberate test bug" in "".join(patch.read_text().splitlines(keepends=True)[:3]).lower()

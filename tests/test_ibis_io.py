@@ -1,4 +1,4 @@
-"""ibis_write and ibis_read on small synthetic models: same bytes twice, a round trip, and each refusal."""
+"""IBIS writer and reader on synthetic models."""
 
 import dataclasses
 import math
@@ -57,6 +57,10 @@ def input_model():
     return dataclasses.replace(io_model(), pad="sg13g2_IOPadIn", model_type="Input", tables=clamps, ramp=None)
 
 
+def three_state_model():
+    return dataclasses.replace(output_model(), pad="sg13g2_IOPadTriOut30mA", model_type="3-state")
+
+
 VCC = {column: CORNERS[column].iovdd for column in COLUMNS}
 GROUND = {column: 0.0 for column in COLUMNS}
 
@@ -103,12 +107,15 @@ def test_render_twice_gives_the_same_bytes():
     assert max(len(line) for line in first.split("\n")) <= 120
 
 
-@pytest.mark.parametrize("make", [io_model, output_model, input_model, io_model_with_waveforms])
+@pytest.mark.parametrize("make", [io_model, output_model, input_model, three_state_model, io_model_with_waveforms])
 def test_write_then_read_gives_the_model_back(tmp_path, make):
+    # Write and read back
     model = make()
     path = tmp_path / "ibis" / file_name(model.pad)
     write(model, path, COMMAND)
     back = read(path)
+
+    # Compare the model and its tables
     assert (back.pad, back.model_type, back.variant, back.notes) == (model.pad, model.model_type, model.variant,
                                                                       model.notes)
     for column, want in model.c_comp.items():
@@ -119,6 +126,8 @@ def test_write_then_read_gives_the_model_back(tmp_path, make):
         for column in COLUMNS:
             assert got.columns[column] == pytest.approx(want.columns[column], rel=1e-6)
     assert (back.rref, back.cref) == ((None, None) if model.model_type == "Input" else (model.rref, model.cref))
+
+    # Compare the ramp
     assert (back.ramp is None) == (model.ramp is None)
     for edge in ("rise", "fall") if model.ramp else ():
         for column in COLUMNS:
@@ -127,6 +136,8 @@ def test_write_then_read_gives_the_model_back(tmp_path, make):
             if want is not None:
                 assert (got.dv, got.dt) == pytest.approx((want.dv, want.dt), rel=1e-6)
         assert back.ramp.r_load == model.ramp.r_load
+
+    # Compare the corners
     for column in COLUMNS:
         got, want = back.corners[column], model.corners[column]
         assert got.liberty == want.liberty
@@ -139,6 +150,8 @@ def test_write_then_read_gives_the_model_back(tmp_path, make):
             assert (got.vinl, got.vinh) == pytest.approx((want.vil, want.vih))
         else:
             assert (got.vinl, got.vinh) == (None, None)
+
+    # Compare the waveforms
     assert [w.edge for w in back.waveforms] == [w.edge for w in model.waveforms]
     for got, want in zip(back.waveforms, model.waveforms):
         assert got.r_fixture == pytest.approx(want.r_fixture, rel=1e-6)
@@ -149,7 +162,26 @@ def test_write_then_read_gives_the_model_back(tmp_path, make):
                 assert got.columns[column] == want.columns[column]
             else:
                 assert got.columns[column] == pytest.approx(want.columns[column], rel=1e-6)
+
+    # Render the model read back
     assert render(back, COMMAND) == path.read_text()
+
+
+@pytest.mark.parametrize(
+    "make, enable, thresholds, driver",
+    [
+        (input_model, False, True, False),
+        (output_model, False, False, True),
+        (three_state_model, True, False, True),
+        (io_model, True, True, True),
+    ],
+)
+def test_each_model_type_carries_its_own_keywords(make, enable, thresholds, driver):
+    text = render(make(), COMMAND)
+    assert ("\nEnable           Active-High\n" in text) == enable
+    assert ("\nVinl = " in text, "\nVinh = " in text, "\nVinl             " in text) == (thresholds,) * 3
+    driven = ("\nVmeas = ", "\nCref = ", "\nRref = ", "\nVref = ", "\nVmeas            ", "\n[Pulldown]\n", "\n[Ramp]\n")
+    assert tuple(key in text for key in driven) == (driver,) * len(driven)
 
 
 def test_waveform_values_all_differ():
@@ -286,9 +318,11 @@ def error_at(text, line, words):
 
 
 def test_reader_errors():
+    # Break one keyword or subparameter
     text = render(io_model(), COMMAND)
     n = line_of(text, "[Disclaimer]")
     error_at(replace_line(text, n, "[Disclamer] x"), n, "unknown keyword [Disclamer]")
+    error_at(replace_line(text, n, "[Disclaimer]"), n, "[Disclaimer] is empty")
     n = line_of(text, "Polarity")
     error_at(replace_line(text, n, "Vinh+ = 2.1"), n, "unknown subparameter 'Vinh+' in [Model]")
     n = line_of(text, "Vinl", line_of(text, "[Model Spec]"))
@@ -296,6 +330,7 @@ def test_reader_errors():
     n = line_of(text, "C_comp")
     error_at(replace_line(text, n, "C_comp  1.2.3e-3  NA  NA"), n, "garbled number '1.2.3e-3'")
 
+    # Break a row of [Pulldown]
     first = line_of(text, "[Pulldown]") + 2
     last = line_of(text, "[Pullup]") - 1
     error_at(replace_line(text, first, "-3.3  NA  NA  NA"), first, "NA in the first typ row")
@@ -303,10 +338,12 @@ def test_reader_errors():
     error_at(replace_line(text, first + 1, "-4.0  1m  NA  NA"), first + 1, "voltages must ascend")
     error_at(replace_line(text, first, "-3.3 1m NA"), first, "a row of 3 columns")
 
+    # Give [Pulldown] 101 rows
     lines = text.split("\n")
     rows = [f"{-10 + 0.1 * k:.3f}  1m  NA  NA" for k in range(101)]
     error_at("\n".join(lines[: first - 1] + rows + lines[last:]), first + 100, "IBIS allows 100")
 
+    # Cut or extend the end
     error_at("\n".join(lines[:-2]) + "\n", len(lines) - 2, "no [End]")
     error_at(text + "junk\n", len(lines), "text after [End]")
     error_at(text + "| a comment\n", len(lines), "text after [End]")
@@ -360,6 +397,7 @@ def test_reader_waveform_errors():
     error_at(replace_line(t, RISE_ROW, "1e-12  0.5  0.5  0.5"), RISE_ROW, "a waveform starts at time 0")
     error_at(replace_line(t, RISE + 1, "R_fixture = 0"), RISE + 1, "R_fixture 0.0: a fixture resistance is above")
     error_at(replace_line(t, RISE_ROW + 2, "2.2e-10  0.5  NA  0.5"), RISE_ROW + 2, "min is NA in some rows")
+    error_at(replace_line(t, RISE_ROW + 2, "= 5"), RISE_ROW + 2, "neither a subparameter nor a row")
 
     lines = t.split("\n")
     rows = [f"{k}e-12  0.5  0.5  0.5" for k in range(151)]

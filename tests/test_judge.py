@@ -1,4 +1,4 @@
-"""The judge as signoff runs it: what it refuses before any ngspice run (design review R6, issue 5 case 2)."""
+"""The judge's refusals before any ngspice run."""
 
 import pytest
 
@@ -27,7 +27,7 @@ def output_model(min_ramp=RampEntry(1.8, 2.1e-10)):
 
 @pytest.fixture
 def project(tmp_path, monkeypatch):
-    """A project root with signoff/left-out and an empty ibis/, and the environment signoff gives a bench."""
+    """A project root with signoff/left-out and an empty ibis/, and the environment that signoff gives a bench."""
     (tmp_path / "signoff").mkdir()
     (tmp_path / "signoff/left-out").write_text("# none\n")
     (tmp_path / "ibis").mkdir()
@@ -71,7 +71,7 @@ def test_temperature_range_other_than_signoffs_fails(project, monkeypatch, capsy
 
 
 def test_na_that_left_out_does_not_list_fails_at_any_corner(project, capsys):
-    # A failed min ramp gives NA in the file; unless the pair is left out by name, the judge refuses the file
+    # A failed min ramp gives NA in the file. Unless the pair is left out by name, the judge refuses the file
     # even at typ, where nothing else would read the min column.
     ibis_write.write(output_model(min_ramp=None), project / "ibis" / ibis_write.file_name(PAD), "test")
     assert judge.main(["tables"]) == 1

@@ -1,4 +1,4 @@
-"""The judge's arithmetic on hand-made models, and the ramp and wrdata readers it shares with the build."""
+"""The judge's arithmetic on hand-made models."""
 
 import dataclasses
 
@@ -51,20 +51,20 @@ def test_model_current_low_state_by_hand(vpad, want):
     assert judge.model_current(model(), LOW, "typ", VCC, vpad) == pytest.approx(want, rel=1e-9)
 
 
-def errors(m, vpad, offset):
-    # The netlist's current: the model's own plus an offset, point by point.
-    ipad = [judge.model_current(m, LOW, "typ", VCC, v) + d for v, d in zip(vpad, offset)]
-    return judge.current_errors(m, "low", "Pulldown", LOW, "typ", VCC, vpad, ipad)
+def errors(io_model, vpad, offset):
+    # Take the model's own current plus an offset as the netlist's, point by point
+    ipad = [judge.model_current(io_model, LOW, "typ", VCC, v) + d for v, d in zip(vpad, offset)]
+    return judge.current_errors(io_model, "low", "Pulldown", LOW, "typ", VCC, vpad, ipad)
 
 
 def test_current_errors_by_hand():
-    m = model()
+    io_model = model()
     # 0.5 V is a row: skipped however wrong. 1.75 V is above Vcc: 8 mA of the 400 mA peak is 2 %.
-    assert errors(m, [0.5, 1.75], [1.0, 8e-3]) == (pytest.approx(2.0, rel=1e-9), 1.75)
+    assert errors(io_model, [0.5, 1.75], [1.0, 8e-3]) == (pytest.approx(2.0, rel=1e-9), 1.75)
     # 0.25 V is within 0..Vcc: 0.9 mA of the 9 mA peak there is 10 %.
-    assert errors(m, [0.25, 0.5, 1.75], [0.9e-3, 1.0, 8e-3]) == (pytest.approx(10.0, rel=1e-9), 0.25)
+    assert errors(io_model, [0.25, 0.5, 1.75], [0.9e-3, 1.0, 8e-3]) == (pytest.approx(10.0, rel=1e-9), 0.25)
     with pytest.raises(JudgeError, match="off the grid"):
-        errors(m, [0.0, 0.5, 2.0], [1.0, 1.0, 1.0])
+        errors(io_model, [0.0, 0.5, 2.0], [1.0, 1.0, 1.0])
 
 
 def test_a_halved_drive_current_does_not_hide_behind_the_clamp_current():
@@ -88,9 +88,33 @@ def finding(error):
 
 def test_worst_picks_the_larger_in_either_order():
     small, large, ramp = finding(3.0), finding(7.5), Finding("ramp", "p", "typ", "rise", 50.0, "")
-    assert judge.worst([small, large, ramp], "current") is large
-    assert judge.worst([large, small, ramp], "current") is large
-    assert judge.worst([small], "ramp") is None
+    assert judge.worst([small, large, ramp], kind="current") is large
+    assert judge.worst([large, small, ramp], kind="current") is large
+    assert judge.worst([small], kind="ramp") is None
+
+
+def test_worst_matches_every_keyword():
+    low = Finding("current", "sg13g2_IOPadInOut4mA", "typ", "low", 4.0, "Pulldown at 0.250 V", "faq")
+    high = Finding("current", "sg13g2_IOPadInOut4mA", "typ", "high", 6.0, "Pullup at 3.050 V", "faq")
+    other = Finding("current", "sg13g2_IOPadInOut4mA", "typ", "high", 9.0, "Pullup at 1.050 V", "faq-corrected")
+    twin = Finding("current", "sg13g2_IOPadInOut4mA", "typ", "high", 6.0, "Pullup at 2.050 V", "faq")
+
+    print("Pick the larger of unequal errors in both orders")
+    assert judge.worst([low, high], kind="current") is high
+    assert judge.worst([high, low], kind="current") is high
+
+    print("Match a variant and a state")
+    findings = [low, other, high, twin]
+    assert judge.worst(findings, variant="faq", what="high") is high
+    assert judge.worst(findings, variant="faq", what="low") is low
+    assert judge.worst(findings, kind="current") is other
+
+    print("Keep the first of equal errors")
+    assert judge.worst([twin, high], variant="faq", what="high") is twin
+
+    print("Match nothing")
+    assert judge.worst(findings, variant="faq", column="min") is None
+    assert judge.worst(findings, kind="ramp", pad="sg13g2_IOPadInOut4mA") is None
 
 
 def test_ramp_error_by_hand():
@@ -114,14 +138,14 @@ def test_dedupe_netlist():
 
 
 def test_check_ranges():
-    m = model()
-    judge.check_ranges(m, JudgeCorner("min", 1.08, 3.0, 125.0), "x.ibs")
+    io_model = model()
+    judge.check_ranges(io_model, JudgeCorner("min", 1.08, 3.0, 125.0), "x.ibs")
     with pytest.raises(JudgeError, match="Voltage Range"):
-        judge.check_ranges(m, JudgeCorner("min", 1.08, 3.3, 125.0), "x.ibs")
+        judge.check_ranges(io_model, JudgeCorner("min", 1.08, 3.3, 125.0), "x.ibs")
     with pytest.raises(JudgeError, match="Temperature Range"):
-        judge.check_ranges(m, JudgeCorner("min", 1.08, 3.0, 25.0), "x.ibs")
+        judge.check_ranges(io_model, JudgeCorner("min", 1.08, 3.0, 25.0), "x.ibs")
     with pytest.raises(JudgeError):
-        judge.check_ranges(m, JudgeCorner("nom", 1.2, 3.3, 25.0), "x.ibs")
+        judge.check_ranges(io_model, JudgeCorner("nom", 1.2, 3.3, 25.0), "x.ibs")
 
 
 TIME = np.arange(2001) * 5e-12  # 0 to 10 ns
@@ -144,8 +168,8 @@ def test_ramp_entry_by_hand():
 def test_ramp_entry_refuses():
     with pytest.raises(MeasureError, match="settled"):
         sweeps.ramp_entry(TIME, np.interp(TIME, [0.0, 2e-9, 10e-9], [0.1, 0.1, 0.9]))
-    with pytest.raises(MeasureError, match="settled"):
-        sweeps.ramp_entry(TIME, np.full(len(TIME), 0.1))  # no swing
+    with pytest.raises(MeasureError, match="no edge"):
+        sweeps.ramp_entry(TIME, np.full(len(TIME), 0.1))
     with pytest.raises(MeasureError, match="never crosses"):
         sweeps.crossing(TIME, edge(), 0.95, True)
     with pytest.raises(MeasureError, match="never crosses"):

@@ -1,4 +1,4 @@
-"""What koibis reads from the kit: corners from the io Liberty headers, the netlist, and the darea stand-in."""
+"""What koibis reads from the kit."""
 
 import re
 import tomllib
@@ -83,6 +83,50 @@ def test_unset_pdk_root_raises(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(kit.KitError, match="PDK_ROOT"):
         kit.corners()
+
+
+KIT_READERS = {
+    "corners": kit.corners,
+    "liberty_path": lambda: kit.liberty_path("typ"),
+    "netlist_path": kit.netlist_path,
+    "models_dir": kit.models_dir,
+    "model_lines": lambda: kit.model_lines("tt"),
+    "spiceinit_path": kit.spiceinit_path,
+    "standin_diodes": kit.standin_diodes,
+}
+
+
+def assert_one_line_kit_error(reader, expected: str) -> None:
+    with pytest.raises(kit.KitError) as error:
+        reader()
+    print(error.value)
+    assert "\n" not in str(error.value)
+    assert expected in str(error.value)
+
+
+@pytest.mark.parametrize("name", KIT_READERS)
+def test_every_reader_without_a_kit_raises_one_line(tmp_path, monkeypatch, name):
+    # Unset PDK_ROOT
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert_one_line_kit_error(KIT_READERS[name], "PDK_ROOT")
+
+    # Point PDK_ROOT at a folder without the kit
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert_one_line_kit_error(KIT_READERS[name], "ihp-sg13g2")
+
+    # Give PDK_ROOT an empty kit folder
+    (tmp_path / "ihp-sg13g2").mkdir()
+    assert_one_line_kit_error(KIT_READERS[name], "is missing")
+
+
+@pytest.mark.parametrize("name", ["models_dir", "model_lines", "standin_diodes"])
+def test_reader_with_one_model_file_missing_names_it(tmp_path, monkeypatch, name):
+    models = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    models.mkdir(parents=True)
+    for model in ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerDIO.lib", "cornerRES.lib"):
+        (models / model).write_text("* empty\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert_one_line_kit_error(KIT_READERS[name], "diodes.lib")
 
 
 def model_parameters(line: str) -> dict[str, str]:

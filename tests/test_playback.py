@@ -1,5 +1,4 @@
-"""Playback on hand-made data: edge measures, the errors of one edge, Ku and Kd from V-t tables and from a [Ramp],
-the locked loads, the run window, and one ngspice run of the behavioural driver against a hand solution."""
+"""Playback of IBIS models."""
 
 import dataclasses
 from pathlib import Path
@@ -22,7 +21,7 @@ RANGES = {c: CornerRange(v, t, 0.5 * v, 0.5 * v, None, None, f"{c}_corner")
 NS = 1e-9
 
 
-# 1. measure_edge on waveforms drawn by hand.
+# Measure edges drawn by hand
 
 def drawn(points, stop=8 * NS):
     """A waveform through (time, V) breakpoints on a 1 ps grid: linear between them, so crossings are exact."""
@@ -69,7 +68,13 @@ def test_unsettled_end_raises():
         measure_edge(time, volts, 1.05 * NS, 1.4)
 
 
-# 2. The errors of one edge into one load.
+def test_flat_waveform_has_no_edge():
+    time, volts = drawn([(0, 0.3), (8 * NS, 0.3)])
+    with pytest.raises(MeasureError, match="no edge"):
+        measure_edge(time, volts, 1.05 * NS, 1.4)
+
+
+# Compare one edge into one load
 
 def test_compare_by_hand():
     net = Edge(0.02, 3.28, 310e-12, 150e-12, 0.11)
@@ -101,7 +106,7 @@ def test_compare_floor_of_40_ps():
     assert errors.edge_pct == pytest.approx(6 / 40 * 100)
 
 
-# 3. Ku and Kd solved from two fixtures.
+# Solve Ku and Kd from two fixtures
 
 R_FIXTURE, C_COMP = 50.0, 1e-12
 T_SWITCH = 1 * NS
@@ -189,7 +194,7 @@ def test_vt_switching_refuses_na_and_a_single_fixture(two_fixtures):
         playback.vt_switching(one, "typ", "rise")
 
 
-# 4. Ku and Kd of a [Ramp].
+# Switch by a [Ramp]
 
 def ramp_model(ramp=None, tables_=()):
     ramp = ramp or Ramp(50.0, {"typ": RampEntry(1.98, 264e-12), "min": RampEntry(1.8, 390e-12), "max": None},
@@ -222,7 +227,7 @@ def test_ramp_switching_na_raises(column, edge):
         playback.ramp_switching(ramp_model(), column, edge)
 
 
-# 5. The behavioural driver in ngspice against a hand solution of the IBIS equation.
+# Run the behavioural driver against a hand solution
 
 PULLDOWN_V = (-3.3, 0.0, 0.4, 0.9, 1.7, 3.3, 6.6)
 PULLDOWN_I = (-0.0583, 0.0, 0.0121, 0.0236, 0.0334, 0.0391, 0.0467)
@@ -268,7 +273,7 @@ def test_playback_run_matches_hand_solution(tmp_path):
     assert volts[-1] == pytest.approx(quasi_static(1000.0, 1.0, 0.0), abs=0.01 * VCC)
 
 
-# 6. The locked loads.
+# Read the locked loads
 
 def test_locked_loads():
     entries = playback.read_loads(LOADS_FILE)
@@ -336,7 +341,7 @@ def test_refuse_seen_loads(seen_by, two_fixtures):
     playback.refuse_seen_loads(playback.driver_loads(entries, 28.0), model)
 
 
-# 7. The run window.
+# Size the run window
 
 def test_window():
     pad = pad_named("sg13g2_IOPadOut16mA")
@@ -355,20 +360,20 @@ def test_window():
     assert stops["c_20p"] - stops["c_5p"] == pytest.approx(12 * 117 * 15e-12, abs=0.05e-9)
 
 
-# 8. The worst finding of a kind.
+# Pick the worst finding of a kind
 
 def test_worst_picks_the_larger_error():
     small = Finding("delay", "sg13g2_IOPadOut16mA", "typ", "c_5p rise", 3.7, "netlist 212 ps", "ramp-only")
     large = Finding("delay", "sg13g2_IOPadOut16mA", "typ", "r_vcc_8ron fall", 6.2, "netlist 388 ps", "two-fixture")
     other = Finding("level", "sg13g2_IOPadOut16mA", "typ", "c_20p rise", 9.4, "end level", "ramp-only")
     for findings in ([small, large, other], [other, large, small]):
-        assert judge.worst(findings, "delay") is large
-        assert judge.worst(findings, "level") is other
-        assert judge.worst(findings, "overshoot") is None
+        assert judge.worst(findings, kind="delay") is large
+        assert judge.worst(findings, kind="level") is other
+        assert judge.worst(findings, kind="overshoot") is None
 
 
 def test_open_line_ladder_has_its_z0_and_delay():
-    # The judge's line load (issue 5, case 3): Z0 = 3 r_on, td = 1 ns, as a ladder of L-C sections.
+    # The judge's line load has Z0 = 3 r_on and td = 1 ns, built as a ladder of L-C sections.
     (line,) = playback.line_loads(117.0)
     assert line.kind == "open-line" and line.r == pytest.approx(351.0) and line.td == pytest.approx(1e-9)
     text = line.lines(3.3, 1.65).splitlines()

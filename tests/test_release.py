@@ -1,4 +1,4 @@
-"""koibis release: the left-out list, the cell list, NA refusal, and a release of one synthetic Output pad."""
+"""The release of IBIS files."""
 
 import dataclasses
 
@@ -47,7 +47,7 @@ def test_read_left_out_missing(tmp_path):
 
 @pytest.mark.parametrize("bad", ["sg13g2_IOPadOut16mA min", "sg13g2_IOPadOut16mA nom a reason",
                                  "IOPadOut16mA min a reason", "nokit_IOPadOut16mA max a reason",
-                                 "sg13g2_IOPadNokit min a pad the brief does not have",
+                                 "sg13g2_IOPadNokit min a pad koibis does not have",
                                  "sg13g2_IOPadInOut4mA max listed a second time"])
 def test_read_left_out_garbled_line(tmp_path, bad):
     path = tmp_path / "left-out"

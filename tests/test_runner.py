@@ -1,6 +1,6 @@
-"""The runner: deck templates, the run check of section 3, the sub! tie (R1), the stand-in order (R4), and the
-last-sliver quirk of ngspice 45. The real runs are one pad at typ each, a second or two apiece."""
+"""Deck templates, the run check and ngspice runs."""
 
+import io
 import os
 import re
 import shutil
@@ -9,7 +9,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from koibis import build, kit, pads, runner, sweeps
+from koibis import build, kit, pads, runner, sweeps, tables
 
 IN = pads.pad("sg13g2_IOPadIn")
 OUT16 = pads.pad("sg13g2_IOPadOut16mA")
@@ -22,7 +22,7 @@ def setup(kit_setup):
     return root, corners["typ"], grid, netlist, standin
 
 
-# render
+# Fill the templates
 
 def dc_values() -> dict:
     names = re.findall(r"\{\{(\w+)\}\}", (runner.DECKS / "dc_iv.sp").read_text())
@@ -50,7 +50,7 @@ def test_render_unknown_template_raises():
         runner.render("no_such_deck.sp", {})
 
 
-# check_log
+# Check the logs
 
 CLEAN = "Circuit: * koibis dc_iv\nNote: No compatibility mode selected!\nNo. of Data Rows : 109\n"
 
@@ -85,7 +85,65 @@ def test_standin_redefinition_passes_only_when_allowed():
     assert runner.check_log(log, 0) is not None
 
 
-# The sub! tie (design review R1)
+# Find ngspice
+
+TIED = "* tied\n.global sub!\nvsub sub! 0 0\nvpad pad 0 0\nr1 pad 0 1k\n.end\n"
+
+
+@pytest.fixture
+def narrow_path(tmp_path, monkeypatch):
+    """A PATH of one empty folder, so that no ngspice is found."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    monkeypatch.setenv("PATH", str(folder))
+    return folder
+
+
+def test_execute_without_ngspice_raises_tool_missing(tmp_path, narrow_path):
+    folder = tmp_path / "run"
+    with pytest.raises(runner.ToolMissing) as error:
+        runner.execute(runner.Run("tied", folder, TIED, ("out.txt",)))
+    print(f"execute: {error.value}")
+    assert isinstance(error.value, runner.RunFailed)
+    assert str(error.value) == runner.NGSPICE_MISSING
+    assert "\n" not in str(error.value)
+    assert not folder.exists()
+
+
+def test_pool_without_ngspice_raises_tool_missing(tmp_path, narrow_path):
+    runs = [runner.Run(f"tied_{n}", tmp_path / f"run_{n}", TIED, ("out.txt",)) for n in range(3)]
+    stream = io.StringIO()
+    with pytest.raises(runner.ToolMissing) as error:
+        runner.Pool(jobs=2, stream=stream).run(runs, "tool")
+    print(f"Pool.run: {error.value}")
+    assert "\n" not in str(error.value)
+    assert "ngspice" in str(error.value)
+    # Check that no run started
+    assert stream.getvalue() == ""
+    assert not any(run.folder.exists() for run in runs)
+
+
+def test_ngspice_that_cannot_start_raises_run_failed(tmp_path, narrow_path):
+    (narrow_path / "ngspice").write_text("not a program\n")
+    (narrow_path / "ngspice").chmod(0o755)
+    with pytest.raises(runner.RunFailed) as error:
+        runner.execute(runner.Run("tied", tmp_path / "run", TIED, ("out.txt",)))
+    print(f"execute: {error.value}")
+    assert not isinstance(error.value, runner.ToolMissing)
+    assert "\n" not in str(error.value)
+    assert str(error.value).startswith("tied: ngspice could not be started:")
+
+
+
+def test_execute_without_the_kit_makes_no_folder(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    folder = tmp_path / "run"
+    with pytest.raises(kit.KitError, match="PDK_ROOT"):
+        runner.execute(runner.Run("tied", folder, TIED, ("out.txt",)))
+    assert not folder.exists()
+
+
+# Tie sub! (design review R1)
 
 @pytest.mark.parametrize("tie", [
     "",
@@ -99,7 +157,7 @@ def test_execute_refuses_an_untied_deck(tmp_path, tie):
     folder = tmp_path / "run"
     result = runner.execute(runner.Run("untied", folder, deck))
     assert not result.ok
-    # Refused before ngspice: no folder, no deck, no log.
+    # The deck is refused before ngspice starts, so no folder is made.
     assert not folder.exists()
 
 
@@ -122,7 +180,7 @@ def run_without_guard(deck: str, folder) -> tuple[str, int]:
     shutil.copyfile(kit.spiceinit_path(), folder / ".spiceinit")
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     environment.pop("SPICE_USERINIT_DIR", None)
-    # The timeout guards the test suite only; the review saw an untied run on another pad never end.
+    # The timeout guards the test suite only. The review saw an untied run on another pad never end.
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace", timeout=120)
     return done.stdout, done.returncode
@@ -155,14 +213,14 @@ def test_tied_off_current_is_monotonic_and_matches_fresh_points(setup):
     run = sweeps.op_points_run(IN, typ, "off", points, netlist, root / "r1_op", "r1_op")
     fresh = sweeps.read_op_points(runner.execute(run), points)
     for v, value in zip(points, fresh):
-        swept = current[sweeps.grid_index(grid, v)]
+        swept = current[tables.row_of(grid, v)]
         print(f"{v} V: sweep {swept:.4e} A, fresh .op {value:.4e} A")
         assert abs(swept - value) < 1e-9
         # The off current is under 1.3 nA here, so 1 nA alone would let a factor of 2 through.
         assert swept == pytest.approx(value, rel=0.02)
 
 
-# Transients of Out16mA at typ, rising: the last sliver and the stand-in order (design review R4)
+# Run Out16mA's rising transient at typ, the last sliver and the stand-in order (design review R4)
 
 @pytest.fixture(scope="module")
 def ramp_normal(setup):

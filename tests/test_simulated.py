@@ -1,7 +1,4 @@
-"""Figures that signoff does not re-simulate, each held once to a hand calculation or a second simulation.
-
-Tolerances are tight enough to catch a factor of 2, a swapped edge or a flipped sense of current.
-"""
+"""Figures held to a hand calculation or a second simulation."""
 
 import numpy as np
 import pytest
@@ -65,7 +62,7 @@ def test_ibis_current_sign(setup, inout4):
     vcc = setup[1]["typ"].vcc
     built = model(inout4, setup, "full-partition")
 
-    # Low state, pad at -1 V: the GND-side diode and the Pulldown both pull current out of the pad.
+    # Check the low state at -1 V, where the GND-side diode and the Pulldown both pull current out of the pad
     (low,) = fresh(setup, INOUT4, "typ", "low", [-1.0], "sign_low")
     assert low < 0
     assert at(built, "Pulldown", -1.0) < 0
@@ -75,7 +72,7 @@ def test_ibis_current_sign(setup, inout4):
           f"Pulldown peak {pulldown_peak * 1e3:.4f} mA")
     assert abs(low_sum(built, -1.0, vcc) - low) < 0.02 * pulldown_peak
 
-    # High state, pad at 0 V (Pullup table voltage Vcc): the pad sources current, so the current into it is negative.
+    # Check the high state at 0 V (Pullup table voltage Vcc), where the current into the sourcing pad is negative
     (high,) = fresh(setup, INOUT4, "typ", "high", [0.0], "sign_high")
     assert high < 0
     assert at(built, "Pullup", vcc) < 0
@@ -91,7 +88,7 @@ def test_ccomp_matches_charge(setup, inout4):
     (ccomp_result,) = [r for r in inout4["typ"][1] if r.run.name.endswith("/ccomp_off")]
     c_comp = sweeps.read_ccomp(ccomp_result)
 
-    # The pad source steps 100 mV around Vcc/2 in 1 ns; the charge it delivers, less the DC leakage, is C dV.
+    # Step the pad source 100 mV around Vcc/2 in 1 ns. The charge it delivers, less the DC leakage, is C dV.
     v0, v1 = typ.vcc / 2 - 0.05, typ.vcc / 2 + 0.05
     deck = "\n".join([
         f"* C_comp by charge: {INOUT4.name} off, typ",
@@ -105,6 +102,8 @@ def test_ccomp_matches_charge(setup, inout4):
         ".control", "set num_threads=1", "set wr_singlescale", "option numdgt=10",
         "tran 5p 5n", "wrdata charge.txt -i(vpad)", ".endc", ".end", ""])
     result = runner.execute(runner.Run("ccomp_charge", root / "ccomp_charge", deck, ("charge.txt",)))
+
+    # Integrate the current less the leakage
     data = sweeps.read_columns(result.output("charge.txt"), 2)
     time, current = data[:, 0], data[:, 1]
     before = np.mean(current[(time > 0.5e-9) & (time <= 1e-9)])
@@ -154,7 +153,7 @@ def test_min_column_above_vcc_matches_a_fresh_point(setup):
     root, corners, grid, netlist, _ = setup
     slow = corners["min"]
     result = runner.execute(sweeps.dc_run(OUT16, slow, "low", "pad", grid, netlist, root / "r2"))
-    swept = sweeps.parse_dc(result, "low", "pad", grid, slow.vcc).current[sweeps.grid_index(grid, 6.6)]
+    swept = sweeps.parse_dc(result, "low", "pad", grid, slow.vcc).current[tables.row_of(grid, 6.6)]
     (point,) = fresh(setup, OUT16, "min", "low", [6.6], "r2_op")
     print(f"Out16mA low, min, 6.6 V: sweep {swept * 1e3:.3f} mA, fresh .op {point * 1e3:.3f} mA")
     assert swept == pytest.approx(point, rel=0.001)
@@ -164,12 +163,16 @@ def test_min_column_above_vcc_matches_a_fresh_point(setup):
 
 def test_full_partition_above_vcc(setup, inout4):
     vcc = setup[1]["typ"].vcc
+
+    # Build both variants and a fresh point at 6.55 V
     (point,) = fresh(setup, INOUT4, "typ", "low", [6.55], "r3_op")
     partitioned = model(inout4, setup, "full-partition")
     faq = model(inout4, setup, "faq")
-    # The Pulldown's drive peak over 0..Vcc is the same in both variants; below Vcc they share the table.
+    # Below Vcc the variants share the table, so the Pulldown's drive peak over 0..Vcc is the same in both.
     peak = peak_to_vcc(partitioned, "Pulldown", vcc)
     assert peak == peak_to_vcc(faq, "Pulldown", vcc)
+
+    # Compare each low-state sum with the fresh point
     miss = {name: abs(low_sum(m, 6.55, vcc) - point) / peak * 100 for name, m in
             (("full-partition", partitioned), ("faq", faq))}
     whole = max(abs(i) for i in partitioned.table("Pulldown").columns["typ"])

@@ -1,8 +1,8 @@
-"""Reading ngspice's output into figures: a sweep that misses a grid voltage, a garbled file, a bad C_comp."""
+"""Reading ngspice output into figures."""
 
 import pytest
 
-from koibis import build, kit, runner, sweeps, variants
+from koibis import build, kit, runner, sweeps, tables, variants
 from koibis.model import Corner
 from koibis.pads import pad
 
@@ -27,7 +27,7 @@ def sweep_text(skip=None):
 
 def test_parse_dc_takes_the_grid_rows(tmp_path):
     sweep = sweeps.parse_dc(result(tmp_path, "dc_low_pad", sweep_text()), "low", "pad", GRID, SLOW.vcc)
-    row = sweeps.grid_index(GRID, 6.6)
+    row = tables.row_of(GRID, 6.6)
     assert len(sweep.current) == 91
     assert sweep.current[row] == pytest.approx(1e-3 * 6.6 + 1e-5 * 6.6 * 6.6, rel=1e-9)
 
@@ -52,6 +52,7 @@ def test_a_failed_run_gives_no_number(tmp_path):
 
 
 def test_a_min_sweep_missing_a_voltage_becomes_an_na_column(tmp_path):
+    # Write every run's output by hand, with a min sweep that misses 6.6 V
     corners = kit.corners()
     data = {}
     for column, corner in corners.items():
@@ -79,13 +80,15 @@ def test_a_min_sweep_missing_a_voltage_becomes_an_na_column(tmp_path):
                 (run.folder / "ccomp.txt").write_text(f" 1.0000000000e+07 3.{len(results)}e-13 0.0000000000e+00\n")
             results.append(runner.Result(run))
         data[column] = build.read_results(OUT16, corner, GRID, results)
+
+    # Check the failure and the NA column
     assert data["min"].sweeps[("low", "pad")] is None
     assert any("dc_low_pad" in failure for failure in data["min"].failures)
     model = variants.build_model(OUT16, variants.VARIANTS["full-partition"], GRID, data)
     pulldown = model.table("Pulldown")
     assert all(value is None for value in pulldown.columns["min"])
     assert all(value is not None for value in pulldown.columns["typ"] + pulldown.columns["max"])
-    # Output pads: C_comp is the mean of the low and high runs.
+    # Check C_comp, the mean of the low and high runs on Output pads
     assert model.c_comp["typ"] == pytest.approx((3.0e-13 + 3.1e-13) / 2)
 
 

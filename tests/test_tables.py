@@ -1,4 +1,4 @@
-"""I-V table arithmetic (koibis.tables) and the sweep grid (koibis.sweeps) on small hand-made tables."""
+"""I-V table arithmetic and the sweep grid on small hand-made tables."""
 
 import math
 
@@ -45,13 +45,13 @@ def test_clamp_written_limit():
     assert tables.clamp_written([2e-7, -1.01e-6, 5e-7])
 
 
-# 0.0 .. 1.0 by 0.1, then 1.2 and 1.4; currents all differ and are not on a line.
+# Rows from 0 to 1.0 V by 0.1 V, then 1.2 and 1.4 V, with currents that all differ and are not on a line.
 LINE_V = tuple(round(0.1 * k, 9) for k in range(11)) + (1.2, 1.4)
 LINE_I = (0.0, 0.11e-3, 0.24e-3, 0.39e-3, 0.56e-3, 0.75e-3, 0.96e-3, 1.19e-3, 1.44e-3, 1.71e-3, 2.0e-3, 2.9e-3, 4.1e-3)
 
 
 def test_faq_line_by_hand():
-    # Through (0.3 V, 0.39 mA) and (0.8 V, 1.44 mA): 2.1 mA/V.
+    # The line runs through (0.3 V, 0.39 mA) and (0.8 V, 1.44 mA) at 2.1 mA/V.
     assert tables.faq_line(LINE_V, LINE_I, 0.8, 1.4) == pytest.approx(1.44e-3 + 2.1e-3 * 0.6, rel=1e-12)
     assert tables.faq_line(LINE_V, LINE_I, 0.8, 1.0) == pytest.approx(1.44e-3 + 2.1e-3 * 0.2, rel=1e-12)
 
@@ -68,7 +68,7 @@ VCC, VMAX = 0.8, 1.0
 
 
 def row(v):
-    return sweeps.grid_index(GRID, v)
+    return tables.row_of(GRID, v)
 
 
 def test_clamp_pair_by_hand():
@@ -77,12 +77,12 @@ def test_clamp_pair_by_hand():
     off_table = [-3e-5 * (k + 2) ** 1.5 for k in range(len(GRID))]
     voltage, gnd, power = tables.clamp_pair(GRID, off_pad, off_table, VCC, VMAX)
     assert voltage == list(GRID[:21])
-    # Within this corner's Vcc: the sweep as it is.
+    # Within this corner's Vcc the sweep is taken as it is.
     assert gnd[voltage.index(0.5)] == off_pad[row(0.5)]
     assert power[voltage.index(-0.3)] == off_table[row(-0.3)]
-    # Pad 0.9 V is above Vcc 0.8 V: take out the POWER Clamp at table voltage -0.1 V.
+    # Pad 0.9 V is above Vcc 0.8 V, so the POWER Clamp at table voltage -0.1 V is taken out.
     assert gnd[voltage.index(0.9)] == pytest.approx(off_pad[row(0.9)] - off_table[row(-0.1)], rel=1e-12)
-    # Table voltage 1.0 V is pad -0.2 V: take out the GND Clamp there.
+    # Table voltage 1.0 V is pad -0.2 V, where the GND Clamp is taken out.
     assert power[voltage.index(1.0)] == pytest.approx(off_table[row(1.0)] - off_pad[row(-0.2)], rel=1e-12)
 
 
@@ -107,7 +107,7 @@ def test_iv_grid_of_the_kit_corners():
     assert len(grid) == 91
     assert grid[0] == -3.6 and grid[-1] == 7.2
     for v in (0.0, 3.0, 3.3, 3.6, 2.5, 2.8, 3.1):
-        sweeps.grid_index(grid, v)
+        tables.row_of(grid, v)
     assert grid[grid.index(3.6) + 1] == 3.8  # 0.2 V steps above the top Vcc
 
 

@@ -1,4 +1,4 @@
-"""variants.build_model on hand-made runs of a tiny I/O pad and an Output pad: each variant's rule, row by row."""
+"""Variant rules on hand-made runs."""
 
 import math
 
@@ -26,8 +26,8 @@ def corner(column):
 
 def off(v, column, power=3e-3):
     # GND and POWER diodes, square law past their knees, and a leakage that differs at every row.
-    s, vcc = SCALE[column], VCC[column]
-    return s * (-4e-3 * max(0.0, -v) ** 2 + power * max(0.0, v - vcc) ** 2 + 2e-7 * (v + 1.37))
+    scale, vcc = SCALE[column], VCC[column]
+    return scale * (-4e-3 * max(0.0, -v) ** 2 + power * max(0.0, v - vcc) ** 2 + 2e-7 * (v + 1.37))
 
 
 def drive_low(v, column):
@@ -80,7 +80,7 @@ def build(variant, kind=IO, power=3e-3, **changed):
 
 def at(model, name, v, column="typ"):
     table = model.table(name)
-    return table.columns[column][sweeps.grid_index(table.voltage, v)]
+    return table.columns[column][tables.row_of(table.voltage, v)]
 
 
 def line(f, at_v, vcc=0.8):
@@ -123,7 +123,7 @@ def test_direct_2vcc_keeps_the_simulated_current_above_vcc():
 
 
 def clamps(model, column, v):
-    # What an IBIS simulator adds at pad voltage v: GND Clamp at v, POWER Clamp at Vcc - v.
+    # Add the clamps as an IBIS simulator does at pad voltage v, with the POWER Clamp at Vcc - v
     gnd, power = model.table("GND Clamp"), model.table("POWER Clamp")
     return (tables.interpolate(gnd.voltage, gnd.columns[column], v)
             + tables.interpolate(power.voltage, power.columns[column], VCC[column] - v))
@@ -159,7 +159,7 @@ def test_full_partition_adds_back_to_the_run_at_the_top_vcc():
 
 
 def test_a_clamp_under_1ua_is_dropped_and_never_subtracted():
-    # No POWER diode: the POWER Clamp's typ column is leakage only, under 1 uA.
+    # Without a POWER diode the POWER Clamp's typ column is leakage only, under 1 uA.
     for variant in ("faq", "full-partition"):
         model = build(variant, power=0.0)
         assert model.table("POWER Clamp") is None and model.table("GND Clamp") is not None
@@ -210,20 +210,24 @@ def test_c_comp_is_kept():
 
 
 def test_vt_waveforms_of_full_vt():
+    # Check the fixtures
     model = build("full-vt")
     assert [(w.edge, w.v_fixture["min"]) for w in model.waveforms] == [
         ("rising", 0.0), ("rising", VCC["min"]), ("falling", 0.0), ("falling", VCC["min"])]
+
+    # Check the rows against the runs
     stimulus = 1.05e-9
     for waveform, key in zip(model.waveforms, (("rise", "gnd"), ("rise", "vcc"), ("fall", "gnd"), ("fall", "vcc"))):
         assert waveform.r_fixture == 50.0
         assert 2 <= len(waveform.time) <= 150 and waveform.time[0] == 0.0
         for column in COLUMNS:
             time, volts = waves(column)[key]
-            # Off the run's own points: each row is the run's voltage at stimulus + row time.
+            # Each row is the run's voltage at stimulus + row time, off the run's own points.
             for row in (0, len(waveform.time) // 3, len(waveform.time) - 1):
                 want = np.interp(stimulus + waveform.time[row], time, volts)
                 assert waveform.columns[column][row] == pytest.approx(want, abs=2e-4)
-    # The rows gather on the edge: more of them in the 0.8 ns around it than in the settled 4 ns after.
+
+    # Check that the rows gather on the edge, more of them in the 0.8 ns around it than in the settled 4 ns after
     time = np.array(model.waveforms[0].time)
     assert np.sum((time > 0.0) & (time < 0.8e-9)) > np.sum((time > 2e-9) & (time < 6e-9))
 

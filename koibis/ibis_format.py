@@ -1,0 +1,112 @@
+"""Rules of the koibis IBIS files."""
+
+from __future__ import annotations
+
+import math
+import numbers
+import re
+from dataclasses import dataclass
+
+IBIS_VERSION = "5.0"
+
+# Hold to the IBIS limits
+MAX_LINE = 120
+MAX_ROWS = 100  # rows of an I-V table
+MAX_NAME = 40  # a [Model] name and a file base name
+
+# Cap the V-t tables, a koibis rule
+MAX_WAVE_ROWS = 150
+MAX_WAVEFORMS = 100  # rising and falling together, a model
+
+# Name the keywords
+TABLE_ORDER = ("Pulldown", "Pullup", "GND Clamp", "POWER Clamp")  # in the order a [Model] lists them
+DRIVER_TABLES = ("Pulldown", "Pullup")
+WAVE_KEYWORDS = {"rising": "Rising Waveform", "falling": "Falling Waveform"}
+WAVEFORMS = {keyword: edge for edge, keyword in WAVE_KEYWORDS.items()}
+THRESHOLDS = ("Vinl", "Vinh")
+DRIVER_SUBPARAMETERS = ("Vmeas", "Vref", "Rref", "Cref")
+RAMP_EDGES = ("dV/dt_r", "dV/dt_f")
+
+# Name the writer's own [Notes] lines
+# A model's own note must not start like one of these, or the reader could not tell them apart.
+VARIANT_NOTE = "Variant: "
+CORNERS_NOTE = "Corners: "
+COMMAND_NOTE = "Command: "
+OWN_NOTES = (VARIANT_NOTE, CORNERS_NOTE, COMMAND_NOTE)
+
+
+@dataclass(frozen=True)
+class Carries:
+    """What the [Model] of one Model_type holds."""
+
+    enable: bool  # Enable Active-High
+    thresholds: bool  # Vinl and Vinh, in [Model] and [Model Spec]
+    driver: bool  # Vmeas, Vref, Rref, Cref, [Pulldown], [Pullup], [Ramp] and the waveforms
+
+    @property
+    def subparameters(self) -> set[str]:
+        """The [Model] subparameters beyond Model_type, Polarity and C_comp."""
+        names = set()
+        if self.enable:
+            names.add("Enable")
+        if self.thresholds:
+            names |= set(THRESHOLDS)
+        if self.driver:
+            names |= set(DRIVER_SUBPARAMETERS)
+        return names
+
+
+CARRIES = {
+    "Input": Carries(enable=False, thresholds=True, driver=False),
+    "Output": Carries(enable=False, thresholds=False, driver=True),
+    "3-state": Carries(enable=True, thresholds=False, driver=True),
+    "I/O": Carries(enable=True, thresholds=True, driver=True),
+}
+MODEL_TYPES = tuple(CARRIES)
+
+# Characters IBIS allows in a file name (lower case only before IBIS 7.0)
+_FILE_CHARS = re.compile(r"[a-z0-9_^$~!#%&\-{}()@'`]+")
+
+# Read scale letters and units
+SCALE = {"T": 1e12, "G": 1e9, "M": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+UNITS = {"V": ("V",), "A": ("A",), "F": ("F",), "H": ("H",), "s": ("s",), "ohm": ("ohm", "Ohm")}
+_NUMBER = re.compile(r"([+-]?(?:\d+(?:\.\d*)?|\.\d+))(?:([eE][+-]?\d+)|([TGMkmunpf]))?([A-Za-z]*)")
+
+
+def file_name(pad: str) -> str:
+    """The IBIS file name of a pad: lower case, as IBIS wants, with the .ibs extension."""
+    base = pad.lower()
+    if not _FILE_CHARS.fullmatch(base):
+        raise ValueError(f"pad {pad!r}: its lower-case name holds a character IBIS does not allow in a file name")
+    if len(base) > MAX_NAME:
+        raise ValueError(f"pad {pad!r}: file base name of {len(base)} characters, IBIS allows {MAX_NAME}")
+    return base + ".ibs"
+
+
+def format_number(x: float | None) -> str:
+    """The one number format of a koibis IBIS file; NA for None."""
+    if x is None:
+        return "NA"
+    if isinstance(x, bool) or not isinstance(x, numbers.Real):
+        raise ValueError(f"not a number: {x!r}")
+    x = float(x)
+    if not math.isfinite(x):
+        raise ValueError(f"not a finite number: {x!r}")
+    if x == 0.0:
+        x = 0.0  # -0.0 would print as -0.000000e+00
+    return f"{x:.6e}"
+
+
+def parse_number(text: str, unit: str | None = None) -> float:
+    """An IBIS number; unit is the one unit suffix the field may carry. Raises ValueError."""
+    match = _NUMBER.fullmatch(text)
+    if match is None:
+        raise ValueError(f"garbled number {text!r}")
+    mantissa, exponent, scale, suffix = match.groups()
+    if suffix and (unit is None or suffix not in UNITS[unit]):
+        allowed = "no unit" if unit is None else f"unit {unit}"
+        raise ValueError(f"garbled number {text!r}: {suffix!r} after the number, this field takes {allowed}")
+    value = float(mantissa + (exponent or "")) * SCALE.get(scale, 1.0)
+    if not math.isfinite(value):
+        raise ValueError(f"number {text!r} is out of range")
+    return value

@@ -1,117 +1,362 @@
 # koibis
 
-koibis is a Python study of SPICE-to-IBIS methods on the IHP SG13G2 I/O pads, run with ngspice. Its judge is the
-transistor netlist. It builds each pad's IBIS tables by the s2ibis FAQ's per-pin plan (question 6) and by its
-alternatives, writes one [Model] per file, plays each file back in ngspice as a behavioural driver on loads that no
-table saw, and says how far each method lies from the netlist.
+koibis makes IBIS models of the IHP SG13G2 I/O pads from their transistor netlist, by the per-pin plan of the
+s2ibis FAQ (question 6) and by several alternatives to it. Every model is played back in ngspice as a behavioural
+driver on loads that no table saw, and the transistor netlist on the same loads is the judge. The study tells you
+how far each method's model lies from the netlist, and the method with the least worst-case error that meets every
+limit of the specification is released.
 
-Built so far: sg13g2_IOPadOut16mA (Output) and sg13g2_IOPadInOut4mA (I/O) at the kit's three io corners, eight
-variants, the playback, and the signoff benches "tables" and "playback". The other four pads and the CharLib peer
-are not built yet; signoff/pending lists every part of the brief that is not, and every figure not met.
+## Design
 
-## The two commands
+A run goes through the stages below. Every number in a table comes from an ngspice run of the kit's netlist made by
+koibis itself, and a failed run gives no number.
 
-    make study    # set up, then the whole study: build every variant, judge each on tables and playback,
-                  # choose the method (signoff/method), release ibis/, write reports/study.md and its histograms
-    make check    # set up, then the tests, a fresh build of the released set, and signoff run signoff/koibis.toml
+| stage | what it does | code |
+|---|---|---|
+| characterise | DC sweeps of each driver state, edges into R_load and the V-t fixtures, C_comp from an AC run | koibis/sweeps.py, koibis/build.py, decks/ |
+| tables | the I-V tables of each variant from the same runs | koibis/tables.py, koibis/variants.py |
+| write | one IBIS file with one [Model] for each pad and variant | koibis/ibis_write.py, koibis/ibis_format.py |
+| release | a plain copy of the chosen method's files into ibis/ | koibis/release.py |
+| play back | an IBIS file as an ngspice behavioural driver | koibis/ibis_read.py, koibis/playback.py |
+| judge | the model against fresh netlist runs, as a signoff bench | koibis/judge.py |
+| study | every pad, corner and variant judged, the method chosen, reports/ written | koibis/study.py, koibis/report.py |
 
-Both make a virtual environment in .venv (Python 3.11; numpy, scipy, pandas, matplotlib, pytest) on first use.
+### Pads
+
+| pad | IBIS Model_type | tables | control pins | state |
+|---|---|---|---|---|
+| sg13g2_IOPadIn | Input | GND Clamp, POWER Clamp | none | not built yet |
+| sg13g2_IOPadOut4mA | Output | Pullup, Pulldown, [Ramp] | c2p | not built yet |
+| sg13g2_IOPadOut16mA | Output | Pullup, Pulldown, [Ramp] | c2p | built, left out of ibis/ |
+| sg13g2_IOPadTriOut30mA | 3-state | all four, [Ramp] | c2p, c2p_en | not built yet |
+| sg13g2_IOPadInOut4mA | I/O | all four, [Ramp] | c2p, c2p_en | built and released |
+| sg13g2_IOPadInOut30mA | I/O | all four, [Ramp] | c2p, c2p_en | not built yet |
+
+The ports are vss vdd iovss iovdd [p2c] [c2p] [c2p_en] pad, in the kit's order. vdd is the 1.2 V core supply and
+iovdd the 3.3 V pad supply, which is Vcc of every IBIS table. A driver has three states. It is low with c2p at 0 V,
+high with c2p at vdd, and off with c2p_en at 0 V (c2p_en high enables). p2c is left on its own node.
+
+### Corners
+
+The three IBIS columns are the kit's io Liberty corners. koibis reads the supplies, the temperature, the threshold
+percentages and input_voltage(pad) from each Liberty header, and a test holds them equal to the corners of the
+locked signoff/koibis.limits.toml. Vmeas is output_threshold_pct_rise of iovdd.
+
+| IBIS column | io Liberty corner | device sections | vdd | iovdd | temperature |
+|---|---|---|---|---|---|
+| typ | typ_1p2V_3p3V_25C | mos_tt, dio_tt, res_typ | 1.2 V | 3.3 V | 25 C |
+| min | slow_1p08V_3p0V_125C | mos_ss, dio_ss, res_typ | 1.08 V | 3.0 V | 125 C |
+| max | fast_1p32V_3p6V_m40C | mos_ff, dio_ff, res_typ | 1.32 V | 3.6 V | -40 C |
+
+The MOS sections are those of cornerMOShv and cornerMOSlv. These are the sections that signoff loads for its corners
+tt, ss and ff, so the characteriser and the judge see one set of models. The netlist is
+`$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/spice/sg13g2_io.spi`, copied into build/kit/ at run time. No kit file is
+committed.
+
+## Running it
+
+You need two commands. Both set up a virtual environment in .venv on first use.
+
+| command | what it does |
+|---|---|
+| `make study` | builds every variant of every studied pad at every corner, judges each on tables and playback, chooses the method (signoff/method), releases ibis/, and writes reports/study.md with its histograms |
+| `make check` | runs the tests, rebuilds the released set into build/release/, and runs `signoff run signoff/koibis.toml` |
+
 `.ci/run` installs what it uses, prints signoff/pending and signoff/left-out, and calls `make check`.
 
-What the project needs on the machine: ngspice 45 on PATH; `$PDK_ROOT` holding the ihp-sg13g2 kit (koibis sets
-PDK=ihp-sg13g2 and copies the kit's .spiceinit beside each deck itself); Python 3.11; make and patch; and
-**signoff**, the machine's sign-off command. signoff judges what koibis builds; koibis writes none of its checks.
-Only the last line `SIGNOFF PASS` of `signoff run signoff/koibis.toml` is signed off, and no release is cut while
-signoff/pending holds a row.
+The machine must have the tools below. When one is missing, the command stops with one line that names it.
 
-Under the two commands: `koibis build | release | judge | study | report` (`.venv/bin/python -m koibis ...`), with
-`--pads`, `--variants`, `--chosen` and `--jobs` to narrow a run. `koibis release` writes build/release/; only
-`koibis release --update` replaces the committed ibis/, so CI's [[rebuilt]] check compares the committed files with
-a fresh build, and a stale ibis/ fails it. Long runs print progress as runs finish (runs done of runs planned, and
-failures by name) and the core-seconds of each stage.
+| tool | used for |
+|---|---|
+| ngspice 45 on PATH | every deck |
+| `$PDK_ROOT/ihp-sg13g2` | the netlist, the io Liberty headers, the device models and the kit's .spiceinit |
+| Python 3.11, make, patch | the package, the two commands, the planted faults |
+| signoff on PATH | the sign-off in `make check` |
 
-## What is read from the kit
+koibis sets PDK=ihp-sg13g2 for each run and copies the kit's .spiceinit beside each deck. The package needs numpy
+and matplotlib, and pytest for the tests. scipy and pandas, named by the plan of record, are not installed. The V-t
+solve is a 2 by 2 linear system a time point (numpy.linalg.solve), the tables are interpolated linearly as IBIS
+does, and the reports are plain Markdown, so neither package would carry any step.
 
-- Corners: IBIS typ, min and max are the io Liberty corners typ_1p2V_3p3V_25C, slow_1p08V_3p0V_125C and
-  fast_1p32V_3p6V_m40C. Supplies (voltage_map of vdd and iovdd), temperature, threshold percentages and
-  input_voltage(pad) vil and vih are read from each Liberty header (koibis/kit.py); tests/test_kit.py holds the
-  reading equal to the corners of the locked signoff/koibis.limits.toml. Devices: sections mos_tt, mos_ss, mos_ff of
-  cornerMOShv and cornerMOSlv, dio_tt, dio_ss, dio_ff of cornerDIO, res_typ of cornerRES.
-- The netlist: `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/spice/sg13g2_io.spi`, copied at run time into build/kit/.
-  No kit file is committed.
+Under the two commands you can run the stages yourself (`.venv/bin/python -m koibis COMMAND`).
 
-## Two kit faults, worked round in the open
+| command | what it does |
+|---|---|
+| `koibis build` | characterises pads and writes build/ibis/VARIANT/PAD.ibs |
+| `koibis release` | copies the chosen method's files to build/release/, and to ibis/ with `--update` |
+| `koibis judge tables` or `koibis judge playback` | one signoff bench at the corner that signoff sets |
+| `koibis study` | build, release and judge every variant, then `koibis report` |
+| `koibis report` | reports/study.md and its histograms from build/study/study.json |
 
-- **Floating sub!** The rppd resistor of sg13g2_SecondaryProtection has its body on sub!, which nothing drives.
-  Every deck, the characteriser's and the judge's, ties it: `.global sub!` and `vsub sub! 0 0`. This is a fixture,
-  not an edit of the netlist. Without it ngspice warns of a singular matrix; the run check fails such a run
-  (tests/test_runner.py).
-- **darea stand-in.** ngspice 45 aborts every output pad's transient ("Timestep too small" at the gate antenna
-  diode) because darea's nbv = 48.9 puts its breakdown edge above 0 V. Transient decks include, ahead of any kit
-  model line, a copy of the kit's dantenna made at run time with darea's nbv removed (koibis/kit.py,
-  `standin_diodes`); the judge's transient decks do the same. DC decks use the kit's models as they are. The DC
-  difference with and without the stand-in, swept from 0 V to Vcc at typ, is in reports/study.md: at most 3.8 nA
-  in any driver state of the two pads, under 1e-4 % of the state's peak (the `make study` run it names).
-
-Other deviations: IBIS file names are lower case (ibis/sg13g2_iopadinout4ma.ibs), as the IBIS specification asks of
-[File Name]; the [Component] and [Model] keep the kit's cell name. The plan's ramp.sp and vt_fixture.sp are one
-template, decks/load.sp, with the 50 ohm fixture as its load. The playback deck sets `rshunt=1e12`: at its first
-operating point the pwl() slopes sit on a breakpoint, and a capacitive load then left the pad node singular.
+`--pads`, `--variants`, `--chosen` and `--jobs` narrow a build or a study. `koibis release` without `--update` never
+touches ibis/, so CI's [[rebuilt]] check compares the committed files with a fresh build and a stale ibis/ fails it.
+Long runs print each run as it finishes (runs done of runs planned, and failures by name) and the core-seconds of
+each stage. `make check` runs pytest with `-v`, so each test is printed as it finishes.
 
 ## Method
 
-- One voltage grid for all corners: -3.6 V to 7.2 V, 0.1 V steps up to 3.6 V and 0.2 V above (91 rows). Each DC
-  sweep is one continuous .dc at 0.1 V over the grid's span (109 points, within the FAQ's 150), and the table keeps
-  the grid rows. Vcc-referenced tables (Pullup, POWER Clamp) are swept in table voltage Vcc - Vpad.
-- Clamp tables span -3.6..3.6 V. Where a corner's own Vcc is lower, its rows past Vcc have the other clamp's current
-  taken out, so that an IBIS simulator adding both clamps counts the off current once.
-- Ramp: R_load = 50 ohm to GND (rising) and to Vcc (falling); dV/dt = 0.6 swing / (t80 - t20) between the settled
-  levels. V-t waveforms: each edge into 50 ohm to GND and to Vcc, time from the stimulus' 50 % point, 150 rows
-  placed along the curves. C_comp: Im(Y)/(2 pi f) at 10 MHz with the pad at Vcc/2, off state (Output pads: mean of
-  low and high).
-- Variants (koibis/variants.py): faq, faq-corrected, unpartitioned, direct-2vcc, clamps-always, full-partition,
-  vt-waveforms and full-vt. full-partition takes out, outside 0..Vcc, exactly the written clamps that an IBIS
-  simulator adds there; full-vt adds the V-t waveforms to it.
-- Playback (koibis/playback.py, decks/playback.sp): B-sources with pwl() tables, C_comp, and Ku, Kd as sources of
-  time, linear over dt/0.6 for [Ramp] models and solved from the two fixtures for V-t models. A settled Ku or Kd
-  farther than 0.1 from 0 or 1 is an error: the I-V tables do not fit the waveforms.
-- The judge (koibis/judge.py) is signoff's [[bench]] command at each corner, on $SIGNOFF_NETLIST and
-  $SIGNOFF_HEADER. "tables": a 25 mV sweep of the netlist against the sum that an IBIS simulator forms in each
-  state, in % of the main table's peak (for 0..Vcc of a driver state, of its peak over 0..Vcc); each [Ramp] against
-  the judge's own slope. "playback": every released model and the netlist on the locked loads (R at 2 and 8 times
-  the pad's on-resistance, which the judge measures, lumped C, series R-C) and on an open line of Z0 = 3 r_on, both
-  edges; delay as flight time, 20-80 edge, levels and overshoot.
-- The chosen method is the candidate (full-partition or full-vt) that meets every bound on the most pads, then
-  with the least worst-case error (koibis/study.py); signoff/method names it and the run that chose it.
+### Runs
+
+Each deck is filled from a template under decks/ and run with `ngspice -b` in a folder of its own under build/, with
+the kit's .spiceinit beside it, PDK=ihp-sg13g2 and one thread. Runs go to a pool of `--jobs` workers, one run a
+worker. A run fails when ngspice exits non-zero, when its log shows "Timestep too small", a singular matrix, failed
+gmin or source stepping, no convergence, a failed measure or an error line, when it shows a redefinition of anything
+but the stand-in's dantenna, or when an output file it was asked for is missing. A failed run gives no number.
+
+Runs are bounded by counts, never by seconds. Every deck sets itl1 = 200, itl2 = 100, itl4 = 20, gminsteps = 20 and
+srcsteps = 20, and a run that reaches one fails. A deck without the sub! tie is refused before ngspice starts.
+
+### DC sweeps
+
+One voltage grid serves every corner, because an IBIS I-V table has one voltage column for typ, min and max. It runs
+from -3.6 V to 7.2 V (-Vcc to 2 Vcc of the highest corner), in 0.1 V steps up to 3.6 V and 0.2 V steps above, 91
+rows. It holds 0 V, each corner's Vcc and each corner's point five before Vcc. Each DC sweep is one .dc at 0.1 V over
+the grid's span (109 points, within the FAQ's 150, question 5), and the table keeps the grid rows. A swept voltage
+must meet its grid voltage within 1 uV. A sweep that misses a grid voltage fails, and that corner's column becomes
+NA. The sweep is one continuous .dc rather than fresh operating points, because a fresh operating point above Vcc
+fails at the fast corner, while the sweep walks there from the point before. IBIS current is the current into the pad, minus
+ngspice's i(Vpad).
+
+Pulldown and GND Clamp are swept in pad voltage. Pullup and POWER Clamp are swept in table voltage Vcc - Vpad, with
+the pad at that corner's Vcc less the table voltage. Output pads get no clamp runs (the s2ibis FAQ, question 6,
+step 2). A clamp table whose typ column never exceeds 1 uA in magnitude is not written (question 4). Clamp tables
+span -3.6 V to 3.6 V. Where a corner's own Vcc is lower, the rows past its Vcc have the other clamp's current taken
+out, so that an IBIS simulator adding both clamps counts the off current once.
+
+### Edges and C_comp
+
+The core-side stimulus is an ideal edge of 100 ps from 0 V to vdd at 1 ns. Delays and V-t times count from its 50 %
+point. The print step is a hundredth of the pad's expected edge, and the stop time is a whole number of print steps
+past 12 edges. ngspice 45 can end a transient with "Timestep too small" exactly at its stop time when the last step
+is a sliver, and a whole number of steps avoids that.
+
+- [Ramp]: R_load = 50 ohm, to GND for the rising edge and to Vcc for the falling edge. dV/dt is 0.6 of the swing
+  between the two settled levels over t80 - t20.
+- V-t waveforms: each edge into 50 ohm to GND and 50 ohm to Vcc, four waveforms with V_fixture and R_fixture only
+  (the SpiTran notes, VT-1 and VT-2 pages). Each table holds at most 150 rows placed along the curve.
+- C_comp: Im(Y)/(2 pi f) at 10 MHz with the pad at Vcc/2, in the off state, or the mean of low and high on an Output
+  pad. Every variant uses the same C_comp.
+
+### Variants
+
+All variants are made from the same runs. Partitioning takes the written clamp current out of the driver table
+where the clamp conducts, so that an IBIS simulator, which adds the clamps in every state, counts it once. "Below
+0 V" and "above Vcc" are in each table's own voltage. For the Pullup, whose voltage is Vcc - Vpad, below 0 V is the
+pad above Vcc.
+
+| variant | partitioning | Pulldown and Pullup above Vcc | edges |
+|---|---|---|---|
+| faq | below 0 V | the FAQ's line through the point at Vcc and the point five before, for the Pullup too taken from the Pulldown table, as the FAQ writes it | [Ramp] |
+| faq-corrected | below 0 V | the same line through each table's own two points | [Ramp] |
+| unpartitioned | none | as faq-corrected | [Ramp] |
+| direct-2vcc | below 0 V | simulated, the clamp current kept in | [Ramp] |
+| clamps-always | below 0 V | as faq-corrected, with clamp tables written even under 1 uA | [Ramp] |
+| full-partition | below 0 V and above Vcc | simulated, less exactly the written clamps that an IBIS simulator adds there | [Ramp] |
+| vt-waveforms | below 0 V | as faq-corrected | [Ramp] and four V-t waveforms |
+| full-vt | as full-partition | as full-partition | [Ramp] and four V-t waveforms |
+
+Output pads keep Pullup and Pulldown as simulated over the whole grid, with nothing subtracted or extrapolated, so
+every variant gives an Output pad the same tables.
+
+### IBIS files
+
+Each file holds one [Component] with one signal pin and one [Model] named after the kit's cell. File names are lower
+case (ibis/sg13g2_iopadinout4ma.ibs), as the IBIS specification asks of [File Name]. [Package] has zero R, L and C,
+because the die alone is studied. IBIS min is the slow corner and max the fast one, so the min temperature is 125 C.
+Rref is 50 ohm to Vref = Vcc/2 with Cref = 0, and Vmeas comes from the Liberty header.
+
+Each file is an IBIS 5.0 file and a pure function of its runs, so a rebuild gives the same bytes and a diff of ibis/
+shows only what the data changed. Every number is written in E notation with six decimals (1.234560e-03), or NA.
+There is no date. The last three [Notes] are the writer's own, "Variant: ", "Corners: " (each column's Liberty
+corner, Vcc and temperature) and "Command: ". The writer refuses what the IBIS specification or the project's reader
+would refuse.
+
+| Model_type | Enable | Vinl, Vinh | Vmeas, Vref, Rref, Cref | Pulldown, Pullup, [Ramp] | V-t waveforms |
+|---|---|---|---|---|---|
+| Input | no | yes | no | never | never |
+| Output | no | no | yes | required | allowed |
+| 3-state | Active-High | no | yes | required | allowed |
+| I/O | Active-High | yes | yes | required | allowed |
+
+Every Model_type may hold GND Clamp and POWER Clamp. [Rising Waveform] and [Falling Waveform] come after [Ramp], all
+rising ones first. Each holds R_fixture, V_fixture, V_fixture_min and V_fixture_max, then rows of time and the three
+voltages, starting at time 0. A min or max column is all numbers or all NA.
+
+| limit | value | source |
+|---|---|---|
+| line length | 120 characters | the IBIS specification |
+| rows of an I-V table | 100 | the IBIS specification |
+| [Model] name and file base name | 40 characters | the IBIS specification |
+| rows of a V-t table | 150 | koibis |
+| V-t tables of a model | 100 | koibis |
+
+The reader (koibis/ibis_read.py) knows exactly the subset of IBIS 5.0 that the writer writes, in the writer's order,
+and refuses anything else with the file's name and line number. This covers an unknown keyword, a garbled number,
+NA in a typ cell, voltages that do not ascend, a [Model Spec] typ that differs from [Model], a missing required
+keyword and text after [End]. Numbers take E notation or one scale letter, then optionally the unit (1.5m is
+1.5e-3, 3.3V is 3.3, 1e-3m is an error). The shared limits, keyword names and number format are in
+koibis/ibis_format.py.
+
+### Playback
+
+The reader turns a [Model] into an ngspice subcircuit (decks/playback.sp) that drives this current into the pad.
+
+    I(pad) = Ku(t) Ipu(Vcc - V) + Kd(t) Ipd(V) + Ipc(Vcc - V) + Igc(V) + C_comp dV/dt
+
+The I-V tables are pwl() functions of B-sources, linear between points and with the end slope beyond them, as the
+IBIS specification has a simulator do. Ku and Kd are linear over dt/0.6 from the stimulus for a [Ramp] model. For a
+V-t model they are solved at each time point from the two fixtures' waveforms of the edge and held at their end
+values after the table. A settled Ku or Kd farther than 0.1 from 0 or 1 is an error, because the I-V tables do not
+fit the waveforms then.
+
+### Judge
+
+The judge is signoff's [[bench]] command at each corner. It reads the netlist from $SIGNOFF_NETLIST and the models
+from $SIGNOFF_HEADER. Its decks tie sub! and its transient decks include the darea stand-in ahead of the header, the
+two stated exceptions. It fails when a file's [Voltage Range] or [Temperature Range] differs from signoff's corner,
+and when nothing released can be judged.
+
+| figure | what is compared | divided by | limit |
+|---|---|---|---|
+| table_current | the sum an IBIS simulator forms in each state (low: Pulldown and both clamps, high: Pullup and both clamps, off: both clamps) against a 25 mV sweep of the netlist, at points off the table's grid | the peak of the state's main table, and for a driver state from 0 V to Vcc the peak over 0..Vcc | 2 % |
+| table_ramp | each [Ramp] dV/dt against the judge's own 20-80 slope into the file's R_load | the netlist's slope | 2 % |
+| playback_delay | flight time to Vmeas, the delay into the load less the delay into the reference load | the netlist's delay into the load, at least 40 ps | 5 % |
+| playback_edge | 20-80 time on the lumped C and series R-C loads | the netlist's, at least 40 ps | 5 % |
+| playback_edge_r | 20-80 time on the R loads, a stretch row that gates nothing | the netlist's, at least 40 ps | 5 % |
+| playback_level | each settled level | the swing, Vcc | 2 % |
+| playback_overshoot | the excursion beyond the settled level | the swing, Vcc | 2 % |
+
+The playback loads are those of the locked signoff/loads.toml. They are R to ground and R to Vcc at 2 and 8 times
+the pad's own on-resistance (measured by the judge at Vcc/2), lumped C of 5 and 20 pF, and series R-C of 33 ohm with
+10 pF and 22 ohm with 20 pF. A load within 10 % of a fixture's R fails the bench. The judge adds an open-ended line
+of Z0 = 3 r_on and 1 ns, a 40-section L-C ladder, where a linear driver's first reflection overshoots most. Its 20-80
+time is a staircase of round trips and is not compared. ngspice's lossless T element ended netlist runs with
+"Timestep too small" on these pads, so the line is a ladder.
+
+Levels, crossings and edges are read between the two settled levels, the same way for the netlist and for a model.
+A waveform that has not settled, or that never crosses a level, is an error and never a zero. When the study plays
+back a variant that cannot be played back or measured on a load, it records the model by name and counts it as a
+miss of every playback figure there. Run as a signoff bench, such a model fails the bench.
+
+### Choosing and releasing the method
+
+The chosen method is the candidate (full-partition or full-vt) that meets every limit on the most pads, and then has
+the least worst-case error. The study writes it to signoff/method with the run that chose it. `koibis release` copies
+that method's file for each pad on the cell list of signoff/koibis.toml, with NA only in the columns of the pad and
+corner pairs in signoff/left-out (one `PAD COLUMN REASON` a line). typ is never NA, so a pad that misses at typ leaves
+the cell list instead. Any other NA, such as that of a failed min or max run, stops the release, so a missing corner
+is either fixed or listed, never shipped unseen. The release is made aside and moved into build/release/ whole.
+
+## The study and its reports
+
+`koibis study` runs the judge's own code on every variant at every corner, on the kit's netlist and the kit's model
+sections, so that a variant signoff never sees is measured the same way. Its results go to build/study/study.json,
+and `koibis report` turns them into reports/study.md and two histograms. study.md names the run that made it and
+must not be edited by hand.
+
+The histograms show the spread of each variant's errors (reports/study_by_method.png) and each pad's
+(reports/study_by_pad.png), with every corner, load and edge pooled. Each has one panel for each judged figure, in
+the order table current, [Ramp] dV/dt, delay, 20-80 edge on the C and series R-C loads, 20-80 edge on the R loads,
+level and overshoot.
+
+- The x axis gives the error in % of what the figure is divided by, and the y axis counts the judged points of one
+  group (state sweeps, [Ramp] entries or load edges). Both are logarithmic.
+- The dashed line is the specification's limit, named in the legend. On the R loads it is the stretch limit, which
+  gates nothing.
+- Bins are five to a decade and shared by the groups of a panel, with a bin edge on the limit. Errors more than
+  three decades under the limit, zeros among them, are counted in the first bin.
+- Groups whose errors are identical in a panel are drawn once and named together (for example
+  faq = faq-corrected). The legend counts the load edges on which a model could not be played back, which are not
+  drawn.
 
 ## Results
 
-From the `make study` run named in reports/study.md and in signoff/method (2026-12-20):
-- The chosen method is **full-vt**. It meets every bound on sg13g2_IOPadInOut4mA at typ, min and max. It misses
-  playback_delay on sg13g2_IOPadOut16mA at every corner (worst 7.67 % at max, 8 r_on to ground, rising; limit 5 %),
-  so Out16mA is left out of ibis/ and stands in signoff/pending with those figures. full-partition ([Ramp] only)
-  misses delay on both pads (worst 15.7 %).
-- faq, faq-corrected, unpartitioned, direct-2vcc, clamps-always and vt-waveforms miss table_current on the I/O pad
-  above Vcc; reports/study.md names each miss. The FAQ's Pullup line as written misses by over 120 % of the
-  Pullup's peak, and at min its high level settles at -1.6 V, so its falling edges cannot be measured at all.
-  On the judge's open line, the variants that do not partition above Vcc also miss playback_overshoot at max.
-- The 20-80 edge on the R loads (the stretch row playback_edge_r) misses: 21 % on InOut4mA at max.
-- Playback runs 29 to 45 times faster than the netlist on the same loads (core-seconds, same run).
+These figures come from the `make study` run started 2026-12-20 15:52 UTC, named in reports/study.md, and from the
+`make check` run of this landing's closing note. reports/study.md has every variant, pad and corner.
 
-signoff (`make check` of 2026-12-20, the run in this landing's closing note): SIGNOFF PASS on
-sg13g2_IOPadInOut4mA at typ, min and max, with the four planted faults caught. Worst figures: table_current
-1.17 %, table_ramp 0.034 %, playback_delay 3.15 %, playback_edge 0.71 %, playback_level 0.038 %,
-playback_overshoot 0.80 % (limits 2, 2, 5, 5, 2 and 2 %); the stretch row playback_edge_r 21.2 % (limit 5 %).
-`signoff run` prints them and keeps them in build/signoff/koibis/report.json.
+| pad | chosen method | worst playback_delay | verdict |
+|---|---|---|---|
+| sg13g2_IOPadInOut4mA | full-vt | 3.15 % at max (r_vcc_8ron, rising) | meets every limit at typ, min and max, released |
+| sg13g2_IOPadOut16mA | full-vt | 7.67 % at max (r_gnd_8ron, rising), 7.18 % at typ, 5.92 % at min | misses playback_delay at every corner, left out of ibis/ |
+
+full-partition, the candidate with [Ramp] only, misses playback_delay on both pads (worst 15.72 %). faq,
+faq-corrected, unpartitioned, direct-2vcc, clamps-always and vt-waveforms miss table_current on the I/O pad above
+Vcc. The FAQ's Pullup line as written misses by over 120 % of the Pullup's peak, and at min its high level settles at
+-1.6 V, so its falling edges cannot be measured. On the judge's open line the variants that do not partition above
+Vcc also miss playback_overshoot at max. The 20-80 edge on R loads (playback_edge_r) misses, 21.19 % on InOut4mA at
+max. Playback runs 28.9 to 47.7 times faster than the netlist on the same loads, in core-seconds of the same run. That
+run took 3 min 44 s wall on 8 cores.
+
+signoff's figures on the released set, sg13g2_IOPadInOut4mA at typ, min and max, with the four planted faults caught:
+
+| figure | worst | limit | verdict |
+|---|---|---|---|
+| table_current | 1.17 % | 2 % | pass |
+| table_ramp | 0.034 % | 2 % | pass |
+| playback_delay | 3.15 % | 5 % | pass |
+| playback_edge | 0.71 % | 5 % | pass |
+| playback_level | 0.038 % | 2 % | pass |
+| playback_overshoot | 0.80 % | 2 % | pass |
+| playback_edge_r | 21.2 % | 5 % | stretch row, listed in signoff/pending |
+
+## Signoff
+
+signoff, the machine's sign-off command, judges what koibis builds, and koibis writes none of its checks. Only the
+last line `SIGNOFF PASS` of `signoff run signoff/koibis.toml` is signed off, and no release is cut while
+signoff/pending holds a row. signoff prints a verdict for each check, not the figures. You find the figures of the
+last run in build/signoff/koibis/spec/table.md (each row's worst, least and greatest over the corners) and in
+build/signoff/koibis/report.json under "figures". Each bench's log, with every judged point, is
+build/signoff/koibis/spec/BENCH/CORNER/command.log.
+
+signoff/pending is the one list of what is not met. Each row names the part, its measured error and the run that
+made it. The lock check compares signoff/koibis.limits.toml and signoff/loads.toml with ../shared/lock. In a clone
+that has no ../shared beside it, the check prints `N/A lock` because there is nothing to compare with. CI's clone has
+../shared beside it, so the lock is compared there.
+
+## Deviations from the kit
+
+Two faults of the kit are worked round in the open. Neither edits the netlist.
+
+- **Floating sub!** The rppd resistor of sg13g2_SecondaryProtection has its body on sub!, which nothing drives.
+  Without a tie ngspice warns of a singular matrix and writes currents that flip sign from point to point. Every
+  deck, the characteriser's and the judge's, ties it with `.global sub!` and `vsub sub! 0 0`.
+- **darea stand-in.** ngspice 45 aborts every output pad's transient with "Timestep too small" at the gate antenna
+  diode, because darea's nbv = 48.9 puts its breakdown edge above 0 V. Transient decks include, ahead of any kit
+  model line, a copy of the kit's dantenna made at run time with darea's nbv removed (koibis/kit.py). DC decks use the
+  kit's models as they are. reports/study.md gives the DC difference with and without the stand-in, from 0 V to Vcc
+  at typ. It is at most 3.8 nA in any driver state of the two pads, under 1e-4 % of the state's peak.
+
+The plan's ramp.sp and vt_fixture.sp are one template, decks/load.sp, with the 50 ohm fixture as its load. The
+playback deck sets `rshunt=1e12`, because at its first operating point the pwl() slopes sit on a breakpoint and a
+capacitive load then left the pad node singular.
+
+## Tests
+
+`make test` runs pytest with `-v` (about 30 s on 8 cores). Most tests are short and run no simulator. The others run
+one pad at one corner for a second or two. tests/test_simulated.py compares each figure that signoff does not
+re-simulate (the sign of IBIS current, C_comp, the [Ramp] slope, a min-corner point above Vcc, full-partition above
+Vcc) with a hand calculation or a second simulation, tightly enough to catch a factor of 2, a swapped edge or a
+flipped sense of current. tests/test_faults.py holds each planted fault's patch to applying to the tree as it is, so
+that a patch broken by an edit shows before signoff's faults check runs it.
+
+The planted faults are patches in tests/faults/, each applied by signoff to a copy of the project. Each must turn
+its row from pass to fail.
+
+| fault | caught by |
+|---|---|
+| partitioning skipped in the candidates for the chosen method | table_current |
+| rise and fall [Ramp] swapped on sg13g2_IOPadOut16mA and sg13g2_IOPadInOut4mA | table_ramp |
+| amperes written as milliamperes | table_current |
+| gate length of the final pulldown devices doubled in the characteriser's copy of the netlist | table_current |
 
 ## Layout
 
-    koibis/     kit.py runner.py sweeps.py measure.py tables.py variants.py ibis_write.py ibis_read.py build.py
-                release.py playback.py judge.py study.py report.py cli.py (pads.py, model.py: pads and data types)
-    decks/      SPICE deck templates: dc_iv.sp, load.sp, ccomp.sp, op_points.sp, playback.sp
-    ibis/       the released IBIS files (made by `koibis release --update`)
-    reports/    study.md and its histograms, generated by koibis/report.py
-    signoff/    koibis.toml, the locked koibis.limits.toml and loads.toml, pending, left-out, method
-    tests/      pytest; tests/faults/*.patch, the planted faults
-    docs/       review.md: the design review's findings and what shows each fix holds
-    doc/        design_review.rst: the cases of the second review
+| folder | contents |
+|---|---|
+| koibis/ | the package: kit.py, pads.py, model.py, runner.py, sweeps.py, measure.py, tables.py, variants.py, ibis_format.py, ibis_write.py, ibis_read.py, build.py, release.py, playback.py, judge.py, study.py, report.py, cli.py |
+| decks/ | SPICE deck templates: dc_iv.sp, load.sp, ccomp.sp, op_points.sp, playback.sp |
+| ibis/ | the released IBIS files, written by `koibis release --update` |
+| reports/ | study.md and its histograms, generated by koibis/report.py |
+| signoff/ | koibis.toml, the locked koibis.limits.toml and loads.toml, pending, left-out, method |
+| tests/ | pytest, and tests/faults/*.patch, the planted faults |
+| doc/ | design_review.rst, the review table: each finding's failing case, severity, fix and covering test or run |
