@@ -1,4 +1,5 @@
 * koibis load: {{TITLE}}
+
 * Include the darea stand-in first, so that ngspice keeps its dantenna over the kit's.
 .include {{STANDIN}}
 {{MODELS}}

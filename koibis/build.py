@@ -78,6 +78,8 @@ def read_results(pad: Pad, corner, grid, results: list[runner.Result]) -> varian
 
 
 def build(pad_names, variant_names, build_dir: Path, jobs: int, command: str, stream=sys.stderr) -> BuildReport:
+    runner.require_ngspice()
+
     # Decks name their includes by absolute path, since each run works in a folder of its own.
     build_dir = Path(build_dir).resolve()
     corners = kit.corners()

@@ -35,14 +35,6 @@ def _jobs(value: str) -> int:
     return jobs
 
 
-def require_simulation() -> None:
-    """Stop before any run when ngspice or the kit is missing."""
-    runner.require_ngspice()
-    kit.corners()
-    kit.netlist_path()
-    kit.spiceinit_path()
-
-
 def parser() -> argparse.ArgumentParser:
     top = argparse.ArgumentParser(prog="koibis", description="SPICE-to-IBIS methods on the IHP SG13G2 I/O pads")
     commands = top.add_subparsers(dest="command", required=True)
@@ -104,7 +96,6 @@ def _run(args, root: Path) -> int:
         raise SystemExit("koibis: --chosen and --variants exclude each other")
     chosen = [release.chosen_method(root)] if args.chosen else _names(args.variants, variants.VARIANTS, "variants")
 
-    require_simulation()
     if args.command == "build":
         return _summary(build.build(pads, chosen, args.build, args.jobs, release.COMMAND))
     return study.run(root, pads, chosen, args.build, args.jobs)

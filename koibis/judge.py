@@ -408,20 +408,17 @@ def judge_playback(judged, corner, netlist: Path, models_line: str, standin: Pat
 
                     errors = playback.compare(netlist_edge, netlist_reference, played, played_reference,
                                               model.corners[corner.column].vcc)
-                    edge_kind = "edge_r" if kind in ("r-to-ground", "r-to-supply") else "edge"
                     where = f"{load_name} {edge}"
                     detail = (f"netlist delay {netlist_edge.delay * 1e12:.1f} ps, "
                               f"20-80 {netlist_edge.t20_80 * 1e12:.1f} ps, "
                               f"overshoot {netlist_edge.overshoot * 1e3:.1f} mV; "
                               f"model delay {played.delay * 1e12:.1f} ps, "
                               f"20-80 {played.t20_80 * 1e12:.1f} ps, overshoot {played.overshoot * 1e3:.1f} mV")
-                    figures = [("delay", errors.delay_pct), (edge_kind, errors.edge_pct), ("level", errors.level_pct),
-                               ("overshoot", errors.overshoot_pct)]
-                    # Leave out the open line's 20-80 time, a staircase of round trips
-                    if kind == "open-line":
-                        figures.pop(1)
-                    for figure, value in figures:
-                        findings.append(Finding(figure, pad_name, corner.column, where, value, detail, model.variant))
+                    values = {"delay": errors.delay_pct, "edge": errors.edge_pct, "edge_r": errors.edge_pct,
+                              "level": errors.level_pct, "overshoot": errors.overshoot_pct}
+                    for figure in playback.load_figures(kind):
+                        findings.append(Finding(figure, pad_name, corner.column, where, values[figure], detail,
+                                                model.variant))
     return findings
 
 

@@ -117,6 +117,15 @@ def driver_loads(entries, r_on: float) -> list[Load]:
 LINE_LOADS = (("line_3ron", 3.0, 1e-9),)
 
 
+def load_figures(kind: str) -> tuple[str, ...]:
+    """The playback figures judged on a load of this kind."""
+    # Leave out the open line's 20-80 time, a staircase of round trips
+    if kind == "open-line":
+        return ("delay", "level", "overshoot")
+    edge = "edge_r" if kind in ("r-to-ground", "r-to-supply") else "edge"
+    return ("delay", edge, "level", "overshoot")
+
+
 def line_loads(r_on: float) -> list[Load]:
     return [Load(name, "open-line", r=ratio * r_on, td=delay) for name, ratio, delay in LINE_LOADS]
 

@@ -127,10 +127,6 @@ def require_ngspice() -> None:
 def execute(run: Run) -> Result:
     """Run one deck in its own folder with the kit's .spiceinit beside it."""
     require_ngspice()
-    return _execute(run)
-
-
-def _execute(run: Run) -> Result:
     if not has_substrate_tie(run.deck):
         return Result(run, "the deck does not tie sub! (.global sub! and a 0 V source on it)")
     spiceinit = kit.spiceinit_path()
@@ -184,7 +180,7 @@ class Pool:
         start = time.monotonic()
 
         def one(run: Run) -> Result:
-            result = _execute(run)
+            result = execute(run)
             with lock:
                 done[0] += 1
                 if not result.ok:

@@ -71,13 +71,7 @@ def unplayable_rows(unplayable, load_kinds: dict[str, str]) -> list[dict]:
     """Rows of infinite error for the figures that each unplayed load and edge would have given."""
     rows = []
     for variant, pad, column, where, why in unplayable:
-        load_kind = load_kinds.get(where.split()[0], "reference")
-        kinds = ["delay", "level", "overshoot"]
-        if load_kind in ("r-to-ground", "r-to-supply"):
-            kinds.insert(1, "edge_r")
-        elif load_kind in ("lumped-c", "series-rc", "reference"):
-            kinds.insert(1, "edge")
-        for kind in kinds:
+        for kind in playback.load_figures(load_kinds.get(where.split()[0], "reference")):
             rows.append({"kind": kind, "pad": pad, "column": column, "what": where, "error": math.inf,
                          "where": f"{report.NOT_PLAYED}{why}", "variant": variant})
     return rows

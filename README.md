@@ -73,8 +73,8 @@ The machine must have the tools below. When one is missing, the command stops wi
 | Python 3.11, make, patch | the package, the two commands, the planted faults |
 | signoff on PATH | the sign-off in `make check` |
 
-koibis sets PDK=ihp-sg13g2 for each run and copies the kit's .spiceinit beside each deck. The package needs numpy
-and matplotlib, and pytest for the tests. scipy and pandas, named by the plan of record, are not installed. The V-t
+koibis sets PDK=ihp-sg13g2 for each run and copies the kit's .spiceinit beside each deck. The package needs numpy,
+matplotlib and Pillow (which writes the histograms as small palette PNGs), and pytest for the tests. scipy and pandas, named by the plan of record, are not installed. The V-t
 solve is a 2 by 2 linear system a time point (numpy.linalg.solve), the tables are interpolated linearly as IBIS
 does, and the reports are plain Markdown, so neither package would carry any step.
 
