@@ -4,7 +4,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
 
-.PHONY: venv study check test release-build signoff clean need-python need-simulation need-signoff
+.PHONY: venv study budget check test release-build signoff clean need-python need-simulation need-signoff
 
 # Stop on a missing tool with one line
 need-python:
@@ -39,6 +39,10 @@ readers: $(READERS_VENV)/installed
 
 study: need-simulation venv
 	$(PY) -m koibis study --jobs $(JOBS)
+
+# Choose the gate slices on the training loads and write the error budget (typ only, a stage of its own)
+budget: need-simulation venv
+	$(PY) -m koibis budget --jobs $(JOBS)
 
 test: need-simulation venv readers
 	$(PY) -m pytest -v

@@ -9,7 +9,7 @@
 .global sub!
 vsub sub! 0 0
 
-.option itl1={{ITL1}} itl2={{ITL2}} itl4={{ITL4}} gminsteps={{GMINSTEPS}} srcsteps={{SRCSTEPS}}
+.option itl1={{ITL1}} itl2={{ITL2}} itl4={{ITL4}} gminsteps={{GMINSTEPS}} srcsteps={{SRCSTEPS}}{{OP_OPTIONS}}
 * Hold the supplies
 vvss vss 0 0
 vvdd vdd 0 {{VDD}}
@@ -28,6 +28,6 @@ set num_threads=1
 set wr_singlescale
 option numdgt=10
 tran {{STEP}} {{STOP}}
-wrdata wave.txt v(pad)
+wrdata wave.txt {{PROBES}}
 .endc
 .end

@@ -11,10 +11,8 @@ vsub sub! 0 0
 * Place the driver. Its pwl() tables run linearly between points and on the end slope beyond them, as the IBIS
 * specification has a simulator do.
 {{DRIVER}}
-* Switch it by Ku and Kd
-vku ku 0 pwl({{KU}})
-vkd kd 0 pwl({{KD}})
-xdrv pad ku kd ibis_driver
+* Switch it by Ku and Kd, or a K of each scheduled model
+{{SWITCHES}}
 
 * Attach the test load
 {{LOAD}}

@@ -12,15 +12,15 @@ The findings come from three sources:
 - R10 to R19, the second and third rounds of the design review (the gate-sliced variant, the receiver line, C_comp
   and the gate-aware variant). Most of their parts are not built yet, and each such row names the issue that
   builds it.
-- I7.1 to I7.6 and I8.1 to I8.11, cases found while the project built issues 7 and 8, each reproduced or measured
-  before it was fixed.
+- I7.1 to I7.6, I8.1 to I8.11 and I9.1 to I9.6, cases found while the project built issues 7, 8 and 9, each
+  reproduced or measured before it was fixed.
 
 The first round gave no severities. Those of R1 to R9 were labelled by reading each failing case: high where a
 released table or figure is wrong without any check failing, medium where a run fails or a budget is missed, so the
-fault cannot pass unseen. The rows W1 to W11 are weaknesses that the project found in its own work and left as
+fault cannot pass unseen. The rows W1 to W13 are weaknesses that the project found in its own work and left as
 they are, each with its reason.
 
-"Run" means ``.ci/run`` (the tests, then ``signoff run signoff/koibis.toml``) or ``make study``. A test is named as
+"Run" means ``.ci/run`` (the tests, then ``signoff run signoff/koibis.toml``), ``make study`` or ``make budget``. A test is named as
 ``file::function`` under tests/.
 
 First round
@@ -182,29 +182,37 @@ Second and third rounds of the design review
      - Gate slices lose every current that does not depend on the gates. Out16mA low at 6.6 V draws 111.5 mA, of
        which only 28.3 mA is in the gate slices, a miss of 59 % of the peak.
      - high
-     - The gate-sliced top model carries GND Clamp and POWER Clamp tables taken with both gates off, on every pad.
-     - not built yet (issue 9, named in the row ``brief:pad:sg13g2_IOPadOut16mA/*`` of signoff/pending)
+     - Fixed. The gate-sliced top model carries GND Clamp and POWER Clamp tables of the output stage with both gates
+       forced off, on every pad, Output pads included. At typ the slices and these clamps give 111.54 mA at 6.6 V
+       and -56.46 mA at -3.6 V, as the netlist's low state does, where the slices alone give 28.26 and -17.25 mA.
+     - test_gate_sliced.py::test_r10_slices_and_stage_clamps_give_the_low_state (a second simulation, fresh
+       operating points of the netlist)
    * - R11
      - "Off" delays used as turn-off times make the slices fight. Pullup slices stay on through the falling edge,
        and the pad settles at 1.545 V.
      - high
-     - Each slice switches with Rise_on_dly and Fall_on_dly only, both off delays NA.
-     - not built yet (issue 9)
+     - Fixed. Each slice switches with Rise_on_dly and Fall_on_dly only, both off delays NA. The reader keeps all
+       four delays, and the playback takes an off delay as a second transition back, as in the IBIS forum's sample
+       "Pchan 0 10n NA NA".
+     - test_scheduled_playback.py (a two-slice file settles at each rail on both edges, and the failing case's
+       file stays between the rails on its falling edge)
    * - R12
      - A scheduled file holds 2N+1 models, and each slice fails the tables bench alone (0.16 to 5.59 mA where the
        state gives 14.63 mA).
      - high
-     - One top model and its scheduled models per file, a written exception. The tables bench judges the scheduled
-       tables only as their sum with the top model's clamps.
-     - not built yet (issue 9)
+     - Fixed. One top model and its scheduled models a file, the written exception in the README. The tables bench
+       judges the scheduled tables only as their sum with the top model's clamps, state by state.
+     - test_scheduled_playback.py (the bench's sum at an off-grid point and in the last interval of each state),
+       test_driver_schedule_io.py
    * - R13
      - Six pads, the forced-gate runs and ten models do not fit the 5-minute study (2,500 to 2,975 core-s against
        2,400).
      - medium
      - The study runs every stage and pad in one pool (runner.Flow), each pad's judge starting once its files are
        written, and prints its core-seconds, wall time and busy share. Models of one pad share the judge's netlist
-       runs. The forced-gate runs and training loads of ``koibis budget`` are not built yet (issue 9).
-     - test_runner.py (the Flow's order, callbacks and busy share), the ``make study`` run named in the README
+       runs. The forced-gate runs and training loads are ``koibis budget``, a stage of its own at typ.
+     - test_runner.py (the Flow's order, callbacks and busy share), the ``make study`` and ``make budget`` runs
+       named in the README
    * - R14
      - C_comp written by value gives each corner another corner's capacitance. Out16mA low is 0.373 pF at ss and
        0.300 pF at ff, and the max column's 73 fF too many move the delay into 1 kohm by 3.4 %.
@@ -449,9 +457,98 @@ These cases were found while the four remaining pads, the receiver loads and the
        ``brief:fault:enable-inverted-triout30ma`` stays in signoff/pending until the pad is released.
      - test_faults.py::test_enable_fault_is_caught_by_the_clamp_current
    * - W11
-     - The Input pad's playback runs 8.3 to 10.7 times faster than its netlist, under the budget of 10 times for 20
-       of its 24 variant and corner pairs.
+     - The Input pad's playback runs 7.3 to 10.7 times faster than its netlist, under the budget of 10 times for 26
+       of its 27 variant and corner pairs (the ``make study`` run started 2026-12-20 18:29 UTC).
      - low
      - Its netlist is two diodes, a resistor and two inverters, and both runs spend most of their time in the 40
-       sections of line_stiff. Every driver's playback is at least 23 times faster.
+       sections of line_stiff. Every driver's playback is at least 15.6 times faster.
      - reports/study.md (Playback speed)
+
+Found while building issue 9
+----------------------------
+
+These cases were found while the gate-sliced variant and the error budget were built. Each was measured before it
+was fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - finding and failing case
+     - severity
+     - fix
+     - covered by
+   * - I9.1
+     - [Driver Schedule] holds one delay a scheduled model for every corner, with no typ, min and max columns, while
+       the gates cross their levels much later at min and earlier at max (Out16mA's first pulldown slice turns off
+       1042 ps after the stimulus at typ, 1836 ps at min and 739 ps at max). One set of slices at typ's delays, with
+       each corner's own switching time in its [Ramp], missed playback_delay on Out16mA by 5.42 % at min and 14.88 %
+       at max, and on the 30 mA pads by 9.99 % and 14.34 % (the ``make study`` run started 2026-12-20 18:09 UTC).
+     - medium
+     - Fixed. Each corner has a set of slices of its own, named by the corner, that carries current in that
+       corner's column alone (0 in the other two) and switches at that corner's own crossings. Out16mA then gives
+       4.24 % at min and 5.66 % at max, and the 30 mA pads 7.15 % and 6.67 %, their falling edge's own share (I9.2).
+     - test_gate_sliced.py::test_each_corner_set_carries_current_in_its_own_column_alone, the ``make study`` run
+       named in the README
+   * - I9.2
+     - No C_comp serves both edges of Out16mA. In a probe with 10 slices and the stage's own capacitance, its gates
+       held (154.7 fF at typ), gate-sliced crossed Vmeas into 934 ohm to GND 1.1 % early but into 934 ohm to Vcc,
+       falling, 6.8 % early. With the whole pad's (398.9 fF) the rising edge misses by 5.27 %. The output stage with its gates forced from the
+       fixture's waveforms misses the falling edge by 6.89 % itself, so that share is the pad's drain-gate coupling,
+       which no table of the gates' timing can follow.
+     - medium
+     - Both C_comp rules are measured candidates, never tuned values, and ``koibis budget`` chooses one a pad on
+       its training loads (the whole pad for Out16mA, the stage for the other four). reports/budget.md prints both
+       rules by corner and the forced-gate share load by load. The gate-aware variant (issue 10) aims at the rest.
+     - the ``make budget`` run named in the README, reports/budget.md
+   * - I9.3
+     - The operating point of TriOut30mA low into 311 ohm to Vcc (5 r_on, a training load) failed gmin and source
+       stepping at the gate antenna diode, and the budget's first run (2026-12-20 18:05 UTC) stopped on it.
+     - medium
+     - The budget's transients skip the first Newton solve (ngspice's noopiter), with which that deck converges.
+       The judge's decks are unchanged.
+     - the ``make budget`` run named in the README (0 of 1768 runs failed)
+   * - I9.4
+     - The slice swing for [Ramp] took a Pullup slice with no current at all as a swing of Vcc, because the
+       bisection put a zero residual with the negative ones.
+     - low
+     - Fixed. A slice with no current at any row is refused before the bisection.
+     - test_slices.py::test_slice_swing_refuses_a_slice_with_no_current
+   * - I9.5
+     - The budget's forced-gate sources paired times and voltages with zip(), so a gate wave shorter than its time
+       axis lost its last points without an error.
+     - low
+     - Fixed. The pairing is strict and a short wave fails.
+     - test_budget.py::test_forced_gates_refuse_a_wave_shorter_than_its_time
+   * - I9.6
+     - The enable fault of sg13g2_IOPadTriOut30mA (tests/faults/enable_inverted_triout30ma.patch) inverts the
+       characteriser's enable level, which the gate-sliced variant never sets, because it takes its clamps from the
+       output stage with both gates forced off. The patch leaves a gate-sliced file as it was.
+     - low
+     - None in the variant. The judge sets the enable from the netlist's ports and compares the model's clamps with
+       the netlist's own off state, so an enable fault in the pad itself still shows. The own test builds full-vt
+       with the patch, and the row ``brief:fault:enable-inverted-triout30ma`` says so.
+     - test_faults.py::test_enable_fault_is_caught_by_the_clamp_current
+   * - I9.7
+     - Once the study chose gate-sliced, the planted fault "partitioning skipped" no longer reached the chosen
+       method's files, since gate-sliced has no partitioned driver table.
+     - medium
+     - The patch now also takes each device's first slice without taking off the stage's current with both gates
+       off, the same double count in gate-sliced's terms.
+     - signoff's faults check in every run
+   * - W12
+     - No outside reader plays a gate-sliced file as IBIS means it. ecdtools 0.7.0 passes over [Driver Schedule]
+       and gives the scheduled models as unrelated models, and pyibis-ami 10.1.0 refuses a driver [Model] without
+       [Pulldown] and [Pullup].
+     - low
+     - The readers are at fault, not the files. tests/outside_readers/refusals.toml records their messages, and the
+       test fails when a reader's behaviour changes.
+     - test_outside_readers.py
+   * - W13
+     - ``koibis budget`` chooses the slices, the fixtures and the C_comp rule at typ alone, and the choice is used at
+       min and max as well.
+     - low
+     - The budget is typ only by the plan of record, to fit its 3 minutes. The study judges the choice at every
+       corner, and signoff/pending names each corner that misses.
+     - reports/study.md

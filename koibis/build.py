@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import ibis_write, kit, runner, sweeps, thresholds, variants
+from . import ibis_write, kit, runner, slices, sweeps, thresholds, variants
 from .model import COLUMNS
 from .pads import Pad, pad as pad_named
 
@@ -31,7 +31,9 @@ def kit_copies(build: Path) -> tuple[Path, Path]:
     return netlist, standin
 
 
-def plan_runs(pad: Pad, corner, grid, netlist: Path, standin: Path, build: Path) -> list[runner.Run]:
+def plan_runs(pad: Pad, corner, grid, netlist: Path, standin: Path, build: Path,
+              stage: tuple | None = None) -> list[runner.Run]:
+    """Every run of one pad at one corner; stage, as (slices.Stage, its file), adds the gate-sliced variant's."""
     folder = build / "runs" / pad.name / corner.column
     runs = [sweeps.dc_run(pad, corner, state, axis, grid, netlist, folder) for state, axis in variants.sweep_plan(pad)]
     if pad.has_c2p:
@@ -41,10 +43,13 @@ def plan_runs(pad: Pad, corner, grid, netlist: Path, standin: Path, build: Path)
     runs += [sweeps.ccomp_run(pad, corner, state, netlist, folder) for state in sweeps.ccomp_states(pad)]
     if "p2c" in pad.ports:
         runs += thresholds.threshold_runs(pad, corner, netlist, folder)
+    if stage is not None and pad.has_c2p:
+        runs += [slices.surface_run(pad, corner, gate, *stage, grid, folder) for gate in slices.GATES]
+        runs.append(slices.stage_ccomp_run(pad, corner, *stage, folder))
     return runs
 
 
-def read_results(pad: Pad, corner, grid, results: list[runner.Result]) -> variants.CornerData:
+def read_results(pad: Pad, corner, grid, results: list[runner.Result], stage=None) -> variants.CornerData:
     """What the runs of one pad and corner gave. A failed run or measurement leaves None and a named failure."""
     data = variants.CornerData(corner)
     by_name = {result.run.name.rsplit("/", 1)[1]: result for result in results}
@@ -54,7 +59,7 @@ def read_results(pad: Pad, corner, grid, results: list[runner.Result]) -> varian
         result = by_name[name]
         try:
             return read(result)
-        except (runner.RunFailed, sweeps.MeasureError) as error:
+        except (runner.RunFailed, sweeps.MeasureError, slices.SliceError) as error:
             data.failures.append(f"{result.run.name}: {error}")
             return None
 
@@ -67,8 +72,10 @@ def read_results(pad: Pad, corner, grid, results: list[runner.Result]) -> varian
     if pad.has_c2p:
         for edge in ("rise", "fall"):
             for terminal in ("gnd", "vcc"):
-                data.waves[(edge, terminal)] = attempt(sweeps.fixture_name(edge, terminal),
-                                                       lambda r: sweeps.read_wave(r, stop))
+                name = sweeps.fixture_name(edge, terminal)
+                data.waves[(edge, terminal)] = attempt(name, lambda r: sweeps.read_wave(r, stop, 4))
+                if stage is not None:
+                    data.gates[(edge, terminal)] = attempt(name, lambda r: sweeps.read_gates(r, stop))
             wave = data.waves[(edge, sweeps.RAMP_TERMINAL[edge])]
             data.ramp[edge] = None if wave is None else attempt(f"ramp_{edge}", lambda r, w=wave: sweeps.ramp_entry(*w))
 
@@ -76,6 +83,14 @@ def read_results(pad: Pad, corner, grid, results: list[runner.Result]) -> varian
     states = sweeps.ccomp_states(pad)
     values = [attempt(f"ccomp_{state}", sweeps.read_ccomp) for state in states]
     data.c_comp = None if any(value is None for value in values) else sum(values) / len(values)
+
+    # Read the stage's surfaces and C_comp
+    if stage is not None and pad.has_c2p:
+        data.stage_cells = dict(stage[0].cells)
+        for gate in slices.GATES:
+            data.surfaces[gate] = attempt(f"surface_{gate}",
+                                          lambda r, g=gate: slices.read_surface(r, g, grid, corner.vcc))
+        data.stage_c_comp = attempt("ccomp_stage", sweeps.read_ccomp)
 
     # Read Vinl and Vinh from the coarse and fine threshold sweeps
     if "p2c" in pad.ports:
@@ -92,16 +107,23 @@ class PadBuild:
     """One pad's characterisation at every corner and its models, as groups of a runner.Flow."""
 
     def __init__(self, pad: Pad, corners, grid, netlist: Path, standin: Path, build_dir: Path, chosen, command: str,
-                 report: BuildReport, built=None):
+                 report: BuildReport, built=None, choices: dict | None = None):
         self.pad, self.corners, self.grid = pad, corners, grid
         self.netlist, self.standin, self.build_dir = netlist, standin, build_dir
         self.chosen, self.command, self.report = chosen, command, report
         self.built = built  # called with the pad's {variant: path} once its files are written
+        self.choices = choices or {}  # pad -> slices.SliceChoice, for the gate-sliced variant
         self.results: dict[str, list[runner.Result]] = {}
+        self.stage = None
 
     def start(self, flow: runner.Flow, priority: int = 0) -> None:
+        # Cut the output stage out of the netlist copy where a chosen variant slices it
+        if any(variant.sliced for variant in self.chosen) and self.pad.has_c2p:
+            stage = slices.stage_of(self.netlist.read_text(), self.pad, self.netlist)
+            self.stage = (stage, slices.write_stage(stage, self.build_dir / "kit"))
         runs = [run for column, corner in self.corners.items()
-                for run in plan_runs(self.pad, corner, self.grid, self.netlist, self.standin, self.build_dir)]
+                for run in plan_runs(self.pad, corner, self.grid, self.netlist, self.standin, self.build_dir,
+                                     self.stage)]
         self.flow, self.priority = flow, priority
         flow.group(runs, then=self._characterised, label="characterise", priority=priority)
 
@@ -142,14 +164,14 @@ class PadBuild:
         # Build and write each variant's model
         data = {}
         for column in COLUMNS:
-            data[column] = read_results(pad, self.corners[column], self.grid, self.results[column])
+            data[column] = read_results(pad, self.corners[column], self.grid, self.results[column], self.stage)
             report.failures += [failure for failure in data[column].failures if failure not in report.failures]
         written = {}
         for variant in self.chosen:
             notes = [f"{pad.name} ({pad.model_type}) by the variant {variant.name}: {variant.about}."]
             notes += [f"NA where a run failed: {failure}" for column in COLUMNS for failure in data[column].failures]
             try:
-                model = variants.build_model(pad, variant, self.grid, data, notes)
+                model = variants.build_model(pad, variant, self.grid, data, notes, self.choices.get(pad.name))
             except variants.BuildError as error:
                 report.left_out.append(f"{pad.name} ({variant.name}): {error}")
                 continue
@@ -179,15 +201,25 @@ def print_seconds(report: BuildReport, stream) -> None:
         print(f"[characterise] {pad_name} {column}: {seconds:.1f} core-s (budget 60 core-s)", file=stream)
 
 
-def build(pad_names, variant_names, build_dir: Path, jobs: int, command: str, stream=sys.stderr) -> BuildReport:
+def slice_choices(root: Path, chosen) -> dict:
+    """The gate slices chosen for each pad, read only where a chosen variant slices."""
+    if not any(variant.sliced for variant in chosen):
+        return {}
+    return slices.read_choices(Path(root) / slices.CHOICES)
+
+
+def build(pad_names, variant_names, build_dir: Path, jobs: int, command: str, stream=sys.stderr,
+          root: Path = Path(".")) -> BuildReport:
     build_dir, corners, grid, netlist, standin = prepare(build_dir)
     chosen = [variants.VARIANTS[name] for name in variant_names]
+    choices = slice_choices(root, chosen)
 
     # Characterise every pad at every corner in one flow
     report = BuildReport()
     flow = runner.Flow(jobs=jobs, stream=stream)
     for name in pad_names:
-        PadBuild(pad_named(name), corners, grid, netlist, standin, build_dir, chosen, command, report).start(flow)
+        PadBuild(pad_named(name), corners, grid, netlist, standin, build_dir, chosen, command, report,
+                 choices=choices).start(flow)
     flow.wait()
     print_seconds(report, stream)
     return report

@@ -7,12 +7,12 @@ import os
 import sys
 from pathlib import Path
 
-from . import build, ibis_read, judge, kit, release, report, runner, study, sweeps, variants
+from . import budget, build, ibis_read, judge, kit, release, report, runner, slices, study, sweeps, variants
 from .pads import PADS, STUDY_PADS
 
 # Print these errors as one line
 EXPECTED_ERRORS = (kit.KitError, release.ReleaseError, report.ReportError, ibis_read.IbisError, runner.DeckError,
-                   variants.BuildError, judge.JudgeError, sweeps.MeasureError, runner.RunFailed)
+                   variants.BuildError, judge.JudgeError, sweeps.MeasureError, runner.RunFailed, slices.SliceError)
 
 
 def _names(text: str | None, known, what: str) -> list[str]:
@@ -49,6 +49,13 @@ def parser() -> argparse.ArgumentParser:
         sub.add_argument("--chosen", action="store_true", help="only the variant that signoff/method names")
         sub.add_argument("--jobs", type=_jobs, default=os.cpu_count() or 1, help="ngspice runs at once")
         sub.add_argument("--build", type=Path, default=Path("build"))
+
+    # Add the error budget
+    sub = commands.add_parser("budget", help="typ only: choose each driver pad's gate slices on training loads and "
+                                             "write the error budget on the locked loads to reports/budget.md")
+    sub.add_argument("--pads", help=f"comma-separated pads (default: the driver pads of {', '.join(STUDY_PADS)})")
+    sub.add_argument("--jobs", type=_jobs, default=os.cpu_count() or 1, help="ngspice runs at once")
+    sub.add_argument("--build", type=Path, default=Path("build"))
 
     # Add release, judge and report
     sub = commands.add_parser("release", help="copy the chosen method's files to build/release/ (and ibis/)")
@@ -89,6 +96,10 @@ def _run(args, root: Path) -> int:
         report.write_reports(root, args.build)
         return 0
 
+    if args.command == "budget":
+        pads = _names(args.pads, PADS, "pads") if args.pads else list(STUDY_PADS)
+        return budget.run(root, pads, args.build, args.jobs)
+
     # Resolve pads and variants
     default_pads = release.cell_list(root / release.CONFIG) if args.command == "build" else STUDY_PADS
     pads = _names(args.pads, default_pads if args.pads is None else PADS, "pads")
@@ -97,7 +108,7 @@ def _run(args, root: Path) -> int:
     chosen = [release.chosen_method(root)] if args.chosen else _names(args.variants, variants.VARIANTS, "variants")
 
     if args.command == "build":
-        return _summary(build.build(pads, chosen, args.build, args.jobs, release.COMMAND))
+        return _summary(build.build(pads, chosen, args.build, args.jobs, release.COMMAND, root=root))
     return study.run(root, pads, chosen, args.build, args.jobs)
 
 

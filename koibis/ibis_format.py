@@ -30,6 +30,7 @@ WAVEFORMS = {keyword: edge for edge, keyword in WAVE_KEYWORDS.items()}
 THRESHOLDS = ("Vinl", "Vinh")
 DRIVER_SUBPARAMETERS = ("Vmeas", "Vref", "Rref", "Cref")
 RAMP_EDGES = ("dV/dt_r", "dV/dt_f")
+SCHEDULE_COLUMNS = ("Rise_on_dly", "Rise_off_dly", "Fall_on_dly", "Fall_off_dly")  # in the order of model.DELAYS
 
 # Name the writer's own [Notes] lines
 # A model's own note must not start like one of these, or the reader could not tell them apart.

@@ -15,11 +15,13 @@ from koibis.ibis_format import (
     DRIVER_TABLES,
     IBIS_VERSION,
     MAX_LINE,
+    MAX_NAME,
     MAX_ROWS,
     MAX_WAVE_ROWS,
     MAX_WAVEFORMS,
     MODEL_TYPES,
     RAMP_EDGES,
+    SCHEDULE_COLUMNS,
     TABLE_ORDER,
     THRESHOLDS,
     VARIANT_NOTE,
@@ -30,7 +32,7 @@ from koibis.ibis_format import (
     parse_number,
     version,
 )
-from koibis.model import COLUMNS, IbisModel, IVTable, Ramp, RampEntry, Waveform
+from koibis.model import COLUMNS, SCHEDULED_TYPES, IbisModel, IVTable, Ramp, RampEntry, Scheduled, Waveform
 
 # Name the section openers and the keywords a file needs
 SECTION_OPENERS = {0: "IBIS Ver", 1: "Component", 2: "Model", 3: "End"}
@@ -56,6 +58,12 @@ SPEC = ("Vinl", "Vinh", "Vmeas", "Vref")
 PACKAGE = {"R_pkg": "ohm", "L_pkg": "H", "C_pkg": "F"}
 PIN_COLUMNS = ["signal_name", "model_name", "R_pin", "L_pin", "C_pin"]
 FIXTURE = {"R_fixture": "ohm", "V_fixture": "V", "V_fixture_min": "V", "V_fixture_max": "V"}  # in written order
+RANGES = {"Temperature Range": None, "Voltage Range": "V"}  # keyword -> unit
+
+# Name what a scheduled model holds
+SCHEDULED_WORDS = {"Model_type": tuple(SCHEDULED_TYPES.values()), "Polarity": WORDS["Polarity"]}
+SCHEDULED_TABLES = {model_type: table for table, model_type in SCHEDULED_TYPES.items()}
+SCHEDULED_KEYWORDS = (*RANGES, *SCHEDULED_TYPES, "Ramp")
 
 
 class IbisError(ValueError):
@@ -102,6 +110,22 @@ class _Block:
 
 
 @dataclass
+class _Scheduled:
+    """A scheduled [Model] as it is read."""
+
+    name: str
+    line: int
+    params: dict[str, tuple[int, object]] = field(default_factory=dict)
+    blocks: dict[str, _Block] = field(default_factory=dict)
+    table: IVTable | None = None
+    ramp: Ramp | None = None
+
+    @property
+    def model_type(self) -> str:
+        return self.params["Model_type"][1]
+
+
+@dataclass
 class _Note:
     line: int
     indent: int
@@ -139,6 +163,11 @@ class _Reader:
         self.tables: dict[str, IVTable] = {}
         self.ramp = None
         self.waveforms: list[tuple[int, Waveform]] = []
+
+        # Hold [Driver Schedule] and its models
+        self.schedule: dict[str, tuple[int, tuple[float | None, ...]]] = {}  # name -> (line, delays)
+        self.scheduled: dict[str, _Scheduled] = {}
+        self.current: _Scheduled | None = None
 
     def fail(self, line: int, message: str) -> NoReturn:
         raise IbisError(f"{self.source}:{line}: {message}")
@@ -182,9 +211,14 @@ class _Reader:
         self.sequence = blocks
         section = 0
         for block in blocks:
-            section = self.place(block, section)
-            self.blocks.setdefault(block.keyword, block)
-            KEYWORDS[block.keyword][1](self, block)
+            if block.keyword == "Model" and "Model" in self.blocks:
+                self.open_scheduled(block)
+            elif self.current is not None and block.keyword != "End":
+                self.read_scheduled(block)
+            else:
+                section = self.place(block, section)
+                self.blocks.setdefault(block.keyword, block)
+                KEYWORDS[block.keyword][1](self, block)
 
         # Check for missing keywords
         end = self.blocks["End"].line
@@ -202,12 +236,94 @@ class _Reader:
         if self.waveforms and rank == 2 and block.keyword not in WAVEFORMS:
             self.fail(block.line, f"[{block.keyword}] after the waveform on line {self.waveforms[0][0]}: "
                       "waveforms come last in a [Model]")
+        schedule = self.blocks.get("Driver Schedule")
+        if schedule is not None and rank == 2 and block.keyword not in WAVEFORMS:
+            self.fail(block.line, f"[{block.keyword}] after [Driver Schedule] on line {schedule.line}: only waveforms "
+                      "follow it in the pad's own [Model]")
         if rank < section:
             self.fail(block.line, f"[{block.keyword}] out of place: IBIS order is header, [Component], [Model]")
         for missing in range(section + 1, rank + 1):
             if block.keyword != SECTION_OPENERS[missing]:
                 self.fail(block.line, f"no [{SECTION_OPENERS[missing]}] before [{block.keyword}]")
         return rank
+
+    def open_scheduled(self, block: _Block) -> None:
+        """Start a [Model] after the pad's own, which must be one of its [Driver Schedule]."""
+        schedule = self.blocks.get("Driver Schedule")
+        if schedule is None:
+            self.fail(block.line, f"a second [Model]; the first is on line {self.blocks['Model'].line}, and only the "
+                      "models of a [Driver Schedule] may follow it")
+        self.close_scheduled()
+        tokens = block.rest.split()
+        if len(tokens) != 1:
+            self.fail(block.line, f"[Model] takes 1 name, got {len(tokens)}")
+        name = tokens[0]
+        if name not in self.schedule:
+            self.fail(block.line, f"[Model] {name} is not named in [Driver Schedule] on line {schedule.line}")
+        if name in self.scheduled:
+            self.fail(block.line, f"a second [Model] {name}; the first is on line {self.scheduled[name].line}")
+        model = self.current = _Scheduled(name, block.line)
+
+        # Read the subparameters
+        for number, line in block.body:
+            key, value = _model_subparameter(self, number, line, model.params, SCHEDULED_WORDS, name)
+            model.params[key] = (number, value)
+        for key in ("Model_type", "Polarity", "C_comp"):
+            if key not in model.params:
+                self.fail(block.line, f"scheduled [Model] {name} has no {key}")
+
+        # Check C_comp against the pad's own
+        line, given = model.params["C_comp"]
+        line_top, top = self.model_params["C_comp"]
+        for column, have, want in zip(COLUMNS, given, top):
+            if (have is None) != (want is None) or (have is not None and not math.isclose(have, want, rel_tol=1e-9)):
+                self.fail(line, f"C_comp {column} {format_number(have)} differs from the C_comp of [Model] {self.pad} "
+                          f"on line {line_top} ({format_number(want)})")
+
+    def read_scheduled(self, block: _Block) -> None:
+        """Read a keyword inside a scheduled [Model]."""
+        model, keyword = self.current, block.keyword
+        if KEYWORDS[keyword][0] < 2:
+            self.place(block, 2)
+        if keyword not in SCHEDULED_KEYWORDS:
+            self.fail(block.line, f"[{keyword}] in scheduled [Model] {model.name}: it holds only [Temperature Range], "
+                      "[Voltage Range], one [Pulldown] or [Pullup], and [Ramp]")
+        first = model.blocks.get(keyword)
+        if first is not None:
+            self.fail(block.line, f"a second [{keyword}] in scheduled [Model] {model.name}; the first is on line "
+                      f"{first.line}")
+        model.blocks[keyword] = block
+
+        # Check the ranges against the pad's own
+        if keyword in RANGES:
+            top = self.blocks[keyword]
+            wanted = self.temps if keyword == "Temperature Range" else self.vccs
+            for column, have, want in zip(COLUMNS, _range_values(self, block), wanted):
+                if not math.isclose(have, want, rel_tol=1e-9, abs_tol=1e-12):
+                    self.fail(block.line, f"[{keyword}] {column} {format_number(have)} differs from the one of [Model] "
+                              f"{self.pad} on line {top.line} ({format_number(want)})")
+            return
+
+        # Read the table or the ramp
+        self.no_rest(block)
+        if keyword == "Ramp":
+            model.ramp = _read_ramp(self, block)
+            return
+        wanted = SCHEDULED_TABLES[model.model_type]
+        if keyword != wanted:
+            self.fail(block.line, f"[{keyword}] in scheduled [Model] {model.name} of Model_type {model.model_type}, "
+                      f"which holds [{wanted}] only")
+        model.table = _read_table(self, block)
+
+    def close_scheduled(self) -> None:
+        model = self.current
+        if model is None:
+            return
+        for keyword in (*RANGES, SCHEDULED_TABLES[model.model_type], "Ramp"):
+            if keyword not in model.blocks:
+                self.fail(model.line, f"scheduled [Model] {model.name} has no [{keyword}]")
+        self.scheduled[model.name] = model
+        self.current = None
 
     def split(self) -> list[_Block]:
         """Split the lines into keyword blocks, skipping comments and blank lines."""
@@ -398,7 +514,7 @@ def _model(reader: _Reader, block: _Block) -> None:
 
     # Read the subparameters
     for number, line in block.body:
-        name, value = _model_subparameter(reader, number, line)
+        name, value = _model_subparameter(reader, number, line, reader.model_params, WORDS)
         reader.model_params[name] = (number, value)
     for name in ("Model_type", "Polarity", "C_comp"):
         if name not in reader.model_params:
@@ -414,20 +530,24 @@ def _model(reader: _Reader, block: _Block) -> None:
             reader.fail(reader.model_params[name][0], f"{name} on a model of Model_type {reader.model_type}")
 
 
-def _model_subparameter(reader: _Reader, number: int, line: str) -> tuple[str, object]:
+def _model_subparameter(reader: _Reader, number: int, line: str, params: dict, words: dict,
+                        scheduled: str | None = None) -> tuple[str, object]:
+    """One subparameter of a [Model]; scheduled names a scheduled model, which takes only words and C_comp."""
     text = line.strip()
     match = re.fullmatch(r"(\S+?)\s*=\s*(\S+)", text)
     name = match.group(1) if match else text.split()[0]
-    if name in reader.model_params:
-        reader.fail(number, f"a second {name} (the first is on line {reader.model_params[name][0]})")
+    if scheduled is not None and name not in (*words, "C_comp"):
+        reader.fail(number, f"{name} in scheduled [Model] {scheduled}: it holds only Model_type, Polarity and C_comp")
+    if name in params:
+        reader.fail(number, f"a second {name} (the first is on line {params[name][0]})")
     if name in EQUALS:
         if match is None:
             reader.fail(number, f"{name} wants '{name} = <value>'")
         return name, reader.number(number, match.group(2), EQUALS[name])
-    if name in WORDS:
+    if name in words:
         tokens = text.split()
-        if len(tokens) != 2 or tokens[1] not in WORDS[name]:
-            reader.fail(number, f"{text!r}: want {name} followed by one of {', '.join(WORDS[name])}")
+        if len(tokens) != 2 or tokens[1] not in words[name]:
+            reader.fail(number, f"{text!r}: want {name} followed by one of {', '.join(words[name])}")
         return name, tokens[1]
     if name == "C_comp":
         tokens = text.split()
@@ -506,11 +626,15 @@ def _model_spec(reader: _Reader, block: _Block) -> None:
 
 
 def _temperature_range(reader: _Reader, block: _Block) -> None:
-    reader.temps = [reader.number(block.line, token, None) for token in reader.one_line(block, 3)]
+    reader.temps = _range_values(reader, block)
 
 
 def _voltage_range(reader: _Reader, block: _Block) -> None:
-    reader.vccs = [reader.number(block.line, token, "V") for token in reader.one_line(block, 3)]
+    reader.vccs = _range_values(reader, block)
+
+
+def _range_values(reader: _Reader, block: _Block) -> list[float]:
+    return [reader.number(block.line, token, RANGES[block.keyword]) for token in reader.one_line(block, 3)]
 
 
 # Read the I-V tables and [Ramp]
@@ -521,7 +645,17 @@ def _table(reader: _Reader, block: _Block) -> None:
     name = block.keyword
     if not reader.carries.driver and name in DRIVER_TABLES:
         reader.fail(block.line, f"[{name}] on an Input model")
-    rows = block.body
+    table = _read_table(reader, block)
+
+    # Check the order of the tables
+    later = [other for other in reader.tables if TABLE_ORDER.index(other) > TABLE_ORDER.index(name)]
+    if later:
+        reader.fail(block.line, f"[{name}] after [{later[0]}]: the tables come in the order {', '.join(TABLE_ORDER)}")
+    reader.tables[name] = table
+
+
+def _read_table(reader: _Reader, block: _Block) -> IVTable:
+    name, rows = block.keyword, block.body
     if not rows:
         reader.fail(block.line, f"[{name}] has no rows")
 
@@ -542,18 +676,17 @@ def _table(reader: _Reader, block: _Block) -> None:
         voltages.append(voltage)
         for column, token in zip(COLUMNS, tokens[1:]):
             columns[column].append(reader.number(number, token, "A", na=True))
-
-    # Check the order of the tables
-    later = [other for other in reader.tables if TABLE_ORDER.index(other) > TABLE_ORDER.index(name)]
-    if later:
-        reader.fail(block.line, f"[{name}] after [{later[0]}]: the tables come in the order {', '.join(TABLE_ORDER)}")
-    reader.tables[name] = IVTable(name, tuple(voltages), {column: tuple(values) for column, values in columns.items()})
+    return IVTable(name, tuple(voltages), {column: tuple(values) for column, values in columns.items()})
 
 
 def _ramp(reader: _Reader, block: _Block) -> None:
     reader.no_rest(block)
     if not reader.carries.driver:
         reader.fail(block.line, "[Ramp] on an Input model")
+    reader.ramp = _read_ramp(reader, block)
+
+
+def _read_ramp(reader: _Reader, block: _Block) -> Ramp:
     edges, r_load = {}, None
     for number, line in block.body:
         text = line.strip()
@@ -580,7 +713,7 @@ def _ramp(reader: _Reader, block: _Block) -> None:
     if r_load is None:
         reader.fail(block.line, "[Ramp] has no R_load")
     rise, fall = RAMP_EDGES
-    reader.ramp = Ramp(r_load=r_load, rise=edges[rise], fall=edges[fall])
+    return Ramp(r_load=r_load, rise=edges[rise], fall=edges[fall])
 
 
 def _ramp_entry(reader: _Reader, line: int, text: str) -> RampEntry | None:
@@ -688,8 +821,56 @@ def _waveform_row(reader: _Reader, keyword: str, number: int, text: str, times: 
         columns[column].append((number, reader.number(number, token, "V", na=True)))
 
 
+# Read [Driver Schedule]
+
+
+def _driver_schedule(reader: _Reader, block: _Block) -> None:
+    reader.no_rest(block)
+    if not reader.carries.driver:
+        reader.fail(block.line, f"[Driver Schedule] on an {reader.model_type} model")
+    if reader.ramp is None:
+        reader.fail(block.line, "[Driver Schedule] before [Ramp]: koibis puts it after the pad's own [Ramp]")
+    for keyword in ("C Comp Corner", "Model Spec", *RANGES):
+        if keyword not in reader.blocks:
+            reader.fail(block.line, f"no [{keyword}] before [Driver Schedule]: only waveforms may follow it")
+    # The scheduled models carry the pad's Pulldown and Pullup, so its own would drive twice.
+    for keyword in DRIVER_TABLES:
+        if keyword in reader.tables:
+            reader.fail(reader.blocks[keyword].line, f"[{keyword}] in [Model] {reader.pad}, which has a "
+                        f"[Driver Schedule] on line {block.line}: its scheduled models hold the pad's [{keyword}]")
+
+    # Read the rows
+    for number, line in block.body:
+        tokens = line.split()
+        if len(tokens) != 5:
+            reader.fail(number, f"a [Driver Schedule] row of {len(tokens)} columns, want Model_name, "
+                        f"{', '.join(SCHEDULE_COLUMNS)}")
+        name = tokens[0]
+        if len(name) > MAX_NAME:
+            reader.fail(number, f"scheduled model name {name}: {len(name)} characters, IBIS allows {MAX_NAME}")
+        if name == reader.pad:
+            reader.fail(number, f"scheduled model {name} is the pad's own [Model]")
+        if name in reader.schedule:
+            reader.fail(number, f"scheduled model {name} twice; the first is on line {reader.schedule[name][0]}")
+        delays = []
+        for column, token in zip(SCHEDULE_COLUMNS, tokens[1:]):
+            delay = reader.number(number, token, "s", na=True)
+            if delay is not None and delay < 0:
+                reader.fail(number, f"{column} of {token}: a delay is never negative")
+            delays.append(delay)
+        if all(delay is None for delay in delays):
+            reader.fail(number, f"every delay of {name} is NA, so it never switches")
+        reader.schedule[name] = (number, tuple(delays))
+    if not reader.schedule:
+        reader.fail(block.line, "[Driver Schedule] has no rows")
+
+
 def _end(reader: _Reader, block: _Block) -> None:
-    pass
+    reader.close_scheduled()
+    schedule = reader.blocks.get("Driver Schedule")
+    for name, (number, _) in reader.schedule.items():
+        if name not in reader.scheduled:
+            reader.fail(schedule.line, f"no [Model] {name}, which [Driver Schedule] names on line {number}")
 
 
 # Give each keyword its section (0 file header, 1 [Component], 2 [Model], 3 [End]) and its reader
@@ -711,6 +892,7 @@ KEYWORDS = {
     "Voltage Range": (2, _voltage_range),
     **{name: (2, _table) for name in TABLE_ORDER},
     "Ramp": (2, _ramp),
+    "Driver Schedule": (2, _driver_schedule),
     **{name: (2, _waveform) for name in WAVEFORMS},
     "End": (3, _end),
 }
@@ -739,15 +921,23 @@ def _build(reader: _Reader, end: int) -> IbisModel:
         notes=reader.notes,
         waveforms=[waveform for _, waveform in reader.waveforms],
         thresholds=thresholds,
+        schedule=[
+            Scheduled(name, reader.scheduled[name].table, reader.scheduled[name].ramp, *delays)
+            for name, (_, delays) in reader.schedule.items()
+        ],
     )
 
 
 def _check_drivers_and_pins(reader: _Reader, end: int) -> None:
     if reader.carries.driver:
-        for keyword in DRIVER_TABLES + ("Ramp",):
+        # With a schedule the scheduled models hold the tables.
+        needed = ("Ramp",) if reader.schedule else DRIVER_TABLES + ("Ramp",)
+        for keyword in needed:
             if keyword not in reader.blocks:
                 reader.fail(end, f"no [{keyword}]: a {reader.model_type} model needs one")
     for number, pin, model in reader.pins:
+        if model in reader.schedule:
+            reader.fail(number, f"pin {pin} uses scheduled model {model}: the pin of the pad uses [Model] {reader.pad}")
         if model not in ("POWER", "GND", "NC", reader.pad):
             reader.fail(number, f"pin {pin} uses model {model}, which this file does not hold")
     if not any(model == reader.pad for _, _, model in reader.pins):

@@ -19,6 +19,7 @@ from koibis.ibis_format import (
     MODEL_TYPES,
     OWN_NOTES,
     RAMP_EDGES,
+    SCHEDULE_COLUMNS,
     TABLE_ORDER,
     THRESHOLDS,
     VARIANT_NOTE,
@@ -27,7 +28,7 @@ from koibis.ibis_format import (
     file_name,
     format_number,
 )
-from koibis.model import COLUMNS, IbisModel, Waveform
+from koibis.model import COLUMNS, DELAYS, IbisModel, Scheduled, Waveform
 
 FILE_REV = "0.1"
 SOURCE = "koibis: ngspice runs of the IHP SG13G2 kit netlist (sg13g2_io.spi)"
@@ -39,6 +40,7 @@ KEY_WIDTH = 17  # keyword and subparameter column
 RANGE_WIDTH = 22  # [Temperature Range] and [Voltage Range] are longer than KEY_WIDTH
 CELL_WIDTH = 15  # one number with its sign and a 3-digit exponent, and a space
 RAMP_WIDTH = 27  # dv/dt
+SCHEDULE_WIDTH = 29  # Model_name of [Driver Schedule]
 NOTE_INDENT = " " * KEY_WIDTH
 NOTE_MORE = " " * (KEY_WIDTH + 2)
 
@@ -54,12 +56,14 @@ def _value(x: float | None, where: str) -> str:
 
 
 def render(model: IbisModel, command: str) -> str:
-    """The whole text of the IBIS file of one model."""
+    """The whole text of the IBIS file of one model, with the models of its [Driver Schedule] after it."""
     _check_model(model, command)
     lines = []
     lines += _header(model, command)
     lines += _component(model)
     lines += _model(model)
+    for scheduled in model.schedule:
+        lines += _scheduled_model(model, scheduled)
     lines.append("[End]")
     for number, line in enumerate(lines, 1):
         if len(line) > MAX_LINE:
@@ -83,7 +87,7 @@ def _check_model(model: IbisModel, command: str) -> None:
     pad = model.pad
     if model.model_type not in MODEL_TYPES:
         raise ValueError(f"{pad}: Model_type {model.model_type!r} is not one of {', '.join(MODEL_TYPES)}")
-    if not pad or not pad.isascii() or not pad.isprintable() or any(c.isspace() for c in pad) or "|" in pad:
+    if not _one_word(pad):
         raise ValueError(f"pad name {pad!r}: IBIS wants one word of printable ASCII")
     if len(pad) > MAX_NAME:
         raise ValueError(f"pad name {pad!r}: {len(pad)} characters, IBIS allows {MAX_NAME} for a [Model] name")
@@ -110,6 +114,8 @@ def _check_model(model: IbisModel, command: str) -> None:
         raise ValueError(f"{pad}: an Input model has no [Rising Waveform] or [Falling Waveform]")
     if model.waveforms and model.ramp is None:
         raise ValueError(f"{pad}: waveforms without [Ramp]; IBIS puts them after the [Ramp] of a driver")
+    if model.schedule and not driver:
+        raise ValueError(f"{pad}: an {model.model_type} model has no [Driver Schedule]")
     if not driver:
         for name in DRIVER_TABLES:
             if name in names:
@@ -117,8 +123,11 @@ def _check_model(model: IbisModel, command: str) -> None:
         if model.ramp is not None:
             raise ValueError(f"{pad}: an Input model has no [Ramp]")
     else:
+        # With a schedule the scheduled models carry the pad's Pulldown and Pullup.
         for name in DRIVER_TABLES:
-            if name not in names:
+            if model.schedule and name in names:
+                raise ValueError(f"{pad}: a model with a [Driver Schedule] holds no [{name}] of its own")
+            if not model.schedule and name not in names:
                 raise ValueError(f"{pad}: a {model.model_type} model needs [{name}]")
         if model.ramp is None:
             raise ValueError(f"{pad}: a {model.model_type} model needs [Ramp]")
@@ -127,6 +136,7 @@ def _check_model(model: IbisModel, command: str) -> None:
     if model.ramp is not None:
         _check_ramp(pad, model.ramp)
     _check_waveforms(model)
+    _check_schedule(model)
 
     # Check the text of the notes
     _check_text(pad, "variant", model.variant)
@@ -249,6 +259,43 @@ def _check_waveform(where: str, waveform: Waveform) -> None:
             _na(value, f"{where} row {row} {column}")
 
 
+def _check_schedule(model: IbisModel) -> None:
+    pad = model.pad
+    names = set()
+    for index, scheduled in enumerate(model.schedule, 1):
+        if not isinstance(scheduled, Scheduled):
+            raise ValueError(f"{pad}: scheduled model {index} is a {type(scheduled).__name__}, not a Scheduled")
+
+        # Check the name
+        name = scheduled.name
+        if not isinstance(name, str) or not _one_word(name):
+            raise ValueError(f"{pad}: scheduled model name {name!r}: IBIS wants one word of printable ASCII")
+        if len(name) > MAX_NAME:
+            raise ValueError(f"{pad}: scheduled model name {name!r}: {len(name)} characters, IBIS allows {MAX_NAME} "
+                             "for a [Model] name")
+        if name == pad:
+            raise ValueError(f"{pad}: scheduled model {name} has the name of the pad's own [Model]")
+        if name in names:
+            raise ValueError(f"{pad}: scheduled model {name} twice in [Driver Schedule]")
+        names.add(name)
+
+        # Check the table, the ramp and the delays
+        where = f"{pad} scheduled model {name}"
+        _check_table(where, scheduled.table)
+        _check_ramp(where, scheduled.ramp)
+        for delay, column in zip(DELAYS, SCHEDULE_COLUMNS):
+            value = getattr(scheduled, delay)
+            if value is not None:
+                _value(value, f"{where} {column}")
+                if value < 0:
+                    raise ValueError(f"{where}: {column} of {value!r} s; a delay is never negative")
+
+
+def _one_word(name: str) -> bool:
+    return (bool(name) and name.isascii() and name.isprintable() and not any(c.isspace() for c in name)
+            and "|" not in name)
+
+
 def _check_text(pad: str, what: str, text: str) -> None:
     # The reader joins wrapped lines with one space, so only single-spaced text comes back as it went in.
     if not isinstance(text, str) or not text:
@@ -330,7 +377,6 @@ def _component(model: IbisModel) -> list[str]:
 def _model(model: IbisModel) -> list[str]:
     pad = model.pad
     carries = CARRIES[model.model_type]
-    corners = [model.corners[column] for column in COLUMNS]
     typ = model.corners["typ"]
 
     def spec(name: str, attribute: str) -> str:
@@ -374,29 +420,61 @@ def _model(model: IbisModel) -> list[str]:
             lines.append(_column_row(name, [format_number(None if pair is None else pair[index]) for pair in pairs]))
     if carries.driver:
         lines += [spec("Vmeas", "vmeas"), spec("Vref", "vref")]
-    temps = [_value(corner.temp, f"{pad} temperature {column}") for column, corner in zip(COLUMNS, corners)]
-    vccs = [_value(corner.iovdd, f"{pad} iovdd {column}") for column, corner in zip(COLUMNS, corners)]
-    lines.append(_cells(["[Temperature Range]"] + temps, [RANGE_WIDTH] + [CELL_WIDTH] * 2))
-    lines.append(_cells(["[Voltage Range]"] + vccs, [RANGE_WIDTH] + [CELL_WIDTH] * 2))
+    lines += _ranges(model)
 
     # Write the I-V tables
     for name in TABLE_ORDER:
         table = model.table(name)
-        if table is None:
-            continue
-        lines.append(f"[{name}]")
-        lines.append(_column_header("Voltage", [f"I({column})" for column in COLUMNS]))
-        for row, voltage in enumerate(table.voltage):
-            where = f"{pad} [{name}] row {row + 1}"
-            cells = [_na(table.columns[column][row], f"{where} {column}") for column in COLUMNS]
-            lines.append(_column_row(_value(voltage, f"{where} voltage"), cells))
+        if table is not None:
+            lines += _iv_table(pad, table)
 
-    # Write [Ramp], then the rising and the falling waveforms
+    # Write [Ramp] and [Driver Schedule], then the rising and the falling waveforms
     if model.ramp is not None:
         lines += _ramp(model.ramp)
+    if model.schedule:
+        lines += _driver_schedule(model)
     for edge in WAVE_KEYWORDS:
         lines += [line for waveform in model.waveforms if waveform.edge == edge for line in _waveform(waveform)]
     return lines
+
+
+def _ranges(model: IbisModel) -> list[str]:
+    pad, widths = model.pad, [RANGE_WIDTH] + [CELL_WIDTH] * 2
+    temps = [_value(model.corners[column].temp, f"{pad} temperature {column}") for column in COLUMNS]
+    vccs = [_value(model.corners[column].iovdd, f"{pad} iovdd {column}") for column in COLUMNS]
+    return [_cells(["[Temperature Range]"] + temps, widths), _cells(["[Voltage Range]"] + vccs, widths)]
+
+
+def _iv_table(pad: str, table) -> list[str]:
+    lines = [f"[{table.name}]", _column_header("Voltage", [f"I({column})" for column in COLUMNS])]
+    for row, voltage in enumerate(table.voltage):
+        where = f"{pad} [{table.name}] row {row + 1}"
+        cells = [_na(table.columns[column][row], f"{where} {column}") for column in COLUMNS]
+        lines.append(_column_row(_value(voltage, f"{where} voltage"), cells))
+    return lines
+
+
+def _driver_schedule(model: IbisModel) -> list[str]:
+    widths = [SCHEDULE_WIDTH] + [CELL_WIDTH] * 3
+    lines = ["[Driver Schedule]", _cells(["| Model_name", *SCHEDULE_COLUMNS], widths)]
+    for scheduled in model.schedule:
+        delays = [format_number(getattr(scheduled, delay)) for delay in DELAYS]
+        lines.append(_cells([scheduled.name, *delays], widths))
+    return lines
+
+
+def _scheduled_model(model: IbisModel, scheduled: Scheduled) -> list[str]:
+    # Copy C_comp and the ranges from the pad's own [Model], because a slice is a part of the same pad.
+    return [
+        _key("[Model]", scheduled.name),
+        _key("Model_type", scheduled.model_type),
+        _key("Polarity", "Non-Inverting"),
+        _column_header("variable"),
+        _column_row("C_comp", [format_number(value) for value in c_comp_by_value(model.c_comp)]),
+        *_ranges(model),
+        *_iv_table(f"{model.pad} scheduled model {scheduled.name}", scheduled.table),
+        *_ramp(scheduled.ramp),
+    ]
 
 
 def _na(x: float | None, where: str) -> str:

@@ -11,8 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ibis_read, kit, playback, release, runner, sweeps
-from .model import VCC_RELATIVE
+from . import ibis_read, kit, playback, release, runner, sweeps, tables
+from .model import VCC_RELATIVE, IVTable
 from .pads import pad as pad_named
 
 JUDGE_STEP = 0.025  # V, four points in every 0.1 V interval of the grid
@@ -103,18 +103,37 @@ def control_lines(ports, state: str, vdd: float) -> str:
     return "\n".join(f"v{pin} {pin} 0 {value:g}" for pin, value in levels.items()) or "* no control pins"
 
 
-def states_of(model) -> dict[str, tuple[str, list[str]]]:
-    """state -> (main table, tables an IBIS simulator adds in that state)."""
-    clamps = [name for name in ("GND Clamp", "POWER Clamp") if model.table(name) is not None]
+def states_of(model) -> dict[str, tuple[object, list]]:
+    """state -> (main table, the tables an IBIS simulator adds in that state).
+
+    A scheduled model's main table is the sum of its slices, which are only ever judged together with the top
+    model's clamps."""
+    clamps = [model.table(name) for name in ("GND Clamp", "POWER Clamp") if model.table(name) is not None]
     states = {}
-    if model.table("Pulldown") is not None:
-        states["low"] = ("Pulldown", ["Pulldown", *clamps])
-    if model.table("Pullup") is not None:
-        states["high"] = ("Pullup", ["Pullup", *clamps])
+    for state, name in (("low", "Pulldown"), ("high", "Pullup")):
+        if model.schedule:
+            parts = [scheduled.table for scheduled in model.schedule if scheduled.table.name == name]
+            if parts:
+                states[state] = (slice_sum(parts), parts + clamps)
+        elif model.table(name) is not None:
+            states[state] = (model.table(name), [model.table(name), *clamps])
     if model.model_type in ("3-state", "I/O", "Input") and clamps:
-        larger = max(clamps, key=lambda name: _peak(model.table(name), "typ"))
+        larger = max(clamps, key=lambda table: _peak(table, "typ"))
         states["off"] = (larger, clamps)
     return states
+
+
+def slice_sum(parts):
+    """The slices of one device as one table; they must share one voltage column."""
+    voltage = parts[0].voltage
+    if any(part.voltage != voltage for part in parts):
+        raise JudgeError(f"the [{parts[0].name}] slices do not share one voltage column")
+    columns = {}
+    for column in parts[0].columns:
+        rows = [part.columns[column] for part in parts]
+        columns[column] = tuple(None if any(row[k] is None for row in rows) else sum(row[k] for row in rows)
+                                for k in range(len(voltage)))
+    return IVTable(parts[0].name, voltage, columns)
 
 
 def _peak(table, column, low=-math.inf, high=math.inf) -> float:
@@ -124,22 +143,21 @@ def _peak(table, column, low=-math.inf, high=math.inf) -> float:
     return max(abs(value) for value in values)
 
 
-def model_current(model, names, column: str, vcc: float, vpad: float) -> float:
-    """Sum of the named tables at a pad voltage, as an IBIS simulator adds them."""
+def model_current(parts, column: str, vcc: float, vpad: float) -> float:
+    """Sum of the tables at a pad voltage, as an IBIS simulator adds them."""
     total = 0.0
-    for name in names:
-        total += playback.table_current(model, name, column, vcc, vpad)
+    for table in parts:
+        at = vcc - vpad if table.name in VCC_RELATIVE else vpad
+        total += tables.interpolate(table.voltage, table.columns[column], at)
     return total
 
 
-def sweep_span(model, state: str, main: str, vcc: float) -> tuple[float, float, float]:
+def sweep_span(model, state: str, main, vcc: float) -> tuple[float, float, float]:
     """(start, stop, step) in pad voltage over the state's tables, starting where the characteriser's sweep does."""
     if state == "low":
-        table = model.table(main)
-        return table.voltage[0], table.voltage[-1], JUDGE_STEP
+        return main.voltage[0], main.voltage[-1], JUDGE_STEP
     if state == "high":
-        table = model.table(main)
-        return vcc - table.voltage[0], vcc - table.voltage[-1], -JUDGE_STEP
+        return vcc - main.voltage[0], vcc - main.voltage[-1], -JUDGE_STEP
     lows, highs = [], []
     for name in ("GND Clamp", "POWER Clamp"):
         table = model.table(name)
@@ -151,26 +169,25 @@ def sweep_span(model, state: str, main: str, vcc: float) -> tuple[float, float, 
     return min(lows), max(highs), JUDGE_STEP
 
 
-def current_errors(model, state: str, main: str, names, column: str, vcc: float, vpad, ipad):
+def current_errors(model, state: str, main, parts, column: str, vcc: float, vpad, ipad):
     """(worst error in %, pad voltage) over the sweep's points off the main table's grid."""
-    table = model.table(main)
-    relative = main in VCC_RELATIVE
-    whole = _peak(table, column)
+    relative = main.name in VCC_RELATIVE
+    whole = _peak(main, column)
     driver = state in ("low", "high")
-    inside = _peak(table, column, 0.0, vcc) if driver else whole
+    inside = _peak(main, column, 0.0, vcc) if driver else whole
     largest = (-1.0, None)
     for v, i in zip(vpad, ipad):
         own = vcc - v if relative else v
-        if any(abs(own - row) < _TOLERANCE for row in table.voltage):
+        if any(abs(own - row) < _TOLERANCE for row in main.voltage):
             continue
         # Divide a driver's error within 0..Vcc by its peak within 0..Vcc, so that a wrong drive current cannot
         # hide behind the protection current above Vcc.
         divisor = inside if driver and -_TOLERANCE <= own <= vcc + _TOLERANCE else whole
-        error = abs(model_current(model, names, column, vcc, v) - i) / divisor * 100.0
+        error = abs(model_current(parts, column, vcc, v) - i) / divisor * 100.0
         if error > largest[0]:
             largest = (error, v)
     if largest[1] is None:
-        raise JudgeError(f"{model.pad} {state}: no sweep point lies off the grid of {main}")
+        raise JudgeError(f"{model.pad} {state}: no sweep point lies off the grid of {main.name}")
     return largest
 
 
@@ -221,13 +238,13 @@ def plan_tables(judged, corner, netlist: Path, models_line: str, standin: Path, 
         folder = work / model.pad
 
         # Sweep each state with the judge's own control levels
-        for state, (main, names) in states_of(model).items():
+        for state, (main, parts) in states_of(model).items():
             span = sweep_span(model, state, main, corner.vcc)
             label = f"judge_{state}_{span[0]:+.3f}_{span[1]:+.3f}"
             name = add((model.pad, state, span), lambda state=state, span=span, label=label: sweeps.dc_sweep_run(
                 pad, corner, state, span, netlist, folder / label, f"{model.pad}/{corner.column}/{label}",
                 models_line, controls=control_lines(ports[model.pad], state, corner.vdd)))
-            plans.append(("current", model, state, (main, names, span), name))
+            plans.append(("current", model, state, (main, parts, span), name))
 
         # Drive the file's own R_load, tied to GND for the rising edge and to Vcc for the falling one, and print at
         # half the characteriser's step
@@ -256,7 +273,7 @@ def measure_tables(plans, results: dict, corner, samples: dict | None = None) ->
     for kind, model, what, extra, name in plans:
         result = results[name]
         if kind == "current":
-            main, names, (start, stop, step) = extra
+            main, parts, (start, stop, step) = extra
             data = sweeps.read_columns(result.output("sweep.txt"), 2)
             count = round((stop - start) / step) + 1
             wanted = np.array([start + k * step for k in range(count)])
@@ -264,8 +281,9 @@ def measure_tables(plans, results: dict, corner, samples: dict | None = None) ->
                 raise JudgeError(f"{name}: the sweep gave {len(data)} points where {count} were asked for")
             if samples is not None:
                 samples[(model.variant, model.pad, corner.column, what)] = (data[:, 0], data[:, 1])
-            error, at = current_errors(model, what, main, names, corner.column, corner.vcc, data[:, 0], data[:, 1])
-            findings.append(Finding("current", model.pad, corner.column, what, error, f"{main} at {at:.3f} V",
+            error, at = current_errors(model, what, main, parts, corner.column, corner.vcc, data[:, 0], data[:, 1])
+            label = f"{main.name} slices" if model.schedule and what != "off" else main.name
+            findings.append(Finding("current", model.pad, corner.column, what, error, f"{label} at {at:.3f} V",
                                     model.variant))
         else:
             entry = getattr(model.ramp, what)[corner.column]

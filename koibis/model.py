@@ -108,6 +108,37 @@ class Waveform:
             raise ValueError(f"{self.edge} waveform: times are not strictly ascending")
 
 
+# The [Model] of a gate slice carries one table, so its Model_type names the one device it holds.
+SCHEDULED_TYPES = {"Pulldown": "Open_sink", "Pullup": "Open_source"}
+DELAYS = ("rise_on", "rise_off", "fall_on", "fall_off")  # Rise_on_dly, Rise_off_dly, Fall_on_dly, Fall_off_dly
+
+
+@dataclass(frozen=True)
+class Scheduled:
+    """A model under [Driver Schedule]: one gate slice, its own [Ramp] and its delays from the stimulus.
+
+    A delay is one value for every corner, as [Driver Schedule] has no typ, min and max columns; None is NA."""
+
+    name: str  # its [Model] name
+    table: IVTable  # Pulldown or Pullup
+    ramp: Ramp
+    rise_on: float | None
+    rise_off: float | None
+    fall_on: float | None
+    fall_off: float | None
+
+    def __post_init__(self):
+        if self.table.name not in SCHEDULED_TYPES:
+            raise ValueError(f"scheduled model {self.name}: a slice holds a Pulldown or a Pullup, "
+                             f"not {self.table.name}")
+        if all(getattr(self, delay) is None for delay in DELAYS):
+            raise ValueError(f"scheduled model {self.name}: every delay is NA, so it never switches")
+
+    @property
+    def model_type(self) -> str:
+        return SCHEDULED_TYPES[self.table.name]
+
+
 @dataclass
 class IbisModel:
     """One pad as one [Model], with what its [Component] needs."""
@@ -124,6 +155,8 @@ class IbisModel:
     notes: list[str] = field(default_factory=list)
     waveforms: list[Waveform] = field(default_factory=list)  # rising ones first, then falling
     thresholds: dict[str, tuple[float, float] | None] = field(default_factory=dict)  # column -> (Vinl, Vinh), V
+    # The models of [Driver Schedule]. With a schedule the top model holds no Pulldown or Pullup of its own.
+    schedule: list[Scheduled] = field(default_factory=list)
 
     @property
     def has_enable(self) -> bool:

@@ -204,12 +204,12 @@ def window(pad: Pad, load: Load, r_on: float) -> tuple[float, float]:
 
 
 def netlist_run(pad: Pad, corner, load: Load, edge: str, netlist: Path, standin: Path, folder: Path, name: str,
-                models: str, step_stop, controls: str) -> runner.Run:
+                models: str, step_stop, controls: str, probes: str = "v(pad)", op_options: str = "") -> runner.Run:
     """The pad netlist on a load: a core-side edge into a driver's load with the enable held on, or the load's own
     source edge into the pad held off on a receiver load. controls are the control pins' lines for that state."""
     if not load.receiver:
         return edge_run(pad, corner, edge, load.lines(corner.vcc, corner.vcc / 2), netlist, standin, folder, name,
-                        models, step_stop, controls)
+                        models, step_stop, controls, probes, op_options=op_options)
     step, stop = step_stop
     values = common_values(pad, corner, netlist, f"{pad.name} {corner.column} {edge}, {name.rsplit('/', 1)[-1]}", models)
     values |= {"STANDIN": standin, "CONTROLS": controls, "SOURCE": load.source(corner.vcc, edge),
@@ -222,18 +222,33 @@ def _pwl_function(argument: str, voltage, current) -> str:
     return f"pwl({argument}, {pairs})"
 
 
+def switch_nodes(model) -> list[str]:
+    """The switching nodes of the driver: ku and kd, or k1, k2, ... one a scheduled model."""
+    if model.schedule:
+        return [f"k{number}" for number in range(1, len(model.schedule) + 1)]
+    return ["ku", "kd"]
+
+
 def driver_subckt(model, column: str) -> str:
-    """The model's I-V tables and C_comp at one corner as the subcircuit ibis_driver (pad ku kd)."""
+    """The model's I-V tables and C_comp at one corner as the subcircuit ibis_driver (pad and switch_nodes).
+
+    A scheduled model adds its table, scaled by its own K, to the top model's clamps and C_comp."""
     vcc = model.corners[column].vcc
     lines = [f"* {model.pad}, variant {model.variant}, {column} column, Vcc = {vcc:g} V",
-             ".subckt ibis_driver pad ku kd"]
+             f".subckt ibis_driver pad {' '.join(switch_nodes(model))}"]
     scale = {"Pullup": "v(ku) * ", "Pulldown": "v(kd) * ", "GND Clamp": "", "POWER Clamp": ""}
-    for number, table in enumerate(model.tables):
+    parts = [(table, scale[table.name], table.name) for table in model.tables]
+    parts += [(scheduled.table, f"v(k{number}) * ", scheduled.name)
+              for number, scheduled in enumerate(model.schedule, 1)]
+    for number, (table, factor, label) in enumerate(parts):
         values = table.columns[column]
         if any(value is None for value in values):
-            raise PlaybackError(f"{model.pad} [{table.name}] has NA at {column}; it cannot be played back")
+            raise PlaybackError(f"{model.pad} [{table.name}] of {label} has NA at {column}; it cannot be played back")
+        # Leave out a scheduled table that carries no current in this column, which another corner's slice does
+        if factor.startswith("v(k") and not any(values):
+            continue
         argument = f"{vcc:g} - v(pad)" if table.name in VCC_RELATIVE else "v(pad)"
-        lines.append(f"b{number} pad 0 I = {scale[table.name]}{_pwl_function(argument, table.voltage, values)}")
+        lines.append(f"b{number} pad 0 I = {factor}{_pwl_function(argument, table.voltage, values)}")
     c_comp = model.c_comp.get(column)
     if c_comp is None:
         raise PlaybackError(f"{model.pad} C_comp is NA at {column}")
@@ -328,8 +343,55 @@ def vt_switching(model, column: str, edge: str):
     return [0.0] + [STIMULUS + t for t in times], [ku[0]] + ku, [kd[0]] + kd
 
 
+def scheduled_switching(scheduled, column: str, edge: str):
+    """(times, K) of one scheduled model on one edge of the top model.
+
+    On a rising edge the model makes its rising transition at Rise_on_dly and a falling one at Rise_off_dly; on a
+    falling edge its falling transition at Fall_on_dly and a rising one at Fall_off_dly. An off delay is a second
+    transition back, as in the IBIS forum's sample "Pchan 0 10n NA NA". Each transition runs linearly over the
+    model's own [Ramp] dt / 0.6. The state before an edge is the one the other edge leaves."""
+    # Find the state each edge leaves
+    def after(edge_name, state):
+        events = _events(scheduled, edge_name)
+        return events[-1][1] if events else state
+
+    # One edge always sets the state, since a model with every delay NA is refused, so exactly one state is steady.
+    steady = next(state for state in ("low", "high") if after("fall", after("rise", state)) == state)
+    before = steady if edge == "rise" else after("rise", steady)
+
+    # Lay out K over the edge's transitions
+    on = "high" if scheduled.model_type == "Open_source" else "low"
+    level = 1.0 if before == on else 0.0
+    times, values = [0.0], [level]
+    for delay, state in _events(scheduled, edge):
+        entries = scheduled.ramp.rise if state == "high" else scheduled.ramp.fall
+        entry = entries.get(column)
+        if entry is None:
+            raise PlaybackError(f"{scheduled.name} [Ramp] is NA at {column}")
+        start, target = STIMULUS + delay, 1.0 if state == on else 0.0
+        if start < times[-1]:
+            raise PlaybackError(f"{scheduled.name} {edge}: a transition at {delay:.4g} s starts before the one before "
+                                "it has ended")
+        times += [start, start + entry.dt / 0.6]
+        values += [level, target]
+        level = target
+    return times, values
+
+
+def _events(scheduled, edge: str) -> list[tuple[float, str]]:
+    """(delay, state it goes to) of the transitions that one edge of the top model starts, in time order."""
+    pairs = ((scheduled.rise_on, "high"), (scheduled.rise_off, "low")) if edge == "rise" else \
+        ((scheduled.fall_on, "low"), (scheduled.fall_off, "high"))
+    return sorted((delay, state) for delay, state in pairs if delay is not None)
+
+
 def switching(model, column: str, edge: str):
-    return vt_switching(model, column, edge) if model.waveforms else ramp_switching(model, column, edge)
+    """(times, [K of each switch node]) of one edge, the nodes in the order of switch_nodes."""
+    if model.schedule:
+        found = [scheduled_switching(scheduled, column, edge) for scheduled in model.schedule]
+        return [times for times, _ in found], [values for _, values in found]
+    times, ku, kd = vt_switching(model, column, edge) if model.waveforms else ramp_switching(model, column, edge)
+    return [times, times], [ku, kd]
 
 
 def _pwl_source(times, values) -> str:
@@ -340,7 +402,7 @@ def _pwl_source(times, values) -> str:
             continue
         pairs.append(f"{t:.6e} {value:.6e}")
         last = t
-    return _wrap(" ".join(pairs))
+    return " ".join(pairs)
 
 
 def model_run(model, column: str, load: Load, edge: str, folder: Path, name: str, step_stop,
@@ -348,25 +410,29 @@ def model_run(model, column: str, load: Load, edge: str, folder: Path, name: str
     """A model's playback on a load; switched, where given, is switching(model, column, edge) made once before."""
     ranges = model.corners[column]
     lines = load.lines(ranges.vcc, ranges.vcc / 2)
+    nodes = switch_nodes(model)
     if load.receiver:
-        # Hold the driver off, Ku = Kd = 0, and let the load's source drive the pad
-        times, ku, kd = [0.0, 1.0], [0.0, 0.0], [0.0, 0.0]
+        # Hold the driver off, every K = 0, and let the load's source drive the pad
+        times, levels = [[0.0, 1.0]] * len(nodes), [[0.0, 0.0]] * len(nodes)
         lines = load.source(ranges.vcc, edge) + "\n" + lines
     else:
-        times, ku, kd = switched if switched is not None else switching(model, column, edge)
+        times, levels = switched if switched is not None else switching(model, column, edge)
+    sources = [f"v{node} {node} 0 pwl({_pwl_source(node_times, node_levels)})"
+               for node, node_times, node_levels in zip(nodes, times, levels)]
+    sources.append(f"xdrv pad {' '.join(nodes)} ibis_driver")
     step, stop = step_stop
     values = {
         "TITLE": f"{model.pad} ({model.variant}) {column} {edge} into {load.name}",
-        "DRIVER": driver_subckt(model, column), "KU": _pwl_source(times, ku), "KD": _pwl_source(times, kd),
+        "DRIVER": driver_subckt(model, column), "SWITCHES": "\n".join(_wrap(line) for line in sources),
         "LOAD": lines, "STEP": f"{step:.6g}", "STOP": f"{stop:.6g}",
         **runner.ITERATION_LIMITS,
     }
     return runner.Run(name, folder, runner.render("playback.sp", values), ("wave.txt",))
 
 
-def read_edge(result: runner.Result, stop: float, vmeas: float, load: Load | None = None) -> Edge:
+def read_edge(result: runner.Result, stop: float, vmeas: float, load: Load | None = None, columns: int = 2) -> Edge:
     """The edge of a run. On a receiver load the source starts at T0, before the stimulus, its 50 % point."""
-    time, volts = read_wave(result, stop)
+    time, volts = read_wave(result, stop, columns)
     receiver = load is not None and load.receiver
     try:
         return measure_edge(time, volts, load.stimulus if receiver else STIMULUS, vmeas,

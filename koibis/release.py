@@ -92,6 +92,10 @@ def na_columns(model) -> list[str]:
     found |= {column for column in COLUMNS if model.has_thresholds and model.thresholds.get(column) is None}
     for waveform in model.waveforms:
         found |= {column for column in COLUMNS if any(value is None for value in waveform.columns[column])}
+    for scheduled in model.schedule:
+        found |= {column for column in COLUMNS if any(value is None for value in scheduled.table.columns[column])}
+        for entries in (scheduled.ramp.rise, scheduled.ramp.fall):
+            found |= {column for column in COLUMNS if entries[column] is None}
     return sorted(found, key=COLUMNS.index)
 
 
@@ -107,16 +111,20 @@ def with_na(model, columns):
     """The model with NA in the given columns (never typ)."""
     if "typ" in columns:
         raise ReleaseError(f"{model.pad}: typ cannot be NA; take the pad off the cell list instead")
-    tables = []
-    for table in model.tables:
+    def blank_table(table):
         blank = tuple([None] * len(table.voltage))
-        tables.append(dataclasses.replace(table, columns={column: (blank if column in columns else values)
-                                                          for column, values in table.columns.items()}))
-    ramp = None
-    if model.ramp is not None:
-        ramp = Ramp(model.ramp.r_load,
-                    {column: (None if column in columns else entry) for column, entry in model.ramp.rise.items()},
-                    {column: (None if column in columns else entry) for column, entry in model.ramp.fall.items()})
+        return dataclasses.replace(table, columns={column: (blank if column in columns else values)
+                                                   for column, values in table.columns.items()})
+
+    def blank_ramp(found):
+        return Ramp(found.r_load,
+                    {column: (None if column in columns else entry) for column, entry in found.rise.items()},
+                    {column: (None if column in columns else entry) for column, entry in found.fall.items()})
+
+    tables = [blank_table(table) for table in model.tables]
+    ramp = None if model.ramp is None else blank_ramp(model.ramp)
+    schedule = [dataclasses.replace(scheduled, table=blank_table(scheduled.table), ramp=blank_ramp(scheduled.ramp))
+                for scheduled in model.schedule]
     c_comp = {column: (None if column in columns else value) for column, value in model.c_comp.items()}
     thresholds = {column: (None if column in columns else value) for column, value in model.thresholds.items()}
     waveforms = []
@@ -125,7 +133,7 @@ def with_na(model, columns):
         waveforms.append(dataclasses.replace(waveform, columns={column: (blank if column in columns else values)
                                                                 for column, values in waveform.columns.items()}))
     return dataclasses.replace(model, tables=tables, ramp=ramp, c_comp=c_comp, thresholds=thresholds,
-                               waveforms=waveforms)
+                               waveforms=waveforms, schedule=schedule)
 
 
 def release(root: Path, build: Path, update: bool) -> list[Path]:

@@ -224,6 +224,22 @@ def render(results: dict, limits: dict[str, float]) -> str:
                 cells = ["NA" if value is None else f"{value * 1e15:.1f}" for value in (own, written)]
                 lines.append(f"| {pad} | {column} | {cells[0]} | {cells[1]} | {same} |")
 
+    # Write the gate slices
+    chosen_slices = results.get("slice_choices", {})
+    if chosen_slices:
+        lines += ["", "## Gate slices (design review R10 to R12)", "",
+                  "The gate-sliced variant of each driver pad is made as `koibis budget` chose it on its own training",
+                  "loads (signoff/gate-slices.toml), never on signoff/loads.toml. reports/budget.md holds the choice,",
+                  "the candidates' scores and the error budget at typ. [Driver Schedule] holds one delay for every",
+                  "corner, so each corner has a set of slices that carries current in its own column alone and",
+                  "switches at its own corner's gate crossings. The scheduled models below count every set.", "",
+                  "| pad | choice | scheduled models | C_comp typ, min, max fF | chosen by |", "|---|---|---|---|---|"]
+        for pad, found in chosen_slices.items():
+            c_comp = found["c_comp_f"]
+            cells = "NA" if c_comp is None else ", ".join(
+                "NA" if c_comp.get(column) is None else f"{c_comp[column] * 1e15:.1f}" for column in COLUMNS)
+            lines.append(f"| {pad} | {found['choice']} | {found['slices']} | {cells} | {found['run']} |")
+
     # Write the receiver thresholds
     thresholds = results.get("thresholds", {})
     if thresholds:

@@ -7,9 +7,10 @@ import math
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
-from . import build, ibis_read, judge, kit, playback, release, report, runner, sweeps, tables, variants
+from . import build, ibis_read, judge, kit, playback, release, report, runner, slices, sweeps, tables, variants
 from .ibis_format import c_comp_by_value
 from .pads import pad as pad_named
 from .model import COLUMNS, VCC_RELATIVE
@@ -146,6 +147,7 @@ def run(root: Path, pads, variant_names, build_dir: Path, jobs: int, stream=sys.
     began = time.monotonic()
     build_dir, corners, grid, netlist, standin = build.prepare(build_dir)
     chosen = [variants.VARIANTS[name] for name in variant_names]
+    choices = build.slice_choices(root, chosen)
     ports = judge.pad_ports(kit.netlist_path().read_text(), list(pads))
 
     # Build, judge and compare the stand-in in one flow, each pad's judge starting once its files are written
@@ -160,7 +162,8 @@ def run(root: Path, pads, variant_names, build_dir: Path, jobs: int, stream=sys.
 
     for name in sorted(pads, key=cost):
         build.PadBuild(pad_named(name), corners, grid, netlist, standin, build_dir, chosen, release.COMMAND, made,
-                       built=lambda written, name=name: judging.start(name, written, JUDGE_PRIORITY)).start(flow)
+                       built=lambda written, name=name: judging.start(name, written, JUDGE_PRIORITY),
+                       choices=choices).start(flow)
     standin_effect = {}
     standin_difference(pads, corners["typ"], build_dir, flow, standin_effect)
     summary = flow.wait()
@@ -207,6 +210,7 @@ def run(root: Path, pads, variant_names, build_dir: Path, jobs: int, stream=sys.
                  "wall_s": summary.wall_seconds, "jobs": summary.jobs, "busy": summary.busy,
                  "core_s_by_stage": summary.core_seconds_by_label},
         **model_facts(judging.models),
+        "slice_choices": slice_facts(root, choices, judging.models),
         "study_wall_s": time.monotonic() - began,
         "playback_speed": judging.speed,
         "unplayable": [list(entry) for entry in judging.unplayable],
@@ -218,6 +222,20 @@ def run(root: Path, pads, variant_names, build_dir: Path, jobs: int, stream=sys.
     (folder / "study.json").write_text(json.dumps(results, indent=1))
     report.write_reports(root, build_dir)
     return 1 if made.left_out else 0
+
+
+def slice_facts(root: Path, choices: dict, models) -> dict:
+    """Each pad's gate slices as koibis budget chose them, with the run that chose them and the C_comp they give."""
+    if not choices:
+        return {}
+    runs = tomllib.loads((Path(root) / slices.CHOICES).read_text())
+    found = {}
+    for pad, choice in sorted(choices.items()):
+        model = models.get(("gate-sliced", pad))
+        found[pad] = {"choice": choice.label(), "run": runs[pad]["run"],
+                      "slices": None if model is None else len(model.schedule),
+                      "c_comp_f": None if model is None else dict(model.c_comp)}
+    return found
 
 
 def model_facts(models) -> dict:
@@ -245,17 +263,23 @@ def _r3_points(models, column, vcc, samples) -> dict:
         index = min(range(len(vpad)), key=lambda k: abs(vpad[k] - R3_POINT))
         if abs(vpad[index] - R3_POINT) > 1e-6:
             continue
-        names = judge.states_of(model)["low"][1]
-        value = judge.model_current(model, names, column, vcc, R3_POINT)
-        pulldown = model.table("Pulldown")
-        peak = max(abs(i) for i in pulldown.columns[column])
+        main, parts = judge.states_of(model)["low"]
+        value = judge.model_current(parts, column, vcc, R3_POINT)
+        peak = max(abs(i) for i in main.columns[column])
         found[f"{model.variant} {column}"] = {
             "model_a": value, "netlist_a": float(ipad[index]), "pulldown_peak_a": peak,
             "error_pct": abs(value - float(ipad[index])) / peak * 100.0,
-            "parts_a": {name: tables.interpolate(model.table(name).voltage, model.table(name).columns[column],
-                                                 vcc - R3_POINT if name in VCC_RELATIVE else R3_POINT)
-                        for name in names},
+            "parts_a": _parts_at(parts, column, vcc, R3_POINT),
         }
+    return found
+
+
+def _parts_at(parts, column: str, vcc: float, vpad: float) -> dict[str, float]:
+    """Each table's current at a pad voltage, slices of one device summed under their table's name."""
+    found = {}
+    for table in parts:
+        at = vcc - vpad if table.name in VCC_RELATIVE else vpad
+        found[table.name] = found.get(table.name, 0.0) + tables.interpolate(table.voltage, table.columns[column], at)
     return found
 
 

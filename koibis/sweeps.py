@@ -206,11 +206,14 @@ def transient_counts(pad: Pad) -> tuple[float, float]:
 
 def edge_run(pad: Pad, corner: Corner, edge: str, load: str, netlist: Path, standin: Path, folder: Path, name: str,
              models: str | None = None, step_stop: tuple[float, float] | None = None,
-             controls: str | None = None) -> runner.Run:
+             controls: str | None = None, probes: str = "v(pad)", instance: tuple | None = None,
+             op_options: str = "") -> runner.Run:
     """One core-side edge of the pad netlist into a load (load.sp), enabled where the pad has an enable.
 
     load holds the SPICE lines of the load on node pad. controls, where given, are the enable's lines in place of
-    the pad's own."""
+    the pad's own. probes are the vectors written to wave.txt, v(pad) first. instance, as (ports, cell), places
+    another cell of the netlist in place of the pad, such as the output stage with its gates forced. op_options are
+    more .option words for the operating point."""
     if edge not in ("rise", "fall"):
         raise ValueError(f"unknown edge {edge!r}")
     step, stop = step_stop or transient_counts(pad)
@@ -220,9 +223,12 @@ def edge_run(pad: Pad, corner: Corner, edge: str, load: str, netlist: Path, stan
     values |= {
         "STANDIN": standin, "TEDGE": f"{T_EDGE:g}", "T0": f"{T0:g}", "T1": f"{T0 + T_EDGE:g}",
         "V0": f"{v0:g}", "V1": f"{v1:g}", "LOAD": load, "STEP": f"{step:.6g}", "STOP": f"{stop:.6g}",
+        "PROBES": probes, "OP_OPTIONS": f" {op_options}" if op_options else "",
         "CONTROLS": controls if controls is not None else
         "\n".join(f"v{pin} {pin} 0 {value:g}" for pin, value in enable.items()) or "* no enable pin",
     }
+    if instance is not None:
+        values["PORTS"], values["PAD"] = " ".join(instance[0]), instance[1]
     return runner.Run(name, folder, runner.render("load.sp", values), ("wave.txt",), runner.STANDIN_NAMES)
 
 
@@ -251,15 +257,30 @@ def ramp_run(pad: Pad, corner: Corner, edge: str, netlist: Path, standin: Path, 
     label = fixture_name(edge, terminal)
     load = fixture_load(0.0 if terminal == "gnd" else corner.vcc, R_LOAD)
     return edge_run(pad, corner, edge, load, netlist, standin, folder / label, f"{pad.name}/{corner.column}/{label}",
-                    models, step_stop)
+                    models, step_stop, probes=GATE_PROBES)
 
 
-def read_wave(result: runner.Result, stop: float) -> tuple[np.ndarray, np.ndarray]:
-    data = read_columns(result.output("wave.txt"), 2)
+# The fixture runs also record both gates of the output stage, which the gate-sliced variant times its slices by.
+# A netlist without these nets fails the run.
+GATE_PROBES = "v(pad) v(xpad.ngate) v(xpad.pgate)"
+
+
+def read_wave(result: runner.Result, stop: float, columns: int = 2) -> tuple[np.ndarray, np.ndarray]:
+    """(time, pad voltage) of a transient; columns counts time and every probe of the run."""
+    data = read_columns(result.output("wave.txt"), columns)
     time, volts = data[:, 0], data[:, 1]
     if time[-1] < stop * (1 - 1e-6):
         raise runner.RunFailed(f"{result.run.name}: the transient ended at {time[-1]:.4g} s, before its stop {stop:.4g} s")
     return time, volts
+
+
+def read_gates(result: runner.Result, stop: float) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    """(time, ngate, pgate) of a fixture run."""
+    data = read_columns(result.output("wave.txt"), 4)
+    if data[-1, 0] < stop * (1 - 1e-6):
+        raise runner.RunFailed(f"{result.run.name}: the transient ended at {data[-1, 0]:.4g} s, before its stop "
+                               f"{stop:.4g} s")
+    return data[:, 0], data[:, 2], data[:, 3]
 
 
 def ramp_entry(time: np.ndarray, volts: np.ndarray, t_start: float = T0) -> RampEntry:

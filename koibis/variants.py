@@ -20,6 +20,7 @@ class Variant:
     above: str  # rule above Vcc: faq-as-written, line, direct or partition
     clamps_always: bool = False
     vt: bool = False  # V-t waveforms of two fixtures each edge, beside the [Ramp]
+    sliced: bool = False  # gate slices under [Driver Schedule] in place of the Pulldown and Pullup
     about: str = ""
 
 
@@ -36,10 +37,14 @@ VARIANTS = {
         Variant("vt-waveforms", True, "line", vt=True,
                 about="as faq-corrected, with V-t waveforms of 50 ohm fixtures to GND and to Vcc"),
         Variant("full-vt", True, "partition", vt=True, about="as full-partition, with the same V-t waveforms"),
+        Variant("gate-sliced", True, "partition", sliced=True,
+                about="the output stage as gate slices under [Driver Schedule], each switched where the fixture's gate "
+                      "waveform crosses its levels, with the clamps of the stage with both gates off; a pad without a "
+                      "driver is made as by full-partition"),
     )
 }
 # The candidates for the released method, which partition on both sides (koibis.study chooses)
-CANDIDATES = ("full-partition", "full-vt")
+CANDIDATES = ("full-partition", "full-vt", "gate-sliced")
 
 
 class BuildError(RuntimeError):
@@ -58,6 +63,12 @@ class CornerData:
     c_comp: float | None = None
     thresholds: tuple[float, float] | None = None  # (Vinl, Vinh) of a pad with p2c
     failures: list[str] = field(default_factory=list)
+    # What the gate-sliced variant reads: each gate's surface, (time, ngate, pgate) of each fixture run, the cell
+    # that each gate drives, and the C_comp of the stage with its gates held
+    surfaces: dict = field(default_factory=dict)  # gate -> slices.Surface or None
+    gates: dict = field(default_factory=dict)  # (edge, fixture terminal) -> (time, ngate, pgate) or None
+    stage_cells: dict[str, str] = field(default_factory=dict)
+    stage_c_comp: float | None = None
 
 
 def sweep_plan(pad: Pad) -> list[tuple[str, str]]:
@@ -117,8 +128,11 @@ def _driver(grid, own, other_line, vcc, variant: Variant, below_at, clamps_at) -
     return column
 
 
-def build_model(pad: Pad, variant: Variant, grid, data: dict[str, CornerData | None], notes=()) -> IbisModel:
-    """One [Model] of a pad by one variant. data maps each column to that corner's runs, None if all failed."""
+def build_model(pad: Pad, variant: Variant, grid, data: dict[str, CornerData | None], notes=(),
+                choice=None) -> IbisModel:
+    """One [Model] of a pad by one variant. data maps each column to that corner's runs, None if all failed.
+
+    choice is the pad's slices.SliceChoice, which the gate-sliced variant needs on a pad with a driver."""
     # Check the corners and the typ sweeps
     if data.get("typ") is None:
         raise BuildError(f"{pad.name}: the typ runs failed, so no table can be made")
@@ -203,8 +217,47 @@ def build_model(pad: Pad, variant: Variant, grid, data: dict[str, CornerData | N
         if data["typ"].thresholds is None:
             raise BuildError(f"{pad.name}: the typ threshold runs failed, so Vinl and Vinh cannot be written")
         thresholds = {c: data[c].thresholds for c in COLUMNS}
+
+    # Slice the output stage in place of the Pulldown and Pullup
+    schedule = []
+    if variant.sliced and pad.has_c2p:
+        model_tables, schedule, c_comp, more = _sliced(pad, grid, data, choice, vmax)
+        notes = list(notes) + more
     return IbisModel(pad=pad.name, model_type=pad.model_type, variant=variant.name, corners=corners, c_comp=c_comp,
-                     tables=model_tables, ramp=ramp, notes=list(notes), waveforms=waveforms, thresholds=thresholds)
+                     tables=model_tables, ramp=ramp, notes=list(notes), waveforms=waveforms, thresholds=thresholds,
+                     schedule=schedule)
+
+
+def _sliced(pad: Pad, grid, data, choice, vmax: float):
+    """(clamp tables, scheduled models, C_comp, notes) of the gate-sliced variant."""
+    from . import slices
+
+    if choice is None:
+        raise BuildError(f"{pad.name}: {slices.CHOICES} holds no choice of gate slices for it; run koibis budget")
+    try:
+        schedule = slices.scheduled_models(pad, grid, data, choice)
+        voltage, gnd, power = slices.stage_clamps(pad.name, grid, data, vmax)
+    except slices.SliceError as error:
+        raise BuildError(str(error)) from None
+
+    # Write each clamp of the stage with both gates off that carries over 1 uA
+    clamp_tables = []
+    for name, columns in (("GND Clamp", gnd), ("POWER Clamp", power)):
+        if tables.clamp_written(columns["typ"]):
+            clamp_tables.append(IVTable(name, tuple(voltage), {c: _column(columns[c], len(voltage)) for c in COLUMNS}))
+
+    # Take C_comp by the chosen rule
+    if choice.c_comp == "stage":
+        if data["typ"].stage_c_comp is None:
+            raise BuildError(f"{pad.name}: the typ C_comp run of the stage failed")
+        c_comp = {c: data[c].stage_c_comp for c in COLUMNS}
+    else:
+        c_comp = {c: data[c].c_comp for c in COLUMNS}
+    notes = [f"Gate slices: {choice.label()}, chosen by koibis budget on its training loads; the clamps are the "
+             "stage's with both gates off. [Driver Schedule] holds one delay for every corner, so each corner has a "
+             "set of slices of its own, named by the corner, that carries current in that corner's column alone and "
+             "switches at that corner's own gate crossings."]
+    return clamp_tables, schedule, c_comp, notes
 
 
 def _evaluator(voltage, current):

@@ -22,6 +22,10 @@ POWER = (25e-3, 5e-3, 2e-6, -1e-6, -3e-6)  # against table voltage Vcc - Vpad
 LOW = ["Pulldown", "GND Clamp", "POWER Clamp"]
 
 
+def named(io_model, names):
+    return [io_model.table(name) for name in names]
+
+
 def table(name, voltage, typ):
     return IVTable(name, voltage, {"typ": typ, "min": tuple(0.8 * i for i in typ), "max": tuple(1.3 * i for i in typ)})
 
@@ -35,10 +39,12 @@ def model(pulldown=PULLDOWN):
 
 
 def test_states_of_an_io_model():
-    states = judge.states_of(model())
-    assert states["low"] == ("Pulldown", LOW)
-    assert states["high"] == ("Pullup", ["Pullup", "GND Clamp", "POWER Clamp"])
-    assert states["off"] == ("POWER Clamp", ["GND Clamp", "POWER Clamp"])  # 25 mA against 20 mA
+    io_model = model()
+    states = judge.states_of(io_model)
+    assert states["low"] == (io_model.table("Pulldown"), named(io_model, LOW))
+    assert states["high"] == (io_model.table("Pullup"), named(io_model, ["Pullup", "GND Clamp", "POWER Clamp"]))
+    # 25 mA against 20 mA
+    assert states["off"] == (io_model.table("POWER Clamp"), named(io_model, ["GND Clamp", "POWER Clamp"]))
 
 
 @pytest.mark.parametrize("vpad, want", [
@@ -48,13 +54,14 @@ def test_states_of_an_io_model():
     (1.25, 64.5e-3 + 3.5e-6 + 2.501e-3),
 ])
 def test_model_current_low_state_by_hand(vpad, want):
-    assert judge.model_current(model(), LOW, "typ", VCC, vpad) == pytest.approx(want, rel=1e-9)
+    assert judge.model_current(named(model(), LOW), "typ", VCC, vpad) == pytest.approx(want, rel=1e-9)
 
 
 def errors(io_model, vpad, offset):
     # Take the model's own current plus an offset as the netlist's, point by point
-    ipad = [judge.model_current(io_model, LOW, "typ", VCC, v) + d for v, d in zip(vpad, offset)]
-    return judge.current_errors(io_model, "low", "Pulldown", LOW, "typ", VCC, vpad, ipad)
+    parts = named(io_model, LOW)
+    ipad = [judge.model_current(parts, "typ", VCC, v) + d for v, d in zip(vpad, offset)]
+    return judge.current_errors(io_model, "low", io_model.table("Pulldown"), parts, "typ", VCC, vpad, ipad)
 
 
 def test_current_errors_by_hand():
@@ -70,8 +77,9 @@ def test_current_errors_by_hand():
 def test_a_halved_drive_current_does_not_hide_behind_the_clamp_current():
     true, halved = model(), model(tuple(i / 2 if 0.0 <= v <= VCC else i for v, i in zip(V, PULLDOWN)))
     vpad = [round(-1.0 + 0.025 * k, 9) for k in range(121)]
-    ipad = [judge.model_current(true, LOW, "typ", VCC, v) for v in vpad]
-    error, at = judge.current_errors(halved, "low", "Pulldown", LOW, "typ", VCC, vpad, ipad)
+    ipad = [judge.model_current(named(true, LOW), "typ", VCC, v) for v in vpad]
+    error, at = judge.current_errors(halved, "low", halved.table("Pulldown"), named(halved, LOW), "typ", VCC, vpad,
+                                     ipad)
     assert error > 20.0 and 0.0 < at < VCC
 
 

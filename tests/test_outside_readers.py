@@ -7,13 +7,17 @@ import functools
 import json
 import subprocess
 import tomllib
+from collections import Counter
 from pathlib import Path
 
 import pytest
 
-from koibis import ibis_read
-from koibis.ibis_format import IBIS_VERSION, c_comp_by_value
-from koibis.model import COLUMNS, Corner, IbisModel, IVTable, Ramp, RampEntry, Waveform
+from koibis import ibis_read, ibis_write
+from koibis.ibis_format import IBIS_VERSION, c_comp_by_value, file_name
+from koibis.model import COLUMNS, DELAYS, Corner, IbisModel, IVTable, Ramp, RampEntry, Scheduled, Waveform
+from test_driver_schedule_io import slice_ramp, slice_table
+from test_ibis_io import COMMAND, io_model, output_model
+from test_ibis_io import table as made_up_table
 
 ROOT = Path(__file__).resolve().parents[1]
 READERS_PYTHON = ROOT / ".venv-readers" / "bin" / "python"
@@ -25,9 +29,9 @@ READERS = ("ecdtools", "pyibis-ami", "pybis2spice")
 # Name what each reader gives of a [Model]
 # None of them gives [Model Spec] or [C Comp Corner], and pyibis-ami passes over the V-t waveforms too.
 EXPOSES = {
-    "ecdtools": ("tables", "ramp", "c_comp", "waveforms", "voltage_range", "temperature_range"),
-    "pyibis-ami": ("tables", "ramp", "c_comp", "voltage_range", "temperature_range"),
-    "pybis2spice": ("tables", "ramp", "c_comp", "waveforms", "voltage_range", "temperature_range"),
+    "ecdtools": ("model_type", "tables", "ramp", "c_comp", "waveforms", "voltage_range", "temperature_range"),
+    "pyibis-ami": ("model_type", "tables", "ramp", "c_comp", "voltage_range", "temperature_range"),
+    "pybis2spice": ("model_type", "tables", "ramp", "c_comp", "waveforms", "voltage_range", "temperature_range"),
 }
 
 # pyibis-ami gives typ in place of an NA min or max outside the I-V tables, and typ alone for "typ NA NA".
@@ -133,9 +137,10 @@ def model_problems(reader: str, summary: dict, model: IbisModel) -> list[str]:
     if missing:
         return missing
 
-    # Compare the I-V tables
+    # Compare Model_type and the I-V tables
+    problems = [] if given["model_type"] == model.model_type else [
+        f"Model_type {given['model_type']!r}, koibis {model.model_type!r}"]
     tables = {table.get("name"): table for table in given["tables"]}
-    problems = []
     if sorted(tables) != sorted(table.name for table in model.tables):
         problems.append(f"tables {sorted(tables)}, koibis {sorted(table.name for table in model.tables)}")
     for table in model.tables:
@@ -176,7 +181,7 @@ def refusal_list_problems(listed: dict, files: list[str]) -> list[str]:
             if entry["reader"] not in READERS:
                 problems.append(f"[[{kind}]]: unknown reader {entry['reader']!r}")
             if "file" in entry and entry["file"] not in files:
-                problems.append(f"[[{kind}]]: {entry['file']} is not in ibis/")
+                problems.append(f"[[{kind}]]: {entry['file']} is neither in ibis/ nor a gate-sliced test file")
             if not entry["reason"].strip() or not entry["message"]:
                 problems.append(f"[[{kind}]] {entry['reader']}: an empty message or reason")
             key = (kind, entry["reader"], entry.get("file"), entry["message"] if kind == "warning" else None)
@@ -186,9 +191,9 @@ def refusal_list_problems(listed: dict, files: list[str]) -> list[str]:
     return problems
 
 
-def record_problems(summary: dict, listed: dict) -> list[str]:
-    """Where a reader's import, refusal or warnings differ from what refusals.toml lists."""
-    reader, name = summary["reader"], summary["file"]
+def record_problems(summary: dict, listed: dict, name: str | None = None) -> list[str]:
+    """Where a reader's import, refusal or warnings differ from what refusals.toml lists under name (the file's own)."""
+    reader, name = summary["reader"], name or summary["file"]
     imports = [entry["message"] for entry in listed.get("not_importable", []) if entry["reader"] == reader]
     refusals = [entry["message"] for entry in listed.get("refusal", [])
                 if (entry["reader"], entry["file"]) == (reader, name)]
@@ -255,6 +260,11 @@ def test_outside_reader(reader, path):
     summary = read_with(reader, path)
     problems = record_problems(summary, load_refusals())
     assert not problems, "\n".join(problems)
+    model = koibis_reading(path)
+    if model.schedule:
+        hold_gate_sliced(reader, summary, model, path.name)
+        return
+    assert summary["causes"] == [], f"{reader} on {path.name}: causes {summary['causes']}, koibis expects none"
     if not summary["importable"]:
         print(f"{reader} {summary['version']} does not import, as listed: {summary['import_error']}")
         return
@@ -264,7 +274,7 @@ def test_outside_reader(reader, path):
 
     # Compare what it gives with koibis's own reading
     assert float(summary["ibis_ver"]) == float(IBIS_VERSION), f"[IBIS Ver] read as {summary['ibis_ver']}"
-    problems = model_problems(reader, summary, koibis_reading(path))
+    problems = model_problems(reader, summary, model)
     assert not problems, f"{len(problems)} differences from koibis, the first ones:\n" + "\n".join(problems[:12])
     given = summary["models"][0]
     rows = sum(len(table["voltage"]) for table in given["tables"])
@@ -274,8 +284,166 @@ def test_outside_reader(reader, path):
 
 
 def test_refusal_list():
-    problems = refusal_list_problems(load_refusals(), [path.name for path in RELEASED])
+    problems = refusal_list_problems(load_refusals(), [path.name for path in RELEASED] + list(SLICED_FILES.values()))
     assert not problems, "\n".join(problems)
+
+
+# Read a gate-sliced file
+
+SLICED = "gate-sliced"  # the folder of the written files, and how refusals.toml names them
+
+
+def two_slices_a_device(pad: str) -> list[Scheduled]:
+    return [
+        Scheduled(f"{pad}_pd1", slice_table("Pulldown", 1.3e-3, (-3.3, 0.0, 1.65, 6.6)), slice_ramp(1),
+                  None, 1.2e-10, 2.3e-10, None),
+        Scheduled(f"{pad}_pd2", slice_table("Pulldown", 2.9e-3, (-3.3, 0.0, 3.3, 6.6)), slice_ramp(2),
+                  None, 1.9e-10, 3.1e-10, None),
+        Scheduled(f"{pad}_pu1", slice_table("Pullup", -1.7e-3, (-3.3, -0.4, 0.0, 2.1, 4.0, 6.6)), slice_ramp(3),
+                  3.4e-10, None, None, 1.7e-10),
+        Scheduled(f"{pad}_pu2", slice_table("Pullup", -2.3e-3, (-3.3, 0.0, 1.65, 6.6)), slice_ramp(4),
+                  4.1e-10, None, None, 2.6e-10),
+    ]
+
+
+def sliced_output_pad() -> IbisModel:
+    model = output_model()
+    clamps = [made_up_table("GND Clamp", -2.9e-4), made_up_table("POWER Clamp", 3.7e-4)]
+    return dataclasses.replace(model, variant=SLICED, tables=clamps, schedule=two_slices_a_device(model.pad))
+
+
+def sliced_io_pad() -> IbisModel:
+    model, pad = io_model(), "sg13g2_IOPadInOut30mA"
+    clamps = [table for table in model.tables if table.name.endswith("Clamp")]
+    return dataclasses.replace(model, pad=pad, variant=SLICED, tables=clamps, schedule=two_slices_a_device(pad))
+
+
+SLICED_PADS = {"output": sliced_output_pad, "io": sliced_io_pad}
+SLICED_FILES = {kind: f"{SLICED}/{file_name(make().pad)}" for kind, make in SLICED_PADS.items()}
+
+# Name what each reader makes of a gate-sliced file: the file, its [Driver Schedule] and its scheduled models
+# These are observed, not required. A reader that starts to give the schedule fails the test, and its delays are
+# then to be compared with koibis's.
+SLICED_READING = {
+    "ecdtools": ("reads it", "passes over it", "gives them"),
+    "pyibis-ami": ("refuses it", "not read", "not read"),
+    "pybis2spice": ("does not import", "not read", "not read"),
+}
+
+# pyibis-ami reports only that it found no [End]; its DEBUG log gives the cause.
+SLICED_CAUSES = {"pyibis-ami": ["[Model] {pad}: Missing I-V curves!"]}
+
+
+def sliced_reading(summary: dict, model: IbisModel) -> tuple[str, str, str]:
+    """What a reader made of a gate-sliced file, in the words of SLICED_READING."""
+    if not summary["importable"]:
+        return "does not import", "not read", "not read"
+    if not summary["ok"]:
+        return "refuses it", "not read", "not read"
+    passed_over = any("driver schedule" in entry.lower().replace("_", " ") for entry in summary["skipped"])
+    names = {given.get("name") for given in summary["models"]}
+    wanted = {scheduled.name for scheduled in model.schedule}
+    if wanted <= names:
+        models = "gives them"
+    else:
+        models = "gives some" if wanted & names else "gives none"
+    return "reads it", "passes over it" if passed_over else "does not list it as passed over", models
+
+
+def scheduled_model(model: IbisModel, scheduled: Scheduled) -> IbisModel:
+    """A scheduled model as the [Model] it is written as, with the pad's C_comp and ranges."""
+    return dataclasses.replace(model, pad=scheduled.name, model_type=scheduled.model_type, tables=[scheduled.table],
+                               ramp=scheduled.ramp, waveforms=[], schedule=[])
+
+
+def sliced_problems(reader: str, summary: dict, model: IbisModel) -> list[str]:
+    """Where a reader's models of a gate-sliced file differ from koibis's own reading of it."""
+    given = {entry.get("name"): entry for entry in summary["models"]}
+    names = [model.pad] + [scheduled.name for scheduled in model.schedule]
+    problems = [] if list(given) == names else [f"models {list(given)}, koibis {names}"]
+
+    # Compare the pad's own model
+    if model.pad in given:
+        problems += [f"{model.pad}: {problem}" for problem in model_problems(reader, {"models": [given[model.pad]]},
+                                                                             model)]
+
+    # Compare each scheduled model as a model of its own
+    for scheduled in model.schedule:
+        if scheduled.name in given:
+            problems += [f"{scheduled.name}: {problem}" for problem in model_problems(
+                reader, {"models": [given[scheduled.name]]}, scheduled_model(model, scheduled))]
+    return problems
+
+
+def hold_gate_sliced(reader: str, summary: dict, model: IbisModel, name: str) -> None:
+    """Hold a reader's outcome on a gate-sliced file to SLICED_READING and SLICED_CAUSES, then compare its models."""
+    causes = [cause.format(pad=model.pad) for cause in SLICED_CAUSES.get(reader, [])]
+    assert summary["causes"] == causes, f"{reader} on {name}: causes {summary['causes']}, listed {causes}"
+    reading = sliced_reading(summary, model)
+    assert reading == SLICED_READING[reader], f"{reader} on {name}: {reading}, listed {SLICED_READING[reader]}"
+    print(f"{reader} {summary['version']} on {name}: {reading[0]}; [Driver Schedule]: {reading[1]}; "
+          f"scheduled models: {reading[2]}; {summary['import_error'] or summary['error'] or 'no refusal'}")
+    if not summary["ok"]:
+        return
+
+    # Compare every model it gives with koibis's own reading
+    assert float(summary["ibis_ver"]) == float(IBIS_VERSION), f"[IBIS Ver] read as {summary['ibis_ver']}"
+    problems = sliced_problems(reader, summary, model)
+    assert not problems, f"{len(problems)} differences from koibis, the first ones:\n" + "\n".join(problems[:12])
+    types = Counter(given["model_type"] for given in summary["models"][1:])
+    rows = sum(len(table["voltage"]) for given in summary["models"] for table in given["tables"])
+    print(f"{reader} gives {model.pad} with {', '.join(table['name'] for table in summary['models'][0]['tables'])}, "
+          f"C_comp and [Ramp], and {', '.join(f'{count} {kind}' for kind, count in sorted(types.items()))} models; "
+          f"all {rows} table rows and every [Ramp] agree with koibis")
+
+
+SLICED_CASES = [(reader, kind) for kind in SLICED_PADS for reader in READERS]
+
+
+@pytest.mark.parametrize(("reader", "kind"), SLICED_CASES, ids=[f"{reader}-{kind}" for reader, kind in SLICED_CASES])
+def test_outside_reader_on_a_gate_sliced_file(reader, kind, tmp_path):
+    model = SLICED_PADS[kind]()
+    path = tmp_path / SLICED / file_name(model.pad)
+    ibis_write.write(model, path, COMMAND)
+    name = SLICED_FILES[kind]
+
+    # Read the file and hold the outcome to the list
+    summary = read_with(reader, path)
+    problems = record_problems(summary, load_refusals(), name)
+    assert not problems, "\n".join(problems)
+    hold_gate_sliced(reader, summary, koibis_reading(path), name)
+
+
+
+def test_gate_sliced_values_all_differ():
+    for kind, make in SLICED_PADS.items():
+        model = make()
+        tables = model.tables + [scheduled.table for scheduled in model.schedule]
+        currents = [value for table in tables for column in COLUMNS for value in table.columns[column]]
+        delays = [getattr(scheduled, delay) for scheduled in model.schedule for delay in DELAYS]
+        delays = [delay for delay in delays if delay is not None]
+        ramps = [(entry.dv, entry.dt) for scheduled in model.schedule
+                 for entries in (scheduled.ramp.rise, scheduled.ramp.fall) for entry in entries.values() if entry]
+        for what, values in (("currents", currents), ("delays", delays), ("ramps", ramps)):
+            assert len(set(values)) == len(values), f"{kind}: two {what} are equal"
+        print(f"{kind}: {len(currents)} currents, {len(delays)} delays and {len(ramps)} ramps, all different")
+
+
+def test_sliced_reading():
+    model = sliced_output_pad()
+    summary = {"importable": True, "ok": True, "skipped": ["Unsupported keyword [Driver Schedule]."],
+               "models": [{"name": model.pad}] + [{"name": scheduled.name} for scheduled in model.schedule]}
+    assert sliced_reading(summary, model) == ("reads it", "passes over it", "gives them")
+
+    # Tell a missing model and a schedule not listed as passed over
+    summary["models"].pop()
+    summary["skipped"] = ["[Model] x: [driver_schedule]"]
+    assert sliced_reading(summary, model) == ("reads it", "passes over it", "gives some")
+    summary["models"] = summary["models"][:1]
+    summary["skipped"] = []
+    assert sliced_reading(summary, model) == ("reads it", "does not list it as passed over", "gives none")
+    assert sliced_reading({**summary, "ok": False}, model) == ("refuses it", "not read", "not read")
+    assert sliced_reading({**summary, "importable": False}, model) == ("does not import", "not read", "not read")
 
 
 # Check the script on garbled and missing input
@@ -330,9 +498,11 @@ def summary_of(model: IbisModel, reader: str) -> dict:
     typ, low, high = (model.corners[column].temp for column in COLUMNS)
     given = {
         "name": model.pad,
+        "model_type": model.model_type,
         "tables": [{"name": table.name, **rows("voltage", table.voltage, table.columns)} for table in model.tables],
         "ramp": {"R_load": model.ramp.r_load,
-                 **{keyword: {column: {"dv": entry.dv, "dt": entry.dt} for column, entry in entries.items()}
+                 **{keyword: {column: None if entry is None else {"dv": entry.dv, "dt": entry.dt}
+                              for column, entry in entries.items()}
                     for keyword, entries in (("dV/dt_r", model.ramp.rise), ("dV/dt_f", model.ramp.fall))}},
         "c_comp": typ_min_max(c_comp_by_value(model.c_comp)),
         "waveforms": [{"edge": shape.edge, "R_fixture": shape.r_fixture, "V_fixture": dict(shape.v_fixture),
@@ -435,6 +605,37 @@ def test_c_comp_na_rules():
                                                             "C_comp max: 3e-12, koibis None"]
 
 
+def test_sliced_problems():
+    model = sliced_output_pad()
+
+    def true_summary():
+        parts = [model] + [scheduled_model(model, scheduled) for scheduled in model.schedule]
+        return {"models": [summary_of(part, "ecdtools")["models"][0] for part in parts]}
+
+    assert sliced_problems("ecdtools", true_summary(), model) == []
+
+    # Catch a digit, a Model_type and a table of a scheduled model
+    summary = true_summary()
+    summary["models"][2]["tables"][0]["typ"][1] *= 1.000001
+    assert len(sliced_problems("ecdtools", summary, model)) == 1
+    summary = true_summary()
+    summary["models"][3]["model_type"] = "Output"
+    assert sliced_problems("ecdtools", summary, model) == [
+        f"{model.pad}_pu1: Model_type 'Output', koibis 'Open_source'"]
+    summary = true_summary()
+    summary["models"][1]["tables"][0]["name"] = "Pullup"
+    assert sliced_problems("ecdtools", summary, model) == [
+        f"{model.pad}_pd1: tables ['Pullup'], koibis ['Pulldown']"]
+
+    # Catch a missing model and models out of order
+    summary = true_summary()
+    del summary["models"][4]
+    assert len(sliced_problems("ecdtools", summary, model)) == 1
+    summary = true_summary()
+    summary["models"][1:3] = summary["models"][2:0:-1]
+    assert len(sliced_problems("ecdtools", summary, model)) == 1
+
+
 def test_record_problems():
     name = "sg13g2_iopadout16ma.ibs"
     listed = {"refusal": [{"reader": "ecdtools", "file": name, "message": "ParseError: at line 9", "reason": "r"}],
@@ -462,6 +663,12 @@ def test_record_problems():
                                listed)) == 1
     assert len(record_problems(summary("ecdtools", False, importable=False, import_error="ImportError: z"),
                                listed)) == 1
+
+    # Hold a gate-sliced file to the name the list gives it
+    sliced = {"refusal": [{"reader": "pyibis-ami", "file": f"gate-sliced/{name}", "message": "m", "reason": "r"}]}
+    assert record_problems(summary("pyibis-ami", False, "m"), sliced, f"gate-sliced/{name}") == []
+    assert len(record_problems(summary("pyibis-ami", False, "m"), sliced)) == 1
+    assert len(record_problems(summary("pyibis-ami"), sliced, f"gate-sliced/{name}")) == 1
 
 
 def test_refusal_list_problems():

@@ -221,6 +221,15 @@ def test_ramp_switching_falling():
     assert ku[0] == 1.0 and kd[0] == 0.0 and ku[-1] == 0.0 and kd[-1] == 1.0
 
 
+def test_switching_of_a_plain_model_gives_ku_then_kd(two_fixtures):
+    assert playback.switch_nodes(ramp_model()) == ["ku", "kd"]
+    # The fixture model has rising waveforms only
+    for model, solve, edge in ((ramp_model(), playback.ramp_switching, "fall"),
+                               (two_fixtures, playback.vt_switching, "rise")):
+        times, ku, kd = solve(model, "typ", edge)
+        assert playback.switching(model, "typ", edge) == ([times, times], [ku, kd])
+
+
 @pytest.mark.parametrize("column, edge", [("max", "rise"), ("min", "fall")])
 def test_ramp_switching_na_raises(column, edge):
     with pytest.raises(PlaybackError, match="NA"):

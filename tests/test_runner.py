@@ -234,7 +234,7 @@ def ramp_normal(setup):
 def test_ramp_with_project_counts_passes(ramp_normal):
     assert ramp_normal.ok, ramp_normal.failure
     _, stop = sweeps.transient_counts(OUT16)
-    time, _ = sweeps.read_wave(ramp_normal, stop)
+    time, _ = sweeps.read_wave(ramp_normal, stop, 4)
     assert time[-1] == pytest.approx(stop, rel=1e-6)
 
 

@@ -146,7 +146,7 @@ def test_ramp_slope_by_hand(setup):
     slopes = {}
     for edge in ("rise", "fall"):
         result = runner.execute(sweeps.ramp_run(OUT16, corners["typ"], edge, netlist, standin, root))
-        time, volts = sweeps.read_wave(result, stop)
+        time, volts = sweeps.read_wave(result, stop, 4)
         entry = sweeps.ramp_entry(time, volts)
         slopes[edge] = slope_by_hand(time, volts)
         print(f"{edge}: by hand {slopes[edge] / 1e9:.4f} V/ns, ramp_entry {entry.dv / entry.dt / 1e9:.4f} V/ns")

@@ -74,7 +74,10 @@ def test_a_min_sweep_missing_a_voltage_becomes_an_na_column(tmp_path):
                 for k in range(int(round(stop / 1e-11)) + 1):
                     t = k * 1e-11
                     share = min(max((t - 1.5e-9) / 0.5e-9, 0.0), 1.0)
-                    lines.append(f" {t:.10e} {(0.1 + 0.6 * share) if rising else (3.2 - 0.6 * share):.10e}\n")
+                    # Both gates, recorded by the fixture runs, swing the other way from the pad
+                    gate = corner.vcc * (1 - share if rising else share)
+                    lines.append(f" {t:.10e} {(0.1 + 0.6 * share) if rising else (3.2 - 0.6 * share):.10e} "
+                                 f"{gate:.10e} {gate:.10e}\n")
                 (run.folder / "wave.txt").write_text("".join(lines))
             else:
                 value = float(f"3.{len(results)}e-13")
@@ -104,3 +107,26 @@ def test_a_min_sweep_missing_a_voltage_becomes_an_na_column(tmp_path):
 def test_read_ccomp_refuses(tmp_path, text, error):
     with pytest.raises(error):
         sweeps.read_ccomp(result(tmp_path, "ccomp_off", text, ("ccomp.txt",)))
+
+
+def gate_text(rows=5, step=1e-10):
+    # Time, pad, ngate and pgate, each column its own made-up values
+    return "".join(f" {k * step:.10e} {0.1 * k:.10e} {3.3 - 0.2 * k:.10e} {3.0 - 0.3 * k:.10e}\n" for k in range(rows))
+
+
+def test_read_gates_takes_the_third_and_fourth_columns(tmp_path):
+    fixture = result(tmp_path, "ramp_rise", gate_text(), ("wave.txt",))
+    time, ngate, pgate = sweeps.read_gates(fixture, 4e-10)
+    assert time.tolist() == pytest.approx([0.0, 1e-10, 2e-10, 3e-10, 4e-10], abs=1e-22)
+    assert ngate.tolist() == pytest.approx([3.3, 3.1, 2.9, 2.7, 2.5], rel=1e-12)
+    assert pgate.tolist() == pytest.approx([3.0, 2.7, 2.4, 2.1, 1.8], rel=1e-12)
+    time, volts = sweeps.read_wave(fixture, 4e-10, 4)
+    assert volts.tolist() == pytest.approx([0.0, 0.1, 0.2, 0.3, 0.4], abs=1e-12)
+
+
+def test_read_gates_refuses_a_short_run_and_a_wave_without_gates(tmp_path):
+    with pytest.raises(runner.RunFailed, match="before its stop"):
+        sweeps.read_gates(result(tmp_path, "ramp_rise", gate_text(), ("wave.txt",)), 4.1e-10)
+    pad_only = "".join(f" {k * 1e-10:.10e} {0.1 * k:.10e}\n" for k in range(5))
+    with pytest.raises(sweeps.MeasureError, match="wave.txt:1: 2 columns, not 4"):
+        sweeps.read_gates(result(tmp_path, "ramp_fall", pad_only, ("wave.txt",)), 4e-10)

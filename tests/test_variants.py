@@ -187,13 +187,27 @@ def test_a_clamp_under_1ua_is_dropped_and_never_subtracted():
     assert at(kept, "Pullup", -0.5) == pytest.approx(want, rel=1e-9)
 
 
-@pytest.mark.parametrize("variant", sorted(VARIANTS))
+# Leave out the gate-sliced variant, whose Pulldown and Pullup are slices under [Driver Schedule]
+@pytest.mark.parametrize("variant", sorted(name for name, variant in VARIANTS.items() if not variant.sliced))
 def test_output_pad_is_as_simulated_in_every_variant(variant):
     model = build(variant, OUT)
     assert [table.name for table in model.tables] == ["Pulldown", "Pullup"]
     for column in COLUMNS:
         assert model.table("Pulldown").columns[column] == tuple(low(v, column) for v in GRID)
         assert model.table("Pullup").columns[column] == tuple(high_t(x, column) for x in GRID)
+
+
+@pytest.mark.parametrize("kind", [OUT, IO], ids=["output", "io"])
+def test_gate_sliced_without_a_choice_names_koibis_budget(kind):
+    with pytest.raises(BuildError, match=f"{kind.name}: .* holds no choice of gate slices .*koibis budget"):
+        build("gate-sliced", kind)
+
+
+def test_gate_sliced_input_pad_is_made_as_by_full_partition():
+    receiver = pad("sg13g2_IOPadIn")
+    sliced, full = build("gate-sliced", receiver), build("full-partition", receiver)
+    assert sliced.schedule == [] and sliced.tables == full.tables
+    assert (sliced.c_comp, sliced.thresholds, sliced.ramp) == (full.c_comp, full.thresholds, None)
 
 
 def test_failed_min_sweep_gives_na_min():

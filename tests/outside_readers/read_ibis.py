@@ -7,6 +7,7 @@ import io
 import json
 import logging
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -17,11 +18,12 @@ EDGES = {"rising": "dV/dt_r", "falling": "dV/dt_f"}
 
 
 class ReaderFailed(Exception):
-    """The reader did not import, or refused the file; the message is data."""
+    """The reader did not import, or refused the file; the message and the causes are data."""
 
-    def __init__(self, stage, message):
+    def __init__(self, stage, message, causes=()):
         super().__init__(message)
         self.stage = stage
+        self.causes = list(causes)
 
 
 def number(value):
@@ -71,6 +73,7 @@ def ecdtools_model(model):
                                       shape.table.samples))
     return {
         "name": model.name,
+        "model_type": model.model_type,
         "tables": tables,
         "ramp": ramp,
         "c_comp": ecdtools_typminmax(model.c_comp),
@@ -131,6 +134,7 @@ def pyibis_model(name, model):
                              else {"slope": number(slopes[index])} for index, column in enumerate(COLUMNS)}
     return {
         "name": name,
+        "model_type": model.model_type,
         "tables": tables,
         "ramp": ramp,
         "c_comp": pyibis_typminmax(model.ccomp),
@@ -138,6 +142,32 @@ def pyibis_model(name, model):
         "temperature_range": pyibis_typminmax(model.trange),
         "skipped": sorted(f"[{key}]" for key, value in parsed.items() if value == "(Skipped.)"),
     }
+
+
+def pyibis_causes(parser, text):
+    """The [Model] and [Component] checks that failed on a second parse, in the order the parser logged them."""
+    # The parser reports only where it stopped looking for [End], so take the cause from its DEBUG log.
+    causes = []
+
+    class Listener(logging.Handler):
+        def emit(self, record):
+            found = re.search(r"Expected `(\[(?:Model|Component)\] [^`]*)`", record.getMessage())
+            if found and found.group(1) not in causes:
+                causes.append(found.group(1))
+
+    # Keep the DEBUG records off the root logger, which would print its warnings
+    logger = logging.getLogger("pyibisami.ibis.parser")
+    listener = Listener()
+    logger.addHandler(listener)
+    logger.setLevel(logging.DEBUG)
+    logger.propagate = False
+    try:
+        parser.parse_ibis_file(text)
+    finally:
+        logger.removeHandler(listener)
+        logger.setLevel(logging.NOTSET)
+        logger.propagate = True
+    return causes
 
 
 def read_pyibis_ami(path):
@@ -148,7 +178,7 @@ def read_pyibis_ami(path):
     logging.getLogger("pyibisami").setLevel(logging.ERROR)
     outcome, parsed = load("read", path, lambda: parser.parse_ibis_file(text))
     if outcome != "Success!":
-        raise ReaderFailed("read", " ".join(outcome.split()))
+        raise ReaderFailed("read", " ".join(outcome.split()), pyibis_causes(parser, text))
 
     models = [pyibis_model(name, model) for name, model in parsed["models"].items()]
     skipped = sorted(f"[{key}]" for key, value in parsed.items() if value == "(Skipped.)")
@@ -210,6 +240,7 @@ def read_pybis2spice(path):
                      for shape in shapes]
         models.append({
             "name": data.model_name,
+            "model_type": model.model_type,
             "tables": tables,
             "ramp": ramp,
             "c_comp": pybis2spice_values(data.c_comp),
@@ -249,7 +280,7 @@ def installed(reader):
 
 def summary(reader, path):
     result = {"reader": reader, "version": installed(reader), "file": path.name,
-              "importable": True, "import_error": None, "ok": False, "error": None}
+              "importable": True, "import_error": None, "ok": False, "error": None, "causes": []}
     try:
         result.update(READ[reader](path))
         result["ok"] = True
@@ -257,7 +288,7 @@ def summary(reader, path):
         if failure.stage == "import":
             result.update(importable=False, import_error=str(failure))
         else:
-            result["error"] = str(failure)
+            result.update(error=str(failure), causes=failure.causes)
     return result
 
 

@@ -13,24 +13,25 @@ koibis itself, and a failed run gives no number.
 
 | stage | what it does | code |
 |---|---|---|
-| characterise | DC sweeps of each driver state, edges into R_load and the V-t fixtures, C_comp from an AC run, Vinl and Vinh from sweeps of the pad with p2c read | koibis/sweeps.py, koibis/thresholds.py, koibis/build.py, decks/ |
-| tables | the I-V tables of each variant from the same runs | koibis/tables.py, koibis/variants.py |
-| write | one IBIS file with one [Model] for each pad and variant | koibis/ibis_write.py, koibis/ibis_format.py |
+| characterise | DC sweeps of each driver state, edges into R_load and the V-t fixtures with both gates recorded, C_comp from an AC run, Vinl and Vinh from sweeps of the pad with p2c read, and for the gate-sliced variant the output stage's currents at eleven gate drives | koibis/sweeps.py, koibis/thresholds.py, koibis/slices.py, koibis/build.py, decks/ |
+| tables | the I-V tables of each variant from the same runs | koibis/tables.py, koibis/variants.py, koibis/slices.py |
+| write | one IBIS file for each pad and variant, one [Model] in it (gate-sliced: one top [Model] and its scheduled models) | koibis/ibis_write.py, koibis/ibis_format.py |
 | release | a plain copy of the chosen method's files into ibis/ | koibis/release.py |
 | play back | an IBIS file as an ngspice behavioural driver | koibis/ibis_read.py, koibis/playback.py |
 | judge | the model against fresh netlist runs, as a signoff bench | koibis/judge.py |
 | study | every pad, corner and variant built and judged in one pool of workers, the method chosen, reports/ written | koibis/study.py, koibis/runner.py, koibis/report.py |
+| budget | at typ, the gate slices of each driver pad chosen on training loads, and the error budget on the locked loads: netlist, forced-gate output stage, full-vt and gate-sliced side by side | koibis/budget.py |
 
 ### Pads
 
 | pad | IBIS Model_type | tables | control pins | state |
 |---|---|---|---|---|
 | sg13g2_IOPadIn | Input | GND Clamp, POWER Clamp | none | released at typ, min and max |
-| sg13g2_IOPadOut4mA | Output | Pullup, Pulldown, [Ramp] | c2p | released at typ and min, max left out |
-| sg13g2_IOPadOut16mA | Output | Pullup, Pulldown, [Ramp] | c2p | built, left out of ibis/ |
-| sg13g2_IOPadTriOut30mA | 3-state | all four, [Ramp] | c2p, c2p_en | built, left out of ibis/ |
-| sg13g2_IOPadInOut4mA | I/O | all four, [Ramp] | c2p, c2p_en | released at typ, min and max |
-| sg13g2_IOPadInOut30mA | I/O | all four, [Ramp] | c2p, c2p_en | built, left out of ibis/ |
+| sg13g2_IOPadOut4mA | Output | Pullup, Pulldown, [Ramp], or slices | c2p | released at typ and min, max left out |
+| sg13g2_IOPadOut16mA | Output | Pullup, Pulldown, [Ramp], or slices | c2p | built, left out of ibis/ |
+| sg13g2_IOPadTriOut30mA | 3-state | all four, [Ramp], or clamps and slices | c2p, c2p_en | built, left out of ibis/ |
+| sg13g2_IOPadInOut4mA | I/O | all four, [Ramp], or clamps and slices | c2p, c2p_en | released at typ, min and max |
+| sg13g2_IOPadInOut30mA | I/O | all four, [Ramp], or clamps and slices | c2p, c2p_en | built, left out of ibis/ |
 
 The ports are vss vdd iovss iovdd [p2c] [c2p] [c2p_en] pad, in the kit's order. vdd is the 1.2 V core supply and
 iovdd the 3.3 V pad supply, which is Vcc of every IBIS table. A driver has three states. It is low with c2p at 0 V,
@@ -92,6 +93,7 @@ Under the two commands you can run the stages yourself (`.venv/bin/python -m koi
 | `koibis release` | copies the chosen method's files to build/release/, and to ibis/ with `--update` |
 | `koibis judge tables` or `koibis judge playback` | one signoff bench at the corner that signoff sets |
 | `koibis study` | build, release and judge every variant, then `koibis report` |
+| `koibis budget` (or `make budget`) | at typ, choose each driver pad's gate slices on the training loads into signoff/gate-slices.toml, and write the error budget to reports/budget.md |
 | `koibis report` | reports/study.md and its histograms from build/study/study.json |
 
 `--pads`, `--variants`, `--chosen` and `--jobs` narrow a build or a study. `koibis release` without `--update` never
@@ -142,8 +144,10 @@ is a sliver, and a whole number of steps avoids that.
   between the two settled levels over t80 - t20.
 - V-t waveforms: each edge into 50 ohm to GND and 50 ohm to Vcc, four waveforms with V_fixture and R_fixture only
   (the SpiTran notes, VT-1 and VT-2 pages). Each table holds at most 150 rows placed along the curve.
+- Both gates (xpad.ngate and xpad.pgate) are written beside the pad in these four fixture runs. A netlist without
+  these nets fails the run.
 - C_comp: Im(Y)/(2 pi f) at 10 MHz with the pad at Vcc/2, in the off state, or the mean of low and high on an Output
-  pad. Every variant uses the same C_comp. The 30 mA pads' expected edge is 1 ns and the others' 0.5 ns. At min the
+  pad. Every variant but gate-sliced uses this C_comp. The 30 mA pads' expected edge is 1 ns and the others' 0.5 ns. At min the
   30 mA pads take about 1.1 ns from 20 to 80 % into 50 ohm, so a 0.5 ns window would end before they settle.
 
 ### Receiver thresholds
@@ -175,12 +179,59 @@ pad above Vcc.
 | vt-waveforms | below 0 V | as faq-corrected | [Ramp] and four V-t waveforms |
 | full-vt | as full-partition | as full-partition | [Ramp] and four V-t waveforms |
 
+| gate-sliced | the first slice of each device less the stage with both gates off | slices of the output stage as simulated | [Ramp] of the pad, and a [Ramp] and delays for each slice |
+
 Output pads keep Pullup and Pulldown as simulated over the whole grid, with nothing subtracted or extrapolated, so
-every variant gives an Output pad the same tables.
+every variant but gate-sliced gives an Output pad the same tables. On the Input pad, which has no driver,
+gate-sliced is made as full-partition.
+
+### Gate slices
+
+A Pulldown table times Kd(t) assumes that the device's current keeps one shape as the gate rises, which it does
+not: at part gate drive a MOSFET saturates at a lower Vds. On Out16mA's light loads this puts full-vt's rising
+delay 7 % late. The gate-sliced variant keeps to IBIS keywords and gives the current its gate voltage back.
+
+koibis/slices.py cuts the pad's output stage out of the netlist copy at run time: every instance of the pad's
+.subckt that touches c2p or c2p_en (the gate drivers) goes, every other stays (the output devices' clamp cells, the
+DCN and DCP diodes, and sg13g2_LevelDown on an I/O pad), and ngate and pgate become ports. A .dc of the stage at 11
+drives of one gate (0, 0.1 to 1 of Vcc), the other gate off, gives the surface I(Vg, Vpad) of each device at each
+corner (decks/surface.sp). With N slices a device, slice k of the Pulldown is the surface at drive k/N less the
+surface at drive (k-1)/N, and the Pullup likewise. A slice must carry its current with its device, and a slice
+that comes out negative by more than 1 nA fails with the cell, the gate levels and the voltage.
+
+| part | what it holds |
+|---|---|
+| top [Model] | C_comp, GND Clamp and POWER Clamp of the stage with both gates forced off (on Output pads too), the pad's own [Ramp] (which the tables bench judges, and which a simulator that follows [Driver Schedule] does not use), Vmeas and the other subparameters, and [Driver Schedule] |
+| each slice | a [Model] of Model_type Open_sink (one Pulldown slice) or Open_source (one Pullup slice), its own [Ramp], and the top's C_comp line and ranges |
+| delays | Rise_on_dly and Fall_on_dly, the times from the stimulus at which the fixture's gate waveform crosses the slice's first level; both off delays NA |
+| [Ramp] of a slice | dt = 0.6 of the time the gate takes from the slice's first level to its last, so the slice switches linearly between the two crossings |
+
+The rail levels are timed 1 % of Vcc inside the rail, since a gate reaches its rail only in the limit. A slice
+switches on over the gate interval it covers, so the slices' sum at any time is the surface at that time's gate
+voltage, linear between drives. An off delay in IBIS is a second transition back against the edge (the IBIS forum's
+sample "Pchan 0 10n NA NA"), so both off delays are NA (design review R11).
+
+[Driver Schedule] holds one delay for every corner, while the gates cross their levels about 1.8 times later at min
+than at typ. Each corner therefore has a set of slices of its own, named by the corner (sg13g2_IOPadOut4mA_pd3_min).
+A set carries current in its own corner's column and 0 in the other two, and switches at its own corner's
+crossings, so a simulator that reads one column sees one set switch (design review I9.1). The top model's GND
+Clamp and POWER Clamp carry every current that does not depend on the gates. On Out16mA low at 6.6 V that is
+83.3 mA of the netlist's 111.5 mA (design review R10).
+
+Three choices are made on the study's own training loads, never on signoff/loads.toml, by `koibis budget` at typ,
+and written to signoff/gate-slices.toml with the run that made them. They are N (2, 5 or 10), the fixture whose
+gate waveforms time each edge (50 ohm to GND or to Vcc, the [Ramp] fixtures, so the model sees no R but R_load),
+and the C_comp rule (the output stage with its gates held off, measured by AC at Vcc/2 like the pad's, or the
+whole pad's C_comp). Both rules are measured, and neither is tuned on a load. The candidate with the least worst
+delay error over the training loads wins, each edge taking its own better fixture, then the least 20-80 error on the
+C loads, then fewer slices. `koibis build` refuses to make a gate-sliced model of a pad that the file does not list.
 
 ### IBIS files
 
-Each file holds one [Component] with one signal pin and one [Model] named after the kit's cell. File names are lower
+Each file holds one [Component] with one signal pin and one [Model] named after the kit's cell. A gate-sliced file
+is the one exception to one model a file (design review R12). Its [Model] named after the cell is the top model,
+which the pin uses and which holds [Driver Schedule] after its [Ramp], and its scheduled [Model]s follow it, 2N for
+each corner. The top model holds no [Pulldown] or [Pullup] of its own. File names are lower
 case (ibis/sg13g2_iopadinout4ma.ibs), as the IBIS specification asks of [File Name]. [Package] has zero R, L and C,
 because the die alone is studied. IBIS min is the slow corner and max the fast one, so the min temperature is 125 C.
 Rref is 50 ohm to Vref = Vcc/2 with Cref = 0, and Vmeas comes from the Liberty header.
@@ -194,9 +245,9 @@ would refuse.
 | Model_type | Enable | Vinl, Vinh | Vmeas, Vref, Rref, Cref | Pulldown, Pullup, [Ramp] | V-t waveforms |
 |---|---|---|---|---|---|
 | Input | no | yes | no | never | never |
-| Output | no | no | yes | required | allowed |
-| 3-state | Active-High | no | yes | required | allowed |
-| I/O | Active-High | yes | yes | required | allowed |
+| Output | no | no | yes | required, or slices under [Driver Schedule] with the top's [Ramp] | allowed |
+| 3-state | Active-High | no | yes | required, or slices under [Driver Schedule] with the top's [Ramp] | allowed |
+| I/O | Active-High | yes | yes | required, or slices under [Driver Schedule] with the top's [Ramp] | allowed |
 
 C_comp is written twice. The C_comp line holds typ's own value, the smallest of the three under min and the
 largest under max, as the IBIS specification rules. [C Comp Corner], right after it, holds each corner's own value
@@ -220,7 +271,10 @@ voltages, starting at time 0. A min or max column is all numbers or all NA.
 The reader (koibis/ibis_read.py) knows exactly the subset of IBIS 6.0 that the writer writes, in the writer's order,
 and refuses anything else with the file's name and line number. This covers an unknown keyword, a garbled number,
 NA in a typ cell, voltages that do not ascend, a [Model Spec] typ that differs from [Model], a C_comp line that is
-not the range of [C Comp Corner], Vinl not under Vinh, a missing required keyword and text after [End]. Numbers take E notation or one scale letter, then optionally the unit (1.5m is
+not the range of [C Comp Corner], Vinl not under Vinh, a missing required keyword and text after [End]. In a
+gate-sliced file it also refuses a scheduled [Model] that [Driver Schedule] does not name, a name with no [Model],
+a delay that is negative, garbled or of four NA, and a scheduled model with anything but its one table and [Ramp],
+or with a C_comp line or ranges other than the top's. Numbers take E notation or one scale letter, then optionally the unit (1.5m is
 1.5e-3, 3.3V is 3.3, 1e-3m is an error). The shared limits, keyword names and number format are in
 koibis/ibis_format.py.
 
@@ -237,6 +291,14 @@ values after the table. A settled Ku or Kd farther than 0.1 from 0 or 1 is an er
 fit the waveforms then. On a receiver load Ku and Kd are 0, the driver off, and the load's own source drives the
 pad. An Input model is its clamps and C_comp alone.
 
+A model with [Driver Schedule] is played back as the sum of its scheduled models, each scaled by a K of its own,
+plus the top model's clamps and C_comp. On a rising edge a scheduled model makes its rising transition at
+Rise_on_dly and a falling one at Rise_off_dly, on a falling edge its falling transition at Fall_on_dly and a rising
+one at Fall_off_dly. Each transition runs linearly over the model's own [Ramp] dt/0.6. For an Open_sink model the
+rising transition turns its Pulldown off, for an Open_source model it turns its Pullup on. The state before an edge
+is the one the other edge leaves. A scheduled table that carries no current in the played column is left out of
+the deck, which leaves the current unchanged.
+
 ### Judge
 
 The judge is signoff's [[bench]] command at each corner. It reads the netlist from $SIGNOFF_NETLIST and the models
@@ -248,7 +310,7 @@ as an error and is never judged the same way.
 
 | figure | what is compared | divided by | limit |
 |---|---|---|---|
-| table_current | the sum an IBIS simulator forms in each state (low: Pulldown and both clamps, high: Pullup and both clamps, off: both clamps) against a 25 mV sweep of the netlist, at points off the table's grid | the peak of the state's main table, and for a driver state from 0 V to Vcc the peak over 0..Vcc | 2 % |
+| table_current | the sum an IBIS simulator forms in each state (low: Pulldown and both clamps, high: Pullup and both clamps, off: both clamps) against a 25 mV sweep of the netlist, at points off the table's grid. A gate-sliced model's Pulldown and Pullup are the sums of their slices, never one slice alone | the peak of the state's main table, and for a driver state from 0 V to Vcc the peak over 0..Vcc | 2 % |
 | table_ramp | each [Ramp] dV/dt against the judge's own 20-80 slope into the file's R_load | the netlist's slope | 2 % |
 | playback_delay | flight time to Vmeas, the delay into the load less the delay into the reference load | the netlist's delay into the load, at least 40 ps | 5 % |
 | playback_edge | 20-80 time on the lumped C and series R-C loads | the netlist's, at least 40 ps | 5 % |
@@ -279,8 +341,8 @@ miss of every playback figure there. Run as a signoff bench, such a model fails 
 
 ### Choosing and releasing the method
 
-The chosen method is the candidate (full-partition or full-vt) that meets every limit on the most pads, and then has
-the least worst-case error. The study writes it to signoff/method with the run that chose it. `koibis release` copies
+The chosen method is the candidate (full-partition, full-vt or gate-sliced) that meets every limit on the most pads,
+and then has the least worst-case error. The study writes it to signoff/method with the run that chose it. `koibis release` copies
 that method's file for each pad on the cell list of signoff/koibis.toml, with NA only in the columns of the pad and
 corner pairs in signoff/left-out (one `PAD COLUMN REASON` a line). typ is never NA, so a pad that misses at typ leaves
 the cell list instead. Any other NA, such as that of a failed min or max run, stops the release, so a missing corner
@@ -312,27 +374,66 @@ level and overshoot.
 
 ## Results
 
-These figures come from the `make study` run started 2026-12-20 17:06 UTC, named in reports/study.md, and from the
-`make check` run of this landing's closing note. reports/study.md has every variant, pad and corner.
+These figures come from the `make budget` run started 2026-12-20 18:26 UTC (reports/budget.md), the `make study`
+run started 2026-12-20 18:29 UTC, named in reports/study.md, and the `make check` run of this landing's closing
+note. reports/study.md has every variant, pad and corner.
 
-| pad | chosen method | worst gated playback figure of full-vt | verdict |
+| pad | chosen method | worst gated playback figure of gate-sliced | verdict |
 |---|---|---|---|
-| sg13g2_IOPadIn | full-vt | delay 2.66 % at min (src_100, rising) | meets every limit at typ, min and max, released |
-| sg13g2_IOPadOut4mA | full-vt | delay 5.51 % at max (r_gnd_8ron, rising), 4.39 % at typ, 2.56 % at min | misses playback_delay at max, released at typ and min with max left out |
-| sg13g2_IOPadOut16mA | full-vt | delay 7.67 % at max (r_gnd_8ron, rising), 7.18 % at typ, 5.92 % at min | misses playback_delay at every corner, left out of ibis/ |
-| sg13g2_IOPadTriOut30mA | full-vt | edge 10.50 % at min (c_5p, falling), delay 7.16 % at min (r_vcc_8ron, falling), overshoot 2.44 % at typ (line_stiff, falling) | misses at every corner, left out of ibis/ |
-| sg13g2_IOPadInOut4mA | full-vt | delay 3.15 % at max (r_vcc_8ron, rising) | meets every limit at typ, min and max, released |
-| sg13g2_IOPadInOut30mA | full-vt | edge 10.47 % at min (c_5p, falling), delay 7.11 % at min (r_vcc_8ron, falling), overshoot 2.42 % at typ (line_stiff, falling) | misses at every corner, left out of ibis/ |
+| sg13g2_IOPadIn | gate-sliced | delay 2.66 % at min (src_100, rising) | meets every limit at typ, min and max, released |
+| sg13g2_IOPadOut4mA | gate-sliced | overshoot 2.04 % at max (line_3ron, falling), delay 3.38 % at typ and 1.85 % at min | misses playback_overshoot at max, released at typ and min with max left out |
+| sg13g2_IOPadOut16mA | gate-sliced | delay 5.27 % at typ and 5.66 % at max (r_gnd_8ron, rising), edge 5.14 % at max (c_5p, rising) | meets every limit at min (delay 4.24 %) but misses at typ, left out of ibis/ |
+| sg13g2_IOPadTriOut30mA | gate-sliced | delay 7.37 % at typ (r_vcc_8ron, falling), edge 5.87 % at min (c_5p, falling), overshoot 2.44 % at typ (line_stiff, falling) | misses at every corner, left out of ibis/ |
+| sg13g2_IOPadInOut4mA | gate-sliced | delay 3.46 % at max (r_vcc_8ron, rising) | meets every limit at typ, min and max, released |
+| sg13g2_IOPadInOut30mA | gate-sliced | delay 7.30 % at typ (r_vcc_8ron, falling), edge 5.84 % at min (c_5p, falling), overshoot 2.42 % at typ (line_stiff, falling) | misses at every corner, left out of ibis/ |
 
-full-vt's tables meet table_current on every pad (worst 1.17 %, the 3-state and I/O pads' low state at min). The
-misses are all in the playback. On the 30 mA pads full-vt's falling edge is too fast on light loads (on 5 pF at typ
-708 ps from 20 to 80 % against the netlist's 779 ps), a miss of the same kind as Out16mA's rising one, which the
-plan of record traces to the output devices' gate drive. On line_stiff the 30 mA pads' off-state models also ring
-about 80 mV less far past the rail than the netlist (1.52 V against 1.60 V at typ, falling). full-partition, the
-candidate with [Ramp] only, meets every limit on the Input pad alone (worst 20.56 %, delay on TriOut30mA). faq,
-faq-corrected, unpartitioned, direct-2vcc, clamps-always and vt-waveforms miss table_current on the I/O and 3-state
-pads above Vcc. On the Input pad every variant gives the same model, and all meet. The 20-80 edge on R loads
-(playback_edge_r) misses on every driver, worst 25.51 % on the released Out4mA at typ.
+gate-sliced and full-vt each meet every limit on the Input pad and InOut4mA. gate-sliced is chosen for its smaller
+worst error (delay 7.37 % on TriOut30mA, where full-vt's worst is the 20-80 edge, 10.50 % on TriOut30mA at min).
+full-vt misses Out4mA at max by its delay (5.51 %) and Out16mA at every corner (worst 7.67 %, r_gnd_8ron, rising).
+full-partition, the candidate with [Ramp] only, meets every limit on the Input pad alone (worst 20.56 %, delay on
+TriOut30mA). faq, faq-corrected, unpartitioned, direct-2vcc, clamps-always and vt-waveforms miss table_current on
+the I/O and 3-state pads above Vcc. On the Input pad every variant gives the same model, and all meet. The tables of
+full-partition, full-vt and gate-sliced meet table_current on every pad (gate-sliced worst 1.19 %, InOut4mA low at
+min, 6.45 V). The 20-80 edge on R loads (playback_edge_r) misses on every driver, worst 17.16 % of
+gate-sliced on the released InOut4mA at max.
+
+### The error budget
+
+The table gives, at typ, the light loads (8 r_on) where full-vt misses most and where the pad's own output stage
+misses most, from reports/budget.md. The forced-gate column is the pad's output stage, its gate drivers taken out,
+with both gates forced along the waveforms recorded on the [Ramp]'s fixture. It is what any model timed by the
+gates on a fixture can do at best, so its error is the share of the pad itself: its gates feel the load through the
+drain-gate capacitance, and on the light loads they move another way than on the fixture. full-vt's error beyond
+that share is the recipe's, the assumption that the device's current is a factor of time times one I-V curve.
+Delay errors are those of the flight time, in % of the netlist's delay into the load.
+
+| pad | load and edge | netlist delay (ps) | full-vt (%) | forced-gate output stage (%) | gate-sliced (%) |
+|---|---|---|---|---|---|
+| sg13g2_IOPadOut4mA | r_vcc_8ron, rising | 782 | 4.39 | 1.44 | 3.38 |
+| sg13g2_IOPadOut4mA | r_vcc_8ron, falling | 727 | 1.61 | 3.08 | 0.71 |
+| sg13g2_IOPadOut16mA | r_gnd_8ron, rising | 1111 | 7.20 | 2.24 | 5.27 |
+| sg13g2_IOPadOut16mA | r_vcc_8ron, falling | 1018 | 2.85 | 6.89 | 1.69 |
+| sg13g2_IOPadTriOut30mA | r_vcc_8ron, falling | 1449 | 7.00 | 6.99 | 7.36 |
+| sg13g2_IOPadInOut4mA | r_vcc_8ron, rising | 841 | 2.35 | 1.29 | 2.84 |
+| sg13g2_IOPadInOut4mA | r_vcc_8ron, falling | 815 | 1.41 | 2.13 | 1.41 |
+| sg13g2_IOPadInOut30mA | r_vcc_8ron, falling | 1450 | 6.94 | 6.93 | 7.29 |
+
+On Out16mA's rising edge most of full-vt's 7.20 % was the recipe: the forced-gate stage misses by 2.24 %, and
+gate-sliced removes about two of the five points. Its remaining 5.27 % comes from its C_comp. In a probe with 10
+slices and the stage's own capacitance (154.7 fF), the slices crossed Vmeas 1.1 % early on that load but 6.8 % early
+on 934 ohm to Vcc, falling, and the training loads chose the whole pad's 398.9 fF, which slows both edges (design
+review I9.2). On the 30 mA pads' falling edge the whole error is the pad's own: the forced-gate stage misses by 6.99 and
+6.93 %, as much as full-vt and gate-sliced, so no model timed by a fixture's gates meets 5 % there. At min and max
+the slices switch at each corner's own crossings (design review I9.1), and Out16mA's rising delay is then 4.24 % at
+min and 5.66 % at max. The gate waveforms themselves move with the load: at the time pgate crosses Vcc/2 on the
+rising edge's fixture, Out16mA's pgate spans 0.279 V over the eight locked loads, and the 30 mA pads' 0.318 V.
+
+`koibis budget` ran 1768 runs, 1147 core-s in 157 s of wall time on 8 cores, 91 % busy, within its 3 minutes, and
+`make budget` took 2 min 38 s. It chose 5 slices a device for the 4 mA pads and Out16mA and 10 for the 30 mA pads,
+the rising edge timed on 50 ohm to GND for every pad, the falling edge on 50 ohm to Vcc (50 ohm to GND on Out4mA),
+and the stage's capacitance for every pad but Out16mA.
+
+### Receiver thresholds, time and speed
 
 On line_stiff the netlist goes 1.1 to 2.5 V past the rails (the 30 mA pads least), well over the 0.6 V floor, so the
 clamps are judged where they conduct. The receiver thresholds are the same on the three pads with p2c, since they
@@ -344,12 +445,12 @@ share sg13g2_LevelDown and the pad is held by a source.
 | min | 0.5600 V | 0.5613 V |
 | max | 0.6128 V | 0.6148 V |
 
-The study ran 3302 runs in one pool: 1852 core-s in 252 s of wall time on 8 cores, 92 % busy, and `make study` took
-4 min 22 s wall. Characterisation takes 2.0 to 21.1 core-s a pad and corner (budget 60). Playback runs 8.3 to 75
-times faster than the netlist on the same loads, in core-seconds of the same run. The Input pad misses the budget
-of 10 times (8.3 to 10.7, under 10 for 20 of its 24 variant and corner pairs), because its netlist is small (two
-diodes, a resistor and two inverters) and both runs are mostly the 40 sections of line_stiff. Every driver's
-playback is at least 23 times faster.
+The study ran 3683 runs in one pool: 1957 core-s in 268 s of wall time on 8 cores, 91 % busy, and `make study` took
+4 min 38 s wall. Characterisation takes 1.9 to 27.4 core-s a pad and corner (budget 60), the gate-sliced stage's
+surfaces included. Playback runs 7.3 to 77 times faster than the netlist on the same loads, in core-seconds of the
+same run. The Input pad misses the budget of 10 times (7.3 to 10.7, under 10 for 26 of its 27 variant and corner
+pairs), because its netlist is small (two diodes, a resistor and two inverters) and both runs are mostly the 40
+sections of line_stiff. Every driver's playback is at least 15.6 times faster, gate-sliced's on Out4mA the least.
 
 signoff's figures on the released set (sg13g2_IOPadIn and sg13g2_IOPadInOut4mA at typ, min and max,
 sg13g2_IOPadOut4mA at typ and min), with the four signoff faults caught, from the `.ci/run` on a clean clone that
@@ -389,15 +490,41 @@ both sides. pyibis-ami's parser is the second parser of the project.
 
 | reader | version | what is compared | what it passes over |
 |---|---|---|---|
-| ecdtools | 0.7.0 | the four I-V tables, [Ramp], the C_comp line, the V-t waveforms, [Voltage Range], [Temperature Range] | [Model Spec], [C Comp Corner] |
-| pyibis-ami (pyibisami.ibis.parser) | 10.1.0 | the four I-V tables, [Ramp] (as one dV/dt), C_comp, [Voltage Range], [Temperature Range] | [Model Spec], [C Comp Corner], the V-t waveforms |
+| ecdtools | 0.7.0 | Model_type, every I-V table, [Ramp], the C_comp line, the V-t waveforms, [Voltage Range], [Temperature Range] | [Model Spec], [C Comp Corner], [Driver Schedule] |
+| pyibis-ami (pyibisami.ibis.parser) | 10.1.0 | Model_type, every I-V table, [Ramp] (as one dV/dt), C_comp, [Voltage Range], [Temperature Range] | [Model Spec], [C Comp Corner], the V-t waveforms |
 | pybis2spice | 1.3.0rc13 | nothing, since it does not import here | everything |
 
-No reader refuses a released file. pybis2spice does not import under Python 3.11, with the message
+The released Output and I/O files are gate-sliced. The pad's [Model] holds the clamps, C_comp, [Ramp] and
+[Driver Schedule] but no [Pulldown] or [Pullup], and 30 scheduled models follow it, five slices a device for each
+corner (sg13g2_IOPadOut4mA_pd3_min, for example). The test also writes two made-up gate-sliced files, one for an
+Output pad and one for an I/O pad with two slices a device, and holds each reader to the same outcome on them as
+on the released ones:
+
+| reader | sg13g2_iopadin.ibs | sg13g2_iopadout4ma.ibs, sg13g2_iopadinout4ma.ibs and the made-up files |
+|---|---|---|
+| ecdtools 0.7.0 | reads it, and every compared part agrees with koibis | reads them, passes over [Driver Schedule] and gives each scheduled model as an Open_sink or Open_source [Model] |
+| pyibis-ami 10.1.0 | reads it, and every compared part agrees with koibis | refuses them |
+| pybis2spice 1.3.0rc13 | does not import | does not import |
+
+The models that ecdtools gives of a gate-sliced file agree with koibis's reader, the pad's own [Model] in its
+clamps, C_comp, [Ramp] and ranges, and every scheduled model in its Model_type, I-V table, [Ramp], C_comp and
+ranges. Because ecdtools keeps none of the delays, a tool built on it sees a pad without [Pulldown] or [Pullup] and
+30 unrelated models, and it cannot put the driver together. No reader here plays a released driver file as IBIS
+means it.
+
+pyibis-ami fails every Output and I/O [Model] that lacks [Pulldown] or [Pullup]. IBIS ignores these tables in a
+[Model] that holds a [Driver Schedule], as the IBIS forum's reflector thread "Sticky problem in [Driver Schedule]"
+(April 2003) reports the specification, which was not itself read here. The parser's message names only the line
+of the pad's [Model] (`expected: ends with Expecting: End; got: Model. at line 29, column 18` on both released
+driver files), so read_ibis.py takes the failed check from the parser's DEBUG log (`Missing I-V curves!`).
+
+pybis2spice does not import under Python 3.11, with the message
 `SyntaxError: f-string: expecting '}' (data_model.py, line 168)`. Its data_model module needs Python 3.12 although
-it declares 3.10, so the reader is at fault, not the files. tests/outside_readers/refusals.toml records each such
-message with its reason, and the test fails on a refusal that the list does not hold and on a listed one that no
-longer happens.
+it declares 3.10, so the reader is at fault, not the files. tests/outside_readers/refusals.toml records each
+refusal with its message and reason, under the released file's name or, for a made-up file, under
+gate-sliced/sg13g2_iopadout16ma.ibs and gate-sliced/sg13g2_iopadinout30ma.ibs. The test fails on a refusal that the
+list does not hold and on a listed one that no longer happens. A reader that starts to give [Driver Schedule] also
+fails the test, and its delays must then be compared with koibis's.
 
 Note that none of these readers applies [C Comp Corner] or the per-corner Vinl and Vinh of [Model Spec]. A tool
 built on them simulates the min corner with the smallest C_comp of the three and the max corner with the largest,
@@ -438,7 +565,7 @@ its row from pass to fail.
 
 | fault | caught by |
 |---|---|
-| partitioning skipped in the candidates for the chosen method | table_current |
+| partitioning skipped in the candidates for the chosen method (gate-sliced: each device's first slice keeps the current of the stage with both gates off) | table_current |
 | rise and fall [Ramp] swapped on sg13g2_IOPadOut16mA and sg13g2_IOPadInOut4mA | table_ramp |
 | amperes written as milliamperes | table_current |
 | gate length of the final pulldown devices doubled in the characteriser's copy of the netlist | table_current |
@@ -454,10 +581,10 @@ signoff/pending until the pad is released.
 
 | folder | contents |
 |---|---|
-| koibis/ | the package: kit.py, pads.py, model.py, runner.py, sweeps.py, thresholds.py, measure.py, tables.py, variants.py, ibis_format.py, ibis_write.py, ibis_read.py, build.py, release.py, playback.py, judge.py, study.py, report.py, cli.py |
-| decks/ | SPICE deck templates: dc_iv.sp, load.sp, ccomp.sp, op_points.sp, thresholds.sp, receiver.sp, playback.sp |
+| koibis/ | the package: kit.py, pads.py, model.py, runner.py, sweeps.py, thresholds.py, measure.py, tables.py, variants.py, slices.py, ibis_format.py, ibis_write.py, ibis_read.py, build.py, release.py, playback.py, judge.py, study.py, budget.py, report.py, cli.py |
+| decks/ | SPICE deck templates: dc_iv.sp, load.sp, ccomp.sp, op_points.sp, thresholds.sp, receiver.sp, surface.sp, playback.sp |
 | ibis/ | the released IBIS files, written by `koibis release --update` |
-| reports/ | study.md and its histograms, generated by koibis/report.py |
-| signoff/ | koibis.toml, the locked koibis.limits.toml and loads.toml, pending, left-out, method |
+| reports/ | study.md and its histograms, generated by koibis/report.py, and budget.md, generated by koibis/budget.py |
+| signoff/ | koibis.toml, the locked koibis.limits.toml and loads.toml, pending, left-out, method, gate-slices.toml (written by `koibis budget`) |
 | tests/ | pytest, tests/faults/*.patch (the planted faults) and tests/outside_readers/ (the readers' pins, script and list of refusals) |
 | doc/ | design_review.rst, the review table: each finding's failing case, severity, fix and covering test or run |
