@@ -458,13 +458,13 @@ this landing's closing note names:
 
 | figure | worst | limit | verdict |
 |---|---|---|---|
-| table_current | 1.17 % | 2 % | pass |
+| table_current | 1.19 % | 2 % | pass |
 | table_ramp | 0.046 % | 2 % | pass |
-| playback_delay | 4.39 % | 5 % | pass |
+| playback_delay | 3.46 % | 5 % | pass |
 | playback_edge | 1.51 % | 5 % | pass |
-| playback_level | 0.045 % | 2 % | pass |
-| playback_overshoot | 0.80 % | 2 % | pass |
-| playback_edge_r | 25.5 % | 5 % | stretch row, listed in signoff/pending |
+| playback_level | 0.046 % | 2 % | pass |
+| playback_overshoot | 1.63 % | 2 % | pass |
+| playback_edge_r | 17.2 % | 5 % | stretch row, listed in signoff/pending |
 
 ## Signoff
 
@@ -551,7 +551,7 @@ capacitive load then left the pad node singular.
 
 ## Tests
 
-`make test` runs pytest with `-v` (about 90 s on 8 cores). Most tests are short and run no simulator. The others run
+`make test` runs pytest with `-v` (about 2 minutes on 8 cores). Most tests are short and run no simulator. The others run
 one pad at one corner for a second or two. tests/test_simulated.py compares each figure that signoff does not
 re-simulate (the sign of IBIS current, C_comp and its order in the file, the [Ramp] slope, a min-corner point above
 Vcc, full-partition above Vcc) with a hand calculation or a second simulation, tightly enough to catch a factor of 2, a swapped edge or a
