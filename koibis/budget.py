@@ -316,8 +316,11 @@ def gate_spread(results, plans, gates, vcc: float) -> dict:
 def run(root: Path, pads, build_dir: Path, jobs: int, stream=sys.stderr) -> int:
     started = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
     began = time.monotonic()
+    drivers = driver_pads(pads)
+    if not drivers:
+        raise judge.JudgeError(f"no driver pad among {', '.join(pads)}: the budget slices output stages only")
     flow = runner.Flow(jobs=jobs, stream=stream)
-    budget = Budget(root, driver_pads(pads), build_dir, flow)
+    budget = Budget(root, drivers, build_dir, flow)
     summary = flow.wait()
     label = f"koibis budget run started {started}"
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from koibis import budget, playback, slices
+from koibis import budget, judge, playback, slices
 from koibis.measure import Edge
 from koibis.pads import STUDY_PADS
 from koibis.playback import Load
@@ -463,3 +463,9 @@ def test_render_refuses_a_missing_corner_or_flow():
     del results["flow"]
     with pytest.raises(KeyError):
         budget.render(results)
+
+
+def test_a_budget_of_no_driver_pad_fails(tmp_path):
+    print("ask for the budget of the Input pad alone")
+    with pytest.raises(judge.JudgeError, match="no driver pad"):
+        budget.run(tmp_path, ["sg13g2_IOPadIn"], tmp_path / "build", 1)
