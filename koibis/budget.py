@@ -5,7 +5,6 @@ from __future__ import annotations
 import json
 import sys
 import time
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -48,7 +47,7 @@ def typ_only(data):
     return {column: data for column in COLUMNS}
 
 
-def forced_gates(gates, edge: str) -> str:
+def forced_gates(gates) -> str:
     """Sources that force ngate and pgate along the waveforms of a fixture run."""
     time_points, ngate, pgate = gates
     lines = []
@@ -92,49 +91,43 @@ class Budget:
         stage_file = slices.write_stage(stage, self.build_dir / "kit")
         folder = self.work / pad.name
 
-        # Characterise at typ, and take C_comp at every corner
+        # Characterise at typ, and take C_comp at min and max too
         runs = build.plan_runs(pad, self.typ, self.grid, self.netlist, self.standin, folder, (stage, stage_file))
-        ccomp = []
-        for column, corner in self.corners.items():
-            ccomp += [sweeps.ccomp_run(pad, corner, state, self.netlist, folder / "ccomp" / column)
-                      for state in sweeps.ccomp_states(pad)]
-            ccomp.append(slices.stage_ccomp_run(pad, corner, stage, stage_file, folder / "ccomp" / column))
+        ccomp = {column: ([sweeps.ccomp_run(pad, corner, state, self.netlist, folder / "ccomp" / column)
+                           for state in sweeps.ccomp_states(pad)],
+                          slices.stage_ccomp_run(pad, corner, stage, stage_file, folder / "ccomp" / column))
+                 for column, corner in self.corners.items() if column != "typ"}
+        more = [run for pad_runs, stage_run in ccomp.values() for run in (*pad_runs, stage_run)]
         r_on = judge.r_on_runs(pad, self.typ, kit.netlist_path(), self.models_line, folder / "r_on",
                                self.ports[pad.name])
-        for run in ccomp:
-            run.name = run.name.replace(f"/{run.name.split('/')[1]}/", f"/{run.name.split('/')[1]}/budget_")
 
         def characterised(results):
-            found.c_comp = self._c_comp(results[len(runs):len(runs) + len(ccomp)])
-            found.r_on = judge.read_r_on(pad, self.typ, results[len(runs) + len(ccomp):])
-            mine = results[:len(runs)]
+            named = {result.run.name: result for result in results}
+            found.r_on = judge.read_r_on(pad, self.typ, [named[run.name] for run in r_on])
+            mine = [named[run.name] for run in runs]
             coarse = [result for result in mine if result.run.name.endswith("/thresholds_coarse")]
             if not coarse:
-                return self._read(pad, found, mine, (stage, stage_file))
+                return self._read(pad, found, mine, (stage, stage_file), ccomp, named)
             refine = thresholds.refine_runs(pad, self.typ, self.netlist, folder / "runs" / pad.name / "typ", coarse)
-            self.flow.group(refine, then=lambda more: self._read(pad, found, mine + more, (stage, stage_file)),
-                            label="budget", priority=PRIORITY)
+            self.flow.group(refine, then=lambda fine: self._read(pad, found, mine + fine, (stage, stage_file), ccomp,
+                                                                 named), label="budget", priority=PRIORITY)
 
-        self.flow.group(runs + ccomp + r_on, then=characterised, label="budget", priority=PRIORITY)
+        self.flow.group(runs + more + r_on, then=characterised, label="budget", priority=PRIORITY)
 
-    def _read(self, pad, found, results, stage) -> None:
+    def _read(self, pad, found, results, stage, ccomp, named) -> None:
         data = build.read_results(pad, self.typ, self.grid, results, stage)
         if data.failures:
             raise judge.JudgeError(f"{pad.name}: the budget's typ runs failed: {'; '.join(data.failures)}")
-        self._train(pad, found, typ_only(data), stage)
 
-    def _c_comp(self, results) -> dict:
-        """C_comp of each rule at each corner: the whole pad's (the mean of low and high on an Output pad) and the
-        stage's with its gates held."""
-        found = {"pad": {}, "stage": {}}
-        for column in COLUMNS:
-            mine = [result for result in results if "/budget_ccomp" in result.run.name
-                    and result.run.folder.parent.name == column]
-            pad_values = [sweeps.read_ccomp(result) for result in mine if not result.run.name.endswith("_stage")]
-            found["pad"][column] = sum(pad_values) / len(pad_values)
-            found["stage"][column] = next(sweeps.read_ccomp(result) for result in mine
-                                          if result.run.name.endswith("_stage"))
-        return found
+        # Take C_comp of each rule at each corner, typ's from the characterisation: the whole pad's (the mean of low
+        # and high on an Output pad) and the stage's with its gates held
+        found.c_comp = {"pad": {"typ": data.c_comp}, "stage": {"typ": data.stage_c_comp}}
+        for column, (pad_runs, stage_run) in ccomp.items():
+            values = [sweeps.read_ccomp(named[run.name]) for run in pad_runs]
+            found.c_comp["pad"][column] = sum(values) / len(values)
+            found.c_comp["stage"][column] = sweeps.read_ccomp(named[stage_run.name])
+        found.c_comp = {rule: {column: values[column] for column in COLUMNS} for rule, values in found.c_comp.items()}
+        self._train(pad, found, typ_only(data), stage)
 
     # Choose the slices on the training loads
 
@@ -184,7 +177,7 @@ class Budget:
                     name = f"{pad.name}/typ/{stage_name}_forced_{load.name}_{edge}"
                     runs.append(sweeps.edge_run(pad, self.typ, edge, load.lines(self.typ.vcc, self.typ.vcc / 2),
                                                 stage_file, self.standin, folder / f"forced_{load.name}_{edge}", name,
-                                                self.models_line, step_stop, forced_gates(gates[edge], edge),
+                                                self.models_line, step_stop, forced_gates(gates[edge]),
                                                 instance=(stage.ports, slices.STAGE), op_options=OP_OPTIONS))
                     plans.append((name, load, edge, "forced", step_stop, 2))
                 for key, model in models.items():
@@ -328,7 +321,8 @@ def run(root: Path, pads, build_dir: Path, jobs: int, stream=sys.stderr) -> int:
     path = Path(root) / slices.CHOICES
     kept = {}
     if path.is_file():
-        kept = {name: (choice, _run_of(path, name)) for name, choice in slices.read_choices(path).items()}
+        runs = slices.read_choice_runs(path)
+        kept = {name: (choice, runs[name]) for name, choice in slices.read_choices(path).items()}
     for name, found in budget.results.items():
         kept[name] = (found.choice, label)
     slices.write_choices(path, kept)
@@ -351,10 +345,6 @@ def run(root: Path, pads, build_dir: Path, jobs: int, stream=sys.stderr) -> int:
     print(f"[budget] {summary.core_seconds:.0f} core-s in {summary.wall_seconds:.0f} s wall "
           f"(budget 180 s on 8 cores); choices in {slices.CHOICES}, report in {REPORT}", file=stream)
     return 0
-
-
-def _run_of(path: Path, name: str) -> str:
-    return tomllib.loads(path.read_text())[name]["run"]
 
 
 def _ps(seconds: float) -> str:

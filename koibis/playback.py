@@ -237,15 +237,15 @@ def driver_subckt(model, column: str) -> str:
     lines = [f"* {model.pad}, variant {model.variant}, {column} column, Vcc = {vcc:g} V",
              f".subckt ibis_driver pad {' '.join(switch_nodes(model))}"]
     scale = {"Pullup": "v(ku) * ", "Pulldown": "v(kd) * ", "GND Clamp": "", "POWER Clamp": ""}
-    parts = [(table, scale[table.name], table.name) for table in model.tables]
-    parts += [(scheduled.table, f"v(k{number}) * ", scheduled.name)
+    parts = [(table, scale[table.name], table.name, False) for table in model.tables]
+    parts += [(scheduled.table, f"v(k{number}) * ", scheduled.name, True)
               for number, scheduled in enumerate(model.schedule, 1)]
-    for number, (table, factor, label) in enumerate(parts):
+    for number, (table, factor, label, scheduled) in enumerate(parts):
         values = table.columns[column]
         if any(value is None for value in values):
             raise PlaybackError(f"{model.pad} [{table.name}] of {label} has NA at {column}; it cannot be played back")
         # Leave out a scheduled table that carries no current in this column, which another corner's slice does
-        if factor.startswith("v(k") and not any(values):
+        if scheduled and not any(values):
             continue
         argument = f"{vcc:g} - v(pad)" if table.name in VCC_RELATIVE else "v(pad)"
         lines.append(f"b{number} pad 0 I = {factor}{_pwl_function(argument, table.voltage, values)}")

@@ -187,6 +187,15 @@ def candidates() -> list[SliceChoice]:
 
 def read_choices(path: Path) -> dict[str, SliceChoice]:
     """The choice of each pad in signoff/gate-slices.toml, written by koibis budget."""
+    return {name: choice for name, (choice, _) in _read_entries(path).items()}
+
+
+def read_choice_runs(path: Path) -> dict[str, str]:
+    """The run that made each pad's choice in signoff/gate-slices.toml."""
+    return {name: run for name, (_, run) in _read_entries(path).items()}
+
+
+def _read_entries(path: Path) -> dict[str, tuple[SliceChoice, str]]:
     path = Path(path)
     if not path.is_file():
         raise SliceError(f"{path} is missing: `koibis budget` chooses the gate slices of each pad and writes it")
@@ -198,7 +207,9 @@ def read_choices(path: Path) -> dict[str, SliceChoice]:
     for pad_name, entry in entries.items():
         if not isinstance(entry, dict) or set(entry) != {"slices", "rise", "fall", "c_comp", "run"}:
             raise SliceError(f"{path}: [{pad_name}] wants slices, rise, fall, c_comp and run")
-        found[pad_name] = SliceChoice(entry["slices"], entry["rise"], entry["fall"], entry["c_comp"])
+        if not isinstance(entry["run"], str) or not entry["run"]:
+            raise SliceError(f"{path}: [{pad_name}] run names no run")
+        found[pad_name] = (SliceChoice(entry["slices"], entry["rise"], entry["fall"], entry["c_comp"]), entry["run"])
     return found
 
 

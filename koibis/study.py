@@ -7,7 +7,6 @@ import math
 import subprocess
 import sys
 import time
-import tomllib
 from pathlib import Path
 
 from . import build, ibis_read, judge, kit, playback, release, report, runner, slices, sweeps, tables, variants
@@ -228,11 +227,11 @@ def slice_facts(root: Path, choices: dict, models) -> dict:
     """Each pad's gate slices as koibis budget chose them, with the run that chose them and the C_comp they give."""
     if not choices:
         return {}
-    runs = tomllib.loads((Path(root) / slices.CHOICES).read_text())
+    runs = slices.read_choice_runs(Path(root) / slices.CHOICES)
     found = {}
     for pad, choice in sorted(choices.items()):
         model = models.get(("gate-sliced", pad))
-        found[pad] = {"choice": choice.label(), "run": runs[pad]["run"],
+        found[pad] = {"choice": choice.label(), "run": runs[pad],
                       "slices": None if model is None else len(model.schedule),
                       "c_comp_f": None if model is None else dict(model.c_comp)}
     return found

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import tables
+from . import slices, tables
 from .ibis_format import CARRIES
 from .model import COLUMNS, Corner, IbisModel, IVTable, Ramp, RampEntry, Waveform
 from .pads import Pad
@@ -230,8 +230,6 @@ def build_model(pad: Pad, variant: Variant, grid, data: dict[str, CornerData | N
 
 def _sliced(pad: Pad, grid, data, choice, vmax: float):
     """(clamp tables, scheduled models, C_comp, notes) of the gate-sliced variant."""
-    from . import slices
-
     if choice is None:
         raise BuildError(f"{pad.name}: {slices.CHOICES} holds no choice of gate slices for it; run koibis budget")
     try:

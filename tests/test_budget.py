@@ -88,7 +88,7 @@ def test_forced_gates_hold_every_point_in_order():
     time_points = [k * 25e-12 for k in range(40)]
     ngate = [3.3 * (1 - k / 39) + 1e-4 * k for k in range(40)]
     pgate = [3.3 * k / 39 - 2e-4 * k for k in range(40)]
-    text = budget.forced_gates((time_points, ngate, pgate), "rise")
+    text = budget.forced_gates((time_points, ngate, pgate))
     lines = text.splitlines()
     print(f"  {len(lines)} lines, widest {max(len(line) for line in lines)}")
     assert len(lines) > 2
@@ -108,7 +108,7 @@ def test_forced_gates_hold_every_point_in_order():
 
 def test_forced_gates_short_line_stays_whole():
     print("a three-point wave stays on one line per gate")
-    text = budget.forced_gates(([0.0, 1e-9, 2e-9], [3.3, 3.3, 0.0], [3.3, 0.0, 0.0]), "fall")
+    text = budget.forced_gates(([0.0, 1e-9, 2e-9], [3.3, 3.3, 0.0], [3.3, 0.0, 0.0]))
     assert text.splitlines() == ["vngate ngate 0 pwl(0.000000e+00 3.300000e+00 1.000000e-09 3.300000e+00 "
                                  "2.000000e-09 0.000000e+00)",
                                  "vpgate pgate 0 pwl(0.000000e+00 3.300000e+00 1.000000e-09 0.000000e+00 "
@@ -118,7 +118,7 @@ def test_forced_gates_short_line_stays_whole():
 def test_forced_gates_refuse_a_wave_shorter_than_its_time():
     print("a gate wave one point short of its time axis must fail, not drop the last point")
     with pytest.raises((ValueError, IndexError)):
-        budget.forced_gates(([0.0, 1e-9, 2e-9], [3.3, 3.3], [3.3, 0.0, 0.0]), "fall")
+        budget.forced_gates(([0.0, 1e-9, 2e-9], [3.3, 3.3], [3.3, 0.0, 0.0]))
 
 
 # Time the flight error

@@ -405,6 +405,7 @@ def test_choices_round_trip(tmp_path):
     slices.write_choices(path, CHOSEN)
     assert slices.read_choices(path) == {name: choice for name, (choice, _) in CHOSEN.items()}
     assert 'run = "budget-run-4"' in path.read_text()
+    assert slices.read_choice_runs(path) == {name: run for name, (_, run) in CHOSEN.items()}
 
 
 def test_missing_choices_name_koibis_budget(tmp_path):
@@ -421,7 +422,9 @@ def test_missing_choices_name_koibis_budget(tmp_path):
     ("slices = 5", "slices = 4", "4 slices a device; the candidates are"),
     ('rise = "gnd"', 'rise = "iovss"', "a gate fixture goes to gnd or vcc, not 'iovss'"),
     ('c_comp = "stage"', 'c_comp = "both"', "the C_comp rule is one of"),
-], ids=["bad-toml", "missing-run", "extra-key", "slices-text", "slices-4", "unknown-fixture", "unknown-c-comp"])
+    ('run = "budget-run-3"', 'run = ""', r"\[sg13g2_IOPadOut16mA\] run names no run"),
+], ids=["bad-toml", "missing-run", "extra-key", "slices-text", "slices-4", "unknown-fixture", "unknown-c-comp",
+        "empty-run"])
 def test_garbled_choices_fail(tmp_path, old, new, words):
     print("refuse the choices with", new.strip() or "a line removed")
     path = tmp_path / "gate-slices.toml"
