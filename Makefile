@@ -4,7 +4,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
 
-.PHONY: venv study budget check test release-build signoff clean need-python need-simulation need-signoff
+.PHONY: venv study budget check test release-build signoff pending clean need-python need-simulation need-signoff
 
 # Stop on a missing tool with one line
 need-python:
@@ -53,10 +53,14 @@ release-build: need-simulation venv
 	$(PY) -m koibis build --chosen --jobs $(JOBS)
 	$(PY) -m koibis release
 
-signoff: need-signoff release-build
+# Refuse an accuracy or fault row on the unmet list, before any test or signoff runs
+pending: venv
+	$(PY) -m koibis pending
+
+signoff: need-signoff pending release-build
 	signoff run signoff/koibis.toml
 
-check: need-simulation need-signoff test signoff
+check: need-simulation need-signoff pending test signoff
 
 clean:
 	rm -rf build

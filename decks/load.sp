@@ -9,7 +9,7 @@
 .global sub!
 vsub sub! 0 0
 
-.option itl1={{ITL1}} itl2={{ITL2}} itl4={{ITL4}} gminsteps={{GMINSTEPS}} srcsteps={{SRCSTEPS}}{{OP_OPTIONS}}
+.option itl1={{ITL1}} itl2={{ITL2}} itl4={{ITL4}} gminsteps={{GMINSTEPS}} srcsteps={{SRCSTEPS}} {{OP_START}}
 * Hold the supplies
 vvss vss 0 0
 vvdd vdd 0 {{VDD}}

@@ -12,8 +12,13 @@ The findings come from three sources:
 - R10 to R19, the second and third rounds of the design review (the gate-sliced variant, the receiver line, C_comp
   and the gate-aware variant). Most of their parts are not built yet, and each such row names the issue that
   builds it.
-- I7.1 to I7.6, I8.1 to I8.11 and I9.1 to I9.6, cases found while the project built issues 7, 8 and 9, each
+- R20 to R24, the fourth round of the design review (the revised gate-aware variant, the readers' fallback, timed
+  paths and three-state pins). None of them is built yet, and each row names the issue that builds it.
+- I7.1 to I7.6, I8.1 to I8.11 and I9.1 to I9.7, cases found while the project built issues 7, 8 and 9, each
   reproduced or measured before it was fixed.
+- I16.1 to I16.5, the cases of issue 16: a drawn load whose netlist run failed, the cause of the stiff line's miss
+  as measured for issue 9, two ways round the locked specification, and what the start rule of I16.1 showed in the
+  faq variant.
 
 The first round gave no severities. Those of R1 to R9 were labelled by reading each failing case: high where a
 released table or figure is wrong without any check failing, medium where a run fails or a budget is missed, so the
@@ -225,28 +230,90 @@ Second and third rounds of the design review
      - C_comp counts the gate path twice in the gate-aware rung (0.334 pF where 0.125 pF is the residual, 4.9 % late).
      - high
      - The rung's C_comp is the pad's capacitance with the gates held less the gate-to-pad charge tables.
-     - not built yet (issue 10)
+     - not built yet (issue 17)
    * - R16
      - A recorded lvld_n follows absolute time, not D_drive or D_enable, so a two-edge pattern gives one edge and the
        off state cannot be played.
      - high
      - lvld_n is derived inside the subcircuit from D_drive and D_enable.
-     - not built yet (issue 10)
+     - not built yet (issue 17)
    * - R17
      - Release, [[rebuilt]], the faults and the tables bench do not see the SPICE file of an [External Model].
      - high
      - Release the .sp beside the .ibs, compare both, judge the subcircuit's DC current per state.
-     - not built yet (issue 10)
+     - not built yet (issue 17)
    * - R18
      - The surfaces stop at the rails, but the gates ring past them (pgate 3.98 V on TriOut30mA's off-state line).
      - medium
      - Gate and driver-output axes from -1 V to Vcc + 1 V, with flat-ended hats.
-     - not built yet (issue 10)
+     - not built yet (issue 17)
    * - R19
      - "Language SPICE" is Berkeley SPICE 3F5, not ngspice.
      - medium
      - Name the dialect in [Notes] and the README, and keep the native tables in the same [Model].
-     - not built yet (issue 10)
+     - not built yet (issue 17)
+
+Fourth round of the design review
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - finding and failing case
+     - severity
+     - fix
+     - covered by
+   * - R20
+     - The readers' fallback counts the gate-independent current twice. full-vt writes no clamp tables on an
+       Output pad, so its Pulldown carries the whole low-state current, while the gate-sliced top model keeps the
+       stage's clamps taken with both gates off. On Out16mA low at 6.6 V the netlist draws 111.5 mA, 83.3 mA of it
+       with both gates off, and a reader that adds the fallback to those clamps gets 194.8 mA. The top model's
+       C_comp is the stage's 106.0 fF, where full-vt's waveforms were solved with the pad's 125.6 fF (Out4mA).
+     - high
+     - The fallback is each state's current less the top model's own clamps, with its waveforms solved with the
+       top model's C_comp, and it is judged as a variant of its own. It is built only if gate-sliced stays the
+       chosen method after the gate-aware variant. The gate-aware [Model]'s native part is a complete full-vt
+       model, since the subcircuit holds every current and charge of the pad.
+     - not built yet (issue 17; the fallback only if gate-sliced stays the chosen method after it)
+   * - R21
+     - No check reads the gate-aware surfaces away from the rails. The tables bench compares DC states, where each
+       gate settles at 0 or Vcc, so the output stage's surface is read at two gate values and the charge tables
+       never. Near the stiff line's peak (pad at 4.10 V) the pmos cell carries 2.50 mA with pgate at 3.3 V and
+       0.23 mA at 3.98 V, a tenfold change within one gate step that no bench point sees.
+     - high
+     - The tables bench adds .op points of both stage cells and the gate driver's inverter at mid-interval gate
+       and pad voltages, the last interval and past the flat ends included, with errors in % of the surface's
+       peak, and one AC point for each charge table. These points must catch a planted error in one hat weight.
+     - not built yet (issue 17)
+   * - R22
+     - Surfaces built per corner stop at that corner's 2 Vcc, while the judge's points run from -3.6 to 7.2 V at
+       every corner. Such a surface ends at 6.0 V at min, and gate-sliced on Out4mA at min already misses by
+       1.19 % between 6.4 and 6.6 V, so a last interval extrapolated 0.45 V past 6.0 V misses by far more than 2 %.
+     - medium
+     - One pad axis at every corner, -3.6 to 7.2 V, the grid of R2. A bench point past the min corner's 2 Vcc
+       checks it.
+     - not built yet (issue 17)
+   * - R23
+     - The gate-aware variant's cost is not weighed against the study and speed budgets. The study uses 1,957 of
+       the 2,184 core-s that 5 minutes on 8 cores give at 91 % busy, which leaves under 7 core-s a pad and corner
+       for the variant's surfaces, charge tables and C_comp. The probe ran 11 times faster than the netlist on
+       Out16mA (40 MOSFETs), and Out4mA (22) with the same B-sources would run about 6 times faster.
+     - medium
+     - The variant's core-s and playback ratio are measured on Out4mA and TriOut30mA before it joins every study
+       run. It has a budget line of its own, and any budget it misses is listed as an unmet figure.
+     - not built yet (issue 17)
+   * - R24
+     - The CharLib cell has no enable pin for three_state to name. The wrapper ties the enable high and exposes A
+       and Y, renamed c2p and pad, while the kit's Verilog of sg13g2_IOPadInOut4mA has c2p, c2p_en, p2c and pad.
+       The written cell has no c2p_en, no capacitance for it and no p2c, so signoff's pin agreement and logic
+       checks fail.
+     - medium
+     - The post-step adds c2p_en (an input with its measured capacitance) and three_state "!c2p_en" on pad, and
+       p2c (an output with function "pad", its arc noted as not characterised). signoff/charlib.toml sets the
+       levels of c2p and c2p_en to 0 and vdd.
+     - not built yet (issue 18)
 
 Weaknesses left as they are
 ---------------------------
@@ -500,14 +567,14 @@ was fixed.
      - medium
      - Both C_comp rules are measured candidates, never tuned values, and ``koibis budget`` chooses one a pad on
        its training loads (the whole pad for Out16mA, the stage for the other four). reports/budget.md prints both
-       rules by corner and the forced-gate share load by load. The gate-aware variant (issue 10) aims at the rest.
+       rules by corner and the forced-gate share load by load. The gate-aware variant (issue 17) aims at the rest.
      - the ``make budget`` run named in the README, reports/budget.md
    * - I9.3
      - The operating point of TriOut30mA low into 311 ohm to Vcc (5 r_on, a training load) failed gmin and source
        stepping at the gate antenna diode, and the budget's first run (2026-12-20 18:05 UTC) stopped on it.
      - medium
      - The budget's transients skip the first Newton solve (ngspice's noopiter), with which that deck converges.
-       The judge's decks are unchanged.
+       The judge's decks were left unchanged then. Since I16.1 every transient deck starts that way.
      - the ``make budget`` run named in the README (0 of 1768 runs failed)
    * - I9.4
      - The slice swing for [Ramp] took a Pullup slice with no current at all as a swing of Vcc, because the
@@ -552,3 +619,94 @@ was fixed.
      - The budget is typ only by the plan of record, to fit its 3 minutes. The study judges the choice at every
        corner, and signoff/pending names each corner that misses.
      - reports/study.md
+
+Cases of issue 16
+-----------------
+
+I16.1 was reproduced and measured before it was fixed. I16.2 writes down a cause that was measured for issue 9,
+and its fix belongs to the gate-aware variant. I16.5 was found by comparing the ``make study`` runs before and
+after the fix of I16.1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - finding and failing case
+     - severity
+     - fix
+     - covered by
+   * - I16.1
+     - A drawn load's netlist run failed. A random draw of 24 loads a pad and corner (seed 20261222) ran the
+       netlist of sg13g2_IOPadInOut4mA at max (fast_1p32V_3p6V_m40C) into 1611 ohm (4.95 r_on) to Vcc, rising
+       edge, and ngspice stopped with "Timestep too small". The transient's operating point was NaN at the darea
+       stand-in of the n-side clamp's gate antenna diode (d.xpad.xnclamp.xdgate.d1). As measured, the direct
+       Newton solve of the operating point, ngspice's first try from its junction initial guess, diverges on that
+       load with the stand-in's diode model and ends with NaN node voltages (on the way, the kit's rppd in the
+       secondary protection warned that V(i1,c) passed its vmax). The spice3 gmin and source stepping that the
+       decks' gminsteps=20 and srcsteps=20 select start from the node voltages of the failed try and do not reset
+       them (in ngspice's cktop.c, spice3_gmin and spice3_src keep CKTrhsOld, where dynamic_gmin and gillespie_src
+       zero it). They inherit the NaN and fail too, and so does the transient's operating point. The same
+       operating point converges with the kit's own dantenna (nbv in), or with the stand-in and
+       ``.option noopiter`` (gmin stepping from the initial guess), and gives v(pad) = 0.32223 V both ways, within
+       2 nV. The failures form a band. Of the operating points from 1400 to 1800 ohm in 20 ohm steps, those from
+       1520 to 1800 ohm failed except 1760 ohm, while 325.5, 651 and 2604 ohm (1, 2 and 8 r_on) passed. The
+       budget's transients had met the same failure on TriOut30mA low into 311 ohm (5 r_on) to Vcc and ran with
+       noopiter (I9.3).
+     - medium
+     - Every transient deck of the characteriser and the judge (decks/load.sp, decks/receiver.sp and
+       decks/playback.sp) starts with ``.option noopiter``, set from one constant in the runner. A failed run is
+       not retried with other options. On 8 r_on (2604 ohm) the netlist's waveform with and without noopiter
+       differs by 3.2 uV at most.
+     - test_drawn_load.py::test_drawn_load_runs_with_the_start_rule,
+       test_drawn_load.py::test_drawn_load_fails_without_the_start_rule (the case is
+       tests/cases/drawn_load_inout4ma_max.toml),
+       test_drawn_load.py::test_every_transient_deck_has_the_start_rule, and ``make study`` (issue 16), the run
+       after the change, whose figures the README compares with those of the run before
+   * - I16.2
+     - The cause of the stiff line's miss. The 30 mA pads miss the off-state overshoot on line_stiff (2.44 % on
+       TriOut30mA at typ, falling, in every variant, against a limit of 2 %). The pad's swing pulls the output
+       devices' gates off their rails (ngate to -0.47 V, pgate to 3.95 V), which cuts the backward conduction of
+       the output devices (17.9 mA at the peak, of which the ESD diodes carry 0.29 mA) by about 20 % against the
+       static table. The netlist with both gates held by ideal sources misses by 0.18 %. A voltage-dependent
+       C_comp moves the figure by 0.05 % at most, the diodes' transit time by 0.06 % and finer clamp tables by
+       0.01 %. The cause was measured for issue 9 and is written down here.
+     - high
+     - None in IBIS keywords, so the 30 mA pads stay out of ibis/. The gate-aware variant keeps the gates live in
+       the off state.
+     - the ``make study`` run started 2026-12-20 18:29 UTC (reports/study.md) and the rows listed in
+       signoff/pending for sg13g2_IOPadTriOut30mA and sg13g2_IOPadInOut30mA. The fix is not built yet (issue 17).
+   * - I16.3
+     - Two loads that gate playback_overshoot were constants in the judge's code, so the locked specification did
+       not hold them. They are the open line line_3ron (Z0 = 3 r_on, td = 1 ns) and the stiff line line_stiff
+       (Z0 = 50 ohm, td = 1 ns, a 10 ohm source and a 0.5 ns edge).
+     - medium
+     - Both lines are in the locked signoff/loads.toml (kinds open-line and stiff-line), and the judge reads them
+       from there. The reader refuses, with the load's name, a missing or extra key and a value that is zero,
+       negative, not finite or a bool.
+     - test_loads.py (each refusal for each new kind), test_playback.py::test_locked_loads
+   * - I16.4
+     - The unmet list could hold an accuracy row. signoff/pending could hold a koibis:spec row, or NAME:arcs,
+       NAME:reference or NAME:faults for any configuration NAME, and signoff would then report SIGNOFF OPEN and
+       exit 0 on a model that misses its accuracy bound.
+     - high
+     - ``make check`` runs ``koibis pending`` before signoff. It fails and prints such a row when one stands
+       there, and it fails on a garbled row. The rows of signoff's models page for a part left out of a written
+       Liberty (NAME:liberty:CELL/CORNER/present and NAME:liberty:CORNER/present) and the project's own rows
+       pass.
+     - test_pending.py
+   * - I16.5
+     - faq's high state at min has three operating points. The FAQ's line above Vcc, as the FAQ writes it, turns
+       the Pullup's current round past Vcc in table voltage (on InOut4mA at min, -2.36 mA at 3.0 V and +2.41 mA at
+       3.5 V), so a pad in the high state with no DC load settles at -1.597 V, -0.05 V or 2.999 V (InOut4mA) and
+       at -1.707 V, -0.05 V or 2.999 V (TriOut30mA and InOut30mA). The direct Newton solve landed on the lowest,
+       and 15 falling edges of faq at min never crossed Vmeas, so the study counted them as not played back
+       (``make study`` run started 2026-12-20 20:13 UTC, on the tree before I16.1).
+     - low
+     - None to the variant, which the study keeps as the FAQ writes it and names as a miss. Since I16.1 the
+       playback's operating point comes from gmin stepping, which lands on 2.999 V, and faq's figures at min are
+       measured (delay 17.79 %, edge up to 11.54 % on the 30 mA pads). The file still admits the other two
+       points, so which level an IBIS simulator starts it at depends on the simulator. faq-corrected has the one
+       point at 2.999 V.
+     - the ``make study`` run started 2026-12-20 20:21 UTC (reports/study.md, 0 models not played back), and the
+       comparison of both runs in the README (Results)

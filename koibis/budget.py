@@ -26,9 +26,6 @@ TRAINING_C = (("train_c_2p", "lumped-c", None, 2e-12), ("train_c_10p", "lumped-c
 # Force the stage's gates from the [Ramp]'s fixture of each edge
 FORCED_FIXTURE = {"rise": "gnd", "fall": "vcc"}
 REPORT = "reports/budget.md"
-# Skip the first Newton solve of the operating point in the budget's transients. TriOut30mA low into 311 ohm to Vcc
-# (5 r_on) failed gmin and source stepping after it at the gate antenna diode, and passed with it skipped.
-OP_OPTIONS = "noopiter"
 PRIORITY = 0
 
 
@@ -170,7 +167,7 @@ class Budget:
                 name = f"{pad.name}/typ/{stage_name}_netlist_{load.name}_{edge}"
                 runs.append(playback.netlist_run(pad, self.typ, load, edge, kit.netlist_path(), self.standin,
                                                  folder / f"netlist_{load.name}_{edge}", name, self.models_line,
-                                                 step_stop, held, netlist_probes, OP_OPTIONS))
+                                                 step_stop, held, netlist_probes))
                 plans.append((name, load, edge, "netlist", step_stop, 4 if netlist_probes != "v(pad)" else 2))
                 if forced is not None:
                     stage, stage_file, gates = forced
@@ -178,7 +175,7 @@ class Budget:
                     runs.append(sweeps.edge_run(pad, self.typ, edge, load.lines(self.typ.vcc, self.typ.vcc / 2),
                                                 stage_file, self.standin, folder / f"forced_{load.name}_{edge}", name,
                                                 self.models_line, step_stop, forced_gates(gates[edge]),
-                                                instance=(stage.ports, slices.STAGE), op_options=OP_OPTIONS))
+                                                instance=(stage.ports, slices.STAGE)))
                     plans.append((name, load, edge, "forced", step_stop, 2))
                 for key, model in models.items():
                     label = "-".join(str(part) for part in key) if isinstance(key, tuple) else key

@@ -7,7 +7,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import budget, build, ibis_read, judge, kit, release, report, runner, slices, study, sweeps, variants
+from . import budget, build, ibis_read, judge, kit, pending, release, report, runner, slices, study, sweeps, variants
 from .pads import PADS, STUDY_PADS
 
 # Print these errors as one line
@@ -63,6 +63,8 @@ def parser() -> argparse.ArgumentParser:
     sub.add_argument("--update", action="store_true", help="also replace ibis/*.ibs, the committed released set")
     sub = commands.add_parser("judge", help="a signoff bench: koibis judge tables|playback")
     sub.add_argument("bench", choices=["tables", "playback"])
+    sub = commands.add_parser("pending", help="check signoff/pending: no accuracy or fault row, no garbled row")
+    sub.add_argument("path", nargs="?", type=Path, default=Path(pending.PENDING))
     sub = commands.add_parser("report", help="write reports/ from the last study's results")
     sub.add_argument("--build", type=Path, default=Path("build"))
     return top
@@ -73,6 +75,9 @@ def main(argv=None) -> int:
     root = Path.cwd()
     try:
         return _run(args, root)
+    except pending.PendingError as error:
+        print(f"koibis {args.command}: {error}", file=sys.stderr)
+        return 1
     except EXPECTED_ERRORS as error:
         print(f"koibis {args.command}: {_one_line(error)}", file=sys.stderr)
         return 1
@@ -94,6 +99,12 @@ def _run(args, root: Path) -> int:
 
     if args.command == "report":
         report.write_reports(root, args.build)
+        return 0
+
+    if args.command == "pending":
+        rows = pending.check(args.path)
+        print(f"koibis pending: {args.path}: {len(rows)} row(s), {len(pending.liberty_rows(rows))} of them for a part "
+              "left out of a written Liberty; no accuracy or fault row", file=sys.stderr)
         return 0
 
     if args.command == "budget":

@@ -409,11 +409,18 @@ def pad_loads(pad, entries, r_on: float | None) -> list[playback.Load]:
     """The loads a pad is judged on: a driver's loads and line, and the clamps' loads where it has clamps."""
     loads = []
     if pad.has_c2p:
-        loads += playback.driver_loads(entries, r_on) + playback.line_loads(r_on)
+        lines = playback.line_loads(entries, r_on)
+        if not lines:
+            raise JudgeError(f"{pad.name}: the locked loads hold no open-line, so the overshoot of its edges has "
+                             "nothing to ring on")
+        loads += playback.driver_loads(entries, r_on) + lines
     if pad.model_type == "Input":
         loads += playback.receiver_loads(entries)
     if pad.has_clamps:
-        loads.append(playback.STIFF_LINE)
+        lines = playback.stiff_lines(entries)
+        if not lines:
+            raise JudgeError(f"{pad.name}: the locked loads hold no stiff-line, so its clamps would go unjudged")
+        loads += lines
     return loads
 
 

@@ -99,6 +99,13 @@ def _ladder(start: str, z0: float, td: float, end: str | None = None) -> str:
                      for k in range(LINE_SECTIONS))
 
 
+# The keys of each kind of locked load, besides its name and kind
+LOAD_KEYS = {
+    "r-to-ground": {"r_on"}, "r-to-supply": {"r_on"}, "lumped-c": {"c"}, "series-rc": {"r", "c"},
+    "driven-through-r": {"r", "edge"}, "open-line": {"z0_r_on", "td"}, "stiff-line": {"z0", "td", "source_r", "edge"},
+}
+
+
 def read_loads(path: Path) -> list[dict]:
     """Read the locked loads, refusing any entry but a name, a kind and the values that kind needs."""
     try:
@@ -107,19 +114,18 @@ def read_loads(path: Path) -> list[dict]:
         raise PlaybackError(f"{path}: {error}") from None
     if not isinstance(entries, list) or not entries:
         raise PlaybackError(f"{path}: no [[load]] entries")
-    needs = {"r-to-ground": {"r_on"}, "r-to-supply": {"r_on"}, "lumped-c": {"c"}, "series-rc": {"r", "c"},
-             "driven-through-r": {"r", "edge"}}
     names = set()
     for entry in entries:
         if not isinstance(entry, dict):
             raise PlaybackError(f"{path}: a [[load]] entry is not a table")
         kind, name = entry.get("kind"), entry.get("name")
-        if kind not in needs or not isinstance(name, str) or name in names:
+        if kind not in LOAD_KEYS or not isinstance(name, str) or name in names:
             raise PlaybackError(f"{path}: load {name!r} of kind {kind!r} is not a load the bench knows")
         names.add(name)
         values = set(entry) - {"name", "kind"}
-        if values != needs[kind] or not all(_positive_number(entry[key]) for key in values):
-            raise PlaybackError(f"{path}: load {name} wants {sorted(needs[kind])} as positive numbers")
+        if values != LOAD_KEYS[kind] or not all(_positive_number(entry[key]) for key in values):
+            raise PlaybackError(f"{path}: load {name} of kind {kind} wants exactly {sorted(LOAD_KEYS[kind])} as "
+                                f"positive numbers, and has {', '.join(f'{key} = {entry[key]!r}' for key in sorted(values))}")
     return entries
 
 
@@ -146,14 +152,9 @@ def receiver_loads(entries) -> list[Load]:
             if entry["kind"] == "driven-through-r"]
 
 
-# The judge adds an open-ended line with Z0 = 3 r_on to the locked loads, because none of those rings and the
-# overshoot row would read 0 without it. Its 20-80 time is a staircase of round trips and is not compared.
-LINE_LOADS = (("line_3ron", 3.0, 1e-9),)
-
-# On a driver the pad holds the rail, so that line rings only about 0.3 V past it, where the clamps carry
-# microamperes. The clamps are judged on a line from a stiff source instead (Input pads, and 3-state and I/O pads
-# with the driver off), and the bench fails when the netlist's excursion past a rail stays under EXCURSION_FLOOR.
-STIFF_LINE = Load("line_stiff", "stiff-line", r=50.0, td=1e-9, source_r=10.0, edge=0.5e-9)
+# On a driver the pad holds the rail, so the open line rings only about 0.3 V past it, where the clamps carry
+# microamperes. The clamps are judged on the stiff line instead (Input pads, and 3-state and I/O pads with the
+# driver off), and the bench fails when the netlist's excursion past a rail stays under EXCURSION_FLOOR.
 EXCURSION_FLOOR = 0.6  # V
 RECEIVER_KINDS = ("driven-through-r", "stiff-line")
 
@@ -172,8 +173,16 @@ def past_rail(edge: Edge, vcc: float, rising: bool) -> float:
     return edge.end + edge.overshoot - vcc if rising else edge.overshoot - edge.end
 
 
-def line_loads(r_on: float) -> list[Load]:
-    return [Load(name, "open-line", r=ratio * r_on, td=delay) for name, ratio, delay in LINE_LOADS]
+def line_loads(entries, r_on: float) -> list[Load]:
+    """The locked open lines of a driver, Z0 in multiples of the pad's own on-resistance."""
+    return [Load(entry["name"], entry["kind"], r=entry["z0_r_on"] * r_on, td=entry["td"]) for entry in entries
+            if entry["kind"] == "open-line"]
+
+
+def stiff_lines(entries) -> list[Load]:
+    """The locked lines that drive the pad from a stiff source, with the pad's driver off."""
+    return [Load(entry["name"], entry["kind"], r=entry["z0"], td=entry["td"], source_r=entry["source_r"],
+                 edge=entry["edge"]) for entry in entries if entry["kind"] == "stiff-line"]
 
 
 def fixture_resistances(model) -> list[float]:
@@ -204,16 +213,17 @@ def window(pad: Pad, load: Load, r_on: float) -> tuple[float, float]:
 
 
 def netlist_run(pad: Pad, corner, load: Load, edge: str, netlist: Path, standin: Path, folder: Path, name: str,
-                models: str, step_stop, controls: str, probes: str = "v(pad)", op_options: str = "") -> runner.Run:
+                models: str, step_stop, controls: str, probes: str = "v(pad)") -> runner.Run:
     """The pad netlist on a load: a core-side edge into a driver's load with the enable held on, or the load's own
     source edge into the pad held off on a receiver load. controls are the control pins' lines for that state."""
     if not load.receiver:
         return edge_run(pad, corner, edge, load.lines(corner.vcc, corner.vcc / 2), netlist, standin, folder, name,
-                        models, step_stop, controls, probes, op_options=op_options)
+                        models, step_stop, controls, probes)
     step, stop = step_stop
     values = common_values(pad, corner, netlist, f"{pad.name} {corner.column} {edge}, {name.rsplit('/', 1)[-1]}", models)
     values |= {"STANDIN": standin, "CONTROLS": controls, "SOURCE": load.source(corner.vcc, edge),
-               "LOAD": load.lines(corner.vcc, corner.vcc / 2), "STEP": f"{step:.6g}", "STOP": f"{stop:.6g}"}
+               "LOAD": load.lines(corner.vcc, corner.vcc / 2), "STEP": f"{step:.6g}", "STOP": f"{stop:.6g}",
+               "OP_START": runner.TRANSIENT_START}
     return runner.Run(name, folder, runner.render("receiver.sp", values), ("wave.txt",), runner.STANDIN_NAMES)
 
 
@@ -424,7 +434,7 @@ def model_run(model, column: str, load: Load, edge: str, folder: Path, name: str
     values = {
         "TITLE": f"{model.pad} ({model.variant}) {column} {edge} into {load.name}",
         "DRIVER": driver_subckt(model, column), "SWITCHES": "\n".join(_wrap(line) for line in sources),
-        "LOAD": lines, "STEP": f"{step:.6g}", "STOP": f"{stop:.6g}",
+        "LOAD": lines, "STEP": f"{step:.6g}", "STOP": f"{stop:.6g}", "OP_START": runner.TRANSIENT_START,
         **runner.ITERATION_LIMITS,
     }
     return runner.Run(name, folder, runner.render("playback.sp", values), ("wave.txt",))

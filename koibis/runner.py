@@ -22,6 +22,12 @@ DECKS = Path(__file__).resolve().parent.parent / "decks"
 # seconds.
 ITERATION_LIMITS = {"ITL1": 200, "ITL2": 100, "ITL4": 20, "GMINSTEPS": 20, "SRCSTEPS": 20}
 
+# Start every transient's operating point with gmin stepping, skipping ngspice's first direct Newton solve. That
+# solve diverged to NaN on sg13g2_IOPadInOut4mA at max into 1520 to 1800 ohm to Vcc, and the spice3 gmin and source
+# stepping that gminsteps and srcsteps above select go on from its last node voltages instead of zero, so every
+# later step failed too (tests/cases/drawn_load_inout4ma_max.toml). A failed start is never retried another way.
+TRANSIENT_START = "noopiter"
+
 # The darea stand-in redefines dantenna, and a redefinition of any other name fails the run. ngspice keeps the
 # first definition and ignores the later one.
 STANDIN_NAMES = frozenset({"dantenna"})

@@ -177,8 +177,6 @@ def run(root: Path, pads, variant_names, build_dir: Path, jobs: int, stream=sys.
 
     # Count a model that could not be played back on a load as a miss of every playback figure there
     load_kinds = {entry["name"]: entry["kind"] for entry in judging.entries}
-    load_kinds |= {name: "open-line" for name, _, _ in playback.LINE_LOADS}
-    load_kinds[playback.STIFF_LINE.name] = playback.STIFF_LINE.kind
     rows = [finding.__dict__ for finding in judging.findings] + unplayable_rows(judging.unplayable, load_kinds)
 
     # Choose and release the method

@@ -206,14 +206,12 @@ def transient_counts(pad: Pad) -> tuple[float, float]:
 
 def edge_run(pad: Pad, corner: Corner, edge: str, load: str, netlist: Path, standin: Path, folder: Path, name: str,
              models: str | None = None, step_stop: tuple[float, float] | None = None,
-             controls: str | None = None, probes: str = "v(pad)", instance: tuple | None = None,
-             op_options: str = "") -> runner.Run:
+             controls: str | None = None, probes: str = "v(pad)", instance: tuple | None = None) -> runner.Run:
     """One core-side edge of the pad netlist into a load (load.sp), enabled where the pad has an enable.
 
     load holds the SPICE lines of the load on node pad. controls, where given, are the enable's lines in place of
     the pad's own. probes are the vectors written to wave.txt, v(pad) first. instance, as (ports, cell), places
-    another cell of the netlist in place of the pad, such as the output stage with its gates forced. op_options are
-    more .option words for the operating point."""
+    another cell of the netlist in place of the pad, such as the output stage with its gates forced."""
     if edge not in ("rise", "fall"):
         raise ValueError(f"unknown edge {edge!r}")
     step, stop = step_stop or transient_counts(pad)
@@ -223,7 +221,7 @@ def edge_run(pad: Pad, corner: Corner, edge: str, load: str, netlist: Path, stan
     values |= {
         "STANDIN": standin, "TEDGE": f"{T_EDGE:g}", "T0": f"{T0:g}", "T1": f"{T0 + T_EDGE:g}",
         "V0": f"{v0:g}", "V1": f"{v1:g}", "LOAD": load, "STEP": f"{step:.6g}", "STOP": f"{stop:.6g}",
-        "PROBES": probes, "OP_OPTIONS": f" {op_options}" if op_options else "",
+        "PROBES": probes, "OP_START": runner.TRANSIENT_START,
         "CONTROLS": controls if controls is not None else
         "\n".join(f"v{pin} {pin} 0 {value:g}" for pin, value in enable.items()) or "* no enable pin",
     }

@@ -1,8 +1,20 @@
-"""Shared fixtures of the ngspice-backed tests."""
+"""Shared fixtures and case files of the tests."""
+
+from pathlib import Path
 
 import pytest
 
 from koibis import build, kit, sweeps
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def case(name: str) -> Path:
+    """The path of tests/cases/name, an input that the tests read as a file."""
+    path = CASES / name
+    if not path.is_file():
+        raise FileNotFoundError(f"tests/cases/{name} is missing")
+    return path
 
 
 @pytest.fixture(scope="session")

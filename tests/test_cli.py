@@ -8,6 +8,8 @@ from pathlib import Path
 
 import pytest
 
+from conftest import case
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -60,7 +62,7 @@ def test_pdk_root_without_the_kit_is_one_line(tmp_path):
 
 def test_judge_without_ngspice_is_one_line(tmp_path):
     header = tmp_path / "header.spice"
-    header.write_text("* header\n")
+    header.write_text(case("header_comment_only.spice").read_text())
     env = dict(os.environ, PATH=narrowed_path(tmp_path), SIGNOFF_CORNER="typ", SIGNOFF_VDD="1.2",
                SIGNOFF_IOVDD="3.3", SIGNOFF_TEMP="25", SIGNOFF_HEADER=str(header), SIGNOFF_DIR=str(tmp_path / "dir"),
                SIGNOFF_NETLIST=os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_io/spice/sg13g2_io.spi"))

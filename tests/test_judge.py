@@ -2,6 +2,7 @@
 
 import pytest
 
+from conftest import case
 from koibis import ibis_write, judge
 from koibis.model import COLUMNS, Corner, IbisModel, IVTable, Ramp, RampEntry
 
@@ -29,12 +30,12 @@ def output_model(min_ramp=RampEntry(1.8, 2.1e-10)):
 def project(tmp_path, monkeypatch):
     """A project root with signoff/left-out and an empty ibis/, and the environment that signoff gives a bench."""
     (tmp_path / "signoff").mkdir()
-    (tmp_path / "signoff/left-out").write_text("# none\n")
+    (tmp_path / "signoff/left-out").write_text(case("left_out_none.txt").read_text())
     (tmp_path / "ibis").mkdir()
     run = tmp_path / "run"
     run.mkdir()
-    (run / "cells.spice").write_text(f".subckt {PAD} vss vdd iovss iovdd c2p pad\n.ends {PAD}\n")
-    (run / "header.spice").write_text("* header\n")
+    (run / "cells.spice").write_text(case("netlist_pad_ports_only.spi").read_text().format(pad=PAD))
+    (run / "header.spice").write_text(case("header_comment_only.spice").read_text())
     env = {"SIGNOFF_CORNER": "typ", "SIGNOFF_VDD": "1.2", "SIGNOFF_IOVDD": "3.3", "SIGNOFF_TEMP": "25",
            "SIGNOFF_NETLIST": str(run / "cells.spice"), "SIGNOFF_HEADER": str(run / "header.spice"),
            "SIGNOFF_DIR": str(run)}

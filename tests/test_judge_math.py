@@ -5,6 +5,7 @@ import dataclasses
 import numpy as np
 import pytest
 
+from conftest import case
 from koibis import judge, sweeps
 from koibis.ibis_read import CornerRange
 from koibis.judge import Finding, JudgeCorner, JudgeError
@@ -133,8 +134,8 @@ def test_ramp_error_by_hand():
     assert judge.ramp_error(rise, fall) == pytest.approx(300.0 / 7.0, rel=1e-9)
 
 
-A = ".subckt a p q\nr1 p q 1k\n.ends a\n"
-B = ".SUBCKT b p\nc1 p 0 1p\n.ends\n"
+A = case("subckt_a_resistor.spi").read_text()
+B = case("subckt_b_capacitor.spi").read_text()
 
 
 def test_dedupe_netlist():
@@ -142,7 +143,7 @@ def test_dedupe_netlist():
     with pytest.raises(JudgeError, match="twice"):
         judge.dedupe_netlist(A + B + A.replace("1k", "2k"))
     with pytest.raises(JudgeError, match=".ends"):
-        judge.dedupe_netlist(A + ".subckt c p\nr1 p 0 1k\n")
+        judge.dedupe_netlist(A + case("subckt_c_without_ends.spi").read_text())
 
 
 def test_check_ranges():
@@ -184,21 +185,21 @@ def test_ramp_entry_refuses():
         sweeps.crossing(TIME, edge(), 0.5, False)
 
 
-@pytest.mark.parametrize("text, match", [
-    ("0 1e-3\n1e-9 2.5e-3x\n", r"wave.txt:2: not a number"),
-    ("0 1e-3\n\n1e-9 2e-3 7\n", r"wave.txt:3: 3 columns"),
-    ("0 1e-3\n1e-9 nan\n", r"wave.txt:2: not a finite"),
-    ("", "no data"),
-    ("\n  \n", "no data"),
+@pytest.mark.parametrize("name, match", [
+    ("wave_garbled_number.txt", r"wave.txt:2: not a number"),
+    ("wave_three_columns.txt", r"wave.txt:3: 3 columns"),
+    ("wave_nan.txt", r"wave.txt:2: not a finite"),
+    ("wave_empty.txt", "no data"),
+    ("wave_blank_lines.txt", "no data"),
 ])
-def test_read_columns_refuses(tmp_path, text, match):
+def test_read_columns_refuses(tmp_path, name, match):
     path = tmp_path / "wave.txt"
-    path.write_text(text)
+    path.write_text(case(name).read_text())
     with pytest.raises(MeasureError, match=match):
         sweeps.read_columns(path, 2)
 
 
 def test_read_columns(tmp_path):
     path = tmp_path / "wave.txt"
-    path.write_text(" 0.0  1.5e-3\n\n1e-9 -2.5e-3\n")
+    path.write_text(case("wave_two_rows.txt").read_text())
     assert sweeps.read_columns(path, 2).tolist() == [[0.0, 1.5e-3], [1e-9, -2.5e-3]]

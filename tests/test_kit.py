@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import case
 from koibis import kit
 
 LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "koibis.limits.toml"
@@ -124,7 +125,7 @@ def test_reader_with_one_model_file_missing_names_it(tmp_path, monkeypatch, name
     models = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     models.mkdir(parents=True)
     for model in ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerDIO.lib", "cornerRES.lib"):
-        (models / model).write_text("* empty\n")
+        (models / model).write_text(case("model_library_empty.lib").read_text())
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     assert_one_line_kit_error(KIT_READERS[name], "diodes.lib")
 

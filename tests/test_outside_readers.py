@@ -12,6 +12,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import case
 from koibis import ibis_read, ibis_write
 from koibis.ibis_format import IBIS_VERSION, c_comp_by_value, file_name
 from koibis.model import COLUMNS, DELAYS, Corner, IbisModel, IVTable, Ramp, RampEntry, Scheduled, Waveform
@@ -451,7 +452,7 @@ def test_sliced_reading():
 
 def test_script_reports_a_refusal(tmp_path):
     path = tmp_path / "garbled.ibs"
-    path.write_text("[IBIS Ver] 6.0\nthis is not IBIS\n")
+    path.write_text(case("ibis_garbled.ibs").read_text())
     for reader in ("ecdtools", "pyibis-ami"):
         result = run_script(reader, str(path))
         assert result.returncode == 0, result.stderr

@@ -287,7 +287,7 @@ def test_playback_run_matches_hand_solution(tmp_path):
 def test_locked_loads():
     entries = playback.read_loads(LOADS_FILE)
     assert [e["name"] for e in entries] == ["r_gnd_2ron", "r_gnd_8ron", "r_vcc_2ron", "r_vcc_8ron", "c_5p", "c_20p",
-                                            "rc_33_10p", "rc_22_20p", "src_25", "src_100"]
+                                            "rc_33_10p", "rc_22_20p", "src_25", "src_100", "line_3ron", "line_stiff"]
 
 
 def test_driver_loads_from_r_on():
@@ -383,7 +383,7 @@ def test_worst_picks_the_larger_error():
 
 def test_open_line_ladder_has_its_z0_and_delay():
     # The judge's line load has Z0 = 3 r_on and td = 1 ns, built as a ladder of L-C sections.
-    (line,) = playback.line_loads(117.0)
+    (line,) = playback.line_loads(playback.read_loads(LOADS_FILE), 117.0)
     assert line.kind == "open-line" and line.r == pytest.approx(351.0) and line.td == pytest.approx(1e-9, abs=0)
     text = line.lines(3.3, 1.65).splitlines()
     inductors = [float(row.split()[3]) for row in text if row.startswith("l")]

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from conftest import case
 from koibis import judge, playback, runner
 from koibis.ibis_read import CornerRange
 from koibis.judge import JudgeCorner, JudgeError
@@ -17,6 +18,7 @@ LOADS_FILE = Path(__file__).resolve().parents[1] / playback.LOADS
 VCC = 3.3
 NS = 1e-9
 CORNER = JudgeCorner("typ", 1.2, VCC, 25.0)
+(STIFF_LINE,) = playback.stiff_lines(playback.read_loads(LOADS_FILE))
 
 
 # Build the receiver loads
@@ -31,7 +33,7 @@ def test_locked_receiver_loads():
 
 
 def test_stiff_line_has_its_source_z0_and_delay():
-    line = playback.STIFF_LINE
+    line = STIFF_LINE
     assert (line.kind, line.source_r, line.r, line.td, line.edge) == ("stiff-line", 10.0, 50.0, 1e-9, 0.5e-9)
     text = line.lines(VCC, VCC / 2).splitlines()
     assert text[0] == "rsource src near 10"
@@ -48,7 +50,7 @@ def test_stiff_line_has_its_source_z0_and_delay():
 
 
 def test_source_edges_in_both_senses():
-    line = playback.STIFF_LINE
+    line = STIFF_LINE
     assert line.source(VCC, "rise") == f"vsource src 0 pwl(0 0 {T0:g} 0 {T0 + 0.5e-9:g} 3.3)"
     assert line.source(VCC, "fall") == f"vsource src 0 pwl(0 3.3 {T0:g} 3.3 {T0 + 0.5e-9:g} 0)"
     with pytest.raises(PlaybackError, match="no source"):
@@ -131,7 +133,7 @@ def written_run(tmp_path, name, beyond, rising):
 
 
 def stiff_plans(tmp_path, beyond_netlist):
-    model, load, step_stop = clamps_model(), playback.STIFF_LINE, (1e-12, 12 * NS)
+    model, load, step_stop = clamps_model(), STIFF_LINE, (1e-12, 12 * NS)
     plans, results = [], {}
     for edge in ("rise", "fall"):
         for owner, beyond in ((None, beyond_netlist), (model, 1.0)):
@@ -169,7 +171,7 @@ def test_control_lines_by_state():
 
 
 def test_ports_come_from_the_netlist():
-    text = ".subckt sg13g2_IOPadIn vss vdd iovss iovdd p2c pad\n.ends\n"
+    text = case("netlist_input_pad_ports_only.spi").read_text()
     assert judge.pad_ports(text, ["sg13g2_IOPadIn"]) == {"sg13g2_IOPadIn": ("vss", "vdd", "iovss", "iovdd", "p2c",
                                                                             "pad")}
     with pytest.raises(JudgeError, match="ports"):

@@ -4,6 +4,7 @@ import dataclasses
 
 import pytest
 
+from conftest import case
 from koibis import ibis_read, ibis_write, release
 from koibis.model import COLUMNS, Corner, IbisModel, IVTable, Ramp, RampEntry
 from koibis.release import ReleaseError
@@ -34,8 +35,7 @@ def output_model():
 
 def test_read_left_out(tmp_path):
     path = tmp_path / "left-out"
-    path.write_text("# PAD COLUMN REASON\n\nsg13g2_IOPadOut16mA min the slow ramp fails  # see pending\n"
-                    "   # an indented comment\nsg13g2_IOPadInOut4mA max fast DC sweep\n")
+    path.write_text(case("left_out_with_comments.txt").read_text())
     assert release.read_left_out(path) == {(PAD, "min"): "the slow ramp fails",
                                            ("sg13g2_IOPadInOut4mA", "max"): "fast DC sweep"}
 
@@ -51,22 +51,22 @@ def test_read_left_out_missing(tmp_path):
                                  "sg13g2_IOPadInOut4mA max listed a second time"])
 def test_read_left_out_garbled_line(tmp_path, bad):
     path = tmp_path / "left-out"
-    path.write_text(f"# header\nsg13g2_IOPadInOut4mA max fast DC sweep\n{bad}\n")
+    path.write_text(case("left_out_one_pair.txt").read_text() + f"{bad}\n")
     with pytest.raises(ReleaseError, match=r"left-out:3:"):
         release.read_left_out(path)
 
 
 def test_cell_list(tmp_path):
     path = tmp_path / "koibis.toml"
-    path.write_text(f'[library]\ncells = ["{PAD}", "sg13g2_IOPadInOut4mA"]\n')
+    path.write_text(case("koibis_toml_cells.toml").read_text().format(cells=f'"{PAD}", "sg13g2_IOPadInOut4mA"'))
     assert release.cell_list(path) == [PAD, "sg13g2_IOPadInOut4mA"]
 
 
-@pytest.mark.parametrize("text", ['[library]\nschematic = "x.spi"\n', '[library]\ncells = "sg13g2_IOPadIn"\n',
-                                  '[library\ncells = ["sg13g2_IOPadIn"]\n', '[other]\ncells = ["sg13g2_IOPadIn"]\n'])
-def test_cell_list_refuses(tmp_path, text):
+@pytest.mark.parametrize("name", ["koibis_toml_without_cells.toml", "koibis_toml_cells_not_a_list.toml",
+                                  "koibis_toml_unclosed_table.toml", "koibis_toml_other_table.toml"])
+def test_cell_list_refuses(tmp_path, name):
     path = tmp_path / "koibis.toml"
-    path.write_text(text)
+    path.write_text(case(name).read_text())
     with pytest.raises(ReleaseError):
         release.cell_list(path)
 
@@ -78,7 +78,7 @@ def test_cell_list_missing_file(tmp_path):
 
 def test_cell_list_library_not_a_table(tmp_path):
     path = tmp_path / "koibis.toml"
-    path.write_text("library = 3\n")
+    path.write_text(case("koibis_toml_library_not_a_table.toml").read_text())
     with pytest.raises(ReleaseError):
         release.cell_list(path)
 
@@ -108,13 +108,13 @@ def test_with_na_refuses_typ():
 def project(tmp_path, cells=(PAD,), left_out=""):
     (tmp_path / "signoff").mkdir()
     quoted = ", ".join(f'"{cell}"' for cell in cells)
-    (tmp_path / "signoff" / "koibis.toml").write_text(f"[library]\ncells = [{quoted}]\n")
+    (tmp_path / "signoff" / "koibis.toml").write_text(case("koibis_toml_cells.toml").read_text().format(cells=quoted))
     release.write_method(tmp_path, "full-partition", "a test project")
-    (tmp_path / "signoff" / "left-out").write_text("# PAD COLUMN REASON\n" + left_out)
+    (tmp_path / "signoff" / "left-out").write_text(case("left_out_header_only.txt").read_text() + left_out)
     source = tmp_path / "build" / "ibis" / "full-partition" / FILE
     ibis_write.write(output_model(), source, "koibis build")
     (tmp_path / "ibis").mkdir()
-    (tmp_path / "ibis" / "other.ibs").write_text("stale\n")
+    (tmp_path / "ibis" / "other.ibs").write_text(case("ibis_stale.ibs").read_text())
     return source
 
 
@@ -154,8 +154,8 @@ def test_release_of_a_pad_with_no_build_file(tmp_path):
 
 def test_release_refuses_a_left_out_pad_that_is_not_released(tmp_path):
     (tmp_path / "signoff").mkdir()
-    (tmp_path / "signoff/koibis.toml").write_text(f'[library]\ncells = ["{PAD}"]\n')
-    (tmp_path / "signoff/left-out").write_text("sg13g2_IOPadInOut4mA min not on the cell list\n")
+    (tmp_path / "signoff/koibis.toml").write_text(case("koibis_toml_cells.toml").read_text().format(cells=f'"{PAD}"'))
+    (tmp_path / "signoff/left-out").write_text(case("left_out_pad_not_on_cell_list.txt").read_text())
     release.write_method(tmp_path, "full-partition", "a test project")
     with pytest.raises(ReleaseError, match="does not release"):
         release.release(tmp_path, tmp_path / "build", update=False)
@@ -167,10 +167,10 @@ def test_chosen_method(tmp_path):
         release.chosen_method(tmp_path)
     release.write_method(tmp_path, "full-vt", "a test project")
     assert release.chosen_method(tmp_path) == "full-vt"
-    (tmp_path / "signoff/method").write_text("# only a comment\n")
+    (tmp_path / "signoff/method").write_text(case("method_comment_only.txt").read_text())
     with pytest.raises(ReleaseError, match="names no method"):
         release.chosen_method(tmp_path)
-    (tmp_path / "signoff/method").write_text("fastest-vt\n")
+    (tmp_path / "signoff/method").write_text(case("method_unknown_variant.txt").read_text())
     with pytest.raises(ReleaseError, match=":1: fastest-vt is not a variant"):
         release.chosen_method(tmp_path)
 

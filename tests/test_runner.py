@@ -12,6 +12,7 @@ import time
 import numpy as np
 import pytest
 
+from conftest import case
 from koibis import kit, pads, runner, sweeps, tables
 
 IN = pads.pad("sg13g2_IOPadIn")
@@ -55,7 +56,7 @@ def test_render_unknown_template_raises():
 
 # Check the logs
 
-CLEAN = "Circuit: * koibis dc_iv\nNote: No compatibility mode selected!\nNo. of Data Rows : 109\n"
+CLEAN = case("ngspice_log_clean.txt").read_text()
 
 
 def test_clean_log_passes():
@@ -90,7 +91,7 @@ def test_standin_redefinition_passes_only_when_allowed():
 
 # Find ngspice
 
-TIED = "* tied\n.global sub!\nvsub sub! 0 0\nvpad pad 0 0\nr1 pad 0 1k\n.end\n"
+TIED = case("deck_tied_resistor.sp").read_text()
 
 
 @pytest.fixture
@@ -127,7 +128,7 @@ def test_pool_without_ngspice_raises_tool_missing(tmp_path, narrow_path):
 
 
 def test_ngspice_that_cannot_start_raises_run_failed(tmp_path, narrow_path):
-    (narrow_path / "ngspice").write_text("not a program\n")
+    (narrow_path / "ngspice").write_text(case("ngspice_not_a_program.txt").read_text())
     (narrow_path / "ngspice").chmod(0o755)
     with pytest.raises(runner.RunFailed) as error:
         runner.execute(runner.Run("tied", tmp_path / "run", TIED, ("out.txt",)))
@@ -155,7 +156,7 @@ def test_execute_without_the_kit_makes_no_folder(tmp_path, monkeypatch):
     ".global sub!\nvsub sub! 0 1\n",
 ])
 def test_execute_refuses_an_untied_deck(tmp_path, tie):
-    deck = f"* untied\n{tie}vpad pad 0 0\nr1 pad 0 1k\n.end\n"
+    deck = case("deck_untied_resistor.sp").read_text().format(tie=tie)
     assert not runner.has_substrate_tie(deck)
     folder = tmp_path / "run"
     result = runner.execute(runner.Run("untied", folder, deck))
@@ -537,8 +538,7 @@ def test_flow_progress_counts_runs_of_the_whole_flow(tmp_path):
 # Run real decks in a flow
 
 def divider_run(root, name: str, vin: float) -> runner.Run:
-    deck = (f"* koibis {name}: divider\n.global sub!\nvsub sub! 0 0\nvin in 0 {vin:g}\nr1 in pad 1k\nr2 pad 0 1k\n"
-            ".control\nop\nwrdata out.txt v(pad)\n.endc\n.end\n")
+    deck = case("deck_divider.sp").read_text().format(name=name, vin=vin)
     return runner.Run(name, root / name, deck, ("out.txt",))
 
 

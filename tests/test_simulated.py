@@ -3,6 +3,7 @@
 import numpy as np
 import pytest
 
+from conftest import case
 from koibis import build, ibis_read, ibis_write, kit, pads, playback, runner, sweeps, tables, thresholds, variants
 from koibis.model import COLUMNS
 
@@ -96,17 +97,10 @@ def test_ccomp_matches_charge(setup, inout4):
 
     # Step the pad source 100 mV around Vcc/2 in 1 ns. The charge it delivers, less the DC leakage, is C dV.
     v0, v1 = typ.vcc / 2 - 0.05, typ.vcc / 2 + 0.05
-    deck = "\n".join([
-        f"* C_comp by charge: {INOUT4.name} off, typ",
-        *kit.model_lines(typ.process), f".temp {typ.temp:g}", f".include {netlist}",
-        ".global sub!", "vsub sub! 0 0",
-        ".option itl1=200 itl2=100 itl4=20 gminsteps=20 srcsteps=20",
-        "vvss vss 0 0", f"vvdd vdd 0 {typ.vdd:g}", "viovss iovss 0 0", f"viovdd iovdd 0 {typ.iovdd:g}",
-        sweeps.controls_lines(INOUT4, "off", typ.vdd),
-        f"vpad pad 0 pwl(0 {v0:.6f} 1n {v0:.6f} 2n {v1:.6f})",
-        f"xpad {' '.join(INOUT4.ports)} {INOUT4.name}",
-        ".control", "set num_threads=1", "set wr_singlescale", "option numdgt=10",
-        "tran 5p 5n", "wrdata charge.txt -i(vpad)", ".endc", ".end", ""])
+    deck = case("deck_ccomp_charge.sp").read_text().format(
+        pad=INOUT4.name, models="\n".join(kit.model_lines(typ.process)), temp=typ.temp, netlist=netlist,
+        vdd=typ.vdd, iovdd=typ.iovdd, controls=sweeps.controls_lines(INOUT4, "off", typ.vdd), v0=v0, v1=v1,
+        ports=" ".join(INOUT4.ports))
     result = runner.execute(runner.Run("ccomp_charge", root / "ccomp_charge", deck, ("charge.txt",)))
 
     # Integrate the current less the leakage

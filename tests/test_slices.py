@@ -3,6 +3,7 @@
 import numpy as np
 import pytest
 
+from conftest import case
 from koibis import runner, slices, sweeps
 from koibis.model import COLUMNS, IVTable
 from koibis.pads import pad
@@ -19,30 +20,8 @@ NS = 1e-9
 
 # Cut the output stage
 
-OUT16_TEXT = """* made-up io netlist
-.subckt sg13g2_IOPadOut16mA vss vdd iovss iovdd c2p pad
-* the output stage
-Xnclamp iovss iovdd pad ngate sg13g2_Clamp_N8N8D
-Xpclamp iovss iovdd pad pgate sg13g2_Clamp_P8N8D
-Xdcndiode iovss pad iovdd sg13g2_DCNDiode
-Xdcpdiode pad iovdd iovss sg13g2_DCPDiode
-Xgatelu vdd vss iovdd c2p ngate pgate sg13g2_GateLevelUpInv
-.ends sg13g2_IOPadOut16mA
-
-.subckt sg13g2_Clamp_N8N8D iovss iovdd pad gate
-Xclamp_g0 iovss gate pad iovss sg13_hv_nmos l=0.6um w=4.4um
-.ends sg13g2_Clamp_N8N8D
-"""
-
-TRI30_TEXT = """.SUBCKT sg13g2_IOPadTriOut30mA vss vdd iovss iovdd c2p c2p_en pad
-Xgatedec vdd vss iovdd c2p c2p_en ngate_core pgate_core sg13g2_GateDecode
-Xngatelu vdd vss iovdd ngate_core c2p_en ngate sg13g2_LevelUpN
-Xpgatelu vdd vss iovdd pgate_core c2p_en pgate sg13g2_LevelUpP
-Xnclamp iovss iovdd pad ngate sg13g2_Clamp_N15N15D
-Xpclamp iovss iovdd pad pgate sg13g2_Clamp_P15N15D
-Xdcndiode iovss pad iovdd sg13g2_DCNDiode
-.ENDS
-"""
+OUT16_TEXT = case("netlist_out16ma_output_stage.spi").read_text()
+TRI30_TEXT = case("netlist_triout30ma_output_stage.spi").read_text()
 
 
 def test_stage_keeps_the_clamps_and_diodes_and_drops_the_driver(tmp_path):

@@ -2,6 +2,7 @@
 
 import pytest
 
+from conftest import case
 from koibis import build, kit, runner, sweeps, tables, variants
 from koibis.model import Corner
 from koibis.pads import pad
@@ -98,15 +99,15 @@ def test_a_min_sweep_missing_a_voltage_becomes_an_na_column(tmp_path):
     assert model.c_comp["typ"] == pytest.approx(sum(written["typ"]) / 2, rel=1e-9, abs=0)
 
 
-@pytest.mark.parametrize("text, error", [
-    (" 1.0000000000e+07 3.0e-13\n", sweeps.MeasureError),  # an AC vector has a real and an imaginary part
-    (" 1.0000000000e+07 3.0e-13 1.0e-20\n", runner.RunFailed),
-    (" 1.0000000000e+06 3.0e-13 0.0\n", runner.RunFailed),  # not at 10 MHz
-    (" 1.0000000000e+07 -3.0e-13 0.0\n", sweeps.MeasureError),
+@pytest.mark.parametrize("name, error", [
+    ("ccomp_without_imaginary_part.txt", sweeps.MeasureError),  # an AC vector has a real and an imaginary part
+    ("ccomp_nonzero_imaginary_part.txt", runner.RunFailed),
+    ("ccomp_at_1mhz.txt", runner.RunFailed),  # not at 10 MHz
+    ("ccomp_negative.txt", sweeps.MeasureError),
 ])
-def test_read_ccomp_refuses(tmp_path, text, error):
+def test_read_ccomp_refuses(tmp_path, name, error):
     with pytest.raises(error):
-        sweeps.read_ccomp(result(tmp_path, "ccomp_off", text, ("ccomp.txt",)))
+        sweeps.read_ccomp(result(tmp_path, "ccomp_off", case(name).read_text(), ("ccomp.txt",)))
 
 
 def gate_text(rows=5, step=1e-10):

@@ -1,0 +1,2 @@
+[IBIS Ver] 6.0
+this is not IBIS

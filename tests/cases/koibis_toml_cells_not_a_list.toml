@@ -1,0 +1,2 @@
+[library]
+cells = "sg13g2_IOPadIn"

@@ -1,0 +1,2 @@
+[other]
+cells = ["sg13g2_IOPadIn"]

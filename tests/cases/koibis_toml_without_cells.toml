@@ -1,0 +1,2 @@
+[library]
+schematic = "x.spi"

@@ -1,0 +1,2 @@
+.subckt sg13g2_IOPadIn vss vdd iovss iovdd p2c pad
+.ends

@@ -1,0 +1,2 @@
+.subckt {pad} vss vdd iovss iovdd c2p pad
+.ends {pad}

@@ -1,0 +1,3 @@
+.subckt a p q
+r1 p q 1k
+.ends a

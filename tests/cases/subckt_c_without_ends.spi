@@ -1,0 +1,2 @@
+.subckt c p
+r1 p 0 1k

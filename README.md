@@ -62,7 +62,7 @@ You need two commands. Both set up a virtual environment in .venv on first use.
 | command | what it does |
 |---|---|
 | `make study` | builds every variant of every studied pad at every corner, judges each on tables and playback, chooses the method (signoff/method), releases ibis/, and writes reports/study.md with its histograms |
-| `make check` | runs the tests, rebuilds the released set into build/release/, and runs `signoff run signoff/koibis.toml` |
+| `make check` | refuses an accuracy or fault row in signoff/pending (`koibis pending`), runs the tests, rebuilds the released set into build/release/, and runs `signoff run signoff/koibis.toml` |
 
 `.ci/run` installs what it uses, prints signoff/pending and signoff/left-out, and calls `make check`.
 
@@ -95,6 +95,7 @@ Under the two commands you can run the stages yourself (`.venv/bin/python -m koi
 | `koibis study` | build, release and judge every variant, then `koibis report` |
 | `koibis budget` (or `make budget`) | at typ, choose each driver pad's gate slices on the training loads into signoff/gate-slices.toml, and write the error budget to reports/budget.md |
 | `koibis report` | reports/study.md and its histograms from build/study/study.json |
+| `koibis pending` | reads signoff/pending and fails, printing the row, on an accuracy or fault row or a garbled row |
 
 `--pads`, `--variants`, `--chosen` and `--jobs` narrow a build or a study. `koibis release` without `--update` never
 touches ibis/, so CI's [[rebuilt]] check compares the committed files with a fresh build and a stale ibis/ fails it.
@@ -320,9 +321,9 @@ as an error and is never judged the same way.
 
 The playback loads are those of the locked signoff/loads.toml. They are R to ground and R to Vcc at 2 and 8 times
 the pad's own on-resistance (measured by the judge at Vcc/2), lumped C of 5 and 20 pF, and series R-C of 33 ohm with
-10 pF and 22 ohm with 20 pF. A load within 10 % of a fixture's R fails the bench. The judge adds an open-ended line
-of Z0 = 3 r_on and 1 ns, a 40-section L-C ladder, where a linear driver's first reflection overshoots most. Its 20-80
-time is a staircase of round trips and is not compared. ngspice's lossless T element ended netlist runs with
+10 pF and 22 ohm with 20 pF. A load within 10 % of a fixture's R fails the bench. Every driver also drives line_3ron,
+an open-ended line of Z0 = 3 r_on and 1 ns, built as a 40-section L-C ladder, where a linear driver's first reflection
+overshoots most. Its 20-80 time is a staircase of round trips and is not compared. ngspice's lossless T element ended netlist runs with
 "Timestep too small" on these pads, so the line is a ladder.
 
 On a driver the pad holds the rail, so that line rings only about 0.3 V past it, where the clamps carry
@@ -333,6 +334,11 @@ excursion past a rail on it stays under 0.6 V, since the load would then not rea
 also driven through 25 and 100 ohm from a 0.5 ns edge (src_25 and src_100 of signoff/loads.toml). On these receiver
 loads the delay runs from the source's 50 % point to the pad crossing Vcc/2, with no reference load, and the pad
 must be settled up to the source's start.
+
+Both lines are loads of the locked signoff/loads.toml, of the kinds open-line (z0_r_on, td) and stiff-line (z0, td,
+source_r, edge), and the judge keeps none of their values itself. The reader refuses, naming the load, an unknown
+kind, a missing or extra key, and a value that is zero, negative, not finite, a bool or a string. A driver pad
+without an open-line, or a pad with clamps without a stiff-line, fails the bench.
 
 Levels, crossings and edges are read between the two settled levels, the same way for the netlist and for a model.
 A waveform that has not settled, or that never crosses a level, is an error and never a zero. When the study plays
@@ -375,7 +381,7 @@ level and overshoot.
 ## Results
 
 These figures come from the `make budget` run started 2026-12-20 18:26 UTC (reports/budget.md), the `make study`
-run started 2026-12-20 18:29 UTC, named in reports/study.md, and the `make check` run of this landing's closing
+run started 2026-12-20 20:21 UTC, named in reports/study.md, and the `make check` run of this landing's closing
 note. reports/study.md has every variant, pad and corner.
 
 | pad | chosen method | worst gated playback figure of gate-sliced | verdict |
@@ -396,6 +402,22 @@ the I/O and 3-state pads above Vcc. On the Input pad every variant gives the sam
 full-partition, full-vt and gate-sliced meet table_current on every pad (gate-sliced worst 1.19 %, InOut4mA low at
 min, 6.45 V). The 20-80 edge on R loads (playback_edge_r) misses on every driver, worst 17.16 % of
 gate-sliced on the released InOut4mA at max.
+
+The start rule of every transient deck (see "Deviations from the kit") moved no figure of the chosen method by more
+than 0.008 percentage points. You can see that by comparing build/study/study.json of two `make study` runs of the
+same kit, one on the tree before the rule (started 2026-12-20 20:13 UTC on 5 cores, whose reports matched the
+committed ones of 18:29 UTC in every error figure) and one after it (20:21 UTC). Of the 11,178 figures, the 11,121
+that both runs measured moved by 0.008 points at most (edge_r of gate-sliced on InOut4mA at max, 3.689 % to
+3.681 %), and no worst figure of any variant but faq moved at two decimals. The released InOut4mA file moved only
+in the max column's Rise_on_dly of its Pullup slices, by 0.2 fs. The other 57 figures belong to faq at min, whose falling
+edges on InOut4mA, TriOut30mA and InOut30mA could not be played back before. faq's high state at min has three
+operating points (InOut4mA at -1.597 V, -0.05 V and 2.999 V, the 30 mA pads at -1.707 V, -0.05 V and 2.999 V),
+because the FAQ's line above Vcc, as the FAQ writes it, turns the Pullup's current round in the table voltages past
+Vcc. The direct Newton solve used to land on the lowest, and the falling edge then never crossed Vmeas. Gmin
+stepping from the initial guess lands on 2.999 V, so faq now misses at min by its figures (delay 17.79 % and edge up
+to 11.54 % on the 30 mA pads) instead of by an edge that could not be played. faq-corrected has the one operating
+point at 2.999 V. The file itself still admits the other two, so which level an IBIS simulator starts faq at depends
+on how it solves the operating point.
 
 ### The error budget
 
@@ -445,12 +467,14 @@ share sg13g2_LevelDown and the pad is held by a source.
 | min | 0.5600 V | 0.5613 V |
 | max | 0.6128 V | 0.6148 V |
 
-The study ran 3683 runs in one pool: 1957 core-s in 268 s of wall time on 8 cores, 91 % busy, and `make study` took
-4 min 38 s wall. Characterisation takes 1.9 to 27.4 core-s a pad and corner (budget 60), the gate-sliced stage's
-surfaces included. Playback runs 7.3 to 77 times faster than the netlist on the same loads, in core-seconds of the
-same run. The Input pad misses the budget of 10 times (7.3 to 10.7, under 10 for 26 of its 27 variant and corner
-pairs), because its netlist is small (two diodes, a resistor and two inverters) and both runs are mostly the 40
-sections of line_stiff. Every driver's playback is at least 15.6 times faster, gate-sliced's on Out4mA the least.
+The study ran 3683 runs in one pool: 1507 core-s in 202 s of wall time on 8 cores, 93 % busy (run started
+2026-12-20 20:21 UTC). Characterisation takes 1.3 to 23.9 core-s a pad and corner (budget 60), the gate-sliced
+stage's surfaces included. Playback runs 7.1 to 77 times faster than the netlist on the same loads, in core-seconds
+of the same run. The Input pad misses the budget of 10 times (7.14 to 10.43, under 10 for 26 of its 27 variant and
+corner pairs), because its netlist is small (two diodes, a resistor and two inverters) and both runs are mostly the
+40 sections of line_stiff. Every driver's playback is at least 16.4 times faster, gate-sliced's on Out4mA the least.
+The speed ratios and core-seconds move from run to run with the machine's load (the run of 18:29 UTC gave 1957
+core-s and an Input pad ratio of 7.32 to 10.7), while every error figure is repeatable.
 
 signoff's figures on the released set (sg13g2_IOPadIn and sg13g2_IOPadInOut4mA at typ, min and max,
 sg13g2_IOPadOut4mA at typ and min), with the four signoff faults caught, from the `.ci/run` on a clean clone that
@@ -475,8 +499,12 @@ last run in build/signoff/koibis/spec/table.md (each row's worst, least and grea
 build/signoff/koibis/report.json under "figures". Each bench's log, with every judged point, is
 build/signoff/koibis/spec/BENCH/CORNER/command.log.
 
-signoff/pending is the one list of what is not met. Each row names the part, its measured error and the run that
-made it. The lock check compares signoff/koibis.limits.toml and signoff/loads.toml with ../shared/lock. In a clone
+signoff/pending is the one list of what is not met. It is the locked list narrowed to the parts open now, and each
+row names the part, its measured error and the run that made it. An accuracy row (NAME:spec, NAME:arcs,
+NAME:reference) or a planted fault (NAME:faults) never stands there: `koibis pending` fails `make check` before any
+test runs when one does. A pad or corner that misses is left out of ibis/ and listed by name instead. The rows that
+signoff's models page allows for a cell or corner left out of a written Liberty (NAME:liberty:CELL/CORNER/present,
+NAME:liberty:CORNER/present) pass. The lock check compares signoff/koibis.limits.toml and signoff/loads.toml with ../shared/lock. In a clone
 that has no ../shared beside it, the check prints `N/A lock` because there is nothing to compare with. CI's clone has
 ../shared beside it, so the lock is compared there.
 
@@ -545,6 +573,13 @@ Two faults of the kit are worked round in the open. Neither edits the netlist.
   kit's models as they are. reports/study.md gives the DC difference with and without the stand-in, from 0 V to Vcc
   at typ. It is at most 3.8 nA in any driver state of the two pads, under 1e-4 % of the state's peak.
 
+Every transient deck (decks/load.sp, decks/receiver.sp and decks/playback.sp) starts its operating point with
+`.option noopiter`, so ngspice goes straight to gmin stepping from its initial guess. ngspice's first direct Newton
+solve diverged to NaN on sg13g2_IOPadInOut4mA at max into 1520 to 1800 ohm to Vcc (a load that a random draw found,
+kept in tests/cases/drawn_load_inout4ma_max.toml). The spice3 gmin and source stepping that the decks' gminsteps and
+srcsteps select go on from the failed solve's node voltages and do not reset them, so they failed too. A run that
+fails is never retried with other options. On 8 r_on the netlist's waveform moves by at most 3.2 uV with the rule.
+
 The plan's ramp.sp and vt_fixture.sp are one template, decks/load.sp, with the 50 ohm fixture as its load. The
 playback deck sets `rshunt=1e12`, because at its first operating point the pwl() slopes sit on a breakpoint and a
 capacitive load then left the pad node singular.
@@ -558,7 +593,13 @@ Vcc, full-partition above Vcc) with a hand calculation or a second simulation, t
 flipped sense of current. tests/test_faults.py holds each planted fault's patch to applying to the tree as it is, so
 that a patch broken by an edit shows before signoff's faults check runs it. tests/test_thresholds.py holds Vinl and
 Vinh to fresh operating points of p2c 20 mV on each side, and tests/test_receiver_loads.py holds the bench to
-failing when the netlist's excursion on line_stiff is 0.59 V.
+failing when the netlist's excursion on line_stiff is 0.59 V. tests/test_drawn_load.py runs the drawn load of
+tests/cases/drawn_load_inout4ma_max.toml as the judge plans it, and holds the same deck without the start rule to
+failing, so that the case stays a real one. tests/test_pending.py holds `koibis pending` to failing on each kind of
+accuracy or fault row (spec, arcs, reference, faults, for any configuration and by wildcard) and on garbled rows.
+
+Inputs that koibis writes itself for its tests (IBIS texts, sweep outputs, decks, logs, the drawn load) are files in
+tests/cases/, named by what they hold. Files taken from elsewhere would go in tests/fixtures/, and there are none.
 
 The planted faults are patches in tests/faults/, each applied by signoff to a copy of the project. Each must turn
 its row from pass to fail.
@@ -581,10 +622,10 @@ signoff/pending until the pad is released.
 
 | folder | contents |
 |---|---|
-| koibis/ | the package: kit.py, pads.py, model.py, runner.py, sweeps.py, thresholds.py, measure.py, tables.py, variants.py, slices.py, ibis_format.py, ibis_write.py, ibis_read.py, build.py, release.py, playback.py, judge.py, study.py, budget.py, report.py, cli.py |
+| koibis/ | the package: kit.py, pads.py, model.py, runner.py, sweeps.py, thresholds.py, measure.py, tables.py, variants.py, slices.py, ibis_format.py, ibis_write.py, ibis_read.py, build.py, release.py, playback.py, judge.py, study.py, budget.py, report.py, pending.py, cli.py |
 | decks/ | SPICE deck templates: dc_iv.sp, load.sp, ccomp.sp, op_points.sp, thresholds.sp, receiver.sp, surface.sp, playback.sp |
 | ibis/ | the released IBIS files, written by `koibis release --update` |
 | reports/ | study.md and its histograms, generated by koibis/report.py, and budget.md, generated by koibis/budget.py |
 | signoff/ | koibis.toml, the locked koibis.limits.toml and loads.toml, pending, left-out, method, gate-slices.toml (written by `koibis budget`) |
-| tests/ | pytest, tests/faults/*.patch (the planted faults) and tests/outside_readers/ (the readers' pins, script and list of refusals) |
+| tests/ | pytest, tests/cases/ (test inputs that koibis writes itself), tests/faults/*.patch (the planted faults) and tests/outside_readers/ (the readers' pins, script and list of refusals) |
 | doc/ | design_review.rst, the review table: each finding's failing case, severity, fix and covering test or run |
