@@ -575,7 +575,7 @@ was fixed.
      - medium
      - The budget's transients skip the first Newton solve (ngspice's noopiter), with which that deck converges.
        The judge's decks were left unchanged then. Since I16.1 every transient deck starts that way.
-     - the ``make budget`` run named in the README (0 of 1768 runs failed)
+     - the ``make budget`` runs started 2026-12-20 18:26 UTC (0 of 1768 runs failed) and 20:37 UTC (0 of 1756)
    * - I9.4
      - The slice swing for [Ramp] took a Pullup slice with no current at all as a swing of Vcc, because the
        bisection put a zero residual with the negative ones.
@@ -708,5 +708,5 @@ after the fix of I16.1.
        measured (delay 17.79 %, edge up to 11.54 % on the 30 mA pads). The file still admits the other two
        points, so which level an IBIS simulator starts it at depends on the simulator. faq-corrected has the one
        point at 2.999 V.
-     - the ``make study`` run started 2026-12-20 20:21 UTC (reports/study.md, 0 models not played back), and the
-       comparison of both runs in the README (Results)
+     - the ``make study`` runs started 2026-12-20 20:21 and 20:43 UTC (reports/study.md, 0 models not played
+       back), and the comparison of the runs in the README (Results)

@@ -380,8 +380,8 @@ level and overshoot.
 
 ## Results
 
-These figures come from the `make budget` run started 2026-12-20 18:26 UTC (reports/budget.md), the `make study`
-run started 2026-12-20 20:21 UTC, named in reports/study.md, and the `make check` run of this landing's closing
+These figures come from the `make budget` run started 2026-12-20 20:37 UTC (reports/budget.md), the `make study`
+run started 2026-12-20 20:43 UTC, named in reports/study.md, and the `make check` run of this landing's closing
 note. reports/study.md has every variant, pad and corner.
 
 | pad | chosen method | worst gated playback figure of gate-sliced | verdict |
@@ -406,18 +406,18 @@ gate-sliced on the released InOut4mA at max.
 The start rule of every transient deck (see "Deviations from the kit") moved no figure of the chosen method by more
 than 0.008 percentage points. You can see that by comparing build/study/study.json of two `make study` runs of the
 same kit, one on the tree before the rule (started 2026-12-20 20:13 UTC on 5 cores, whose reports matched the
-committed ones of 18:29 UTC in every error figure) and one after it (20:21 UTC). Of the 11,178 figures, the 11,121
-that both runs measured moved by 0.008 points at most (edge_r of gate-sliced on InOut4mA at max, 3.689 % to
-3.681 %), and no worst figure of any variant but faq moved at two decimals. The released InOut4mA file moved only
-in the max column's Rise_on_dly of its Pullup slices, by 0.2 fs. The other 57 figures belong to faq at min, whose falling
-edges on InOut4mA, TriOut30mA and InOut30mA could not be played back before. faq's high state at min has three
-operating points (InOut4mA at -1.597 V, -0.05 V and 2.999 V, the 30 mA pads at -1.707 V, -0.05 V and 2.999 V),
-because the FAQ's line above Vcc, as the FAQ writes it, turns the Pullup's current round in the table voltages past
-Vcc. The direct Newton solve used to land on the lowest, and the falling edge then never crossed Vmeas. Gmin
-stepping from the initial guess lands on 2.999 V, so faq now misses at min by its figures (delay 17.79 % and edge up
-to 11.54 % on the 30 mA pads) instead of by an edge that could not be played. faq-corrected has the one operating
-point at 2.999 V. The file itself still admits the other two, so which level an IBIS simulator starts faq at depends
-on how it solves the operating point.
+committed ones of 18:29 UTC in every error figure) and one after it (20:21 UTC, and again at 20:43 UTC with the same
+figures). Of the 11,178 figures, the 11,121 that both runs measured moved by 0.008 points at most (edge_r of
+gate-sliced on InOut4mA at max, 3.689 % to 3.681 %), and no worst figure of any variant but faq moved at two
+decimals. The released InOut4mA file moved only in the max column's Rise_on_dly of its Pullup slices, by 0.2 fs. The
+other 57 figures belong to faq at min, whose falling edges on InOut4mA, TriOut30mA and InOut30mA could not be played
+back before. faq's high state at min has three operating points (InOut4mA at -1.597 V, -0.05 V and 2.999 V, the
+30 mA pads at -1.707 V, -0.05 V and 2.999 V), because the FAQ's line above Vcc, as the FAQ writes it, turns the
+Pullup's current round in the table voltages past Vcc. The direct Newton solve used to land on the lowest, and the
+falling edge then never crossed Vmeas. Gmin stepping from the initial guess lands on 2.999 V, so faq now misses at
+min by its figures (delay 17.79 % and edge up to 11.54 % on the 30 mA pads) instead of by an edge that could not be
+played. faq-corrected has the one operating point at 2.999 V. The file itself still admits the other two, so which
+level an IBIS simulator starts faq at depends on how it solves the operating point.
 
 ### The error budget
 
@@ -450,8 +450,9 @@ the slices switch at each corner's own crossings (design review I9.1), and Out16
 min and 5.66 % at max. The gate waveforms themselves move with the load: at the time pgate crosses Vcc/2 on the
 rising edge's fixture, Out16mA's pgate spans 0.279 V over the eight locked loads, and the 30 mA pads' 0.318 V.
 
-`koibis budget` ran 1768 runs, 1147 core-s in 157 s of wall time on 8 cores, 91 % busy, within its 3 minutes, and
-`make budget` took 2 min 38 s. It chose 5 slices a device for the 4 mA pads and Out16mA and 10 for the 30 mA pads,
+`koibis budget` ran 1756 runs, 1033 core-s in 139 s of wall time on 8 cores, 93 % busy, within its 3 minutes (run
+started 2026-12-20 20:37 UTC, with the start rule of every transient deck). Every figure of reports/budget.md and
+every choice is the same as in its run of 18:26 UTC, before the rule reached the budget's playback decks. It chose 5 slices a device for the 4 mA pads and Out16mA and 10 for the 30 mA pads,
 the rising edge timed on 50 ohm to GND for every pad, the falling edge on 50 ohm to Vcc (50 ohm to GND on Out4mA),
 and the stage's capacitance for every pad but Out16mA.
 
@@ -467,14 +468,15 @@ share sg13g2_LevelDown and the pad is held by a source.
 | min | 0.5600 V | 0.5613 V |
 | max | 0.6128 V | 0.6148 V |
 
-The study ran 3683 runs in one pool: 1507 core-s in 202 s of wall time on 8 cores, 93 % busy (run started
-2026-12-20 20:21 UTC). Characterisation takes 1.3 to 23.9 core-s a pad and corner (budget 60), the gate-sliced
-stage's surfaces included. Playback runs 7.1 to 77 times faster than the netlist on the same loads, in core-seconds
-of the same run. The Input pad misses the budget of 10 times (7.14 to 10.43, under 10 for 26 of its 27 variant and
+The study ran 3683 runs in one pool: 1804 core-s in 244 s of wall time on 8 cores, 92 % busy (run started
+2026-12-20 20:43 UTC). Characterisation takes 1.6 to 24.4 core-s a pad and corner (budget 60), the gate-sliced
+stage's surfaces included. Playback runs 6.8 to 85 times faster than the netlist on the same loads, in core-seconds
+of the same run. The Input pad misses the budget of 10 times (6.84 to 11.93, under 10 for 17 of its 27 variant and
 corner pairs), because its netlist is small (two diodes, a resistor and two inverters) and both runs are mostly the
-40 sections of line_stiff. Every driver's playback is at least 16.4 times faster, gate-sliced's on Out4mA the least.
-The speed ratios and core-seconds move from run to run with the machine's load (the run of 18:29 UTC gave 1957
-core-s and an Input pad ratio of 7.32 to 10.7), while every error figure is repeatable.
+40 sections of line_stiff. Every driver's playback is at least 15.2 times faster, gate-sliced's on Out4mA the least.
+The speed ratios and core-seconds move from run to run with the machine's load, while every error figure is
+repeatable. The runs of 18:29 and 20:21 UTC, with the same figures, took 1957 and 1507 core-s and gave the Input pad
+7.32 to 10.7 and 7.14 to 10.43 times.
 
 signoff's figures on the released set (sg13g2_IOPadIn and sg13g2_IOPadInOut4mA at typ, min and max,
 sg13g2_IOPadOut4mA at typ and min), with the four signoff faults caught, from the `.ci/run` on a clean clone that
