@@ -221,8 +221,7 @@ def render(results: dict, limits: dict[str, float]) -> str:
             for column in COLUMNS:
                 own, written = found["by_corner_f"].get(column), found["by_value_f"].get(column)
                 same = "yes" if own is not None and written is not None and abs(own - written) <= 1e-18 else "no"
-                cells = ["NA" if value is None else f"{value * 1e15:.1f}" for value in (own, written)]
-                lines.append(f"| {pad} | {column} | {cells[0]} | {cells[1]} | {same} |")
+                lines.append(f"| {pad} | {column} | {_femtofarads(own)} | {_femtofarads(written)} | {same} |")
 
     # Write the gate slices
     chosen_slices = results.get("slice_choices", {})
@@ -236,8 +235,7 @@ def render(results: dict, limits: dict[str, float]) -> str:
                   "| pad | choice | scheduled models | C_comp typ, min, max fF | chosen by |", "|---|---|---|---|---|"]
         for pad, found in chosen_slices.items():
             c_comp = found["c_comp_f"]
-            cells = "NA" if c_comp is None else ", ".join(
-                "NA" if c_comp.get(column) is None else f"{c_comp[column] * 1e15:.1f}" for column in COLUMNS)
+            cells = "NA" if c_comp is None else ", ".join(_femtofarads(c_comp.get(column)) for column in COLUMNS)
             lines.append(f"| {pad} | {found['choice']} | {found['slices']} | {cells} | {found['run']} |")
 
     # Write the receiver thresholds
@@ -354,6 +352,10 @@ def _panel_groups(results, kind, key, groups):
             continue
         merged.setdefault((values, not_finite, not_played), []).append(group)
     return [(names, *signature) for signature, names in merged.items()], not_judged
+
+
+def _femtofarads(value: float | None) -> str:
+    return "NA" if value is None else f"{value * 1e15:.1f}"
 
 
 def _count(number: int, noun: str) -> str:

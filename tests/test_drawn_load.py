@@ -20,10 +20,10 @@ def drawn(kit_setup):
     pad, corner = pad_named(case["pad"]), corners[case["corner"]]
     load = playback.Load("drawn", case["kind"], r=case["r"])
     models = "\n".join([*kit.model_lines(corner.process), f".temp {corner.temp:g}"])
+    step_stop = playback.window(pad, load, case["r_on"])
     run = playback.netlist_run(pad, corner, load, case["edge"], netlist, standin, root / "drawn" / "with_rule",
-                               "drawn/with_rule", models, playback.window(pad, load, case["r_on"]),
-                               judge.control_lines(pad.ports, "edge", corner.vdd))
-    return run, corner, load
+                               "drawn/with_rule", models, step_stop, judge.control_lines(pad.ports, "edge", corner.vdd))
+    return run, corner, load, step_stop
 
 
 def option_line(deck: str) -> str:
@@ -34,19 +34,18 @@ def option_line(deck: str) -> str:
 # Run the drawn load
 
 def test_drawn_load_runs_with_the_start_rule(drawn):
-    run, corner, load = drawn
+    run, corner, load, step_stop = drawn
     assert runner.TRANSIENT_START in option_line(run.deck).split()
     print(f"running {run.name} ({load.r:g} ohm to Vcc at {corner.column})", flush=True)
     result = runner.execute(run)
     assert result.ok, result.failure
-    edge = playback.read_edge(result, playback.window(pad_named("sg13g2_IOPadInOut4mA"), load, 325.5)[1],
-                              corner.vmeas, load)
+    edge = playback.read_edge(result, step_stop[1], corner.vmeas, load)
     assert edge.start < corner.vmeas < edge.end and edge.delay > 0
 
 
 def test_drawn_load_fails_without_the_start_rule(drawn):
     # Hold ngspice 45 to the failure that the case records, so that the case stays a real one
-    run, _, _ = drawn
+    run = drawn[0]
     deck = run.deck.replace(option_line(run.deck), option_line(run.deck).replace(f" {runner.TRANSIENT_START}", ""))
     assert runner.TRANSIENT_START not in option_line(deck).split()
     plain = runner.Run("drawn/without_rule", run.folder.parent / "without_rule", deck, run.outputs, run.redefinitions)
