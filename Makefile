@@ -57,8 +57,10 @@ release-build: need-simulation venv
 pending: venv
 	$(PY) -m koibis pending
 
+# Give the judge's benches the machine's cores: six released pads at three corners are about 3,300 core-s of
+# netlist and playback runs
 signoff: need-signoff pending release-build
-	signoff run signoff/koibis.toml
+	KOIBIS_JUDGE_JOBS=$(JOBS) signoff run signoff/koibis.toml
 
 check: need-simulation need-signoff pending test signoff
 

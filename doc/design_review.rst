@@ -10,15 +10,17 @@ The findings come from three sources:
 - R1 to R9, the first round of the design review of the plan of record.
 - I5.1 to I5.4, the cases of a second review of the plan and the specification (issue 5), found by reading.
 - R10 to R19, the second and third rounds of the design review (the gate-sliced variant, the receiver line, C_comp
-  and the gate-aware variant). Most of their parts are not built yet, and each such row names the issue that
-  builds it.
+  and the gate-aware variant), built by issues 9 and 17.
 - R20 to R24, the fourth round of the design review (the revised gate-aware variant, the readers' fallback, timed
-  paths and three-state pins). None of them is built yet, and each row names the issue that builds it.
+  paths and three-state pins). R21 to R23 are built by issue 17, R20 is not needed once gate-aware is chosen, and
+  R24 names issue 18.
 - I7.1 to I7.6, I8.1 to I8.11 and I9.1 to I9.7, cases found while the project built issues 7, 8 and 9, each
   reproduced or measured before it was fixed.
 - I16.1 to I16.5, the cases of issue 16: a drawn load whose netlist run failed, the cause of the stiff line's miss
   as measured for issue 9, two ways round the locked specification, and what the start rule of I16.1 showed in the
   faq variant.
+- I17.1 to I17.10, the cases found while the gate-aware variant was built (issue 17), each reproduced or measured
+  before it was fixed.
 
 The first round gave no severities. Those of R1 to R9 were labelled by reading each failing case: high where a
 released table or figure is wrong without any check failing, medium where a run fails or a budget is missed, so the
@@ -229,29 +231,41 @@ Second and third rounds of the design review
    * - R15
      - C_comp counts the gate path twice in the gate-aware rung (0.334 pF where 0.125 pF is the residual, 4.9 % late).
      - high
-     - The rung's C_comp is the pad's capacitance with the gates held less the gate-to-pad charge tables.
-     - not built yet (issue 17)
+     - Fixed, and taken further. The cells' pad charges hold their own capacitance, and the rest of the stage's
+       admittance with the gates held (1 MHz to 10 GHz) is a C_comp and two branches behind series resistances,
+       since the ESD diodes' capacitance sits behind the kit's diode rs (I17.1). The fit must stay within 5 % of
+       the stage's admittance.
+     - test_gate_aware.py::test_residual_c_comp_is_the_stage_less_the_cells_at_10_mhz,
+       ::test_residual_network_follows_the_stage_at_1_ghz, ::test_residual_network_recovers_a_synthetic_network
    * - R16
      - A recorded lvld_n follows absolute time, not D_drive or D_enable, so a two-edge pattern gives one edge and the
        off state cannot be played.
      - high
-     - lvld_n is derived inside the subcircuit from D_drive and D_enable.
-     - not built yet (issue 17)
+     - Fixed. Each lvld_n is a state that moves at the recorded edge's rate for its level, toward the level that
+       D_drive asks while D_enable is high and toward the disabled level otherwise, so it turns back from wherever
+       it stands. The edge's delay is held in a lead-in of 2 % of the swing (I17.2).
+     - test_gate_aware.py::test_two_edge_pattern_settles_at_each_rail, ::test_short_pulse_into_20pf (printed,
+       not gated), ::test_off_state_on_the_stiff_line
    * - R17
      - Release, [[rebuilt]], the faults and the tables bench do not see the SPICE file of an [External Model].
      - high
-     - Release the .sp beside the .ibs, compare both, judge the subcircuit's DC current per state.
-     - not built yet (issue 17)
+     - Fixed. Release copies each corner's .sp beside the .ibs and drops a left-out corner's Corner and D_to_A
+       lines. A second [[rebuilt]] compares ibis/*.sp. The tables bench sweeps the subcircuit in each state beside
+       the netlist's sweep of that state. Every [[fault]] fails with gate-aware chosen, and the enable fault and a
+       wrong hat weight are [[fault]]s of their own.
+     - test_external_model_io.py (release), signoff's faults check in every run
    * - R18
      - The surfaces stop at the rails, but the gates ring past them (pgate 3.98 V on TriOut30mA's off-state line).
      - medium
-     - Gate and driver-output axes from -1 V to Vcc + 1 V, with flat-ended hats.
-     - not built yet (issue 17)
+     - Fixed. Gate and driver-output axes run from -1 V to Vcc + 1 V, and every hat is flat past its end levels.
+     - test_gate_aware.py::test_written_surface_by_hand, ::test_ngspice_evaluates_the_expression_as_written
    * - R19
      - "Language SPICE" is Berkeley SPICE 3F5, not ngspice.
      - medium
-     - Name the dialect in [Notes] and the README, and keep the native tables in the same [Model].
-     - not built yet (issue 17)
+     - Fixed. The [Notes] and the README name ngspice, and the [Model] keeps a complete full-vt model. The writer
+       and the reader refuse an [External Model] whose [Notes] do not name ngspice.
+     - test_external_model_io.py::test_writer_wants_the_notes_to_name_ngspice,
+       ::test_release_copies_the_subcircuit_files
 
 Fourth round of the design review
 ---------------------------------
@@ -276,7 +290,8 @@ Fourth round of the design review
        top model's C_comp, and it is judged as a variant of its own. It is built only if gate-sliced stays the
        chosen method after the gate-aware variant. The gate-aware [Model]'s native part is a complete full-vt
        model, since the subcircuit holds every current and charge of the pad.
-     - not built yet (issue 17; the fallback only if gate-sliced stays the chosen method after it)
+     - not built: the study chose gate-aware (run started 2026-12-20 22:19 UTC), whose native part is a full-vt
+       model with its own partitioned clamps, so no fallback is needed
    * - R21
      - No check reads the gate-aware surfaces away from the rails. The tables bench compares DC states, where each
        gate settles at 0 or Vcc, so the output stage's surface is read at two gate values and the charge tables
@@ -286,7 +301,15 @@ Fourth round of the design review
      - The tables bench adds .op points of both stage cells and the gate driver's inverter at mid-interval gate
        and pad voltages, the last interval and past the flat ends included, with errors in % of the surface's
        peak, and one AC point for each charge table. These points must catch a planted error in one hat weight.
-     - not built yet (issue 17)
+     - Fixed. The bench evaluates each written surface term by term, every hat by its own pwl() as ngspice does,
+       at the middle of every gate and pad interval and 0.1 V past the gate axes' ends (not past a driver's
+       lvld_n axis, which is the subcircuit's own state between the rails), against .op sweeps of the netlist's
+       cells; those errors count in table_current. Each charge table's slope is read at one AC point, which the
+       bench prints and the study holds to 10 % (I17.10). tests/faults/hat_weight_wrong.patch, one weight of the
+       nmos cell's surface 1.2 where it must be 1, is a [[fault]]: the bench's points read 8.27 % where the true
+       surface reads 1.33 % (InOut4mA at typ).
+     - test_gate_aware.py::test_bench_points_catch_the_hat_fault, ::test_bench_errors_of_the_true_surfaces,
+       ::test_charge_table_against_its_ac_point, ::test_charge_table_scaled_by_two_misses, signoff's faults check
    * - R22
      - Surfaces built per corner stop at that corner's 2 Vcc, while the judge's points run from -3.6 to 7.2 V at
        every corner. Such a surface ends at 6.0 V at min, and gate-sliced on Out4mA at min already misses by
@@ -294,7 +317,8 @@ Fourth round of the design review
      - medium
      - One pad axis at every corner, -3.6 to 7.2 V, the grid of R2. A bench point past the min corner's 2 Vcc
        checks it.
-     - not built yet (issue 17)
+     - Fixed. Every surface's pad axis is -3.6 to 7.2 V at every corner, and the bench reads the last interval.
+     - test_gate_aware.py::test_pad_axis_runs_to_7v2_at_every_corner, ::test_built_rows_run_to_7v2
    * - R23
      - The gate-aware variant's cost is not weighed against the study and speed budgets. The study uses 1,957 of
        the 2,184 core-s that 5 minutes on 8 cores give at 91 % busy, which leaves under 7 core-s a pad and corner
@@ -303,7 +327,12 @@ Fourth round of the design review
      - medium
      - The variant's core-s and playback ratio are measured on Out4mA and TriOut30mA before it joins every study
        run. It has a budget line of its own, and any budget it misses is listed as an unmet figure.
-     - not built yet (issue 17)
+     - Measured first, in probes of 2026-12-20 21:20 to 21:40 UTC: the gate-aware runs took 7 to 9 core-s a corner
+       on Out4mA and 17 to 21 on TriOut30mA, and the playback ran 0.7 to 2.4 and 1.7 to 6.2 times faster than the
+       netlist. In the study (22:19 UTC) every pad and corner stays within 60 core-s (49.4 at most, InOut30mA at
+       max), and the playback misses its 10 times (1.36 to 4.60), the study its 5 minutes (354 s) and the budget
+       its 3 minutes (203 s). Each miss stands in signoff/pending with its figure (W14).
+     - reports/study.md (Playback speed, Characterisation), the README's Results, signoff/pending
    * - R24
      - The CharLib cell has no enable pin for three_state to name. The wrapper ties the enable high and exposes A
        and Y, renamed c2p and pad, while the kit's Verilog of sg13g2_IOPadInOut4mA has c2p, c2p_en, p2c and pad.
@@ -567,7 +596,8 @@ was fixed.
      - medium
      - Both C_comp rules are measured candidates, never tuned values, and ``koibis budget`` chooses one a pad on
        its training loads (the whole pad for Out16mA, the stage for the other four). reports/budget.md prints both
-       rules by corner and the forced-gate share load by load. The gate-aware variant (issue 17) aims at the rest.
+       rules by corner and the forced-gate share load by load. The gate-aware variant (issue 17) removed the rest
+       (0.31 % on that load at typ).
      - the ``make budget`` run named in the README, reports/budget.md
    * - I9.3
      - The operating point of TriOut30mA low into 311 ohm to Vcc (5 r_on, a training load) failed gmin and source
@@ -595,8 +625,9 @@ was fixed.
      - low
      - None in the variant. The judge sets the enable from the netlist's ports and compares the model's clamps with
        the netlist's own off state, so an enable fault in the pad itself still shows. The own test builds full-vt
-       with the patch, and the row ``brief:fault:enable-inverted-triout30ma`` says so.
-     - test_faults.py::test_enable_fault_is_caught_by_the_clamp_current
+       with the patch. Since issue 17 released TriOut30mA by gate-aware, whose native full-vt tables carry the
+       fault, the patch is a [[fault]] of signoff/koibis.toml.
+     - test_faults.py::test_enable_fault_is_caught_by_the_clamp_current, signoff's faults check
    * - I9.7
      - Once the study chose gate-sliced, the planted fault "partitioning skipped" no longer reached the chosen
        method's files, since gate-sliced has no partitioned driver table.
@@ -619,6 +650,18 @@ was fixed.
      - The budget is typ only by the plan of record, to fit its 3 minutes. The study judges the choice at every
        corner, and signoff/pending names each corner that misses.
      - reports/study.md
+   * - W14
+     - The gate-aware playback runs only 1.36 to 4.60 times faster than the netlist, under the 10 times of the
+       plan's budget, and it is the study's largest playback cost. 93 % of its instructions are ngspice's
+       expression evaluator, and the six Q= charges take 56 % of them (a callgrind count of one run on Out16mA at
+       typ by a helper, before I17.7).
+     - medium
+     - Not fixed in this issue. A helper measured three ways on Out16mA at typ into 8 r_on: a nested ternary that
+       evaluates only the gate interval in use gives the same waveform with 2.4 times fewer instructions; XSPICE
+       table2d code models for every surface run 12 times faster than the netlist (their derivatives are ENO
+       estimates, and they write no output outside their grid); a 10 ps maximum step with trtol=0.1 halves the
+       time points within 0.3 ps. The row ``brief:speed:gate-aware`` of signoff/pending holds the figures.
+     - reports/study.md (Playback speed)
 
 Cases of issue 16
 -----------------
@@ -672,10 +715,10 @@ after the fix of I16.1.
        C_comp moves the figure by 0.05 % at most, the diodes' transit time by 0.06 % and finer clamp tables by
        0.01 %. The cause was measured for issue 9 and is written down here.
      - high
-     - None in IBIS keywords, so the 30 mA pads stay out of ibis/. The gate-aware variant keeps the gates live in
-       the off state.
-     - the ``make study`` run started 2026-12-20 18:29 UTC (reports/study.md) and the rows listed in
-       signoff/pending for sg13g2_IOPadTriOut30mA and sg13g2_IOPadInOut30mA. The fix is not built yet (issue 17).
+     - None in IBIS keywords. The gate-aware variant (issue 17) keeps the gates live in the off state, and misses
+       that overshoot by 0.02 % on TriOut30mA at typ, falling, where the stage with its gates held off by ideal
+       sources misses by 2.61 % (reports/budget.md, run started 2026-12-20 22:27 UTC).
+     - the ``make study`` run started 2026-12-20 22:19 UTC (reports/study.md), in which the 30 mA pads are released
    * - I16.3
      - Two loads that gate playback_overshoot were constants in the judge's code, so the locked specification did
        not hold them. They are the open line line_3ron (Z0 = 3 r_on, td = 1 ns) and the stiff line line_stiff
@@ -710,3 +753,96 @@ after the fix of I16.1.
        point at 2.999 V.
      - the ``make study`` runs started 2026-12-20 20:21 and 20:43 UTC (reports/study.md, 0 models not played
        back), and the comparison of the runs in the README (Results)
+
+Cases of issue 17
+-----------------
+
+Each case was reproduced or measured while the gate-aware variant was built, in probes of one pad and corner
+(scripts in /tmp, not committed) and in the ``make study`` runs started 2026-12-20 22:06 and 22:19 UTC.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - finding and failing case
+     - severity
+     - fix
+     - covered by
+   * - I17.1
+     - The pad's capacitance lies largely behind the ESD diodes' series resistance. The kit's darea and dparea
+       carry rs (2.193e5 and 1.728e5 ohm at unit area), several kilohm at the DCN and DCP diodes' area, so the
+       stage of Out4mA shows 106 fF at 10 MHz, 75 fF at 1 GHz and 19 fF at 10 GHz. With a C_comp taken at 10 MHz,
+       gate-aware put Out4mA's edges 4 to 7 % late into R loads at typ and max, with its gates on time within
+       40 mV of the netlist's.
+     - high
+     - The gate-aware C_comp is a network fitted to the stage's admittance from 1 MHz to 10 GHz, less the cells'
+       own capacitance: a capacitance and two branches behind series resistances, within 5 % of the stage's
+       admittance. The other variants keep IBIS's one C_comp at 10 MHz, which has no frequency.
+     - test_gate_aware.py::test_residual_network_follows_the_stage_at_1_ghz, reports/study.md
+   * - I17.2
+     - A lossless line as the command's delay stopped ngspice with "Timestep too small" where the line's delay
+       (31 ps) ended inside a print step (Out4mA at max into 20 pF and into 22 ohm with 20 pF), even with equal
+       delays on both lines.
+     - medium
+     - No delay line. Each edge's delay is held in its lead-in, the first 2 % of the swing at one rate, fitted so
+       that the state crosses half its swing when the recording did.
+     - test_gate_aware.py::test_fit_leads_gives_each_edge_its_own_lead_in_both_orders, reports/study.md
+   * - I17.3
+     - A smooth step 0.02 V wide on D_drive flipped within one time step of 20 ps on a line load, which moved
+       Out4mA's falling edge at max into line_3ron 23 ps early (delay 5.48 %).
+     - medium
+     - The step is 0.1 V wide. The same edge is then within 1 ps of its run at a 2.5 ps maximum step.
+     - reports/study.md (line_3ron at every corner)
+   * - I17.4
+     - ngspice read an unquoted Q= expression only up to its first space, so the gate charges gave no capacitance
+       and the gates switched in 100 ps.
+     - high
+     - Every Q= expression is quoted.
+     - test_gate_aware.py::test_off_state_on_the_stiff_line and every gate-aware playback
+   * - I17.5
+     - The AC runs of the charge tables kept every plot, and each analysis grew slower: 21 s for 1110 AC points
+       where 3 s do with each plot dropped.
+     - low
+     - The deck drops its plots after each bias (``destroy all``).
+     - the characterisation core-s of reports/study.md
+   * - I17.6
+     - The pad charge integrated along the gate last held its own capacitance only at the first gate level:
+       pmos cells' Cpp at max was 14.7 % over the netlist's at 1.71 V and 1.65 V, where the cells' capacitances do
+       not integrate exactly on this grid (160 fC between the two orders on TriOut30mA at max).
+     - high
+     - Each node's own capacitance is held exactly: the gate charge is integrated along the gate last, the pad
+       charge along the pad last. The bench reads each charge table at one AC point.
+     - test_gate_aware.py::test_charge_table_against_its_ac_point
+   * - I17.7
+     - Tenths of Vcc on the gate axis missed the cells' current near threshold with the pad high: Out4mA's nmos
+       cell at max carries 0.53 mA at 0.9 V and 3.0 mA at 1.26 V with the pad at 7.15 V, and the surface missed
+       the middle point by 2.27 % of its peak.
+     - high
+     - Current surfaces are measured at twentieths of Vcc, and levels that linear interpolation restores within
+       0.1 % of the peak are left out of the file. Charge tables keep tenths.
+     - test_gate_aware.py::test_bench_errors_of_the_true_surfaces
+   * - I17.8
+     - Trapezoidal integration stopped with "Timestep too small" on 2 of the 336 gate-aware playback runs of the
+       ``make study`` run started 22:06 UTC (InOut4mA at max into 5 pF, Out16mA at min into 22 ohm and 20 pF).
+       Any small change to the deck let them run.
+     - medium
+     - Gate-aware playback runs use gear integration, which ran both.
+     - the ``make study`` run started 22:19 UTC (0 failed)
+   * - I17.9
+     - The planted fault "partitioning skipped" no longer reached the chosen method once gate-aware was chosen.
+     - medium
+     - The patch also skips the partitioning of gate-aware's native full-vt tables and writes its subcircuit's
+       clamps without taking off the output cells, the same double count in the subcircuit's terms.
+     - signoff's faults check in every run
+   * - I17.10
+     - Two planted faults gave signoff no figure at all. With the charge check as a failure of the tables bench,
+       the doubled pulldown length stopped the bench on its charge tables before any figure was printed, and a
+       wrong weight in every hat of every surface left the subcircuit's DC sweeps without an operating point
+       ("gmin stepping failed"). signoff counts a fault as caught only when a row's value goes from pass to
+       fail (``signoff run`` of 2026-12-20 22:39 UTC, faults 4 of 6).
+     - high
+     - The bench prints the charge points with its findings, and the study holds them to 10 % when it chooses,
+       so the bench always gives its figures. The hat fault plants the one wrong weight that R21 names, in the nmos
+       cell's surface, where the gates settle at the rails in every DC state.
+     - signoff's faults check, test_gate_aware.py::test_bench_points_catch_the_hat_fault

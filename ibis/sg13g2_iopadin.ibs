@@ -2,10 +2,10 @@
 [File Name]      sg13g2_iopadin.ibs
 [File Rev]       0.1
 [Source]         koibis: ngspice runs of the IHP SG13G2 kit netlist (sg13g2_io.spi)
-[Notes]          sg13g2_IOPadIn (Input) by the variant gate-sliced: the output stage as gate slices under [Driver
-                   Schedule], each switched where the fixture's gate waveform crosses its levels, with the clamps of the
-                   stage with both gates off; a pad without a driver is made as by full-partition.
-                 Variant: gate-sliced
+[Notes]          sg13g2_IOPadIn (Input) by the variant gate-aware: as full-vt in its native tables, with an [External
+                   Model] (Language SPICE, ngspice's dialect) of the gate drivers and the output stage as tables, whose
+                   gates move with the pad; a pad without a driver is made as by full-partition.
+                 Variant: gate-aware
                  Corners: typ typ_1p2V_3p3V_25C 3.300000e+00 V 2.500000e+01 C, min slow_1p08V_3p0V_125C 3.000000e+00 V
                    1.250000e+02 C, max fast_1p32V_3p6V_m40C 3.600000e+00 V -4.000000e+01 C
                  Command: koibis build; koibis release (make study)

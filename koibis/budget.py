@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import build, judge, kit, playback, runner, slices, sweeps, thresholds, variants
+from . import build, gate_aware, judge, kit, playback, runner, slices, sweeps, thresholds, variants
 from .measure import MeasureError, crossing
 from .model import COLUMNS
 from .pads import pad as pad_named
@@ -27,6 +27,7 @@ TRAINING_C = (("train_c_2p", "lumped-c", None, 2e-12), ("train_c_10p", "lumped-c
 FORCED_FIXTURE = {"rise": "gnd", "fall": "vcc"}
 REPORT = "reports/budget.md"
 PRIORITY = 0
+SOURCES = ("forced", "full-vt", "gate-sliced", "gate-aware")
 
 
 def training_loads(r_on: float) -> list[playback.Load]:
@@ -50,7 +51,7 @@ def forced_gates(gates) -> str:
     lines = []
     for name, wave in (("ngate", ngate), ("pgate", pgate)):
         pairs = " ".join(f"{t:.6e} {v:.6e}" for t, v in zip(time_points, wave, strict=True))
-        lines.append(playback._wrap(f"v{name} {name} 0 pwl({pairs})"))
+        lines.append(runner.wrap(f"v{name} {name} 0 pwl({pairs})"))
     return "\n".join(lines)
 
 
@@ -63,6 +64,7 @@ class PadBudget:
     choice: slices.SliceChoice | None = None
     choice_scores: list = field(default_factory=list)  # (choice label, worst delay %, worst edge %) a candidate
     rows: list = field(default_factory=list)  # one dict a locked load and edge
+    stiff: list = field(default_factory=list)  # one dict an edge of the stiff line, the driver off
     spread: dict = field(default_factory=dict)  # edge -> the active gate at one time on each load
     c_comp: dict = field(default_factory=dict)  # rule -> column -> F
 
@@ -84,12 +86,16 @@ class Budget:
 
     def start(self, pad) -> None:
         found = self.results[pad.name] = PadBudget(pad.name)
-        stage = slices.stage_of(self.netlist.read_text(), pad, self.netlist)
+        text = self.netlist.read_text()
+        stage = slices.stage_of(text, pad, self.netlist)
         stage_file = slices.write_stage(stage, self.build_dir / "kit")
+        drivers = gate_aware.gate_drivers(text, pad)
+        aware = (drivers, gate_aware.write_drivers(drivers, self.netlist, self.build_dir / "kit", pad))
         folder = self.work / pad.name
 
         # Characterise at typ, and take C_comp at min and max too
-        runs = build.plan_runs(pad, self.typ, self.grid, self.netlist, self.standin, folder, (stage, stage_file))
+        runs = build.plan_runs(pad, self.typ, self.grid, self.netlist, self.standin, folder, (stage, stage_file),
+                               aware)
         ccomp = {column: ([sweeps.ccomp_run(pad, corner, state, self.netlist, folder / "ccomp" / column)
                            for state in sweeps.ccomp_states(pad)],
                           slices.stage_ccomp_run(pad, corner, stage, stage_file, folder / "ccomp" / column))
@@ -112,7 +118,7 @@ class Budget:
         self.flow.group(runs + more + r_on, then=characterised, label="budget", priority=PRIORITY)
 
     def _read(self, pad, found, results, stage, ccomp, named) -> None:
-        data = build.read_results(pad, self.typ, self.grid, results, stage)
+        data = build.read_results(pad, self.typ, self.grid, results, stage, aware=True)
         if data.failures:
             raise judge.JudgeError(f"{pad.name}: the budget's typ runs failed: {'; '.join(data.failures)}")
 
@@ -205,19 +211,66 @@ class Budget:
     def _locked(self, pad, found: PadBudget, data, stage) -> None:
         loads = [playback.Load("reference", "reference", r=50.0)] + playback.driver_loads(self.entries, found.r_on)
         models = {"full-vt": _built(pad, self.grid, data, "full-vt"),
-                  "gate-sliced": self._model(pad, data, found.choice)}
+                  "gate-sliced": self._model(pad, data, found.choice),
+                  "gate-aware": _built(pad, self.grid, data, "gate-aware")}
         for model in models.values():
             playback.refuse_seen_loads(loads, model)
         gates = {edge: data["typ"].gates[(edge, terminal)] for edge, terminal in FORCED_FIXTURE.items()}
         runs, plans = self._edges(pad, found, loads, models, "locked", sweeps.GATE_PROBES, (*stage, gates))
+        stiff = playback.stiff_lines(self.entries) if pad.has_enable else []
+        more_runs, more_plans = self._stiff(pad, stiff, models, stage)
 
         def measured(results):
             edges = self._measure(plans, results)
             found.rows = budget_rows(edges, loads, self.typ.vcc)
             found.spread = gate_spread(results, plans, gates, self.typ.vcc)
+            found.stiff = stiff_rows(self._measure(more_plans, results), stiff, self.typ.vcc)
             print(f"[budget] {pad.name}: {found.choice.label()}", file=sys.stderr, flush=True)
 
-        self.flow.group(runs, then=measured, label="budget", priority=PRIORITY)
+        self.flow.group(runs + more_runs, then=measured, label="budget", priority=PRIORITY)
+
+    def _stiff(self, pad, loads, models: dict, stage):
+        """The stiff line with the driver off: the netlist, the stage with both gates held off by ideal sources,
+        and each model held off."""
+        runs, plans = [], []
+        if not loads:
+            return runs, plans
+        stage_cut, stage_file = stage
+        folder = self.work / pad.name / "stiff"
+        held = {"netlist": judge.control_lines(self.ports[pad.name], "off", self.typ.vdd),
+                "forced": f"vngate ngate 0 0\nvpgate pgate 0 {self.typ.vcc:g}"}
+        for load in loads:
+            step_stop = playback.window(pad, load, 0.0)
+            for edge in ("rise", "fall"):
+                for source in ("netlist", "forced"):
+                    name = f"{pad.name}/typ/stiff_{source}_{load.name}_{edge}"
+                    instance = (stage_cut.ports, slices.STAGE) if source == "forced" else None
+                    runs.append(playback.netlist_run(pad, self.typ, load, edge,
+                                                     stage_file if source == "forced" else kit.netlist_path(),
+                                                     self.standin, folder / f"{source}_{load.name}_{edge}", name,
+                                                     self.models_line, step_stop, held[source], instance=instance))
+                    plans.append((name, load, edge, source, step_stop, 2))
+                for key, model in models.items():
+                    name = f"{pad.name}/typ/stiff_{key}_{load.name}_{edge}"
+                    runs.append(playback.model_run(model, "typ", load, edge, folder / f"{key}_{load.name}_{edge}",
+                                                   name, step_stop))
+                    plans.append((name, load, edge, key, step_stop, 2))
+        return runs, plans
+
+
+def stiff_rows(edges, loads, vcc: float) -> list[dict]:
+    """Overshoot of the stiff line with the driver off: the netlist's, and each source's error in % of Vcc."""
+    rows = []
+    for load in loads:
+        for edge in ("rise", "fall"):
+            netlist = edges[(load.name, edge, "netlist")]
+            row = {"load": load.name, "edge": edge, "netlist_overshoot_v": netlist.overshoot}
+            for source in SOURCES:
+                played = edges[(load.name, edge, source)]
+                row[source] = {"overshoot_v": played.overshoot,
+                               "overshoot_err_pct": abs(played.overshoot - netlist.overshoot) / vcc * 100}
+            rows.append(row)
+    return rows
 
 
 def _built(pad, grid, data, name):
@@ -273,7 +326,7 @@ def budget_rows(edges, loads, vcc: float) -> list[dict]:
             reference = edges[("reference", edge, "netlist")]
             row = {"load": load.name, "edge": edge, "netlist_delay_s": netlist.delay,
                    "netlist_flight_s": netlist.delay - reference.delay, "netlist_t20_80_s": netlist.t20_80}
-            for source in ("forced", "full-vt", "gate-sliced"):
+            for source in SOURCES:
                 played, played_reference = edges[(load.name, edge, source)], edges[("reference", edge, source)]
                 delay, edge_error = flight_error(edges, load.name, edge, source)
                 row[source] = {"delay_s": played.delay, "flight_s": played.delay - played_reference.delay,
@@ -332,7 +385,7 @@ def run(root: Path, pads, build_dir: Path, jobs: int, stream=sys.stderr) -> int:
         "pads": {name: {"r_on": found.r_on, "choice": found.choice.label(),
                         "choice_key": [found.choice.slices, found.choice.rise, found.choice.fall, found.choice.c_comp],
                         "scores": found.choice_scores, "rows": found.rows, "spread": found.spread,
-                        "c_comp": found.c_comp}
+                        "stiff": found.stiff, "c_comp": found.c_comp}
                  for name, found in budget.results.items()},
     }
     folder = budget.work
@@ -342,6 +395,10 @@ def run(root: Path, pads, build_dir: Path, jobs: int, stream=sys.stderr) -> int:
     print(f"[budget] {summary.core_seconds:.0f} core-s in {summary.wall_seconds:.0f} s wall "
           f"(budget 180 s on 8 cores); choices in {slices.CHOICES}, report in {REPORT}", file=stream)
     return 0
+
+
+def _label(source: str) -> str:
+    return "forced-gate" if source == "forced" else source
 
 
 def _ps(seconds: float) -> str:
@@ -358,10 +415,10 @@ def render(results: dict) -> str:
         f"{flow['runs']} ngspice runs, {flow['core_s']:.0f} core-s in {flow['wall_s']:.0f} s wall on {flow['jobs']} "
         f"cores ({flow['busy'] * 100:.0f} % busy). Everything here is at typ.",
         "",
-        "Each locked load and edge is run four ways. The netlist is the judge. The forced-gate run is the pad's own "
+        "Each locked load and edge is run five ways. The netlist is the judge. The forced-gate run is the pad's own "
         "output stage (its gate drivers taken out) with both gates forced along the waveforms recorded on the "
-        "[Ramp]'s fixture of that edge (50 ohm to GND rising, 50 ohm to Vcc falling). full-vt and gate-sliced are "
-        "the playback of those variants. Delay errors are of the flight time, in % of the netlist's delay into the "
+        "[Ramp]'s fixture of that edge (50 ohm to GND rising, 50 ohm to Vcc falling). full-vt, gate-sliced and "
+        "gate-aware are the playback of those variants. Delay errors are of the flight time, in % of the netlist's delay into the "
         "load, as the playback bench takes them. The forced-gate error is the share of the pad itself (its gates "
         "feel the load through the drain-gate capacitance), which no table of the gates' timing can follow. "
         "full-vt's error less that share is the share of the recipe.",
@@ -370,18 +427,26 @@ def render(results: dict) -> str:
     for name, pad in results["pads"].items():
         lines += [f"## {name}", "", f"On-resistance {pad['r_on']:.1f} ohm. Gate slices chosen on the training "
                   f"loads: {pad['choice']}.", ""]
-        lines += ["| load | edge | netlist delay (ps) | netlist flight (ps) | netlist 20-80 (ps) | forced-gate delay "
-                  "error (%) | full-vt delay error (%) | gate-sliced delay error (%) | forced-gate 20-80 error (%) | "
-                  "full-vt 20-80 error (%) | gate-sliced 20-80 error (%) |",
-                  "|---|---|---|---|---|---|---|---|---|---|---|"]
+        lines += ["| load | edge | netlist delay (ps) | netlist flight (ps) | netlist 20-80 (ps) | "
+                  + " | ".join(f"{_label(source)} delay error (%)" for source in SOURCES) + " | "
+                  + " | ".join(f"{_label(source)} 20-80 error (%)" for source in SOURCES) + " |",
+                  "|---|---|---|---|---|" + "---|" * (2 * len(SOURCES))]
         for row in pad["rows"]:
             lines.append(f"| {row['load']} | {row['edge']} | {_ps(row['netlist_delay_s'])} | "
                          f"{_ps(row['netlist_flight_s'])} | {_ps(row['netlist_t20_80_s'])} | "
-                         + " | ".join(f"{row[source]['delay_err_pct']:.2f}" for source in ("forced", "full-vt",
-                                                                                          "gate-sliced"))
+                         + " | ".join(f"{row[source]['delay_err_pct']:.2f}" for source in SOURCES)
                          + " | "
-                         + " | ".join(f"{row[source]['t20_80_err_pct']:.1f}" for source in ("forced", "full-vt",
-                                                                                           "gate-sliced")) + " |")
+                         + " | ".join(f"{row[source]['t20_80_err_pct']:.1f}" for source in SOURCES) + " |")
+        if pad.get("stiff"):
+            lines += ["", "The stiff line with the driver off: overshoot past the rail, the netlist's and each "
+                      "source's error in % of Vcc. The forced-gate source here is the stage with both gates held off "
+                      "by ideal sources.", "",
+                      "| load | edge | netlist overshoot (mV) | "
+                      + " | ".join(f"{_label(source)} error (%)" for source in SOURCES) + " |",
+                      "|---|---|---|" + "---|" * len(SOURCES)]
+            for row in pad["stiff"]:
+                lines.append(f"| {row['load']} | {row['edge']} | {row['netlist_overshoot_v'] * 1e3:.1f} | "
+                             + " | ".join(f"{row[source]['overshoot_err_pct']:.2f}" for source in SOURCES) + " |")
         lines += ["", "Candidates on the training loads (worst delay error over both edges, worst 20-80 error on "
                   "the C loads):", "", "| candidate | worst delay error (%) | worst 20-80 error, C loads (%) |",
                   "|---|---|---|"]

@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import ibis_write, kit, runner, slices, sweeps, thresholds, variants
+from . import gate_aware, ibis_write, kit, runner, slices, sweeps, thresholds, variants
 from .model import COLUMNS
 from .pads import Pad, pad as pad_named
 
@@ -32,34 +32,44 @@ def kit_copies(build: Path) -> tuple[Path, Path]:
 
 
 def plan_runs(pad: Pad, corner, grid, netlist: Path, standin: Path, build: Path,
-              stage: tuple | None = None) -> list[runner.Run]:
-    """Every run of one pad at one corner; stage, as (slices.Stage, its file), adds the gate-sliced variant's."""
+              stage: tuple | None = None, aware: tuple | None = None, sliced: bool = True) -> list[runner.Run]:
+    """Every run of one pad at one corner. stage, as (slices.Stage, its file), adds the stage's C_comp and, where
+    sliced, the gate-sliced variant's surfaces; aware, as (the gate drivers, their file), with stage adds the
+    gate-aware variant's runs."""
     folder = build / "runs" / pad.name / corner.column
     runs = [sweeps.dc_run(pad, corner, state, axis, grid, netlist, folder) for state, axis in variants.sweep_plan(pad)]
+    aware = aware if pad.has_c2p and stage is not None else None
     if pad.has_c2p:
         # Run each edge into 50 ohm to GND and to Vcc. The [Ramp] takes one of each, the V-t waveforms all four.
-        runs += [sweeps.ramp_run(pad, corner, edge, netlist, standin, folder, terminal=terminal)
+        probes = None if aware is None else f"{sweeps.GATE_PROBES} {gate_aware.driver_probes(aware[0])}"
+        runs += [sweeps.ramp_run(pad, corner, edge, netlist, standin, folder, terminal=terminal, probes=probes)
                  for edge in ("rise", "fall") for terminal in ("gnd", "vcc")]
     runs += [sweeps.ccomp_run(pad, corner, state, netlist, folder) for state in sweeps.ccomp_states(pad)]
     if "p2c" in pad.ports:
         runs += thresholds.threshold_runs(pad, corner, netlist, folder)
     if stage is not None and pad.has_c2p:
-        runs += [slices.surface_run(pad, corner, gate, *stage, grid, folder) for gate in slices.GATES]
+        if sliced:
+            runs += [slices.surface_run(pad, corner, gate, *stage, grid, folder) for gate in slices.GATES]
         runs.append(slices.stage_ccomp_run(pad, corner, *stage, folder))
+    if aware is not None:
+        runs += gate_aware.plan(pad, corner, stage[0], stage[1], aware[1], folder)
     return runs
 
 
-def read_results(pad: Pad, corner, grid, results: list[runner.Result], stage=None) -> variants.CornerData:
+def read_results(pad: Pad, corner, grid, results: list[runner.Result], stage=None,
+                 aware: bool = False, sliced: bool = True) -> variants.CornerData:
     """What the runs of one pad and corner gave. A failed run or measurement leaves None and a named failure."""
     data = variants.CornerData(corner)
     by_name = {result.run.name.rsplit("/", 1)[1]: result for result in results}
     _, stop = sweeps.transient_counts(pad)
+    aware = aware and stage is not None and pad.has_c2p
+    columns = 6 if aware else 4
 
     def attempt(name, read):
         result = by_name[name]
         try:
             return read(result)
-        except (runner.RunFailed, sweeps.MeasureError, slices.SliceError) as error:
+        except (runner.RunFailed, sweeps.MeasureError, slices.SliceError, gate_aware.GateAwareError) as error:
             data.failures.append(f"{result.run.name}: {error}")
             return None
 
@@ -73,9 +83,9 @@ def read_results(pad: Pad, corner, grid, results: list[runner.Result], stage=Non
         for edge in ("rise", "fall"):
             for terminal in ("gnd", "vcc"):
                 name = sweeps.fixture_name(edge, terminal)
-                data.waves[(edge, terminal)] = attempt(name, lambda r: sweeps.read_wave(r, stop, 4))
+                data.waves[(edge, terminal)] = attempt(name, lambda r: sweeps.read_wave(r, stop, columns))
                 if stage is not None:
-                    data.gates[(edge, terminal)] = attempt(name, lambda r: sweeps.read_gates(r, stop))
+                    data.gates[(edge, terminal)] = attempt(name, lambda r: sweeps.read_gates(r, stop, columns))
             wave = data.waves[(edge, sweeps.RAMP_TERMINAL[edge])]
             data.ramp[edge] = None if wave is None else attempt(f"ramp_{edge}", lambda r, w=wave: sweeps.ramp_entry(*w))
 
@@ -87,10 +97,18 @@ def read_results(pad: Pad, corner, grid, results: list[runner.Result], stage=Non
     # Read the stage's surfaces and C_comp
     if stage is not None and pad.has_c2p:
         data.stage_cells = dict(stage[0].cells)
-        for gate in slices.GATES:
+        for gate in slices.GATES if sliced else ():
             data.surfaces[gate] = attempt(f"surface_{gate}",
                                           lambda r, g=gate: slices.read_surface(r, g, grid, corner.vcc))
         data.stage_c_comp = attempt("ccomp_stage", sweeps.read_ccomp)
+
+    # Read the gate-aware variant's runs and each [Ramp] fixture's lvld_n
+    if aware:
+        for name, read in gate_aware.readers(corner.vcc).items():
+            data.aware[name] = attempt(name, read)
+        for edge in ("rise", "fall"):
+            data.lvld[edge] = attempt(sweeps.fixture_name(edge, sweeps.RAMP_TERMINAL[edge]),
+                                      lambda r: gate_aware.read_lvld(r, stop))
 
     # Read Vinl and Vinh from the coarse and fine threshold sweeps
     if "p2c" in pad.ports:
@@ -115,15 +133,22 @@ class PadBuild:
         self.choices = choices or {}  # pad -> slices.SliceChoice, for the gate-sliced variant
         self.results: dict[str, list[runner.Result]] = {}
         self.stage = None
+        self.aware = None
 
     def start(self, flow: runner.Flow, priority: int = 0) -> None:
-        # Cut the output stage out of the netlist copy where a chosen variant slices it
-        if any(variant.sliced for variant in self.chosen) and self.pad.has_c2p:
-            stage = slices.stage_of(self.netlist.read_text(), self.pad, self.netlist)
+        # Cut the output stage out of the netlist copy where a chosen variant slices or tabulates it
+        if any(variant.sliced or variant.aware for variant in self.chosen) and self.pad.has_c2p:
+            text = self.netlist.read_text()
+            stage = slices.stage_of(text, self.pad, self.netlist)
             self.stage = (stage, slices.write_stage(stage, self.build_dir / "kit"))
+            if any(variant.aware for variant in self.chosen):
+                drivers = gate_aware.gate_drivers(text, self.pad)
+                self.aware = (drivers, gate_aware.write_drivers(drivers, self.netlist, self.build_dir / "kit",
+                                                                self.pad))
+        self.sliced = any(variant.sliced for variant in self.chosen)
         runs = [run for column, corner in self.corners.items()
                 for run in plan_runs(self.pad, corner, self.grid, self.netlist, self.standin, self.build_dir,
-                                     self.stage)]
+                                     self.stage, self.aware, self.sliced)]
         self.flow, self.priority = flow, priority
         flow.group(runs, then=self._characterised, label="characterise", priority=priority)
 
@@ -164,7 +189,8 @@ class PadBuild:
         # Build and write each variant's model
         data = {}
         for column in COLUMNS:
-            data[column] = read_results(pad, self.corners[column], self.grid, self.results[column], self.stage)
+            data[column] = read_results(pad, self.corners[column], self.grid, self.results[column], self.stage,
+                                        self.aware is not None, self.sliced)
             report.failures += [failure for failure in data[column].failures if failure not in report.failures]
         written = {}
         for variant in self.chosen:

@@ -31,6 +31,13 @@ THRESHOLDS = ("Vinl", "Vinh")
 DRIVER_SUBPARAMETERS = ("Vmeas", "Vref", "Rref", "Cref")
 RAMP_EDGES = ("dV/dt_r", "dV/dt_f")
 SCHEDULE_COLUMNS = ("Rise_on_dly", "Rise_off_dly", "Fall_on_dly", "Fall_off_dly")  # in the order of model.DELAYS
+EXTERNAL_KEYWORDS = ("External Model", "End External Model")
+D_PORTS = ("D_drive", "D_enable")  # the digital ports of [External Model] that koibis drives, in written order
+
+# Name the dialect of the subcircuits
+# "Language SPICE" names Berkeley SPICE 3F5, but the subcircuits use ngspice's own syntax, so a model with an
+# [External Model] must say so in a note of [Notes].
+DIALECT = "ngspice"
 
 # Name the writer's own [Notes] lines
 # A model's own note must not start like one of these, or the reader could not tell them apart.
@@ -103,6 +110,49 @@ def file_name(pad: str) -> str:
     if len(base) > MAX_NAME:
         raise ValueError(f"pad {pad!r}: file base name of {len(base)} characters, IBIS allows {MAX_NAME}")
     return base + ".ibs"
+
+
+def check_subckt_file_name(name: str) -> None:
+    """Raise ValueError unless name suits a subcircuit file of [External Model]: lower case, ending .sp."""
+    base = name.removesuffix(".sp")
+    if base == name or not _FILE_CHARS.fullmatch(base):
+        raise ValueError(f"subcircuit file {name!r}: IBIS wants a lower-case name ending .sp")
+    if len(base) > MAX_NAME:
+        raise ValueError(f"subcircuit file {name!r}: base name of {len(base)} characters, IBIS allows {MAX_NAME}")
+
+
+def names_dialect(notes: list[str]) -> bool:
+    return any(DIALECT in note for note in notes)
+
+
+def subckt_ports(text: str, circuit: str) -> tuple[str, ...]:
+    """The ports of .subckt circuit in an ngspice deck, in order. Raises ValueError without it or its .ends."""
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) < 2 or words[0].lower() != ".subckt" or words[1] != circuit:
+            continue
+
+        # Join its continuation lines, up to any parameters
+        ports, following = words[2:], index + 1
+        while following < len(lines):
+            stripped = lines[following].strip()
+            if stripped.startswith("+"):
+                ports += stripped[1:].split()
+            elif stripped and not stripped.startswith("*"):
+                break
+            following += 1
+        count = next((k for k, word in enumerate(ports) if word.lower() == "params:" or "=" in word), len(ports))
+
+        # Find its .ends past any subcircuit defined inside it
+        depth = 1
+        for later in lines[following:]:
+            word = later.split()[0].lower() if later.split() else ""
+            depth += {".subckt": 1, ".ends": -1}.get(word, 0)
+            if depth == 0:
+                return tuple(ports[:count])
+        raise ValueError(f"line {index + 1}: .subckt {circuit} has no .ends")
+    raise ValueError(f"no .subckt {circuit} line")
 
 
 def format_number(x: float | None) -> str:

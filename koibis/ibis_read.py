@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import dataclasses
 import math
 import re
 from dataclasses import dataclass, field
@@ -12,7 +13,10 @@ from koibis.ibis_format import (
     CARRIES,
     COMMAND_NOTE,
     CORNERS_NOTE,
+    D_PORTS,
+    DIALECT,
     DRIVER_TABLES,
+    EXTERNAL_KEYWORDS,
     IBIS_VERSION,
     MAX_LINE,
     MAX_NAME,
@@ -28,11 +32,25 @@ from koibis.ibis_format import (
     WAVEFORMS,
     Carries,
     c_comp_by_value,
+    check_subckt_file_name,
     format_number,
+    names_dialect,
     parse_number,
+    subckt_ports,
     version,
 )
-from koibis.model import COLUMNS, SCHEDULED_TYPES, IbisModel, IVTable, Ramp, RampEntry, Scheduled, Waveform
+from koibis.model import (
+    COLUMNS,
+    EXTERNAL_CORNERS,
+    SCHEDULED_TYPES,
+    ExternalModel,
+    IbisModel,
+    IVTable,
+    Ramp,
+    RampEntry,
+    Scheduled,
+    Waveform,
+)
 
 # Name the section openers and the keywords a file needs
 SECTION_OPENERS = {0: "IBIS Ver", 1: "Component", 2: "Model", 3: "End"}
@@ -70,6 +88,14 @@ class IbisError(ValueError):
     """A file the reader refuses; the message starts "<source>:<line>: "."""
 
 
+class SubcircuitMissing(IbisError):
+    """A subcircuit file that a Corner line of [External Model] names is not beside the IBIS file."""
+
+    def __init__(self, message: str, path: Path):
+        super().__init__(message)
+        self.path = path
+
+
 @dataclass(frozen=True)
 class CornerRange:
     """What an IBIS file holds of one column's corner."""
@@ -89,15 +115,17 @@ class CornerRange:
 
 
 def read(path: str | Path) -> IbisModel:
-    """Read one koibis IBIS file; its [File Name] must be the file's own name."""
+    """Read one koibis IBIS file; its [File Name] must be the file's own name.
+
+    The subcircuit files of an [External Model] are read from beside it."""
     path = Path(path)
     text = path.read_bytes().decode("latin-1")  # any byte decodes; the line check names a non-ASCII one
-    return _Reader(text, str(path), path.name).run()
+    return _Reader(text, str(path), path.name, path.parent).run()
 
 
 def parse(text: str, source: str = "<text>") -> IbisModel:
-    """Read the text of one koibis IBIS file; source names it in errors."""
-    return _Reader(text, source, None).run()
+    """Read the text of one koibis IBIS file; source names it in errors. An [External Model] comes without texts."""
+    return _Reader(text, source, None, None).run()
 
 
 @dataclass
@@ -135,9 +163,10 @@ class _Note:
 class _Reader:
     """One file and what has been read of it."""
 
-    def __init__(self, text: str, source: str, actual_name: str | None):
+    def __init__(self, text: str, source: str, actual_name: str | None, folder: Path | None):
         self.source = source
         self.actual_name = actual_name
+        self.folder = folder
         lines = text.split("\n")
         if lines and lines[-1] == "":
             lines.pop()
@@ -168,6 +197,12 @@ class _Reader:
         self.schedule: dict[str, tuple[int, tuple[float | None, ...]]] = {}  # name -> (line, delays)
         self.scheduled: dict[str, _Scheduled] = {}
         self.current: _Scheduled | None = None
+
+        # Hold [External Model]
+        self.external: ExternalModel | None = None
+        self.external_open: _Block | None = None  # until its [End External Model]
+        self.corner_lines: dict[str, int] = {}  # column -> line of its Corner line
+        self.ports_line: int | None = None
 
     def fail(self, line: int, message: str) -> NoReturn:
         raise IbisError(f"{self.source}:{line}: {message}")
@@ -211,6 +246,10 @@ class _Reader:
         self.sequence = blocks
         section = 0
         for block in blocks:
+            opened = self.external_open
+            if opened is not None and block.keyword != "End External Model":
+                self.fail(block.line, f"[{block.keyword}] before the [End External Model] of the [External Model] "
+                          f"on line {opened.line}")
             if block.keyword == "Model" and "Model" in self.blocks:
                 self.open_scheduled(block)
             elif self.current is not None and block.keyword != "End":
@@ -233,13 +272,18 @@ class _Reader:
         if first is not None and block.keyword not in WAVEFORMS:
             self.fail(block.line, f"a second [{block.keyword}]; the first is on line {first.line}")
         rank = KEYWORDS[block.keyword][0]
-        if self.waveforms and rank == 2 and block.keyword not in WAVEFORMS:
+        last = (*WAVEFORMS, *EXTERNAL_KEYWORDS)
+        if self.waveforms and rank == 2 and block.keyword not in last:
             self.fail(block.line, f"[{block.keyword}] after the waveform on line {self.waveforms[0][0]}: "
-                      "waveforms come last in a [Model]")
+                      "waveforms come last in a [Model], before an [External Model]")
         schedule = self.blocks.get("Driver Schedule")
-        if schedule is not None and rank == 2 and block.keyword not in WAVEFORMS:
+        if schedule is not None and rank == 2 and block.keyword not in last:
             self.fail(block.line, f"[{block.keyword}] after [Driver Schedule] on line {schedule.line}: only waveforms "
-                      "follow it in the pad's own [Model]")
+                      "and an [External Model] follow it in the pad's own [Model]")
+        external = self.blocks.get("External Model")
+        if external is not None and rank == 2 and block.keyword not in EXTERNAL_KEYWORDS:
+            self.fail(block.line, f"[{block.keyword}] after the [External Model] on line {external.line}: it comes "
+                      "last in the pad's own [Model]")
         if rank < section:
             self.fail(block.line, f"[{block.keyword}] out of place: IBIS order is header, [Component], [Model]")
         for missing in range(section + 1, rank + 1):
@@ -865,6 +909,156 @@ def _driver_schedule(reader: _Reader, block: _Block) -> None:
         reader.fail(block.line, "[Driver Schedule] has no rows")
 
 
+# Read [External Model]
+
+
+def _external_model(reader: _Reader, block: _Block) -> None:
+    reader.no_rest(block)
+    reader.external_open = block
+    names = {name: column for column, name in EXTERNAL_CORNERS.items()}
+    language = ports = None
+    corners: dict[str, tuple[int, str, str]] = {}  # column -> (line, file name, circuit name)
+    rows: list[tuple[int, list[str]]] = []
+    for number, line in block.body:
+        tokens = line.split()
+        key = tokens[0]
+        if key == "Language":
+            if language is not None:
+                reader.fail(number, f"a second Language (the first is on line {language})")
+            if tokens[1:] != ["SPICE"]:
+                reader.fail(number, f"Language {' '.join(tokens[1:])}: koibis writes SPICE subcircuits only")
+            language = number
+        elif key == "Corner":
+            if len(tokens) != 4 or tokens[1] not in names:
+                reader.fail(number, f"garbled Corner line: want Corner, one of {', '.join(names)}, a file name and a "
+                            "circuit name")
+            column = names[tokens[1]]
+            if column in corners:
+                reader.fail(number, f"a second Corner {tokens[1]} (the first is on line {corners[column][0]})")
+            try:
+                check_subckt_file_name(tokens[2])
+            except ValueError as error:
+                reader.fail(number, str(error))
+            corners[column] = (number, tokens[2], tokens[3])
+        elif key == "Ports":
+            if ports is not None:
+                reader.fail(number, f"a second Ports line (the first is on line {ports[0]})")
+            if len(tokens) == 1:
+                reader.fail(number, "Ports names no port")
+            twice = next((port for port in tokens[1:] if tokens[1:].count(port) > 1), None)
+            if twice is not None:
+                reader.fail(number, f"port {twice} twice on the Ports line")
+            ports = (number, tuple(tokens[1:]))
+        elif key == "D_to_A":
+            if len(tokens) != 9:
+                reader.fail(number, f"a D_to_A line of {len(tokens) - 1} fields, want d_port, port1, port2, vlow, "
+                            "vhigh, trise, tfall and corner_name")
+            rows.append((number, tokens))
+        else:
+            reader.fail(number, f"{key!r} in [External Model]: it holds Language, Corner, Ports and D_to_A lines only")
+
+    # Check what the block needs
+    if language is None:
+        reader.fail(block.line, "[External Model] has no Language")
+    if "typ" not in corners:
+        reader.fail(block.line, "[External Model] has no Corner Typ")
+    if ports is None:
+        reader.fail(block.line, "[External Model] has no Ports line")
+    reader.corner_lines = {column: corners[column][0] for column in COLUMNS if column in corners}
+    reader.ports_line = ports[0]
+
+    # Read the D_to_A lines
+    seen: dict[tuple[str, str], int] = {}
+    first: dict[str, tuple[int, str]] = {}  # d_port -> (line, port) of its first D_to_A line
+    common = None  # (line, port2, vlow, vhigh, trise, tfall) of the first D_to_A line
+    for number, tokens in rows:
+        d_port, port, reference, name = tokens[1], tokens[2], tokens[3], tokens[8]
+        if d_port not in D_PORTS:
+            reader.fail(number, f"d_port {d_port}: want {' or '.join(D_PORTS)}")
+        if d_port == "D_enable" and not reader.carries.enable:
+            reader.fail(number, f"D_to_A D_enable on a model of Model_type {reader.model_type}, which has no enable")
+        for found in (port, reference):
+            if found not in ports[1]:
+                reader.fail(number, f"port {found} is not on the Ports line (line {ports[0]})")
+        if port == reference:
+            reader.fail(number, f"D_to_A {d_port} drives {port} against itself")
+        values = [reader.number(number, token, unit) for token, unit in zip(tokens[4:8], ("V", "V", "s", "s"))]
+        if not values[1] > values[0]:
+            reader.fail(number, f"vhigh {tokens[5]} is not above vlow {tokens[4]}")
+        if not (values[2] > 0 and values[3] > 0):
+            reader.fail(number, f"trise {tokens[6]} and tfall {tokens[7]} must be above zero")
+        if name not in names:
+            reader.fail(number, f"corner {name}: want one of {', '.join(names)}")
+        if names[name] not in corners:
+            reader.fail(number, f"D_to_A of corner {name}, which has no Corner line")
+        if (d_port, name) in seen:
+            reader.fail(number, f"a second D_to_A {d_port} {name} (the first is on line {seen[(d_port, name)]})")
+        seen[(d_port, name)] = number
+
+        # Check it against the first line of its d_port and the first line of all
+        line, driven = first.setdefault(d_port, (number, port))
+        if port != driven:
+            reader.fail(number, f"D_to_A {d_port} {name} drives {port}, but line {line} drives {driven}")
+        common = common or (number, reference, *values)
+        if reference != common[1] or not all(math.isclose(a, b, rel_tol=1e-9) for a, b in zip(values, common[2:])):
+            reader.fail(number, f"D_to_A {d_port} {name}: port2, vlow, vhigh, trise or tfall differs from line "
+                        f"{common[0]}, and every corner takes the same values")
+    if len(first) == 2 and first["D_drive"][1] == first["D_enable"][1]:
+        reader.fail(first["D_enable"][0], "D_drive and D_enable drive the same port")
+
+    # Check that each Corner line has its D_to_A lines
+    wanted = D_PORTS if reader.carries.enable else D_PORTS[:1]
+    for column, (number, _, _) in corners.items():
+        for d_port in wanted:
+            if (d_port, EXTERNAL_CORNERS[column]) not in seen:
+                reader.fail(number, f"Corner {EXTERNAL_CORNERS[column]} has no D_to_A {d_port} line")
+
+    # Hold the model, without the texts of its files
+    _, reference, vlow, vhigh, trise, tfall = common
+    reader.external = ExternalModel(
+        corners={column: corners[column][1:] for column in COLUMNS if column in corners},
+        ports=ports[1],
+        d_to_a={d_port: first[d_port][1] for d_port in D_PORTS if d_port in first},
+        reference=reference,
+        vlow=vlow,
+        vhigh=vhigh,
+        trise=trise,
+        tfall=tfall,
+    )
+
+
+def _end_external_model(reader: _Reader, block: _Block) -> None:
+    if reader.external_open is None:
+        reader.fail(block.line, "[End External Model] without an [External Model] before it")
+    reader.no_rest(block)
+    if block.body:
+        reader.fail(block.body[0][0], "a line after [End External Model]")
+    reader.external_open = None
+
+
+def _external_texts(reader: _Reader, external: ExternalModel) -> dict[str, str]:
+    """The text of each subcircuit file beside the IBIS file, checked against its Corner line and Ports."""
+    texts = {}
+    for column, (name, circuit) in external.corners.items():
+        line = reader.corner_lines[column]
+        path = reader.folder / name
+        if name not in texts:
+            if not path.is_file():
+                raise SubcircuitMissing(f"{reader.source}:{line}: {name} is missing beside the IBIS file", path)
+            try:
+                texts[name] = path.read_bytes().decode("ascii")
+            except UnicodeDecodeError:
+                reader.fail(line, f"{name}: a character that is not ASCII")
+        try:
+            found = subckt_ports(texts[name], circuit)
+        except ValueError as error:
+            reader.fail(line, f"{name}: {error}")
+        if found != external.ports:
+            reader.fail(line, f"{name}: .subckt {circuit} has the ports {' '.join(found)}, not those of the Ports "
+                        f"line on line {reader.ports_line}")
+    return texts
+
+
 def _end(reader: _Reader, block: _Block) -> None:
     reader.close_scheduled()
     schedule = reader.blocks.get("Driver Schedule")
@@ -894,6 +1088,8 @@ KEYWORDS = {
     "Ramp": (2, _ramp),
     "Driver Schedule": (2, _driver_schedule),
     **{name: (2, _waveform) for name in WAVEFORMS},
+    "External Model": (2, _external_model),
+    "End External Model": (2, _end_external_model),
     "End": (3, _end),
 }
 
@@ -908,6 +1104,15 @@ def _build(reader: _Reader, end: int) -> IbisModel:
     if reader.carries.thresholds:
         lows, highs = (reader.spec[name][1] for name in THRESHOLDS)
         thresholds = {column: None if low is None else (low, high) for column, low, high in zip(COLUMNS, lows, highs)}
+
+    # Check the notes and the files of [External Model]
+    external = reader.external
+    if external is not None:
+        if not names_dialect(reader.notes):
+            reader.fail(reader.blocks["Notes"].line, f"no note names {DIALECT}, whose dialect the subcircuits of the "
+                        f"[External Model] on line {reader.blocks['External Model'].line} are written in")
+        if reader.folder is not None:
+            external = dataclasses.replace(external, texts=_external_texts(reader, external))
     return IbisModel(
         pad=reader.pad,
         model_type=reader.model_type,
@@ -925,6 +1130,7 @@ def _build(reader: _Reader, end: int) -> IbisModel:
             Scheduled(name, reader.scheduled[name].table, reader.scheduled[name].ramp, *delays)
             for name, (_, delays) in reader.schedule.items()
         ],
+        external=external,
     )
 
 

@@ -9,6 +9,8 @@ from koibis.ibis_format import (
     CARRIES,
     COMMAND_NOTE,
     CORNERS_NOTE,
+    D_PORTS,
+    DIALECT,
     DRIVER_TABLES,
     IBIS_VERSION,
     MAX_LINE,
@@ -25,10 +27,13 @@ from koibis.ibis_format import (
     VARIANT_NOTE,
     WAVE_KEYWORDS,
     c_comp_by_value,
+    check_subckt_file_name,
     file_name,
     format_number,
+    names_dialect,
+    subckt_ports,
 )
-from koibis.model import COLUMNS, DELAYS, IbisModel, Scheduled, Waveform
+from koibis.model import COLUMNS, DELAYS, EXTERNAL_CORNERS, ExternalModel, IbisModel, Scheduled, Waveform
 
 FILE_REV = "0.1"
 SOURCE = "koibis: ngspice runs of the IHP SG13G2 kit netlist (sg13g2_io.spi)"
@@ -56,7 +61,9 @@ def _value(x: float | None, where: str) -> str:
 
 
 def render(model: IbisModel, command: str) -> str:
-    """The whole text of the IBIS file of one model, with the models of its [Driver Schedule] after it."""
+    """The whole text of the IBIS file of one model, with the models of its [Driver Schedule] after it.
+
+    The subcircuit texts of an [External Model] are checked where the model holds them; write() needs them all."""
     _check_model(model, command)
     lines = []
     lines += _header(model, command)
@@ -78,9 +85,19 @@ def write(model: IbisModel, path: str | Path, command: str) -> None:
     if path.name != expected:
         raise ValueError(f"{path}: the IBIS file of {model.pad} must be named {expected}")
     text = render(model, command)
+    external = model.external
+    if external is not None:
+        for column, (name, _) in external.corners.items():
+            if name not in external.texts:
+                raise ValueError(f"{model.pad} [External Model] {column}: no text for {name}")
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", encoding="ascii", newline="\n") as handle:
         handle.write(text)
+
+    # Write the subcircuit files beside it
+    if external is not None:
+        for name, body in external.texts.items():
+            (path.parent / name).write_bytes(body.encode("ascii"))
 
 
 def _check_model(model: IbisModel, command: str) -> None:
@@ -137,6 +154,7 @@ def _check_model(model: IbisModel, command: str) -> None:
         _check_ramp(pad, model.ramp)
     _check_waveforms(model)
     _check_schedule(model)
+    _check_external(model)
 
     # Check the text of the notes
     _check_text(pad, "variant", model.variant)
@@ -291,6 +309,85 @@ def _check_schedule(model: IbisModel) -> None:
                     raise ValueError(f"{where}: {column} of {value!r} s; a delay is never negative")
 
 
+def _check_external(model: IbisModel) -> None:
+    pad, external = model.pad, model.external
+    if external is None:
+        return
+    where = f"{pad} [External Model]"
+    if not isinstance(external, ExternalModel):
+        raise ValueError(f"{where}: a {type(external).__name__}, not an ExternalModel")
+
+    # Check the ports
+    ports = tuple(external.ports)
+    if not ports:
+        raise ValueError(f"{where}: no ports")
+    for port in ports:
+        if not isinstance(port, str) or not _one_word(port):
+            raise ValueError(f"{where}: port {port!r}: IBIS wants one word of printable ASCII")
+        if ports.count(port) > 1:
+            raise ValueError(f"{where}: port {port} twice")
+
+    # Check the corners and their subcircuits
+    unknown = sorted(set(external.corners) - set(COLUMNS))
+    if unknown:
+        raise ValueError(f"{where}: corners {unknown}, want some of {list(COLUMNS)}")
+    if "typ" not in external.corners:
+        raise ValueError(f"{where}: no typ corner; IBIS needs a Corner Typ line")
+    for column, (name, circuit) in external.corners.items():
+        try:
+            check_subckt_file_name(name)
+        except ValueError as error:
+            raise ValueError(f"{where} {column}: {error}") from None
+        if not isinstance(circuit, str) or not _one_word(circuit):
+            raise ValueError(f"{where} {column}: circuit name {circuit!r} must be one word")
+        text = external.texts.get(name)
+        if text is None:
+            continue
+        if not isinstance(text, str) or not text.isascii():
+            raise ValueError(f"{where} {name}: the text is not ASCII")
+        try:
+            found = subckt_ports(text, circuit)
+        except ValueError as error:
+            raise ValueError(f"{where} {name}: {error}") from None
+        if found != ports:
+            raise ValueError(f"{where} {name}: .subckt {circuit} has the ports {' '.join(found)}, not the Ports "
+                             f"{' '.join(ports)}")
+    named = {name for name, _ in external.corners.values()}
+    for name in external.texts:
+        if name not in named:
+            raise ValueError(f"{where}: a text for {name}, which no corner names")
+
+    # Check the D_to_A lines
+    for d_port, port in external.d_to_a.items():
+        if d_port not in D_PORTS:
+            raise ValueError(f"{where}: D_to_A {d_port}, want {' or '.join(D_PORTS)}")
+        if port not in ports:
+            raise ValueError(f"{where}: D_to_A {d_port} drives {port}, which is not a port")
+        if port == external.reference:
+            raise ValueError(f"{where}: D_to_A {d_port} drives {port}, the reference port")
+    if "D_drive" not in external.d_to_a:
+        raise ValueError(f"{where}: no D_to_A D_drive")
+    enable = CARRIES[model.model_type].enable
+    if enable and "D_enable" not in external.d_to_a:
+        raise ValueError(f"{where}: no D_to_A D_enable, which Model_type {model.model_type} needs")
+    if not enable and "D_enable" in external.d_to_a:
+        raise ValueError(f"{where}: D_to_A D_enable on Model_type {model.model_type}, which has no enable")
+    if len(set(external.d_to_a.values())) != len(external.d_to_a):
+        raise ValueError(f"{where}: D_drive and D_enable drive the same port")
+    if external.reference not in ports:
+        raise ValueError(f"{where}: reference {external.reference!r} is not a port")
+    for name in ("vlow", "vhigh", "trise", "tfall"):
+        _value(getattr(external, name), f"{where} {name}")
+    if not external.vhigh > external.vlow:
+        raise ValueError(f"{where}: vhigh {external.vhigh!r} V is not above vlow {external.vlow!r} V")
+    if not (external.trise > 0 and external.tfall > 0):
+        raise ValueError(f"{where}: trise {external.trise!r} and tfall {external.tfall!r} must be > 0")
+
+    # Check that the notes name the dialect
+    if not names_dialect(model.notes):
+        raise ValueError(f"{where}: no note names {DIALECT}, whose dialect the subcircuits are written in")
+
+
 def _one_word(name: str) -> bool:
     return (bool(name) and name.isascii() and name.isprintable() and not any(c.isspace() for c in name)
             and "|" not in name)
@@ -340,7 +437,15 @@ def _notes(model: IbisModel, command: str) -> list[str]:
         break_long_words=False,
         break_on_hyphens=False,
     )
-    lines = [line for note in notes for line in wrapper.wrap(note)]
+    # Keep every line of a note from starting with a bracket, which an IBIS reader takes for a keyword when it
+    # stands first on a line (pyibis-ami ended the file at "[External Model]" on a continuation line). The space
+    # before a bracket is held as \x00 while wrapping, so a line never breaks there.
+    lines = []
+    for note in notes:
+        if note.startswith("["):
+            raise ValueError(f"{model.pad}: a note starts with a bracket, which a reader takes for a keyword: "
+                             f"{note[:40]!r}")
+        lines += [line.replace("\x00", " ") for line in wrapper.wrap(note.replace(" [", "\x00["))]
     lines[0] = _key("[Notes]", lines[0][KEY_WIDTH:])
     return lines
 
@@ -435,6 +540,10 @@ def _model(model: IbisModel) -> list[str]:
         lines += _driver_schedule(model)
     for edge in WAVE_KEYWORDS:
         lines += [line for waveform in model.waveforms if waveform.edge == edge for line in _waveform(waveform)]
+
+    # Write [External Model]
+    if model.external is not None:
+        lines += _external(model.external)
     return lines
 
 
@@ -475,6 +584,24 @@ def _scheduled_model(model: IbisModel, scheduled: Scheduled) -> list[str]:
         *_iv_table(f"{model.pad} scheduled model {scheduled.name}", scheduled.table),
         *_ramp(scheduled.ramp),
     ]
+
+
+def _external(external: ExternalModel) -> list[str]:
+    columns = [column for column in COLUMNS if column in external.corners]
+    values = [format_number(getattr(external, name)) for name in ("vlow", "vhigh", "trise", "tfall")]
+    lines = ["[External Model]", "Language SPICE", "| Corner  corner_name  file_name  circuit_name"]
+    for column in columns:
+        name, circuit = external.corners[column]
+        lines.append(f"Corner {EXTERNAL_CORNERS[column]} {name} {circuit}")
+    lines += ["| Ports, in the subcircuit's order", "Ports " + " ".join(external.ports)]
+    lines.append("| D_to_A  d_port  port1  port2  vlow  vhigh  trise  tfall  corner_name")
+    for d_port in D_PORTS:
+        if d_port in external.d_to_a:
+            for column in columns:
+                cells = [d_port, external.d_to_a[d_port], external.reference, *values, EXTERNAL_CORNERS[column]]
+                lines.append(" ".join(["D_to_A", *cells]))
+    lines.append("[End External Model]")
+    return lines
 
 
 def _na(x: float | None, where: str) -> str:

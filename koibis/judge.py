@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ibis_read, kit, playback, release, runner, sweeps, tables
+from . import aware_bench, gate_aware, ibis_read, kit, playback, release, runner, sweeps, tables
 from .model import VCC_RELATIVE, IVTable
 from .pads import pad as pad_named
 
@@ -246,6 +246,23 @@ def plan_tables(judged, corner, netlist: Path, models_line: str, standin: Path, 
                 models_line, controls=control_lines(ports[model.pad], state, corner.vdd)))
             plans.append(("current", model, state, (main, parts, span), name))
 
+            # Sweep the [External Model]'s subcircuit over the same span
+            if model.external is not None and (state != "off" or "D_enable" in model.external.d_to_a):
+                label = f"external_{state}_{span[0]:+.3f}_{span[1]:+.3f}"
+                runs.append(aware_bench.dc_run(model, corner.column, state, span, work / model.variant / model.pad /
+                                               label, f"{model.pad}/{model.variant}/{corner.column}/{label}"))
+                plans.append(("external", model, state, (span, name), runs[-1].name))
+
+        # Read the [External Model]'s surfaces between their points, and each charge table at one AC point
+        if model.external is not None:
+            netlist_text = Path(netlist).read_text()
+            points = aware_bench.point_runs(pad, corner, model, netlist_text, netlist, models_line,
+                                            work / model.variant / model.pad / "points")
+            for element, run in points:
+                run.name = f"{model.pad}/{model.variant}/{corner.column}/points_{element}"
+                runs.append(run)
+                plans.append(("points", model, element, None, run.name))
+
         # Drive the file's own R_load, tied to GND for the rising edge and to Vcc for the falling one, and print at
         # half the characteriser's step
         if model.ramp is not None:
@@ -285,6 +302,27 @@ def measure_tables(plans, results: dict, corner, samples: dict | None = None) ->
             label = f"{main.name} slices" if model.schedule and what != "off" else main.name
             findings.append(Finding("current", model.pad, corner.column, what, error, f"{label} at {at:.3f} V",
                                     model.variant))
+        elif kind == "external":
+            span, netlist_name = extra
+            vpad, ipad = aware_bench.read_dc(results[netlist_name], span)
+            _, played = aware_bench.read_dc(result, span)
+            error, at = aware_bench.dc_error(vpad, ipad, played, corner.vcc, what)
+            findings.append(Finding("current", model.pad, corner.column, what, error,
+                                    f"[External Model] subcircuit at {at:.3f} V", model.variant))
+        elif kind == "points":
+            text, _ = playback.external_subckt(model, corner.column)
+            surface = aware_bench.written_table(text, what, model)
+            if what.startswith("b"):
+                error, where = aware_bench.surface_error(surface, result, aware_bench.point_levels(what, surface),
+                                                         aware_bench.point_span(surface))
+                findings.append(Finding("current", model.pad, corner.column, what, error,
+                                        f"[External Model] {what} between its points, worst at {where}",
+                                        model.variant))
+            else:
+                level, bias = aware_bench.charge_point(surface, corner.vcc)
+                error, where = aware_bench.charge_error(what, surface, result, level, bias)
+                findings.append(Finding("charge", model.pad, corner.column, what, error,
+                                        f"[External Model] {what}: {where}", model.variant))
         else:
             entry = getattr(model.ramp, what)[corner.column]
             measured = sweeps.ramp_entry(*sweeps.read_wave(result, extra))
@@ -365,6 +403,8 @@ def _report(findings, figures_of, stream) -> dict[str, float]:
 def tables_bench(root: Path, env, jobs: int, stream=sys.stdout) -> dict[str, float]:
     corner, judged, netlist, models_line, standin, work, ports = _setup(root, env, stream)
     findings = judge_tables(judged, corner, netlist, models_line, standin, work, jobs, ports)
+    # Print the charge tables' AC points with the other findings. They gate the study's choice, not the bench, since
+    # a bench that exits on them would give signoff no figure at all.
     return _report(findings, (("current", "current_err_pct"), ("ramp", "ramp_err_pct")), stream)
 
 
@@ -599,7 +639,7 @@ def main(argv) -> int:
     try:
         figures = benches[argv[0]](root, os.environ, jobs)
     except (JudgeError, runner.RunFailed, sweeps.MeasureError, ibis_read.IbisError, release.ReleaseError,
-            playback.PlaybackError, OSError) as error:
+            playback.PlaybackError, aware_bench.BenchError, gate_aware.GateAwareError, OSError) as error:
         print(f"judge failed: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

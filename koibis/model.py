@@ -139,6 +139,28 @@ class Scheduled:
         return SCHEDULED_TYPES[self.table.name]
 
 
+# The corner names of [External Model]'s Corner and D_to_A lines
+EXTERNAL_CORNERS = {"typ": "Typ", "min": "Min", "max": "Max"}
+
+
+@dataclass(frozen=True)
+class ExternalModel:
+    """[External Model] (Language SPICE) of a [Model]: one subcircuit file a corner, beside the IBIS file.
+
+    The subcircuit reads D_drive and D_enable as voltages on its own ports, through D_to_A lines of vlow to vhigh
+    with trise and tfall, the same at every corner. A left-out corner has no entry in corners."""
+
+    corners: dict[str, tuple[str, str]]  # column -> (file name, circuit name)
+    ports: tuple[str, ...]  # the subcircuit's ports, in its .subckt order
+    d_to_a: dict[str, str]  # D_drive or D_enable -> the port it drives
+    reference: str  # the port that every D_to_A line is referred to
+    vlow: float
+    vhigh: float
+    trise: float
+    tfall: float
+    texts: dict[str, str] = field(default_factory=dict)  # file name -> its text, where written or read
+
+
 @dataclass
 class IbisModel:
     """One pad as one [Model], with what its [Component] needs."""
@@ -157,6 +179,7 @@ class IbisModel:
     thresholds: dict[str, tuple[float, float] | None] = field(default_factory=dict)  # column -> (Vinl, Vinh), V
     # The models of [Driver Schedule]. With a schedule the top model holds no Pulldown or Pullup of its own.
     schedule: list[Scheduled] = field(default_factory=list)
+    external: ExternalModel | None = None
 
     @property
     def has_enable(self) -> bool:

@@ -25,6 +25,10 @@ MAX_STEP, MIN_STEP = 50e-12, 2.5e-12
 EDGE_STEPS = 100  # print steps in the pad's expected edge
 SETTLE_TAUS = 12  # RC time constants of the load that the run lasts past the edge
 INTRINSIC = 4e-9  # s after the stimulus that every pad's edge has passed Vmeas (slow corner, heaviest R load)
+# Play an [External Model] subcircuit with gear integration. Trapezoidal integration stopped with "Timestep too
+# small" on 2 of the 336 gate-aware runs of the make study run started 2026-12-20 22:06 UTC (a gate or the pad of
+# InOut4mA at max into 5 pF and of Out16mA at min into 22 ohm and 20 pF), and gear ran both.
+EXTERNAL_METHOD = "gear"
 
 
 class PlaybackError(RuntimeError):
@@ -213,9 +217,12 @@ def window(pad: Pad, load: Load, r_on: float) -> tuple[float, float]:
 
 
 def netlist_run(pad: Pad, corner, load: Load, edge: str, netlist: Path, standin: Path, folder: Path, name: str,
-                models: str, step_stop, controls: str, probes: str = "v(pad)") -> runner.Run:
+                models: str, step_stop, controls: str, probes: str = "v(pad)",
+                instance: tuple | None = None) -> runner.Run:
     """The pad netlist on a load: a core-side edge into a driver's load with the enable held on, or the load's own
-    source edge into the pad held off on a receiver load. controls are the control pins' lines for that state."""
+    source edge into the pad held off on a receiver load. controls are the control pins' lines for that state.
+    instance, as (ports, cell), places another cell in place of the pad on a receiver load, such as the output
+    stage with its gates held."""
     if not load.receiver:
         return edge_run(pad, corner, edge, load.lines(corner.vcc, corner.vcc / 2), netlist, standin, folder, name,
                         models, step_stop, controls, probes)
@@ -224,6 +231,8 @@ def netlist_run(pad: Pad, corner, load: Load, edge: str, netlist: Path, standin:
     values |= {"STANDIN": standin, "CONTROLS": controls, "SOURCE": load.source(corner.vcc, edge),
                "LOAD": load.lines(corner.vcc, corner.vcc / 2), "STEP": f"{step:.6g}", "STOP": f"{stop:.6g}",
                "OP_START": runner.TRANSIENT_START}
+    if instance is not None:
+        values["PORTS"], values["PAD"] = " ".join(instance[0]), instance[1]
     return runner.Run(name, folder, runner.render("receiver.sp", values), ("wave.txt",), runner.STANDIN_NAMES)
 
 
@@ -264,20 +273,7 @@ def driver_subckt(model, column: str) -> str:
         raise PlaybackError(f"{model.pad} C_comp is NA at {column}")
     lines += [f"ccomp pad 0 {c_comp:.6e}", ".ends ibis_driver"]
     # Continue long lines with "+", because ngspice limits the length of a line.
-    return "\n".join(_wrap(line) for line in lines)
-
-
-def _wrap(line: str, width: int = 100) -> str:
-    if len(line) <= width:
-        return line
-    parts, current = [], ""
-    for word in line.split(" "):
-        if current and len(current) + len(word) + 1 > width:
-            parts.append(current)
-            current = "+ " + word
-        else:
-            current = f"{current} {word}" if current else word
-    return "\n".join(parts + [current])
+    return "\n".join(runner.wrap(line) for line in lines)
 
 
 def ramp_switching(model, column: str, edge: str):
@@ -396,7 +392,10 @@ def _events(scheduled, edge: str) -> list[tuple[float, str]]:
 
 
 def switching(model, column: str, edge: str):
-    """(times, [K of each switch node]) of one edge, the nodes in the order of switch_nodes."""
+    """(times, [K of each switch node]) of one edge, the nodes in the order of switch_nodes. An [External Model]
+    is switched by its D_drive alone (external_run), so it has none."""
+    if model.external is not None:
+        return None
     if model.schedule:
         found = [scheduled_switching(scheduled, column, edge) for scheduled in model.schedule]
         return [times for times, _ in found], [values for _, values in found]
@@ -415,9 +414,70 @@ def _pwl_source(times, values) -> str:
     return " ".join(pairs)
 
 
+def external_nodes(external) -> list[str]:
+    """The deck's node for each port of the subcircuit: the pad, ground, and a node each D_to_A line drives."""
+    nodes = {"A_signal": "pad", external.reference: "0"}
+    nodes |= {port: digital.lower() for digital, port in external.d_to_a.items()}
+    unknown = [port for port in external.ports if port not in nodes]
+    if unknown or len(set(nodes.values())) != len(nodes):
+        raise PlaybackError(f"the [External Model] port(s) {unknown} are neither A_signal, the reference nor driven "
+                            "by a D_to_A line")
+    return [nodes[port] for port in external.ports]
+
+
+def external_subckt(model, column: str) -> tuple[str, str]:
+    """(text, circuit name) of a model's [External Model] subcircuit at one corner."""
+    entry = model.external.corners.get(column)
+    if entry is None:
+        raise PlaybackError(f"{model.pad} [External Model] has no {column} corner")
+    file, circuit = entry
+    text = model.external.texts.get(file)
+    if text is None:
+        raise PlaybackError(f"{model.pad} [External Model]: the text of {file} was not read")
+    return text, circuit
+
+
+def external_run(model, column: str, load: Load, edge: str, folder: Path, name: str, step_stop) -> runner.Run:
+    """The [External Model]'s subcircuit of one corner on a load, D_drive switched at the stimulus through its
+    D_to_A line with D_enable high; on a receiver load D_enable is low and the load's source drives the pad."""
+    external = model.external
+    text, circuit = external_subckt(model, column)
+    file = external.corners[column][0]
+    ranges = model.corners[column]
+    lines = load.lines(ranges.vcc, ranges.vcc / 2)
+    low, high = external.vlow, external.vhigh
+    sources = []
+    if load.receiver:
+        lines = load.source(ranges.vcc, edge) + "\n" + lines
+        sources.append(f"vd_drive d_drive 0 {low:g}")
+        enable = low
+    else:
+        start, end = (low, high) if edge == "rise" else (high, low)
+        ramp = external.trise if edge == "rise" else external.tfall
+        sources.append(f"vd_drive d_drive 0 pwl(0 {start:g} {STIMULUS - ramp / 2:.6e} {start:g} "
+                       f"{STIMULUS + ramp / 2:.6e} {end:g})")
+        enable = high
+    if "D_enable" in external.d_to_a:
+        sources.append(f"vd_enable d_enable 0 {enable:g}")
+    elif load.receiver:
+        raise PlaybackError(f"{model.pad}: an [External Model] without D_enable cannot be held off on {load.name}")
+    sources.append(f"xdrv {' '.join(external_nodes(external))} {circuit}")
+    step, stop = step_stop
+    values = {
+        "TITLE": f"{model.pad} ({model.variant}) {column} {edge} into {load.name}, [External Model] {file}",
+        "DRIVER": text.rstrip("\n"), "SWITCHES": "\n".join(sources), "LOAD": lines, "STEP": f"{step:.6g}",
+        "STOP": f"{stop:.6g}", "OP_START": runner.TRANSIENT_START, "METHOD": EXTERNAL_METHOD,
+        **runner.ITERATION_LIMITS,
+    }
+    return runner.Run(name, folder, runner.render("playback.sp", values), ("wave.txt",))
+
+
 def model_run(model, column: str, load: Load, edge: str, folder: Path, name: str, step_stop,
               switched=None) -> runner.Run:
-    """A model's playback on a load; switched, where given, is switching(model, column, edge) made once before."""
+    """A model's playback on a load; switched, where given, is switching(model, column, edge) made once before.
+    A model with an [External Model] plays its subcircuit."""
+    if model.external is not None:
+        return external_run(model, column, load, edge, folder, name, step_stop)
     ranges = model.corners[column]
     lines = load.lines(ranges.vcc, ranges.vcc / 2)
     nodes = switch_nodes(model)
@@ -433,9 +493,9 @@ def model_run(model, column: str, load: Load, edge: str, folder: Path, name: str
     step, stop = step_stop
     values = {
         "TITLE": f"{model.pad} ({model.variant}) {column} {edge} into {load.name}",
-        "DRIVER": driver_subckt(model, column), "SWITCHES": "\n".join(_wrap(line) for line in sources),
+        "DRIVER": driver_subckt(model, column), "SWITCHES": "\n".join(runner.wrap(line) for line in sources),
         "LOAD": lines, "STEP": f"{step:.6g}", "STOP": f"{stop:.6g}", "OP_START": runner.TRANSIENT_START,
-        **runner.ITERATION_LIMITS,
+        "METHOD": "trap", **runner.ITERATION_LIMITS,
     }
     return runner.Run(name, folder, runner.render("playback.sp", values), ("wave.txt",))
 

@@ -81,7 +81,9 @@ def read_left_out(path: Path) -> dict[tuple[str, str], str]:
 
 
 def na_columns(model) -> list[str]:
-    """The columns that hold NA anywhere: a table, a [Ramp] entry, C_comp, the thresholds or a V-t waveform."""
+    """The columns that hold NA anywhere: a table, a [Ramp] entry, C_comp, the thresholds or a V-t waveform.
+
+    A corner that the [External Model] lacks counts as NA too."""
     found = set()
     for table in model.tables:
         found |= {column for column in COLUMNS if any(value is None for value in table.columns[column])}
@@ -96,6 +98,8 @@ def na_columns(model) -> list[str]:
         found |= {column for column in COLUMNS if any(value is None for value in scheduled.table.columns[column])}
         for entries in (scheduled.ramp.rise, scheduled.ramp.fall):
             found |= {column for column in COLUMNS if entries[column] is None}
+    if model.external is not None:
+        found |= {column for column in COLUMNS if column not in model.external.corners}
     return sorted(found, key=COLUMNS.index)
 
 
@@ -108,9 +112,10 @@ def refuse_na(model, path, left_out) -> None:
 
 
 def with_na(model, columns):
-    """The model with NA in the given columns (never typ)."""
+    """The model with NA in the given columns (never typ), whose [External Model] drops their corners."""
     if "typ" in columns:
         raise ReleaseError(f"{model.pad}: typ cannot be NA; take the pad off the cell list instead")
+
     def blank_table(table):
         blank = tuple([None] * len(table.voltage))
         return dataclasses.replace(table, columns={column: (blank if column in columns else values)
@@ -132,8 +137,14 @@ def with_na(model, columns):
         blank = tuple([None] * len(waveform.time))
         waveforms.append(dataclasses.replace(waveform, columns={column: (blank if column in columns else values)
                                                                 for column, values in waveform.columns.items()}))
+    external = model.external
+    if external is not None:
+        corners = {column: pair for column, pair in external.corners.items() if column not in columns}
+        kept = {name for name, _ in corners.values()}
+        external = dataclasses.replace(external, corners=corners,
+                                       texts={name: text for name, text in external.texts.items() if name in kept})
     return dataclasses.replace(model, tables=tables, ramp=ramp, c_comp=c_comp, thresholds=thresholds,
-                               waveforms=waveforms, schedule=schedule)
+                               waveforms=waveforms, schedule=schedule, external=external)
 
 
 def release(root: Path, build: Path, update: bool) -> list[Path]:
@@ -155,14 +166,18 @@ def release(root: Path, build: Path, update: bool) -> list[Path]:
             shutil.rmtree(folder)
     partial.mkdir(parents=True)
 
-    # Copy each pad's file
+    # Copy each pad's file and the subcircuit files of its [External Model]
     written = []
     for pad in pads:
         name = ibis_write.file_name(pad)
         source = build / "ibis" / method / name
         if not source.is_file():
             raise ReleaseError(f"{source} is missing: run koibis build for {pad} first")
-        model = ibis_read.read(source)
+        try:
+            model = ibis_read.read(source)
+        except ibis_read.SubcircuitMissing as error:
+            raise ReleaseError(f"{error.path} is missing, which the [External Model] of {source} names: run koibis "
+                               f"build for {pad} again") from None
         # Only the left-out pairs get NA, so that a planted fault's rebuild reaches the file that the judge reads.
         # Any other NA, such as a failed min or max run, stops the release.
         columns = [column for column in COLUMNS if (pad, column) in left_out]
@@ -171,6 +186,8 @@ def release(root: Path, build: Path, update: bool) -> list[Path]:
             ibis_write.write(model, partial / name, COMMAND)
         else:
             shutil.copyfile(source, partial / name)
+            for file in [] if model.external is None else model.external.texts:
+                shutil.copyfile(source.parent / file, partial / file)
         refuse_na(ibis_read.read(partial / name), source, left_out)
         written.append(target / name)
     partial.rename(target)
@@ -179,9 +196,9 @@ def release(root: Path, build: Path, update: bool) -> list[Path]:
     if update:
         folder = root / RELEASED
         folder.mkdir(exist_ok=True)
-        for stale in folder.glob("*.ibs"):
+        for stale in [*folder.glob("*.ibs"), *folder.glob("*.sp")]:
             stale.unlink()
-        for path in written:
+        for path in sorted(target.iterdir()):
             shutil.copyfile(path, folder / path.name)
     return written
 

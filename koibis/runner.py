@@ -78,6 +78,21 @@ def render(template: str, values: dict[str, object]) -> str:
     return re.sub(r"\{\{(\w+)\}\}", lambda match: str(values[match.group(1)]), text)
 
 
+def wrap(line: str, width: int = 100) -> str:
+    """A deck line continued with "+" past width, because ngspice limits the length of a line. A comment stays
+    whole, since a continued comment would be read as a deck line."""
+    if len(line) <= width or line.startswith("*"):
+        return line
+    parts, current = [], ""
+    for word in line.split(" "):
+        if current and len(current) + len(word) + 1 > width:
+            parts.append(current)
+            current = "+ " + word
+        else:
+            current = f"{current} {word}" if current else word
+    return "\n".join(parts + [current])
+
+
 def has_substrate_tie(deck: str) -> bool:
     """Whether the deck ties sub! to ground with .global sub! and a 0 V source."""
     lines = [line.strip().lower() for line in deck.splitlines()]

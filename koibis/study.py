@@ -9,7 +9,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import build, ibis_read, judge, kit, playback, release, report, runner, slices, sweeps, tables, variants
+from . import (aware_bench, build, ibis_read, judge, kit, playback, release, report, runner, slices, sweeps, tables,
+               variants)
 from .ibis_format import c_comp_by_value
 from .pads import pad as pad_named
 from .model import COLUMNS, VCC_RELATIVE
@@ -28,9 +29,12 @@ def ngspice_version() -> str:
 
 
 # Limit of each kind of finding that gates the choice. edge_r is the stretch row and gates nothing.
+# The study holds an [External Model]'s charge tables to their AC points as well, a bound of koibis's own that the
+# signoff specification has no row for
+CHARGE_FIGURE = "aware.charge_err_pct"
 GATED = {"current": "tables.current_err_pct", "ramp": "tables.ramp_err_pct", "delay": "playback.delay_err_pct",
          "edge": "playback.edge_err_pct", "level": "playback.level_err_pct",
-         "overshoot": "playback.overshoot_err_pct"}
+         "overshoot": "playback.overshoot_err_pct", "charge": CHARGE_FIGURE}
 
 
 def worst_ratios(findings, limits: dict[str, float]) -> dict[tuple[str, str], tuple[float, dict]]:
@@ -180,7 +184,7 @@ def run(root: Path, pads, variant_names, build_dir: Path, jobs: int, stream=sys.
     rows = [finding.__dict__ for finding in judging.findings] + unplayable_rows(judging.unplayable, load_kinds)
 
     # Choose and release the method
-    limits = report.spec_limits(root)
+    limits = report.spec_limits(root) | {CHARGE_FIGURE: aware_bench.CHARGE_LIMIT}
     candidates = [name for name in variants.CANDIDATES if name in variant_names]
     if candidates:
         method, why = choose_method(rows, limits, candidates, list(pads))

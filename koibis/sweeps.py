@@ -245,8 +245,9 @@ def fixture_name(edge: str, terminal: str) -> str:
 
 def ramp_run(pad: Pad, corner: Corner, edge: str, netlist: Path, standin: Path, folder: Path,
              models: str | None = None, step_stop: tuple[float, float] | None = None,
-             terminal: str | None = None) -> runner.Run:
-    """The edge into R_fixture = R_load = 50 ohm to GND or to Vcc, by default the [Ramp]'s terminal."""
+             terminal: str | None = None, probes: str | None = None) -> runner.Run:
+    """The edge into R_fixture = R_load = 50 ohm to GND or to Vcc, by default the [Ramp]'s terminal. probes, where
+    given, are GATE_PROBES and more."""
     if edge not in RAMP_TERMINAL:
         raise ValueError(f"unknown edge {edge!r}")
     terminal = terminal or RAMP_TERMINAL[edge]
@@ -255,7 +256,7 @@ def ramp_run(pad: Pad, corner: Corner, edge: str, netlist: Path, standin: Path, 
     label = fixture_name(edge, terminal)
     load = fixture_load(0.0 if terminal == "gnd" else corner.vcc, R_LOAD)
     return edge_run(pad, corner, edge, load, netlist, standin, folder / label, f"{pad.name}/{corner.column}/{label}",
-                    models, step_stop, probes=GATE_PROBES)
+                    models, step_stop, probes=probes or GATE_PROBES)
 
 
 # The fixture runs also record both gates of the output stage, which the gate-sliced variant times its slices by.
@@ -272,9 +273,9 @@ def read_wave(result: runner.Result, stop: float, columns: int = 2) -> tuple[np.
     return time, volts
 
 
-def read_gates(result: runner.Result, stop: float) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
-    """(time, ngate, pgate) of a fixture run."""
-    data = read_columns(result.output("wave.txt"), 4)
+def read_gates(result: runner.Result, stop: float, columns: int = 4) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    """(time, ngate, pgate) of a fixture run; columns counts time and every probe of the run."""
+    data = read_columns(result.output("wave.txt"), columns)
     if data[-1, 0] < stop * (1 - 1e-6):
         raise runner.RunFailed(f"{result.run.name}: the transient ended at {data[-1, 0]:.4g} s, before its stop "
                                f"{stop:.4g} s")

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import slices, tables
+from . import gate_aware, slices, tables
 from .ibis_format import CARRIES
 from .model import COLUMNS, Corner, IbisModel, IVTable, Ramp, RampEntry, Waveform
 from .pads import Pad
@@ -21,6 +21,7 @@ class Variant:
     clamps_always: bool = False
     vt: bool = False  # V-t waveforms of two fixtures each edge, beside the [Ramp]
     sliced: bool = False  # gate slices under [Driver Schedule] in place of the Pulldown and Pullup
+    aware: bool = False  # an [External Model] of the last two stages beside the native tables
     about: str = ""
 
 
@@ -41,10 +42,14 @@ VARIANTS = {
                 about="the output stage as gate slices under [Driver Schedule], each switched where the fixture's gate "
                       "waveform crosses its levels, with the clamps of the stage with both gates off; a pad without a "
                       "driver is made as by full-partition"),
+        Variant("gate-aware", True, "partition", vt=True, aware=True,
+                about="as full-vt in its native tables, with an [External Model] (Language SPICE, ngspice's "
+                      "dialect) of the gate drivers and the output stage as tables, whose gates move with the pad; a "
+                      "pad without a driver is made as by full-partition"),
     )
 }
 # The candidates for the released method, which partition on both sides (koibis.study chooses)
-CANDIDATES = ("full-partition", "full-vt", "gate-sliced")
+CANDIDATES = ("full-partition", "full-vt", "gate-sliced", "gate-aware")
 
 
 class BuildError(RuntimeError):
@@ -69,6 +74,10 @@ class CornerData:
     gates: dict = field(default_factory=dict)  # (edge, fixture terminal) -> (time, ngate, pgate) or None
     stage_cells: dict[str, str] = field(default_factory=dict)
     stage_c_comp: float | None = None
+    # What the gate-aware variant reads: name -> what its run gave (gate_aware.Parts is made from these), and
+    # (time, lvld_n of the ngate shifter, of the pgate shifter) of each [Ramp] fixture edge
+    aware: dict = field(default_factory=dict)
+    lvld: dict = field(default_factory=dict)  # edge -> (time, lvld_n, lvld_n) or None
 
 
 def sweep_plan(pad: Pad) -> list[tuple[str, str]]:
@@ -223,9 +232,18 @@ def build_model(pad: Pad, variant: Variant, grid, data: dict[str, CornerData | N
     if variant.sliced and pad.has_c2p:
         model_tables, schedule, c_comp, more = _sliced(pad, grid, data, choice, vmax)
         notes = list(notes) + more
+
+    # Tabulate the last two stages in an [External Model] beside the native tables
+    external = None
+    if variant.aware and pad.has_c2p:
+        try:
+            external, more = gate_aware.external_model(pad, data)
+        except (gate_aware.GateAwareError, tables.TableError) as error:
+            raise BuildError(f"{pad.name}: {error}") from None
+        notes = list(notes) + more
     return IbisModel(pad=pad.name, model_type=pad.model_type, variant=variant.name, corners=corners, c_comp=c_comp,
                      tables=model_tables, ramp=ramp, notes=list(notes), waveforms=waveforms, thresholds=thresholds,
-                     schedule=schedule)
+                     schedule=schedule, external=external)
 
 
 def _sliced(pad: Pad, grid, data, choice, vmax: float):

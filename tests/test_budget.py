@@ -15,7 +15,7 @@ from koibis.slices import SliceChoice
 LOADS_FILE = Path(__file__).resolve().parents[1] / playback.LOADS
 PS = 1e-12
 R_ON = 116.7
-WRAP = 100  # widest deck line that playback._wrap leaves
+WRAP = 100  # widest deck line that runner.wrap leaves
 EDGES = ("rise", "fall")
 TERMINALS = ("gnd", "vcc")
 
@@ -317,7 +317,7 @@ def test_choose_missing_model_edge_fails():
 
 # Tabulate the locked loads
 
-SOURCES = ("forced", "full-vt", "gate-sliced")
+SOURCES = budget.SOURCES
 
 
 def locked_edges():
@@ -371,6 +371,33 @@ def test_budget_rows_missing_source_fails():
         budget.budget_rows(edges, [REFERENCE, Load("c_5p", "lumped-c", c=5e-12)], 3.3)
 
 
+# Tabulate the stiff line with the driver off
+
+def test_stiff_rows_by_hand():
+    print("stiff line: each source's overshoot error in % of Vcc, by hand")
+    stiff = Load("line_stiff", "stiff-line", r=50.0, td=1e-9, source_r=10.0, edge=0.5e-9)
+    overshoot = {"netlist": 1.6022, "forced": 1.6883, "full-vt": 1.6827, "gate-sliced": 1.5220, "gate-aware": 1.6019}
+    edges = {("line_stiff", side, source): Edge(0.0, 3.3, 900 * PS, 170 * PS, value + (0.1 if side == "rise" else 0))
+             for side in ("rise", "fall") for source, value in overshoot.items()}
+    rows = budget.stiff_rows(edges, [stiff], 3.3)
+    assert [(row["load"], row["edge"]) for row in rows] == [("line_stiff", "rise"), ("line_stiff", "fall")]
+    fall = rows[1]
+    assert fall["netlist_overshoot_v"] == pytest.approx(1.6022)
+    # (1.6883 - 1.6022) / 3.3 = 2.609 %, and the model under the netlist counts as much as one over it
+    assert fall["forced"]["overshoot_err_pct"] == pytest.approx(2.6091, abs=1e-4)
+    assert fall["gate-sliced"]["overshoot_err_pct"] == pytest.approx(2.4303, abs=1e-4)
+    assert fall["gate-aware"]["overshoot_err_pct"] == pytest.approx(0.0091, abs=1e-4)
+
+
+def test_stiff_rows_missing_source_fails():
+    print("a stiff line without the gate-aware edge fails")
+    stiff = Load("line_stiff", "stiff-line", r=50.0, td=1e-9, source_r=10.0, edge=0.5e-9)
+    edges = {("line_stiff", side, source): Edge(0.0, 3.3, 900 * PS, 170 * PS, 1.6)
+             for side in ("rise", "fall") for source in ("netlist", *budget.SOURCES) if source != "gate-aware"}
+    with pytest.raises(KeyError):
+        budget.stiff_rows(edges, [stiff], 3.3)
+
+
 # Render the report
 
 PAD = "sg13g2_IOPadOut16mA"
@@ -378,7 +405,8 @@ CHOICE = SliceChoice(5, "gnd", "vcc", "pad")
 
 
 def small_results():
-    source = {"forced": (1.80314, 8.06501), "full-vt": (1.19102, 7.83219), "gate-sliced": (0.81408, 6.52953)}
+    source = {"forced": (1.80314, 8.06501), "full-vt": (1.19102, 7.83219), "gate-sliced": (0.81408, 6.52953),
+              "gate-aware": (0.20312, 0.14977)}
     rows = [{"load": "r_gnd_2ron", "edge": side, "netlist_delay_s": delay * PS, "netlist_flight_s": flight * PS,
              "netlist_t20_80_s": t20_80 * PS,
              **{name: {"delay_s": 0.0, "flight_s": 0.0, "t20_80_s": 0.0, "delay_err_pct": errors[0] + bump,
@@ -424,12 +452,12 @@ def test_render_small_results():
 
     print("  one row per load and edge, delays in ps to 0.1, delay errors to 0.01 %, 20-80 errors to 0.1 %")
     assert table_row(text, "r_gnd_2ron", "rise") == ["r_gnd_2ron", "rise", "915.3", "185.8", "172.0", "1.80", "1.19",
-                                                     "0.81", "8.1", "7.8", "6.5"]
+                                                     "0.81", "0.20", "8.1", "7.8", "6.5", "0.1"]
     assert table_row(text, "r_gnd_2ron", "fall") == ["r_gnd_2ron", "fall", "624.6", "-19.4", "105.0", "2.80", "2.19",
-                                                     "1.81", "9.1", "8.8", "7.5"]
+                                                     "1.81", "1.20", "9.1", "8.8", "7.5", "1.1"]
     header = table_row(text, "load", "edge")
     assert header[5:] == [f"{source} {figure} error (%)" for figure in ("delay", "20-80")
-                          for source in ("forced-gate", "full-vt", "gate-sliced")]
+                          for source in ("forced-gate", "full-vt", "gate-sliced", "gate-aware")]
 
     print("  candidates, spread and C_comp tables")
     assert table_row(text, SliceChoice(2, "gnd", "vcc", "stage").label()) == [

@@ -23,7 +23,8 @@ def test_every_patch_is_a_listed_fault_or_a_pending_row():
     for patch in PATCHES:
         name = f"tests/faults/{patch.name}"
         named = [line for line in pending if name in line]
-        assert (name in listed) != bool(named), f"{name} must be a [[fault]] entry or a signoff/pending row, not both"
+        assert (name in listed) != bool(named), (f"{name} must be a [[fault]] entry or a signoff/pending row, "
+                                                 f"exactly one (a [[fault]]: {name in listed}, a row: {bool(named)})")
     assert listed <= {f"tests/faults/{patch.name}" for patch in PATCHES}
 
 
@@ -31,9 +32,11 @@ def test_every_patch_is_a_listed_fault_or_a_pending_row():
 @pytest.mark.parametrize("patch", PATCHES, ids=lambda path: path.stem)
 def test_patch_says_deliberate_and_applies(patch):
     assert "deliberate test bug" in "".join(patch.read_text().splitlines(keepends=True)[:3]).lower()
-    done = subprocess.run(["patch", "-p1", "--dry-run", "--batch", "--forward", "-i", str(patch)], cwd=ROOT,
-                          capture_output=True, text=True)
+    done = subprocess.run(["patch", "-p1", "--dry-run", "--batch", "--forward", "--fuzz=0", "-i", str(patch)],
+                          cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
+    # Refuse an offset too, since a hunk that moved may no longer land where its header says
+    assert "offset" not in done.stdout, done.stdout
 
 
 def test_enable_fault_is_caught_by_the_clamp_current(tmp_path, kit_setup):

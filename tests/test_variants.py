@@ -187,8 +187,10 @@ def test_a_clamp_under_1ua_is_dropped_and_never_subtracted():
     assert at(kept, "Pullup", -0.5) == pytest.approx(want, rel=1e-9)
 
 
-# Leave out the gate-sliced variant, whose Pulldown and Pullup are slices under [Driver Schedule]
-@pytest.mark.parametrize("variant", sorted(name for name, variant in VARIANTS.items() if not variant.sliced))
+# Leave out the gate-sliced variant, whose Pulldown and Pullup are slices under [Driver Schedule], and gate-aware,
+# which needs its own runs beside these tables
+@pytest.mark.parametrize("variant", sorted(name for name, variant in VARIANTS.items()
+                                           if not variant.sliced and not variant.aware))
 def test_output_pad_is_as_simulated_in_every_variant(variant):
     model = build(variant, OUT)
     assert [table.name for table in model.tables] == ["Pulldown", "Pullup"]
@@ -203,11 +205,18 @@ def test_gate_sliced_without_a_choice_names_koibis_budget(kind):
         build("gate-sliced", kind)
 
 
-def test_gate_sliced_input_pad_is_made_as_by_full_partition():
+@pytest.mark.parametrize("variant", ["gate-sliced", "gate-aware"])
+def test_input_pad_is_made_as_by_full_partition(variant):
     receiver = pad("sg13g2_IOPadIn")
-    sliced, full = build("gate-sliced", receiver), build("full-partition", receiver)
-    assert sliced.schedule == [] and sliced.tables == full.tables
-    assert (sliced.c_comp, sliced.thresholds, sliced.ramp) == (full.c_comp, full.thresholds, None)
+    made, full = build(variant, receiver), build("full-partition", receiver)
+    assert made.schedule == [] and made.external is None and made.tables == full.tables
+    assert (made.c_comp, made.thresholds, made.ramp) == (full.c_comp, full.thresholds, None)
+
+
+@pytest.mark.parametrize("kind", [OUT, IO], ids=["output", "io"])
+def test_gate_aware_without_its_runs_names_them(kind):
+    with pytest.raises(BuildError, match=f"{kind.name}: typ: no cell_ngate, .*admittance_stage, lvld_n rise"):
+        build("gate-aware", kind)
 
 
 def test_failed_min_sweep_gives_na_min():

@@ -13,25 +13,25 @@ koibis itself, and a failed run gives no number.
 
 | stage | what it does | code |
 |---|---|---|
-| characterise | DC sweeps of each driver state, edges into R_load and the V-t fixtures with both gates recorded, C_comp from an AC run, Vinl and Vinh from sweeps of the pad with p2c read, and for the gate-sliced variant the output stage's currents at eleven gate drives | koibis/sweeps.py, koibis/thresholds.py, koibis/slices.py, koibis/build.py, decks/ |
+| characterise | DC sweeps of each driver state, edges into R_load and the V-t fixtures with both gates and both lvld_n nets recorded, C_comp from an AC run, Vinl and Vinh from sweeps of the pad with p2c read, for the gate-sliced variant the output stage's currents at eleven gate drives, and for the gate-aware variant the output cells' and gate drivers' current surfaces and charges and the stage's admittance | koibis/sweeps.py, koibis/thresholds.py, koibis/slices.py, koibis/gate_aware.py, koibis/build.py, decks/ |
 | tables | the I-V tables of each variant from the same runs | koibis/tables.py, koibis/variants.py, koibis/slices.py |
-| write | one IBIS file for each pad and variant, one [Model] in it (gate-sliced: one top [Model] and its scheduled models) | koibis/ibis_write.py, koibis/ibis_format.py |
+| write | one IBIS file for each pad and variant, one [Model] in it (gate-sliced: one top [Model] and its scheduled models; gate-aware: an [External Model] and one subcircuit file a corner beside it) | koibis/ibis_write.py, koibis/ibis_format.py, koibis/gate_aware.py |
 | release | a plain copy of the chosen method's files into ibis/ | koibis/release.py |
 | play back | an IBIS file as an ngspice behavioural driver | koibis/ibis_read.py, koibis/playback.py |
-| judge | the model against fresh netlist runs, as a signoff bench | koibis/judge.py |
+| judge | the model against fresh netlist runs, as a signoff bench | koibis/judge.py, koibis/aware_bench.py |
 | study | every pad, corner and variant built and judged in one pool of workers, the method chosen, reports/ written | koibis/study.py, koibis/runner.py, koibis/report.py |
-| budget | at typ, the gate slices of each driver pad chosen on training loads, and the error budget on the locked loads: netlist, forced-gate output stage, full-vt and gate-sliced side by side | koibis/budget.py |
+| budget | at typ, the gate slices of each driver pad chosen on training loads, and the error budget on the locked loads: netlist, forced-gate output stage, full-vt, gate-sliced and gate-aware side by side, and the stiff line with the driver off | koibis/budget.py |
 
 ### Pads
 
 | pad | IBIS Model_type | tables | control pins | state |
 |---|---|---|---|---|
 | sg13g2_IOPadIn | Input | GND Clamp, POWER Clamp | none | released at typ, min and max |
-| sg13g2_IOPadOut4mA | Output | Pullup, Pulldown, [Ramp], or slices | c2p | released at typ and min, max left out |
-| sg13g2_IOPadOut16mA | Output | Pullup, Pulldown, [Ramp], or slices | c2p | built, left out of ibis/ |
-| sg13g2_IOPadTriOut30mA | 3-state | all four, [Ramp], or clamps and slices | c2p, c2p_en | built, left out of ibis/ |
-| sg13g2_IOPadInOut4mA | I/O | all four, [Ramp], or clamps and slices | c2p, c2p_en | released at typ, min and max |
-| sg13g2_IOPadInOut30mA | I/O | all four, [Ramp], or clamps and slices | c2p, c2p_en | built, left out of ibis/ |
+| sg13g2_IOPadOut4mA | Output | Pullup, Pulldown, [Ramp], or slices; an [External Model] | c2p | released at typ, min and max |
+| sg13g2_IOPadOut16mA | Output | Pullup, Pulldown, [Ramp], or slices; an [External Model] | c2p | released at typ, min and max |
+| sg13g2_IOPadTriOut30mA | 3-state | all four, [Ramp], or clamps and slices; an [External Model] | c2p, c2p_en | released at typ, min and max |
+| sg13g2_IOPadInOut4mA | I/O | all four, [Ramp], or clamps and slices; an [External Model] | c2p, c2p_en | released at typ, min and max |
+| sg13g2_IOPadInOut30mA | I/O | all four, [Ramp], or clamps and slices; an [External Model] | c2p, c2p_en | released at typ, min and max |
 
 The ports are vss vdd iovss iovdd [p2c] [c2p] [c2p_en] pad, in the kit's order. vdd is the 1.2 V core supply and
 iovdd the 3.3 V pad supply, which is Vcc of every IBIS table. A driver has three states. It is low with c2p at 0 V,
@@ -145,10 +145,10 @@ is a sliver, and a whole number of steps avoids that.
   between the two settled levels over t80 - t20.
 - V-t waveforms: each edge into 50 ohm to GND and 50 ohm to Vcc, four waveforms with V_fixture and R_fixture only
   (the SpiTran notes, VT-1 and VT-2 pages). Each table holds at most 150 rows placed along the curve.
-- Both gates (xpad.ngate and xpad.pgate) are written beside the pad in these four fixture runs. A netlist without
-  these nets fails the run.
+- Both gates (xpad.ngate and xpad.pgate) are written beside the pad in these four fixture runs, and for the
+  gate-aware variant both level shifters' lvld_n too. A netlist without these nets fails the run.
 - C_comp: Im(Y)/(2 pi f) at 10 MHz with the pad at Vcc/2, in the off state, or the mean of low and high on an Output
-  pad. Every variant but gate-sliced uses this C_comp. The 30 mA pads' expected edge is 1 ns and the others' 0.5 ns. At min the
+  pad. Every variant but gate-sliced and gate-aware uses this C_comp. The 30 mA pads' expected edge is 1 ns and the others' 0.5 ns. At min the
   30 mA pads take about 1.1 ns from 20 to 80 % into 50 ohm, so a 0.5 ns window would end before they settle.
 
 ### Receiver thresholds
@@ -181,10 +181,11 @@ pad above Vcc.
 | full-vt | as full-partition | as full-partition | [Ramp] and four V-t waveforms |
 
 | gate-sliced | the first slice of each device less the stage with both gates off | slices of the output stage as simulated | [Ramp] of the pad, and a [Ramp] and delays for each slice |
+| gate-aware | as full-vt in its native tables | as full-vt | as full-vt, and an [External Model] subcircuit whose gates move with the pad |
 
 Output pads keep Pullup and Pulldown as simulated over the whole grid, with nothing subtracted or extrapolated, so
 every variant but gate-sliced gives an Output pad the same tables. On the Input pad, which has no driver,
-gate-sliced is made as full-partition.
+gate-sliced and gate-aware are made as full-partition.
 
 ### Gate slices
 
@@ -227,9 +228,61 @@ whole pad's C_comp). Both rules are measured, and neither is tuned on a load. Th
 delay error over the training loads wins, each edge taking its own better fixture, then the least 20-80 error on the
 C loads, then fewer slices. `koibis build` refuses to make a gate-sliced model of a pad that the file does not list.
 
+### Gate-aware subcircuits
+
+The gate-sliced variant still times its slices by the gate waveforms of one fixture, while the pad's own swing
+pulls the gates of the large output devices through their drain-gate capacitance, on and off. On the 30 mA pads
+that put the falling delay into light R loads 7.3 % early, and the off-state overshoot on the stiff line 2.44 % off
+(the gates are pulled to -0.47 V and 3.95 V, which cuts the output devices' backward conduction by about 20 %). No
+IBIS keyword follows a gate. The gate-aware variant therefore keeps a complete full-vt model in its [Model] and adds
+an [External Model] (Language SPICE) whose subcircuit holds the gate drivers and the output stage as tables, one file
+a corner, written beside the .ibs (ibis/sg13g2_iopadtriout30ma_typ.sp). A simulator without [External Model] uses
+the native full-vt tables.
+
+The subcircuit is written for ngspice, not for the Berkeley SPICE 3F5 that the IBIS specification's "Language SPICE"
+names (design review R19): it uses B-sources with pwl() and tanh(), and Q= capacitors. No device model of the kit
+enters it. Its ports are A_signal (the pad), A_pdref (the reference of every table) and my_drive and my_enable,
+which the D_to_A lines drive from D_drive and D_enable with 0 to 1 V in 100 ps. An Output pad has no my_enable.
+
+| part | what it holds | from which run (decks/) |
+|---|---|---|
+| lvld_n of each level shifter | a state that moves along the recorded edges of lvld_n from wherever it stands, toward the level that D_drive asks for while D_enable is high, and toward the disabled level otherwise (ngate's shifter high, pgate's low) | the [Ramp] fixture runs, which record both lvld_n nets |
+| gate drivers | the inverter's current into its gate, I(lvld_n, gate), over 11 lvld_n levels and a gate axis of -1 V to Vcc + 1 V, and its output charge as a Q= table | gate_cell.sp and gate_charge.sp on the inverter cut from the kit's level shifter |
+| output cells | each cell's current into the pad, I(gate, pad), over 15 gate levels from -1 V to Vcc + 1 V and the pad from -3.6 to 7.2 V at every corner, its gate's DC current, and its gate and pad charges as Q= tables | gate_cell.sp and gate_charge.sp on the clamp cell (sg13g2_Clamp_N8N8D, for example) |
+| GND Clamp and POWER Clamp | the stage's current with both gates held off less both cells' surfaces at the off gate levels, so the cells' backward conduction is held once, in the cells | surface.sp on the stage, gates at 0 and Vcc |
+| C_comp | the stage's admittance with its gates held, less the cells' pad capacitance, as a capacitance and two branches behind series resistances | admittance.sp, 1 MHz to 10 GHz |
+
+Each surface is bilinear: a sum over the levels of a hat of the first voltage, 1 at its level and 0 at its
+neighbours, times a pwl() of the second. The hats are flat past the end levels, because a pwl() runs on its end
+slope past its last point (a three-point hat gave a weight of -5.4 at 0 V, design review R18). Each current row
+keeps the points that restore it within 0.1 % of the table's peak. A charge table keeps every point, since
+thinning bounds the charge and not its slope.
+
+A charge comes from the AC runs of its cell: at every gate level and pad bias (0.3 V apart) the cell is driven at
+the gate and then at the pad, and the four capacitances are integrated, along the pad at the first gate level and
+then along the gate. The gates stay live in the off state, held at their disabled levels by the drivers' own
+tables, so the stiff line pulls them as it pulls the netlist's.
+
+The pad's capacitance lies largely behind the ESD diodes' series resistance (the kit's diodes carry rs, several
+kilohm at the DCN and DCP diodes' area), so it fades above about 1 GHz. Out4mA's stage shows 106 fF at 10 MHz, 75
+fF at 1 GHz and 19 fF at 10 GHz. A C_comp taken at 10 MHz put gate-aware's Out4mA edges 4 to 7 % late into R loads.
+The residual network is fitted to the stage's admittance over the AC run (the worst misfit must be under 5 % of the
+stage's admittance), which holds the diodes' charge behind their resistance, measured, never fitted on loads.
+
+The lvld_n state follows the recorded shape by its rate: at each level the state moves at the rate that the
+recorded edge had there, so an edge cut short turns back from where it stands, and a pulse shorter than the edge
+leaves the state part way (design review R16). The edge's delay is held in its lead-in, the first 2 % of its swing
+at one rate, set so that the state crosses half its swing when the recording did. D_drive and D_enable are read
+through a smooth step 0.1 V wide, so that a time step of 20 ps cannot move an edge by more than about 1 ps.
+
 ### IBIS files
 
-Each file holds one [Component] with one signal pin and one [Model] named after the kit's cell. A gate-sliced file
+Each file holds one [Component] with one signal pin and one [Model] named after the kit's cell. A gate-aware file
+adds an [External Model] block at the end of its [Model]: Language SPICE, a Corner line a corner naming its .sp file
+and circuit, the Ports line and a D_to_A line for D_drive (and D_enable) at each corner. A left-out corner has no
+Corner line and no .sp file. The reader resolves each Corner line to the file beside the IBIS file, and refuses a
+missing file, a corner without its line, a circuit whose ports differ from the Ports line, and [Notes] that do not
+name ngspice. A gate-sliced file
 is the one exception to one model a file (design review R12). Its [Model] named after the cell is the top model,
 which the pin uses and which holds [Driver Schedule] after its [Ramp], and its scheduled [Model]s follow it, 2N for
 each corner. The top model holds no [Pulldown] or [Pullup] of its own. File names are lower
@@ -292,6 +345,12 @@ values after the table. A settled Ku or Kd farther than 0.1 from 0 or 1 is an er
 fit the waveforms then. On a receiver load Ku and Kd are 0, the driver off, and the load's own source drives the
 pad. An Input model is its clamps and C_comp alone.
 
+A model with an [External Model] is played back as its subcircuit of that corner, read from the file beside the
+IBIS file. D_drive switches at the stimulus through its D_to_A line (0 to 1 V in 100 ps), D_enable is high on a
+driver's load and low on a receiver load, where the load's own source drives the pad. These runs use ngspice's gear
+integration, because trapezoidal integration stopped with "Timestep too small" on 2 of the 336 gate-aware runs of
+the `make study` run started 2026-12-20 22:06 UTC, and gear ran both.
+
 A model with [Driver Schedule] is played back as the sum of its scheduled models, each scaled by a K of its own,
 plus the top model's clamps and C_comp. On a rising edge a scheduled model makes its rising transition at
 Rise_on_dly and a falling one at Rise_off_dly, on a falling edge its falling transition at Fall_on_dly and a rising
@@ -340,6 +399,17 @@ source_r, edge), and the judge keeps none of their values itself. The reader ref
 kind, a missing or extra key, and a value that is zero, negative, not finite, a bool or a string. A driver pad
 without an open-line, or a pad with clamps without a stiff-line, fails the bench.
 
+An [External Model] is judged on its subcircuit as well as on its native tables. In each state the bench sweeps the
+subcircuit over the same span as the netlist's sweep of that state (decks/external_dc.sp), and its error counts in
+table_current. It then reads every written surface between its points: each output cell and each gate driver is
+swept in the netlist at the middle of every gate interval and every 0.1 V pad interval (the last one included) and
+0.1 V past the gate axes' ends, and the written surface is evaluated there term by term, every hat by its own
+pwl() as ngspice does. Those errors, in % of the surface's peak, count in table_current too. Each charge table's
+slope is read at one AC point of its cell (the middle of the intervals nearest Vcc/2). The bench prints these with
+its findings, and the study holds them to 10 % of the netlist's capacitance when it chooses the method, a bound of
+koibis's own that the specification has no row for. The bench never stops on them, since signoff then gets no
+figure at all.
+
 Levels, crossings and edges are read between the two settled levels, the same way for the netlist and for a model.
 A waveform that has not settled, or that never crosses a level, is an error and never a zero. When the study plays
 back a variant that cannot be played back or measured on a load, it records the model by name and counts it as a
@@ -347,7 +417,7 @@ miss of every playback figure there. Run as a signoff bench, such a model fails 
 
 ### Choosing and releasing the method
 
-The chosen method is the candidate (full-partition, full-vt or gate-sliced) that meets every limit on the most pads,
+The chosen method is the candidate (full-partition, full-vt, gate-sliced or gate-aware) that meets every limit on the most pads,
 and then has the least worst-case error. The study writes it to signoff/method with the run that chose it. `koibis release` copies
 that method's file for each pad on the cell list of signoff/koibis.toml, with NA only in the columns of the pad and
 corner pairs in signoff/left-out (one `PAD COLUMN REASON` a line). typ is never NA, so a pad that misses at typ leaves
@@ -380,31 +450,35 @@ level and overshoot.
 
 ## Results
 
-These figures come from the `make budget` run started 2026-12-20 20:37 UTC (reports/budget.md), the `make study`
-run started 2026-12-20 20:43 UTC, named in reports/study.md, and the `make check` run of this landing's closing
-note. reports/study.md has every variant, pad and corner.
+These figures come from the `make study` run started 2026-12-20 22:19 UTC, named in reports/study.md, the
+`make budget` run of reports/budget.md, and the `make check` run of this landing's closing note. reports/study.md
+has every variant, pad and corner.
 
-| pad | chosen method | worst gated playback figure of gate-sliced | verdict |
-|---|---|---|---|
-| sg13g2_IOPadIn | gate-sliced | delay 2.66 % at min (src_100, rising) | meets every limit at typ, min and max, released |
-| sg13g2_IOPadOut4mA | gate-sliced | overshoot 2.04 % at max (line_3ron, falling), delay 3.38 % at typ and 1.85 % at min | misses playback_overshoot at max, released at typ and min with max left out |
-| sg13g2_IOPadOut16mA | gate-sliced | delay 5.27 % at typ and 5.66 % at max (r_gnd_8ron, rising), edge 5.14 % at max (c_5p, rising) | meets every limit at min (delay 4.24 %) but misses at typ, left out of ibis/ |
-| sg13g2_IOPadTriOut30mA | gate-sliced | delay 7.37 % at typ (r_vcc_8ron, falling), edge 5.87 % at min (c_5p, falling), overshoot 2.44 % at typ (line_stiff, falling) | misses at every corner, left out of ibis/ |
-| sg13g2_IOPadInOut4mA | gate-sliced | delay 3.46 % at max (r_vcc_8ron, rising) | meets every limit at typ, min and max, released |
-| sg13g2_IOPadInOut30mA | gate-sliced | delay 7.30 % at typ (r_vcc_8ron, falling), edge 5.84 % at min (c_5p, falling), overshoot 2.42 % at typ (line_stiff, falling) | misses at every corner, left out of ibis/ |
+| pad | delay | 20-80 edge | overshoot | verdict |
+|---|---|---|---|---|
+| sg13g2_IOPadIn | 2.66 % at min (src_100, rising) | 1.51 % at min (src_100, rising) | 0.52 % at min (line_stiff, falling) | released at typ, min and max |
+| sg13g2_IOPadOut4mA | 0.70 % at typ (line_3ron, rising) | 0.34 % at max (rc_33_10p, rising) | 0.64 % at max (line_3ron, falling) | released at typ, min and max |
+| sg13g2_IOPadOut16mA | 1.32 % at typ (line_3ron, falling) | 0.53 % at min (c_5p, rising) | 0.23 % at max (line_3ron, rising) | released at typ, min and max |
+| sg13g2_IOPadTriOut30mA | 0.89 % at typ (line_stiff, rising) | 0.96 % at min (c_5p, rising) | 0.37 % at min (line_stiff, falling) | released at typ, min and max |
+| sg13g2_IOPadInOut4mA | 1.12 % at max (rc_33_10p, falling) | 0.32 % at max (rc_33_10p, rising) | 1.11 % at min (line_stiff, falling) | released at typ, min and max |
+| sg13g2_IOPadInOut30mA | 0.89 % at typ (line_stiff, rising) | 0.93 % at min (c_5p, rising) | 0.39 % at min (line_stiff, falling) | released at typ, min and max |
 
-gate-sliced and full-vt each meet every limit on the Input pad and InOut4mA. gate-sliced is chosen for its smaller
-worst error (delay 7.37 % on TriOut30mA, where full-vt's worst is the 20-80 edge, 10.50 % on TriOut30mA at min).
-full-vt misses Out4mA at max by its delay (5.51 %) and Out16mA at every corner (worst 7.67 %, r_gnd_8ron, rising).
-full-partition, the candidate with [Ramp] only, meets every limit on the Input pad alone (worst 20.56 %, delay on
-TriOut30mA). faq, faq-corrected, unpartitioned, direct-2vcc, clamps-always and vt-waveforms miss table_current on
-the I/O and 3-state pads above Vcc. On the Input pad every variant gives the same model, and all meet. The tables of
-full-partition, full-vt and gate-sliced meet table_current on every pad (gate-sliced worst 1.19 %, InOut4mA low at
-min, 6.45 V). The 20-80 edge on R loads (playback_edge_r) misses on every driver, worst 17.16 % of
-gate-sliced on the released InOut4mA at max.
+The table gives the worst playback figures of gate-aware, the chosen method, whose limits are 5 % (delay and edge)
+and 2 % (overshoot). gate-aware meets every limit on every pad at every corner, and its worst figure against its
+limit is table_current, 1.47 % of the nmos cell's peak, read 0.1 V past the gate axis's lower end (-1.1 V, the pad
+at -3.25 V, TriOut30mA at max, with the same share on every pad, since the cells are arrays of one device). Its
+native full-vt tables' worst is 1.17 % (InOut4mA low at min, 6.45 V), and its worst charge table misses its AC
+point by 1.14 % (Out4mA's pgate Cgg at min). The 20-80 edge on R loads, a stretch row, is 5.86 % at worst (InOut4mA
+at min, r_gnd_2ron, falling), against 17.16 % for gate-sliced.
 
-The start rule of every transient deck (see "Deviations from the kit") moved no figure of the chosen method by more
-than 0.008 percentage points. You can see that by comparing build/study/study.json of two `make study` runs of the
+The other candidates meet every limit on fewer pads: gate-sliced on the Input pad and InOut4mA (worst delay 7.37 %,
+TriOut30mA at typ, r_vcc_8ron, falling), full-vt on the same two (worst 20-80 edge 10.50 %, TriOut30mA at min),
+full-partition on the Input pad alone (worst delay 20.56 %). faq, faq-corrected, unpartitioned, direct-2vcc,
+clamps-always and vt-waveforms miss table_current on the I/O and 3-state pads above Vcc. On the Input pad every
+variant gives the same model, and all meet.
+
+The start rule of every transient deck (see "Deviations from the kit") moved no figure of gate-sliced, the chosen
+method then, by more than 0.008 percentage points. You can see that by comparing build/study/study.json of two `make study` runs of the
 same kit, one on the tree before the rule (started 2026-12-20 20:13 UTC on 5 cores, whose reports matched the
 committed ones of 18:29 UTC in every error figure) and one after it (20:21 UTC, and again at 20:43 UTC with the same
 figures). Of the 11,178 figures, the 11,121 that both runs measured moved by 0.008 points at most (edge_r of
@@ -427,34 +501,42 @@ with both gates forced along the waveforms recorded on the [Ramp]'s fixture. It 
 gates on a fixture can do at best, so its error is the share of the pad itself: its gates feel the load through the
 drain-gate capacitance, and on the light loads they move another way than on the fixture. full-vt's error beyond
 that share is the recipe's, the assumption that the device's current is a factor of time times one I-V curve.
-Delay errors are those of the flight time, in % of the netlist's delay into the load.
+gate-aware lets the gates move, so it is bound by neither share. Delay errors are those of the flight time, in % of
+the netlist's delay into the load.
 
-| pad | load and edge | netlist delay (ps) | full-vt (%) | forced-gate output stage (%) | gate-sliced (%) |
-|---|---|---|---|---|---|
-| sg13g2_IOPadOut4mA | r_vcc_8ron, rising | 782 | 4.39 | 1.44 | 3.38 |
-| sg13g2_IOPadOut4mA | r_vcc_8ron, falling | 727 | 1.61 | 3.08 | 0.71 |
-| sg13g2_IOPadOut16mA | r_gnd_8ron, rising | 1111 | 7.20 | 2.24 | 5.27 |
-| sg13g2_IOPadOut16mA | r_vcc_8ron, falling | 1018 | 2.85 | 6.89 | 1.69 |
-| sg13g2_IOPadTriOut30mA | r_vcc_8ron, falling | 1449 | 7.00 | 6.99 | 7.36 |
-| sg13g2_IOPadInOut4mA | r_vcc_8ron, rising | 841 | 2.35 | 1.29 | 2.84 |
-| sg13g2_IOPadInOut4mA | r_vcc_8ron, falling | 815 | 1.41 | 2.13 | 1.41 |
-| sg13g2_IOPadInOut30mA | r_vcc_8ron, falling | 1450 | 6.94 | 6.93 | 7.29 |
+| pad | load and edge | netlist delay (ps) | full-vt (%) | forced-gate output stage (%) | gate-sliced (%) | gate-aware (%) |
+|---|---|---|---|---|---|---|
+| sg13g2_IOPadOut4mA | r_vcc_8ron, rising | 782 | 4.39 | 1.44 | 3.38 | 0.24 |
+| sg13g2_IOPadOut4mA | r_vcc_8ron, falling | 727 | 1.61 | 3.08 | 0.71 | 0.04 |
+| sg13g2_IOPadOut16mA | r_gnd_8ron, rising | 1111 | 7.20 | 2.24 | 5.27 | 0.31 |
+| sg13g2_IOPadOut16mA | r_vcc_8ron, falling | 1018 | 2.85 | 6.89 | 1.69 | 0.22 |
+| sg13g2_IOPadTriOut30mA | r_vcc_8ron, falling | 1449 | 7.00 | 6.99 | 7.36 | 0.20 |
+| sg13g2_IOPadInOut4mA | r_vcc_8ron, rising | 841 | 2.35 | 1.29 | 2.84 | 0.30 |
+| sg13g2_IOPadInOut4mA | r_vcc_8ron, falling | 815 | 1.41 | 2.13 | 1.41 | 0.18 |
+| sg13g2_IOPadInOut30mA | r_vcc_8ron, falling | 1450 | 6.94 | 6.93 | 7.29 | 0.20 |
 
-On Out16mA's rising edge most of full-vt's 7.20 % was the recipe: the forced-gate stage misses by 2.24 %, and
-gate-sliced removes about two of the five points. Its remaining 5.27 % comes from its C_comp. In a probe with 10
-slices and the stage's own capacitance (154.7 fF), the slices crossed Vmeas 1.1 % early on that load but 6.8 % early
-on 934 ohm to Vcc, falling, and the training loads chose the whole pad's 398.9 fF, which slows both edges (design
-review I9.2). On the 30 mA pads' falling edge the whole error is the pad's own: the forced-gate stage misses by 6.99 and
-6.93 %, as much as full-vt and gate-sliced, so no model timed by a fixture's gates meets 5 % there. At min and max
-the slices switch at each corner's own crossings (design review I9.1), and Out16mA's rising delay is then 4.24 % at
-min and 5.66 % at max. The gate waveforms themselves move with the load: at the time pgate crosses Vcc/2 on the
-rising edge's fixture, Out16mA's pgate spans 0.279 V over the eight locked loads, and the 30 mA pads' 0.318 V.
+On the 30 mA pads' falling edge the whole error of the models timed by a fixture is the pad's own: the forced-gate
+stage misses by 6.99 and 6.93 %, as much as full-vt and gate-sliced. gate-aware misses by 0.20 %. The same cause
+shows with the driver off, on the stiff line. Overshoot errors in % of Vcc:
 
-`koibis budget` ran 1756 runs, 1033 core-s in 139 s of wall time on 8 cores, 93 % busy, within its 3 minutes (run
-started 2026-12-20 20:37 UTC, with the start rule of every transient deck). Every figure of reports/budget.md and
-every choice is the same as in its run of 18:26 UTC, before the rule reached the budget's playback decks. It chose 5 slices a device for the 4 mA pads and Out16mA and 10 for the 30 mA pads,
-the rising edge timed on 50 ohm to GND for every pad, the falling edge on 50 ohm to Vcc (50 ohm to GND on Out4mA),
-and the stage's capacitance for every pad but Out16mA.
+| pad | edge | netlist overshoot (mV) | stage, gates held off (%) | full-vt (%) | gate-sliced (%) | gate-aware (%) |
+|---|---|---|---|---|---|---|
+| sg13g2_IOPadTriOut30mA | rising | 1282 | 1.93 | 1.82 | 1.82 | 0.31 |
+| sg13g2_IOPadTriOut30mA | falling | 1602 | 2.61 | 2.44 | 2.44 | 0.02 |
+| sg13g2_IOPadInOut4mA | rising | 1888 | 0.40 | 0.12 | 0.12 | 0.82 |
+| sg13g2_IOPadInOut4mA | falling | 2080 | 0.06 | 0.30 | 0.30 | 1.02 |
+| sg13g2_IOPadInOut30mA | rising | 1281 | 1.93 | 1.81 | 1.81 | 0.31 |
+| sg13g2_IOPadInOut30mA | falling | 1601 | 2.62 | 2.42 | 2.42 | 0.02 |
+
+Holding the stage's gates off by ideal sources misses as much as the static tables do, so the 30 mA pads' miss is
+the gates' own movement. On InOut4mA, whose gates are pulled little, gate-aware misses by 0.8 to 1.0 %, more than
+the tables, within the 2 % limit.
+
+`koibis budget` ran 1926 runs, 1438 core-s in 203 s of wall time on 8 cores, 89 % busy, over its 3 minutes (run
+started 2026-12-20 22:27 UTC, with the gate-aware column and the stiff line). Its choices of gate slices are the
+same as in its run of 20:37 UTC: 5 slices a device for the 4 mA pads and Out16mA and 10 for the 30 mA pads, the
+rising edge timed on 50 ohm to GND for every pad, the falling edge on 50 ohm to Vcc (50 ohm to GND on Out4mA), and
+the stage's capacitance for every pad but Out16mA.
 
 ### Receiver thresholds, time and speed
 
@@ -468,15 +550,27 @@ share sg13g2_LevelDown and the pad is held by a source.
 | min | 0.5600 V | 0.5613 V |
 | max | 0.6128 V | 0.6148 V |
 
-The study ran 3683 runs in one pool: 1804 core-s in 244 s of wall time on 8 cores, 92 % busy (run started
-2026-12-20 20:43 UTC). Characterisation takes 1.6 to 24.4 core-s a pad and corner (budget 60), the gate-sliced
-stage's surfaces included. Playback runs 6.8 to 85 times faster than the netlist on the same loads, in core-seconds
-of the same run. The Input pad misses the budget of 10 times (6.84 to 11.93, under 10 for 17 of its 27 variant and
-corner pairs), because its netlist is small (two diodes, a resistor and two inverters) and both runs are mostly the
-40 sections of line_stiff. Every driver's playback is at least 15.2 times faster, gate-sliced's on Out4mA the least.
-The speed ratios and core-seconds move from run to run with the machine's load, while every error figure is
-repeatable. The runs of 18:29 and 20:21 UTC, with the same figures, took 1957 and 1507 core-s and gave the Input pad
-7.32 to 10.7 and 7.14 to 10.43 times.
+The study ran 4358 runs in one pool: 2490 core-s in 354 s of wall time on 8 cores, 88 % busy (run started
+2026-12-20 22:19 UTC), over the plan's 5 minutes. Characterisation takes 1.7 to 49.4 core-s a pad and corner
+(budget 60), the gate-aware runs included (InOut30mA at max the most). Playback runs 6.8 to 79 times faster than the
+netlist on the same loads for every variant but gate-aware, in core-seconds of the same run. gate-aware's
+subcircuit runs only 1.36 to 4.60 times faster on the driver pads (Out4mA the least, the 30 mA pads the most),
+under the budget of 10 times, and the Input pad misses it narrowly too (6.80 to 10.06, under 10 for 29 of its 30
+variant and corner pairs), because its netlist is small (two diodes, a resistor and two inverters) and both runs
+are mostly the 40 sections of line_stiff. Both stand in signoff/pending, and design review W14 gives the ways to a
+faster subcircuit that a helper measured. The speed ratios and core-seconds move from run to run with the machine's
+load, while every error figure is repeatable.
+
+| gate-aware runs of a pad and corner | core-s |
+|---|---|
+| sg13g2_IOPadOut4mA | 7 to 9 |
+| sg13g2_IOPadTriOut30mA | 17 to 21 |
+
+The table gives the cost of the gate-aware runs alone (the cells' surfaces and charges, the drivers' surfaces and
+charges, the stage with its gates off and its admittance), measured on Out4mA and TriOut30mA at every corner before
+the variant joined every study run, in the probe runs of 2026-12-20 21:20 to 21:40 UTC with tenths of Vcc on every
+gate axis. Their playback then ran 0.7 to 2.4 times (Out4mA) and 1.7 to 6.2 times (TriOut30mA) faster than the
+netlist on the locked loads.
 
 signoff's figures on the released set (sg13g2_IOPadIn and sg13g2_IOPadInOut4mA at typ, min and max,
 sg13g2_IOPadOut4mA at typ and min), with the four signoff faults caught, from the `.ci/run` on a clean clone that
@@ -520,33 +614,25 @@ both sides. pyibis-ami's parser is the second parser of the project.
 
 | reader | version | what is compared | what it passes over |
 |---|---|---|---|
-| ecdtools | 0.7.0 | Model_type, every I-V table, [Ramp], the C_comp line, the V-t waveforms, [Voltage Range], [Temperature Range] | [Model Spec], [C Comp Corner], [Driver Schedule] |
-| pyibis-ami (pyibisami.ibis.parser) | 10.1.0 | Model_type, every I-V table, [Ramp] (as one dV/dt), C_comp, [Voltage Range], [Temperature Range] | [Model Spec], [C Comp Corner], the V-t waveforms |
+| ecdtools | 0.7.0 | Model_type, every I-V table, [Ramp], the C_comp line, the V-t waveforms, [Voltage Range], [Temperature Range] | [Model Spec], [C Comp Corner], [Driver Schedule], [External Model] |
+| pyibis-ami (pyibisami.ibis.parser) | 10.1.0 | Model_type, every I-V table, [Ramp] (as one dV/dt), C_comp, [Voltage Range], [Temperature Range] | [Model Spec], [C Comp Corner], the V-t waveforms, [External Model] |
 | pybis2spice | 1.3.0rc13 | nothing, since it does not import here | everything |
 
-The released Output and I/O files are gate-sliced. The pad's [Model] holds the clamps, C_comp, [Ramp] and
-[Driver Schedule] but no [Pulldown] or [Pullup], and 30 scheduled models follow it, five slices a device for each
-corner (sg13g2_IOPadOut4mA_pd3_min, for example). The test also writes two made-up gate-sliced files, one for an
-Output pad and one for an I/O pad with two slices a device, and holds each reader to the same outcome on them as
-on the released ones:
+The released driver files are gate-aware: the pad's [Model] is a complete full-vt model, and its [External Model]
+block follows the waveforms. Both readers that import read every released file, pass over the block and agree with
+koibis in every compared part, so a tool built on them gets the native full-vt model and not the subcircuit. No
+reader here plays an [External Model]. pyibis-ami takes a bracket that stands first on a line of [Notes] for a
+keyword and ends the file there (IBIS puts a keyword in column 1, as KiCad's IBIS parser quotes the
+specification), so the writer never starts a line of a note with a bracket.
 
-| reader | sg13g2_iopadin.ibs | sg13g2_iopadout4ma.ibs, sg13g2_iopadinout4ma.ibs and the made-up files |
-|---|---|---|
-| ecdtools 0.7.0 | reads it, and every compared part agrees with koibis | reads them, passes over [Driver Schedule] and gives each scheduled model as an Open_sink or Open_source [Model] |
-| pyibis-ami 10.1.0 | reads it, and every compared part agrees with koibis | refuses them |
-| pybis2spice 1.3.0rc13 | does not import | does not import |
-
-The models that ecdtools gives of a gate-sliced file agree with koibis's reader, the pad's own [Model] in its
-clamps, C_comp, [Ramp] and ranges, and every scheduled model in its Model_type, I-V table, [Ramp], C_comp and
-ranges. Because ecdtools keeps none of the delays, a tool built on it sees a pad without [Pulldown] or [Pullup] and
-30 unrelated models, and it cannot put the driver together. No reader here plays a released driver file as IBIS
-means it.
-
-pyibis-ami fails every Output and I/O [Model] that lacks [Pulldown] or [Pullup]. IBIS ignores these tables in a
-[Model] that holds a [Driver Schedule], as the IBIS forum's reflector thread "Sticky problem in [Driver Schedule]"
-(April 2003) reports the specification, which was not itself read here. The parser's message names only the line
-of the pad's [Model] (`expected: ends with Expecting: End; got: Model. at line 29, column 18` on both released
-driver files), so read_ibis.py takes the failed check from the parser's DEBUG log (`Missing I-V curves!`).
+The test also writes two made-up gate-sliced files, one for an Output pad and one for an I/O pad with two slices a
+device, and holds each reader to the same outcome on them as it had on the gate-sliced release. ecdtools reads
+them, passes over [Driver Schedule] and gives each scheduled model as an Open_sink or Open_source [Model], which
+agree with koibis's reader, but keeps none of the delays, so a tool built on it cannot put the driver together.
+pyibis-ami fails every Output and I/O [Model] that lacks [Pulldown] or [Pullup], which IBIS allows in a [Model] that
+holds a [Driver Schedule], as the IBIS forum's reflector thread "Sticky problem in [Driver Schedule]" (April 2003)
+reports the specification, which was not itself read here. read_ibis.py takes the failed check from the parser's
+DEBUG log (`Missing I-V curves!`).
 
 pybis2spice does not import under Python 3.11, with the message
 `SyntaxError: f-string: expecting '}' (data_model.py, line 168)`. Its data_model module needs Python 3.12 although
@@ -608,25 +694,25 @@ its row from pass to fail.
 
 | fault | caught by |
 |---|---|
-| partitioning skipped in the candidates for the chosen method (gate-sliced: each device's first slice keeps the current of the stage with both gates off) | table_current |
+| partitioning skipped in every candidate for the chosen method (gate-sliced: each device's first slice keeps the current of the stage with both gates off; gate-aware: its full-vt tables below 0 V, and its subcircuit's clamps keep the output cells' current) | table_current |
 | rise and fall [Ramp] swapped on sg13g2_IOPadOut16mA and sg13g2_IOPadInOut4mA | table_ramp |
 | amperes written as milliamperes | table_current |
 | gate length of the final pulldown devices doubled in the characteriser's copy of the netlist | table_current |
+| the enable of sg13g2_IOPadTriOut30mA held inverted in the characteriser, so its off-state sweeps run with the driver enabled | table_current |
+| one hat weight of the gate-aware surfaces wrong (tests/faults/hat_weight_wrong.patch) | table_current, through the bench's points between the surfaces' levels |
 
-A fifth planted fault, the enable of sg13g2_IOPadTriOut30mA held inverted (tests/faults/enable_inverted_triout30ma.patch),
-is not a signoff [[fault]] yet, because that pad is left out and the judge has no released file of it to catch the
-fault on. tests/test_faults.py applies the patch to a copy, builds the pad there and judges its tables with the
-unpatched judge at typ. The clamp tables then carry the enabled driver's current (over 1 mA at Vcc/2), and
-table_current's error is far past its limit. The row `brief:fault:enable-inverted-triout30ma` stays in
-signoff/pending until the pad is released.
+tests/test_faults.py also applies the enable fault to a copy, builds TriOut30mA there as full-vt and judges its
+tables with the unpatched judge at typ: the clamp tables then carry the enabled driver's current (over 1 mA at
+Vcc/2). tests/test_gate_aware.py applies the hat fault to a copy of koibis/gate_aware.py and shows the bench's
+points catching it, and ngspice's own evaluation of the same faulty surface agreeing.
 
 ## Layout
 
 | folder | contents |
 |---|---|
-| koibis/ | the package: kit.py, pads.py, model.py, runner.py, sweeps.py, thresholds.py, measure.py, tables.py, variants.py, slices.py, ibis_format.py, ibis_write.py, ibis_read.py, build.py, release.py, playback.py, judge.py, study.py, budget.py, report.py, pending.py, cli.py |
-| decks/ | SPICE deck templates: dc_iv.sp, load.sp, ccomp.sp, op_points.sp, thresholds.sp, receiver.sp, surface.sp, playback.sp |
-| ibis/ | the released IBIS files, written by `koibis release --update` |
+| koibis/ | the package: kit.py, pads.py, model.py, runner.py, sweeps.py, thresholds.py, measure.py, tables.py, variants.py, slices.py, gate_aware.py, ibis_format.py, ibis_write.py, ibis_read.py, build.py, release.py, playback.py, aware_bench.py, judge.py, study.py, budget.py, report.py, pending.py, cli.py |
+| decks/ | SPICE deck templates: dc_iv.sp, load.sp, ccomp.sp, op_points.sp, thresholds.sp, receiver.sp, surface.sp, gate_cell.sp, gate_charge.sp, admittance.sp, playback.sp, external_dc.sp |
+| ibis/ | the released IBIS files and their [External Model] subcircuits, one .sp a pad and corner, written by `koibis release --update` |
 | reports/ | study.md and its histograms, generated by koibis/report.py, and budget.md, generated by koibis/budget.py |
 | signoff/ | koibis.toml, the locked koibis.limits.toml and loads.toml, pending, left-out, method, gate-slices.toml (written by `koibis budget`) |
 | tests/ | pytest, tests/cases/ (test inputs that koibis writes itself), tests/faults/*.patch (the planted faults) and tests/outside_readers/ (the readers' pins, script and list of refusals) |
