@@ -62,7 +62,7 @@ You need two commands. Both set up a virtual environment in .venv on first use.
 | command | what it does |
 |---|---|
 | `make study` | builds every variant of every studied pad at every corner, judges each on tables and playback, chooses the method (signoff/method), releases ibis/, and writes reports/study.md with its histograms |
-| `make check` | refuses an accuracy or fault row in signoff/pending (`koibis pending`), runs the tests, rebuilds the released set into build/release/, and runs `signoff run signoff/koibis.toml` |
+| `make check` | refuses an accuracy or fault row in signoff/pending (`koibis pending`), runs the tests, rebuilds the released set into build/release/, and runs `signoff run signoff/koibis.toml` with the judge's benches on every core (KOIBIS_JUDGE_JOBS) |
 
 `.ci/run` installs what it uses, prints signoff/pending and signoff/left-out, and calls `make check`.
 
@@ -90,10 +90,10 @@ Under the two commands you can run the stages yourself (`.venv/bin/python -m koi
 | command | what it does |
 |---|---|
 | `koibis build` | characterises pads and writes build/ibis/VARIANT/PAD.ibs |
-| `koibis release` | copies the chosen method's files to build/release/, and to ibis/ with `--update` |
+| `koibis release` | copies the chosen method's files, with any [External Model] subcircuits, to build/release/, and to ibis/ with `--update` |
 | `koibis judge tables` or `koibis judge playback` | one signoff bench at the corner that signoff sets |
 | `koibis study` | build, release and judge every variant, then `koibis report` |
-| `koibis budget` (or `make budget`) | at typ, choose each driver pad's gate slices on the training loads into signoff/gate-slices.toml, and write the error budget to reports/budget.md |
+| `koibis budget` (or `make budget`) | at typ, choose each driver pad's gate slices on the training loads into signoff/gate-slices.toml, and write the error budget to reports/budget.md, gate-aware and the stiff line with the driver off included |
 | `koibis report` | reports/study.md and its histograms from build/study/study.json |
 | `koibis pending` | reads signoff/pending and fails, printing the row, on an accuracy or fault row or a garbled row |
 
