@@ -606,6 +606,40 @@ def test_read_charges_refuses_a_missing_row(tmp_path):
         gate_aware.read_charges(copied_run(tmp_path, files, ("pad_driven.txt", 3)), (0.0, 1.2), (0.0, 0.3))
 
 
+def test_read_admittance_refuses_a_missing_point(tmp_path):
+    files = {"admittance.txt": "stage_admittance.txt"}
+    frequency, admittance = gate_aware.read_admittance(copied_run(tmp_path, files))
+    assert frequency[0] == pytest.approx(1e6) and frequency[-1] == pytest.approx(1e10)
+    # Out4mA's stage at typ: about 106 fF at 1 MHz
+    assert admittance[0].imag / (2 * math.pi * 1e6) == pytest.approx(106e-15, rel=0.02)
+    print("drop the 10 GHz point", flush=True)
+    with pytest.raises(runner.RunFailed, match="20 AC points where 21"):
+        gate_aware.read_admittance(copied_run(tmp_path, files, ("admittance.txt", 20)))
+
+
+def test_read_dc_refuses_a_missing_point(tmp_path):
+    folder = tmp_path / "dc"
+    folder.mkdir()
+    (folder / "sweep.txt").write_text("".join(f"{v:.6f} {v * 1e-3:.6e}\n" for v in (-0.2, -0.1, 0.0, 0.1, 0.2)))
+    result = runner.Result(runner.Run("dc/case", folder, ""))
+    vpad, ipad = aware_bench.read_dc(result, (-0.2, 0.2, 0.1))
+    assert list(ipad) == pytest.approx([-2e-4, -1e-4, 0.0, 1e-4, 2e-4])
+    with pytest.raises(aware_bench.BenchError, match="5 points where 6"):
+        aware_bench.read_dc(result, (-0.2, 0.3, 0.1))
+
+
+def test_read_lvld_refuses_a_short_transient(tmp_path):
+    folder = tmp_path / "wave"
+    folder.mkdir()
+    (folder / "wave.txt").write_text("".join(f"{k * 1e-10:.6e} 0 3.3 3.3 {0.1 * k:.3f} {0.1 * k:.3f}\n"
+                                             for k in range(11)))
+    result = runner.Result(runner.Run("wave/case", folder, ""))
+    time, ngate_lvld, pgate_lvld = gate_aware.read_lvld(result, 1e-9)
+    assert ngate_lvld[-1] == pytest.approx(1.0) and pgate_lvld[-1] == pytest.approx(1.0)
+    with pytest.raises(runner.RunFailed, match="before its stop"):
+        gate_aware.read_lvld(result, 2e-9)
+
+
 # Pick the least or the greatest in both orders
 
 

@@ -572,19 +572,18 @@ the variant joined every study run, in the probe runs of 2026-12-20 21:20 to 21:
 gate axis. Their playback then ran 0.7 to 2.4 times (Out4mA) and 1.7 to 6.2 times (TriOut30mA) faster than the
 netlist on the locked loads.
 
-signoff's figures on the released set (sg13g2_IOPadIn and sg13g2_IOPadInOut4mA at typ, min and max,
-sg13g2_IOPadOut4mA at typ and min), with the four signoff faults caught, from the `.ci/run` on a clean clone that
-this landing's closing note names:
+signoff's figures on the released set (all six pads at typ, min and max, by gate-aware), with the six signoff
+faults caught, from the `.ci/run` on a clean clone that this landing's closing note names:
 
 | figure | worst | limit | verdict |
 |---|---|---|---|
-| table_current | 1.19 % | 2 % | pass |
+| table_current | 1.47 % | 2 % | pass |
 | table_ramp | 0.046 % | 2 % | pass |
-| playback_delay | 3.46 % | 5 % | pass |
+| playback_delay | 2.66 % | 5 % | pass |
 | playback_edge | 1.51 % | 5 % | pass |
-| playback_level | 0.046 % | 2 % | pass |
-| playback_overshoot | 1.63 % | 2 % | pass |
-| playback_edge_r | 17.2 % | 5 % | stretch row, listed in signoff/pending |
+| playback_level | 0.22 % | 2 % | pass |
+| playback_overshoot | 1.11 % | 2 % | pass |
+| playback_edge_r | 5.86 % | 5 % | stretch row, listed in signoff/pending |
 
 ## Signoff
 
@@ -685,6 +684,16 @@ failing when the netlist's excursion on line_stiff is 0.59 V. tests/test_drawn_l
 tests/cases/drawn_load_inout4ma_max.toml as the judge plans it, and holds the same deck without the start rule to
 failing, so that the case stays a real one. tests/test_pending.py holds `koibis pending` to failing on each kind of
 accuracy or fault row (spec, arcs, reference, faults, for any configuration and by wildcard) and on garbled rows.
+
+tests/test_gate_aware.py builds the gate-aware parts of InOut4mA at typ once (about 40 s on 2 cores) and holds them
+to second simulations: the residual C_comp network against the stage's AC runs at 10 MHz and 1 GHz, a two-edge
+D_drive pattern settling at each rail, the off state on the stiff line against the netlist held off (within 2 % of
+Vcc), the clamps against the netlist's off-state operating points at -1 V and Vcc + 1 V (and the cells counted
+twice missing by far more), each charge table against its AC point (and one doubled missing), the written surface
+as ngspice evaluates it against the Python reading off the grid, in the last interval and past the flat ends, and
+the hat fault caught by the bench's points. A D_drive pulse shorter than the pad's edge into 20 pF is printed beside
+the netlist's, not gated. tests/test_external_model_io.py holds the [External Model] block to a round trip and each
+refusal of the writer, the reader and the release.
 
 Inputs that koibis writes itself for its tests (IBIS texts, sweep outputs, decks, logs, the drawn load) are files in
 tests/cases/, named by what they hold. Files taken from elsewhere would go in tests/fixtures/, and there are none.
