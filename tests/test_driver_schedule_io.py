@@ -68,18 +68,23 @@ def assert_same(got, want, where="model"):
         assert got == want, where
 
 
+def write_and_read_back(model, folder):
+    """(path, model read back) of a model written to folder, every field but the corners compared with the one
+    written, since the corners come back as CornerRange."""
+    path = folder / file_name(model.pad)
+    write(model, path, COMMAND)
+    back = read(path)
+    for item in dataclasses.fields(model):
+        if item.name != "corners":
+            assert_same(getattr(back, item.name), getattr(model, item.name), item.name)
+    return path, back
+
+
 @pytest.mark.parametrize("make", [sliced_output, sliced_io])
 def test_schedule_round_trip(tmp_path, make):
     print("write and read back a gate-sliced", make().model_type, "model")
     model = make()
-    path = tmp_path / file_name(model.pad)
-    write(model, path, COMMAND)
-    back = read(path)
-
-    # Compare every field but the corners, which come back as CornerRange
-    for item in dataclasses.fields(model):
-        if item.name != "corners":
-            assert_same(getattr(back, item.name), getattr(model, item.name), item.name)
+    path, back = write_and_read_back(model, tmp_path)
     for column in COLUMNS:
         got, want = back.corners[column], model.corners[column]
         assert (got.liberty, got.vcc, got.temp) == (want.liberty, want.iovdd, want.temp)

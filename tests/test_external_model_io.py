@@ -12,7 +12,7 @@ from koibis.ibis_read import IbisError, SubcircuitMissing, parse, read
 from koibis.ibis_write import file_name, render, write
 from koibis.model import COLUMNS, ExternalModel
 from koibis.release import ReleaseError
-from test_driver_schedule_io import assert_same, insert, sliced_output
+from test_driver_schedule_io import assert_same, insert, sliced_output, write_and_read_back
 from test_ibis_io import COMMAND, error_at, io_model_with_waveforms, line_of, output_model, replace_line
 from test_ibis_io import three_state_model
 from test_release import output_model as complete_model
@@ -70,14 +70,7 @@ def with_external(make=tri_state, **change):
 def test_external_round_trip(tmp_path, make):
     print("write and read back the [External Model] of", make.__name__)
     model = make()
-    path = tmp_path / file_name(model.pad)
-    write(model, path, COMMAND)
-    back = read(path)
-
-    # Compare every field but the corners, which come back as CornerRange
-    for item in dataclasses.fields(model):
-        if item.name != "corners":
-            assert_same(getattr(back, item.name), getattr(model, item.name), item.name)
+    path, back = write_and_read_back(model, tmp_path)
     assert back.external == model.external
 
     # Compare the files beside it and render again

@@ -573,7 +573,9 @@ gate axis. Their playback then ran 0.7 to 2.4 times (Out4mA) and 1.7 to 6.2 time
 netlist on the locked loads.
 
 signoff's figures on the released set (all six pads at typ, min and max, by gate-aware), with the six signoff
-faults caught, from the `.ci/run` on a clean clone that this landing's closing note names:
+faults caught, from the `.ci/run` on a clean clone that this landing's closing note names. That run took 19 minutes
+on 8 cores: the tests about 3, the rebuild of the released set about 2, signoff's spec rows 4.3 and its six faults
+9.7, each fault rebuilding the released set with 4 jobs.
 
 | figure | worst | limit | verdict |
 |---|---|---|---|
