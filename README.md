@@ -574,8 +574,8 @@ netlist on the locked loads.
 
 signoff's figures on the released set (all six pads at typ, min and max, by gate-aware), with the six signoff
 faults caught, from the `.ci/run` on a clean clone that this landing's closing note names. That run took 19 minutes
-on 8 cores: the tests about 3, the rebuild of the released set about 2, signoff's spec rows 4.3 and its six faults
-9.7, each fault rebuilding the released set with 4 jobs.
+on 8 cores, of which signoff's spec rows took 260 s and its six faults 581 s, each fault rebuilding the released
+set with 4 jobs.
 
 | figure | worst | limit | verdict |
 |---|---|---|---|
