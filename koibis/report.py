@@ -10,7 +10,7 @@ import tomllib
 from pathlib import Path
 from typing import NamedTuple
 
-from . import judge
+from . import aware_bench, judge
 from .model import COLUMNS
 from .pads import pad as pad_named
 
@@ -237,6 +237,22 @@ def render(results: dict, limits: dict[str, float]) -> str:
             c_comp = found["c_comp_f"]
             cells = "NA" if c_comp is None else ", ".join(_femtofarads(c_comp.get(column)) for column in COLUMNS)
             lines.append(f"| {pad} | {found['choice']} | {found['slices']} | {cells} | {found['run']} |")
+
+    # Write the charge tables' AC points
+    charges = [found for found in findings if found.kind == "charge"]
+    if charges:
+        lines += ["", "## Charge tables of the [External Model] (design review R21)", "",
+                  "The judge reads each charge table's slope at one AC point of its cell, the middle of the intervals",
+                  "nearest Vcc/2, against the netlist's capacitance there. The study holds every table to "
+                  f"{aware_bench.CHARGE_LIMIT:g} %,",
+                  "a bound of koibis's own that the specification has no row for.", "",
+                  "| variant | pad | corner | worst error % | table and point | verdict |", "|---|---|---|---|---|---|"]
+        for (variant, pad, column), cell in grouped.items():
+            worst = judge.worst(cell, kind="charge")
+            if worst is None:
+                continue
+            verdict = "meets" if worst.error <= aware_bench.CHARGE_LIMIT else "misses"
+            lines.append(f"| {variant} | {pad} | {column} | {worst.error:.2f} | {worst.where} | {verdict} |")
 
     # Write the receiver thresholds
     thresholds = results.get("thresholds", {})

@@ -156,6 +156,23 @@ def test_render_takes_the_worst_current_in_either_order(order):
 
 
 @pytest.mark.parametrize("order", ["small first", "large first"])
+def test_render_takes_the_worst_charge_table_in_either_order(order):
+    results = study()
+    small = row("charge", "gate-aware", 1.2, what="cgq_n", where="cgq_n small")
+    large = row("charge", "gate-aware", 10.5, what="cpq_p", where="cpq_p large")
+    results["findings"] += [small, large] if order == "small first" else [large, small]
+    text = report.render(results, LIMITS)
+    assert "## Charge tables of the [External Model] (design review R21)" in text
+    # Just past the study's 10 % the table misses
+    assert f"| gate-aware | {OUT} | typ | 10.50 | cpq_p large | misses |" in text
+    assert "cgq_n small" not in text
+
+
+def test_render_leaves_out_the_charge_section_without_an_external_model():
+    assert "## Charge tables" not in report.render(study(), LIMITS)
+
+
+@pytest.mark.parametrize("order", ["small first", "large first"])
 def test_render_takes_the_worst_playback_figure_in_either_order(order):
     results = study()
     small = row("delay", "faq-corrected", 2.0, what="c_20p fall")

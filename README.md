@@ -431,7 +431,8 @@ sections, so that a variant signoff never sees is measured the same way. Every s
 models of one pad share the judge's netlist runs wherever their decks are the same. The study prints its
 core-seconds, its wall time and the share of the cores it kept busy, and reports/study.md repeats them. Its results go to build/study/study.json,
 and `koibis report` turns them into reports/study.md and two histograms. study.md names the run that made it and
-must not be edited by hand.
+must not be edited by hand. Its section on the charge tables gives each gate-aware model's worst AC point against
+the 10 % that the study holds them to.
 
 The histograms show the spread of each variant's errors (reports/study_by_method.png) and each pad's
 (reports/study_by_pad.png), with every corner, load and edge pooled. Each has one panel for each judged figure, in
@@ -695,7 +696,8 @@ twice missing by far more), each charge table against its AC point (and one doub
 as ngspice evaluates it against the Python reading off the grid, in the last interval and past the flat ends, and
 the hat fault caught by the bench's points. A D_drive pulse shorter than the pad's edge into 20 pF is printed beside
 the netlist's, not gated. tests/test_external_model_io.py holds the [External Model] block to a round trip and each
-refusal of the writer, the reader and the release.
+refusal of the writer, the reader and the release. tests/test_study.py holds the study's choice to that charge
+bound, just past it and just under it, with the candidates in both orders.
 
 Inputs that koibis writes itself for its tests (IBIS texts, sweep outputs, decks, logs, the drawn load) are files in
 tests/cases/, named by what they hold. Files taken from elsewhere would go in tests/fixtures/, and there are none.

@@ -516,6 +516,30 @@ switches at its own corner's gate crossings. The scheduled models below count ev
 | sg13g2_IOPadOut4mA | 5 slices, rising from 50 ohm to gnd, falling from 50 ohm to gnd, C_comp of the stage with its gates held | 30 | 106.0, 111.1, 101.0 | koibis budget run started 2026-12-20 20:37 UTC |
 | sg13g2_IOPadTriOut30mA | 10 slices, rising from 50 ohm to gnd, falling from 50 ohm to vcc, C_comp of the stage with its gates held | 60 | 211.5, 222.6, 201.6 | koibis budget run started 2026-12-20 20:37 UTC |
 
+## Charge tables of the [External Model] (design review R21)
+
+The judge reads each charge table's slope at one AC point of its cell, the middle of the intervals
+nearest Vcc/2, against the netlist's capacitance there. The study holds every table to 10 %,
+a bound of koibis's own that the specification has no row for.
+
+| variant | pad | corner | worst error % | table and point | verdict |
+|---|---|---|---|---|---|
+| gate-aware | sg13g2_IOPadTriOut30mA | typ | 0.86 | [External Model] cpq_p: Cpp at 1.485 V and 1.650 V: table 91.39 fF, netlist 90.61 fF | meets |
+| gate-aware | sg13g2_IOPadTriOut30mA | min | 1.14 | [External Model] cgq_p: Cgg at 1.350 V and 1.350 V: table 433.01 fF, netlist 438.02 fF | meets |
+| gate-aware | sg13g2_IOPadTriOut30mA | max | 0.74 | [External Model] cpq_p: Cpp at 1.620 V and 1.650 V: table 87.44 fF, netlist 86.80 fF | meets |
+| gate-aware | sg13g2_IOPadOut4mA | typ | 0.86 | [External Model] cpq_p: Cpp at 1.485 V and 1.650 V: table 12.18 fF, netlist 12.08 fF | meets |
+| gate-aware | sg13g2_IOPadOut4mA | min | 1.14 | [External Model] cgq_p: Cgg at 1.350 V and 1.350 V: table 57.94 fF, netlist 58.61 fF | meets |
+| gate-aware | sg13g2_IOPadOut4mA | max | 0.74 | [External Model] cpq_p: Cpp at 1.620 V and 1.650 V: table 11.66 fF, netlist 11.57 fF | meets |
+| gate-aware | sg13g2_IOPadInOut4mA | typ | 0.86 | [External Model] cpq_p: Cpp at 1.485 V and 1.650 V: table 12.18 fF, netlist 12.08 fF | meets |
+| gate-aware | sg13g2_IOPadInOut4mA | min | 1.14 | [External Model] cgq_p: Cgg at 1.350 V and 1.350 V: table 57.94 fF, netlist 58.61 fF | meets |
+| gate-aware | sg13g2_IOPadInOut4mA | max | 0.74 | [External Model] cpq_p: Cpp at 1.620 V and 1.650 V: table 11.66 fF, netlist 11.57 fF | meets |
+| gate-aware | sg13g2_IOPadOut16mA | typ | 0.86 | [External Model] cpq_p: Cpp at 1.485 V and 1.650 V: table 48.74 fF, netlist 48.32 fF | meets |
+| gate-aware | sg13g2_IOPadOut16mA | min | 1.14 | [External Model] cgq_p: Cgg at 1.350 V and 1.350 V: table 231.05 fF, netlist 233.72 fF | meets |
+| gate-aware | sg13g2_IOPadOut16mA | max | 0.74 | [External Model] cpq_p: Cpp at 1.620 V and 1.650 V: table 46.63 fF, netlist 46.29 fF | meets |
+| gate-aware | sg13g2_IOPadInOut30mA | typ | 0.86 | [External Model] cpq_p: Cpp at 1.485 V and 1.650 V: table 91.39 fF, netlist 90.61 fF | meets |
+| gate-aware | sg13g2_IOPadInOut30mA | min | 1.14 | [External Model] cgq_p: Cgg at 1.350 V and 1.350 V: table 433.01 fF, netlist 438.02 fF | meets |
+| gate-aware | sg13g2_IOPadInOut30mA | max | 0.74 | [External Model] cpq_p: Cpp at 1.620 V and 1.650 V: table 87.44 fF, netlist 86.80 fF | meets |
+
 ## Receiver thresholds
 
 Vinh is the pad voltage at which p2c reaches 90 % of vdd on a rising sweep of the pad, Vinl the one
