@@ -301,7 +301,7 @@ Fourth round of the design review
      - The tables bench adds .op points of both stage cells and the gate driver's inverter at mid-interval gate
        and pad voltages, the last interval and past the flat ends included, with errors in % of the surface's
        peak, and one AC point for each charge table. These points must catch a planted error in one hat weight.
-     - Fixed. The bench evaluates each written surface term by term, every hat by its own pwl() as ngspice does,
+       Built: the bench evaluates each written surface term by term, every hat by its own pwl() as ngspice does,
        at the middle of every gate and pad interval and 0.1 V past the gate axes' ends (not past a driver's
        lvld_n axis, which is the subcircuit's own state between the rails), against .op sweeps of the netlist's
        cells; those errors count in table_current. Each charge table's slope is read at one AC point, which the
@@ -316,8 +316,8 @@ Fourth round of the design review
        1.19 % between 6.4 and 6.6 V, so a last interval extrapolated 0.45 V past 6.0 V misses by far more than 2 %.
      - medium
      - One pad axis at every corner, -3.6 to 7.2 V, the grid of R2. A bench point past the min corner's 2 Vcc
-       checks it.
-     - Fixed. Every surface's pad axis is -3.6 to 7.2 V at every corner, and the bench reads the last interval.
+       checks it. Built: every surface's pad axis is -3.6 to 7.2 V at every corner, and the bench reads the last
+       interval.
      - test_gate_aware.py::test_pad_axis_runs_to_7v2_at_every_corner, ::test_built_rows_run_to_7v2
    * - R23
      - The gate-aware variant's cost is not weighed against the study and speed budgets. The study uses 1,957 of
@@ -327,11 +327,11 @@ Fourth round of the design review
      - medium
      - The variant's core-s and playback ratio are measured on Out4mA and TriOut30mA before it joins every study
        run. It has a budget line of its own, and any budget it misses is listed as an unmet figure.
-     - Measured first, in probes of 2026-12-20 21:20 to 21:40 UTC: the gate-aware runs took 7 to 9 core-s a corner
-       on Out4mA and 17 to 21 on TriOut30mA, and the playback ran 0.7 to 2.4 and 1.7 to 6.2 times faster than the
-       netlist. In the study (22:19 UTC) every pad and corner stays within 60 core-s (49.4 at most, InOut30mA at
-       max), and the playback misses its 10 times (1.36 to 4.60), the study its 5 minutes (354 s) and the budget
-       its 3 minutes (203 s). Each miss stands in signoff/pending with its figure (W14).
+       Built: measured first, in probes of 2026-12-20 21:20 to 21:40 UTC. The gate-aware runs took 7 to 9 core-s a
+       corner on Out4mA and 17 to 21 on TriOut30mA, and the playback ran 0.7 to 2.4 and 1.7 to 6.2 times faster
+       than the netlist. In the study (22:19 UTC) every pad and corner stays within 60 core-s (49.4 at most,
+       InOut30mA at max), and the playback misses its 10 times (1.36 to 4.60), the study its 5 minutes (354 s)
+       and the budget its 3 minutes (203 s). Each miss stands in signoff/pending with its figure (W14).
      - reports/study.md (Playback speed, Characterisation), the README's Results, signoff/pending
    * - R24
      - The CharLib cell has no enable pin for three_state to name. The wrapper ties the enable high and exposes A

@@ -418,8 +418,8 @@ def render(results: dict) -> str:
         "Each locked load and edge is run five ways. The netlist is the judge. The forced-gate run is the pad's own "
         "output stage (its gate drivers taken out) with both gates forced along the waveforms recorded on the "
         "[Ramp]'s fixture of that edge (50 ohm to GND rising, 50 ohm to Vcc falling). full-vt, gate-sliced and "
-        "gate-aware are the playback of those variants. Delay errors are of the flight time, in % of the netlist's delay into the "
-        "load, as the playback bench takes them. The forced-gate error is the share of the pad itself (its gates "
+        "gate-aware are the playback of those variants. Delay errors are of the flight time, in % of the "
+        "netlist's delay into the load, as the playback bench takes them. The forced-gate error is the share of the pad itself (its gates "
         "feel the load through the drain-gate capacitance), which no table of the gates' timing can follow. "
         "full-vt's error less that share is the share of the recipe.",
         "",
