@@ -827,7 +827,8 @@ Each case was reproduced or measured while the gate-aware variant was built, in 
        ``make study`` run started 22:06 UTC (InOut4mA at max into 5 pF, Out16mA at min into 22 ohm and 20 pF).
        Any small change to the deck let them run.
      - medium
-     - Gate-aware playback runs use gear integration, which ran both.
+     - Gate-aware playback runs use gear integration, which ran both, and each file's [Notes] tells its user to
+       simulate the subcircuits with gear.
      - the ``make study`` run started 22:19 UTC (0 failed)
    * - I17.9
      - The planted fault "partitioning skipped" no longer reached the chosen method once gate-aware was chosen.

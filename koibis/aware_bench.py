@@ -44,16 +44,6 @@ def dc_run(model, column: str, state: str, span, folder: Path, name: str) -> run
     return runner.Run(name, folder, runner.render("external_dc.sp", values), ("sweep.txt",))
 
 
-def read_dc(result: runner.Result, span) -> tuple[np.ndarray, np.ndarray]:
-    start, stop, step = span
-    count = round((stop - start) / step) + 1
-    data = sweeps.read_columns(result.output("sweep.txt"), 2)
-    wanted = np.array([start + k * step for k in range(count)])
-    if len(data) != count or np.max(np.abs(data[:, 0] - wanted)) > 1e-6:
-        raise BenchError(f"{result.run.name}: the sweep gave {len(data)} points where {count} were asked for")
-    return data[:, 0], data[:, 1]
-
-
 def dc_error(vpad, netlist, played, vcc: float, state: str) -> tuple[float, float]:
     """(worst error in %, pad voltage) of the subcircuit's current against the netlist's. A driving state's error
     within 0..Vcc is taken in % of the netlist's peak there, every other in % of its peak over the sweep."""
@@ -120,10 +110,6 @@ def point_levels(element: str, surface: gate_aware.Written) -> list[float]:
 
 def point_span(surface: gate_aware.Written) -> tuple[float, float, float]:
     return mid_span((min(axis[0] for axis, _ in surface.rows), max(axis[-1] for axis, _ in surface.rows)))
-
-
-def written_table(text: str, element: str, model) -> gate_aware.Written:
-    return _written(gate_aware.read_written(text), element, model)
 
 
 def _written(written: dict, element: str, model) -> gate_aware.Written:

@@ -33,9 +33,9 @@ def kit_copies(build: Path) -> tuple[Path, Path]:
 
 def plan_runs(pad: Pad, corner, grid, netlist: Path, standin: Path, build: Path,
               stage: tuple | None = None, aware: tuple | None = None, sliced: bool = True) -> list[runner.Run]:
-    """Every run of one pad at one corner. stage, as (slices.Stage, its file), adds the stage's C_comp and, where
-    sliced, the gate-sliced variant's surfaces; aware, as (the gate drivers, their file), with stage adds the
-    gate-aware variant's runs."""
+    """Every run of one pad at one corner. stage, as (slices.Stage, its file), adds the gate-sliced variant's
+    surfaces and stage C_comp where sliced; aware, as (the gate drivers, their file), with stage adds the gate-aware
+    variant's runs."""
     folder = build / "runs" / pad.name / corner.column
     runs = [sweeps.dc_run(pad, corner, state, axis, grid, netlist, folder) for state, axis in variants.sweep_plan(pad)]
     aware = aware if pad.has_c2p and stage is not None else None
@@ -47,9 +47,8 @@ def plan_runs(pad: Pad, corner, grid, netlist: Path, standin: Path, build: Path,
     runs += [sweeps.ccomp_run(pad, corner, state, netlist, folder) for state in sweeps.ccomp_states(pad)]
     if "p2c" in pad.ports:
         runs += thresholds.threshold_runs(pad, corner, netlist, folder)
-    if stage is not None and pad.has_c2p:
-        if sliced:
-            runs += [slices.surface_run(pad, corner, gate, *stage, grid, folder) for gate in slices.GATES]
+    if stage is not None and pad.has_c2p and sliced:
+        runs += [slices.surface_run(pad, corner, gate, *stage, grid, folder) for gate in slices.GATES]
         runs.append(slices.stage_ccomp_run(pad, corner, *stage, folder))
     if aware is not None:
         runs += gate_aware.plan(pad, corner, stage[0], stage[1], aware[1], folder)
@@ -97,10 +96,11 @@ def read_results(pad: Pad, corner, grid, results: list[runner.Result], stage=Non
     # Read the stage's surfaces and C_comp
     if stage is not None and pad.has_c2p:
         data.stage_cells = dict(stage[0].cells)
-        for gate in slices.GATES if sliced else ():
-            data.surfaces[gate] = attempt(f"surface_{gate}",
-                                          lambda r, g=gate: slices.read_surface(r, g, grid, corner.vcc))
-        data.stage_c_comp = attempt("ccomp_stage", sweeps.read_ccomp)
+        if sliced:
+            for gate in slices.GATES:
+                data.surfaces[gate] = attempt(f"surface_{gate}",
+                                              lambda r, g=gate: slices.read_surface(r, g, grid, corner.vcc))
+            data.stage_c_comp = attempt("ccomp_stage", sweeps.read_ccomp)
 
     # Read the gate-aware variant's runs and each [Ramp] fixture's lvld_n
     if aware:

@@ -487,7 +487,6 @@ def _pwl(argument: str, xs, ys) -> str:
 def hat(argument: str, levels, k: int) -> str:
     """Weight of level k in a bilinear surface: 1 at its level, 0 at its neighbours, flat past both ends."""
     n = len(levels)
-    xs, ys = [], []
     if k == 0:
         xs, ys = [levels[0] - 1.0, levels[0], levels[1], levels[1] + 1.0], [1, 1, 0, 0]
     elif k == n - 1:
@@ -600,7 +599,7 @@ class Parts:
     clamps: tuple | None = None  # (pad axis, GND Clamp, POWER Clamp) into the pad
     c_comp: float | None = None  # residual C_comp (F)
     branches: tuple = ()  # (C, R) of each part of the residual behind a series resistance
-    fit_error: float = 0.0  # %, the worst misfit of the residual admittance against the stage's
+    fit_error: float | None = None  # %, the worst misfit of the residual admittance against the stage's
 
 
 def off_levels(vcc: float) -> dict[str, float]:
@@ -678,17 +677,6 @@ def _positive_fit(matrix, wanted):
     return None
 
 
-def residual_c_comp(parts: Parts, stage_c_comp: float) -> float:
-    """The stage's capacitance with its gates held less the pad charge's slope of both cells at Vcc/2, which must
-    be positive."""
-    held = cells_capacitance(parts)
-    residual = stage_c_comp - held
-    if residual <= 0:
-        raise GateAwareError(f"the stage's C_comp {stage_c_comp * 1e15:.1f} fF is less than the cells' pad "
-                             f"capacitance {held * 1e15:.1f} fF at Vcc/2")
-    return residual
-
-
 def _written(first: str, second: str, levels, axis, values, charge: bool = False) -> str:
     """A surface as written. A charge table is thinned by its slopes, the capacitances, since a bound on the charge
     alone left cpq_p of InOut4mA at typ 12.5 % off its AC point."""
@@ -713,8 +701,6 @@ def parts_of(corner_data) -> Parts:
     found = corner_data.aware
     missing = [name for name in readers(vcc) if found.get(name) is None]
     missing += [f"lvld_n {edge}" for edge in ("rise", "fall") if corner_data.lvld.get(edge) is None]
-    if corner_data.stage_c_comp is None:
-        missing.append("ccomp_stage")
     if missing:
         raise GateAwareError(f"{corner_data.corner.column}: no {', '.join(missing)}")
     parts = Parts(vcc)
@@ -733,7 +719,6 @@ def parts_of(corner_data) -> Parts:
     parts.leads = fit_leads(parts.shapes)
     axis, off = found["stage_off"]
     parts.clamps = clamps_of(parts, axis, off)
-    residual_c_comp(parts, corner_data.stage_c_comp)
     frequency, admittance = found["admittance_stage"]
     parts.c_comp, parts.branches, parts.fit_error = residual_network(parts, frequency, admittance)
     if parts.fit_error > FIT_LIMIT:
@@ -765,7 +750,9 @@ def external_model(pad: Pad, data: dict) -> tuple[ExternalModel, list[str]]:
     notes = [
         "The subcircuits of [External Model] are written for ngspice (B-sources with pwl() and tanh(), Q= "
         "capacitors), not for the Berkeley SPICE 3F5 that the IBIS specification's Language SPICE names. A simulator "
-        "without [External Model] uses this [Model]'s own tables and waveforms, which are a complete full-vt model.",
+        "without [External Model] uses this [Model]'s own tables and waveforms, which are a complete full-vt model. "
+        "Simulate the subcircuits with gear integration (.option method=gear): trapezoidal integration stopped with "
+        "\"Timestep too small\" on 2 of 336 of koibis's playback runs of them.",
         "Each subcircuit holds the gate drivers' input (lvld_n, moved by D_drive and D_enable along its recorded "
         "edges), the drivers' I(lvld_n, gate) surfaces, both output cells' I(gate, pad) surfaces and gate and pad "
         "charges, the clamps of the stage less both cells with their gates off, and a C_comp of its own: the stage's "
@@ -887,7 +874,8 @@ class Written:
         return max(abs(value) for _, values in self.rows for value in values)
 
 
-_TERM = re.compile(r"pwl\(v\([^)]*\),([^)]*)\)\*pwl\(v\([^)]*\),([^)]*)\)")
+_TERM = r"pwl\(v\([^)]*\),([^)]*)\)\*pwl\(v\([^)]*\),([^)]*)\)"
+_SUM = re.compile(rf"{_TERM}(?:\+{_TERM})*")
 # The elements that hold a surface of hat terms, by their name's start
 SURFACES = ("bcell_", "bdrv_", "cgq_", "cpq_", "cdrv_")
 
@@ -907,11 +895,9 @@ def read_written(text: str) -> dict[str, Written]:
         if not name.startswith(SURFACES):
             continue
         body = line.split("=", 1)[1].replace(" ", "").strip("'") if "=" in line else ""
-        terms = _TERM.findall(body)
-        rebuilt = "+".join(f"pwl(v({_argument(body, k, 0)}),{hat})*pwl(v({_argument(body, k, 1)}),{row})"
-                           for k, (hat, row) in enumerate(terms))
-        if not terms or rebuilt != body:
+        if not _SUM.fullmatch(body):
             raise GateAwareError(f"{name}: not a sum of hat terms, hat(v) * pwl(v), as koibis writes them")
+        terms = re.findall(_TERM, body)
         hats, rows = [], []
         for hat_text, row_text in terms:
             try:
@@ -928,9 +914,3 @@ def read_written(text: str) -> dict[str, Written]:
             raise GateAwareError(f"{name}: the hat levels do not rise")
         found[name] = surface
     return found
-
-
-def _argument(body: str, k: int, which: int) -> str:
-    """The node list inside the v() of term k's hat (0) or row (1), as written."""
-    arguments = re.findall(r"pwl\(v\(([^)]*)\)", body)
-    return arguments[2 * k + which] if 2 * k + which < len(arguments) else ""

@@ -9,8 +9,6 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-
 from . import aware_bench, gate_aware, ibis_read, kit, playback, release, runner, sweeps, tables
 from .model import VCC_RELATIVE, IVTable
 from .pads import pad as pad_named
@@ -286,32 +284,40 @@ def measure_tables(plans, results: dict, corner, samples: dict | None = None) ->
     failed = sorted({f"{name}: {results[name].failure}" for *_, name in plans if not results[name].ok})
     if failed:
         raise JudgeError("runs failed: " + "; ".join(failed))
-    findings = []
+    findings, swept, written = [], {}, {}
+
+    def sweep(run_name, span):
+        # Read each netlist sweep once, though a state's tables and its subcircuit are both judged on it
+        if run_name not in swept:
+            swept[run_name] = sweeps.read_span(results[run_name], span)
+        return swept[run_name]
+
     for kind, model, what, extra, name in plans:
         result = results[name]
         if kind == "current":
-            main, parts, (start, stop, step) = extra
-            data = sweeps.read_columns(result.output("sweep.txt"), 2)
-            count = round((stop - start) / step) + 1
-            wanted = np.array([start + k * step for k in range(count)])
-            if len(data) != count or np.max(np.abs(data[:, 0] - wanted)) > _TOLERANCE:
-                raise JudgeError(f"{name}: the sweep gave {len(data)} points where {count} were asked for")
+            main, parts, span = extra
+            vpad, ipad = sweep(name, span)
             if samples is not None:
-                samples[(model.variant, model.pad, corner.column, what)] = (data[:, 0], data[:, 1])
-            error, at = current_errors(model, what, main, parts, corner.column, corner.vcc, data[:, 0], data[:, 1])
+                samples[(model.variant, model.pad, corner.column, what)] = (vpad, ipad)
+            error, at = current_errors(model, what, main, parts, corner.column, corner.vcc, vpad, ipad)
             label = f"{main.name} slices" if model.schedule and what != "off" else main.name
             findings.append(Finding("current", model.pad, corner.column, what, error, f"{label} at {at:.3f} V",
                                     model.variant))
         elif kind == "external":
             span, netlist_name = extra
-            vpad, ipad = aware_bench.read_dc(results[netlist_name], span)
-            _, played = aware_bench.read_dc(result, span)
+            vpad, ipad = sweep(netlist_name, span)
+            _, played = sweeps.read_span(result, span)
             error, at = aware_bench.dc_error(vpad, ipad, played, corner.vcc, what)
             findings.append(Finding("current", model.pad, corner.column, what, error,
                                     f"[External Model] subcircuit at {at:.3f} V", model.variant))
         elif kind == "points":
-            text, _ = playback.external_subckt(model, corner.column)
-            surface = aware_bench.written_table(text, what, model)
+            # Parse each subcircuit once for all its tables
+            key = (model.variant, model.pad)
+            if key not in written:
+                written[key] = gate_aware.read_written(playback.external_subckt(model, corner.column)[0])
+            if what not in written[key]:
+                raise JudgeError(f"{model.pad} [External Model]: no {what} table in the subcircuit")
+            surface = written[key][what]
             if what.startswith("b"):
                 error, where = aware_bench.surface_error(surface, result, aware_bench.point_levels(what, surface),
                                                          aware_bench.point_span(surface))

@@ -172,6 +172,17 @@ def _read_columns_by_line(path: Path, text: str, columns: int) -> np.ndarray:
     return np.array(rows)
 
 
+def read_span(result: runner.Result, span) -> tuple[np.ndarray, np.ndarray]:
+    """(pad voltage, current) of a sweep.txt that must hold every point of span = (start, stop, step)."""
+    start, stop, step = span
+    count = round((stop - start) / step) + 1
+    data = read_columns(result.output("sweep.txt"), 2)
+    wanted = np.array([start + k * step for k in range(count)])
+    if len(data) != count or np.max(np.abs(data[:, 0] - wanted)) > _TOLERANCE:
+        raise runner.RunFailed(f"{result.run.name}: the sweep gave {len(data)} points where {count} were asked for")
+    return data[:, 0], data[:, 1]
+
+
 def parse_dc(result: runner.Result, state: str, axis: str, grid, vcc: float) -> Sweep:
     """The sweep's currents at the grid rows. A missing or extra voltage fails the run."""
     # Check the swept voltages

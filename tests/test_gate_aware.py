@@ -482,7 +482,7 @@ def test_clamps_against_the_netlist_past_the_rails(built):
     print(f"hold the pad off at {volts[0]:g} V and {volts[1]:g} V", flush=True)
     results = pool_run([netlist, played], "clamps")
     theirs = sweeps.read_op_points(results["clamps/netlist"], volts)
-    vpad, mine = aware_bench.read_dc(results["clamps/played"], span)
+    vpad, mine = sweeps.read_span(results["clamps/played"], span)
     assert vpad == pytest.approx(volts)
 
     # Count the cells' backward conduction once, then twice
@@ -617,15 +617,15 @@ def test_read_admittance_refuses_a_missing_point(tmp_path):
         gate_aware.read_admittance(copied_run(tmp_path, files, ("admittance.txt", 20)))
 
 
-def test_read_dc_refuses_a_missing_point(tmp_path):
+def test_read_span_refuses_a_missing_point(tmp_path):
     folder = tmp_path / "dc"
     folder.mkdir()
     (folder / "sweep.txt").write_text("".join(f"{v:.6f} {v * 1e-3:.6e}\n" for v in (-0.2, -0.1, 0.0, 0.1, 0.2)))
     result = runner.Result(runner.Run("dc/case", folder, ""))
-    vpad, ipad = aware_bench.read_dc(result, (-0.2, 0.2, 0.1))
+    vpad, ipad = sweeps.read_span(result, (-0.2, 0.2, 0.1))
     assert list(ipad) == pytest.approx([-2e-4, -1e-4, 0.0, 1e-4, 2e-4])
-    with pytest.raises(aware_bench.BenchError, match="5 points where 6"):
-        aware_bench.read_dc(result, (-0.2, 0.3, 0.1))
+    with pytest.raises(runner.RunFailed, match="5 points where 6"):
+        sweeps.read_span(result, (-0.2, 0.3, 0.1))
 
 
 def test_read_lvld_refuses_a_short_transient(tmp_path):

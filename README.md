@@ -349,7 +349,8 @@ A model with an [External Model] is played back as its subcircuit of that corner
 IBIS file. D_drive switches at the stimulus through its D_to_A line (0 to 1 V in 100 ps), D_enable is high on a
 driver's load and low on a receiver load, where the load's own source drives the pad. These runs use ngspice's gear
 integration, because trapezoidal integration stopped with "Timestep too small" on 2 of the 336 gate-aware runs of
-the `make study` run started 2026-12-20 22:06 UTC, and gear ran both.
+the `make study` run started 2026-12-20 22:06 UTC, and gear ran both. Each released file's [Notes] asks its user to
+simulate the subcircuits with gear too.
 
 A model with [Driver Schedule] is played back as the sum of its scheduled models, each scaled by a K of its own,
 plus the top model's clamps and C_comp. On a rising edge a scheduled model makes its rising transition at
