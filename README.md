@@ -265,7 +265,9 @@ tables, so the stiff line pulls them as it pulls the netlist's.
 
 The pad's capacitance lies largely behind the ESD diodes' series resistance (the kit's diodes carry rs, several
 kilohm at the DCN and DCP diodes' area), so it fades above about 1 GHz. Out4mA's stage shows 106 fF at 10 MHz, 75
-fF at 1 GHz and 19 fF at 10 GHz. A C_comp taken at 10 MHz put gate-aware's Out4mA edges 4 to 7 % late into R loads.
+fF at 1 GHz and 19 fF at 10 GHz at typ (its AC run of the `make study` run started 2026-12-20 22:19 UTC, kept as
+tests/cases/stage_admittance.txt). A C_comp taken at 10 MHz put gate-aware's Out4mA edges 4 to 7 % late into R loads in a
+probe of 2026-12-20 21:35 UTC, not committed (design review I17.1).
 The residual network is fitted to the stage's admittance over the AC run (the worst misfit must be under 5 % of the
 stage's admittance), which holds the diodes' charge behind their resistance, measured, never fitted on loads.
 
