@@ -4,7 +4,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
 
-.PHONY: venv study budget check test release-build signoff pending clean need-python need-simulation need-signoff
+.PHONY: venv study budget check test release-build signoff signoff-peer paths pending clean need-python need-simulation need-signoff need-sta
 
 # Stop on a missing tool with one line
 need-python:
@@ -13,6 +13,10 @@ need-python:
 need-simulation:
 	@command -v ngspice >/dev/null || { echo "koibis: ngspice is not on PATH; koibis runs every deck with ngspice 45" >&2; exit 1; }
 	@[ -d "$${PDK_ROOT:-/nonexistent}/ihp-sg13g2" ] || { echo "koibis: PDK_ROOT does not hold the ihp-sg13g2 kit" >&2; exit 1; }
+
+need-sta:
+	@command -v yosys >/dev/null || { echo "koibis: yosys is not on PATH; the timed paths map sta/paths.v with it" >&2; exit 1; }
+	@command -v sta >/dev/null || { echo "koibis: sta (OpenSTA) is not on PATH; the timed paths and the comparison read liberty/ with it" >&2; exit 1; }
 
 need-signoff:
 	@command -v signoff >/dev/null || { echo "koibis: signoff is not on PATH; make check signs off with it" >&2; exit 1; }
@@ -37,14 +41,32 @@ $(READERS_VENV)/installed: tests/outside_readers/requirements.txt | need-python
 .PHONY: readers
 readers: $(READERS_VENV)/installed
 
-study: need-simulation venv
+# Set up CharLib for the peer, apart from .venv because it pins numpy below 2
+CHARLIB_VENV := .venv-charlib
+
+$(CHARLIB_VENV)/installed: charlib/requirements.txt | need-python
+	$(PYTHON) -m venv $(CHARLIB_VENV)
+	$(CHARLIB_VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r charlib/requirements.txt
+	touch $@
+
+# Run the study, then the peer: CharLib's Liberty, the timed paths and OpenSTA beside the playback
+study: need-simulation need-sta venv
 	$(PY) -m koibis study --jobs $(JOBS)
+	$(MAKE) --no-print-directory peer
+	$(PY) -m koibis paths --jobs $(JOBS) --report reports/timed_paths.md
+	$(PY) -m koibis compare --jobs $(JOBS)
+	$(PY) -m koibis report
+
+# Characterise the output pads with CharLib and write liberty/
+.PHONY: peer
+peer: need-simulation venv $(CHARLIB_VENV)/installed
+	$(PY) -m koibis peer --jobs $(JOBS)
 
 # Choose the gate slices on the training loads and write the error budget (typ only, a stage of its own)
 budget: need-simulation venv
 	$(PY) -m koibis budget --jobs $(JOBS)
 
-test: need-simulation venv readers
+test: need-simulation venv readers $(CHARLIB_VENV)/installed
 	$(PY) -m pytest -v
 
 # Rebuild the released set into build/release/ only
@@ -62,7 +84,17 @@ pending: venv
 signoff: need-signoff pending release-build
 	KOIBIS_JUDGE_JOBS=$(JOBS) signoff run signoff/koibis.toml
 
-check: need-simulation need-signoff pending test signoff
+# Sign off the peer's Liberty against a fresh CharLib run, and time the whole paths with it
+# CI never writes liberty/, so signoff's [[rebuilt]] compares the committed libraries with build/peer/liberty/.
+signoff-peer: need-signoff need-simulation pending $(CHARLIB_VENV)/installed
+	$(PY) -m koibis standin-netlist build/peer/sg13g2_io_standin.sp
+	$(PY) -m koibis peer --jobs $(JOBS) --out build/peer/liberty
+	signoff run signoff/charlib.toml
+
+paths: need-simulation need-sta venv
+	$(PY) -m koibis paths --jobs $(JOBS)
+
+check: need-simulation need-signoff pending test signoff signoff-peer paths
 
 clean:
 	rm -rf build

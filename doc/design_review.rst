@@ -13,7 +13,7 @@ The findings come from three sources:
   and the gate-aware variant), built by issues 9 and 17.
 - R20 to R24, the fourth round of the design review (the revised gate-aware variant, the readers' fallback, timed
   paths and three-state pins). R21 to R23 are built by issue 17, R20 is not needed once gate-aware is chosen, and
-  R24 names issue 18.
+  R24 is built by issue 18.
 - I7.1 to I7.6, I8.1 to I8.11 and I9.1 to I9.7, cases found while the project built issues 7, 8 and 9, each
   reproduced or measured before it was fixed.
 - I16.1 to I16.5, the cases of issue 16: a drawn load whose netlist run failed, the cause of the stiff line's miss
@@ -21,10 +21,11 @@ The findings come from three sources:
   faq variant.
 - I17.1 to I17.10, the cases found while the gate-aware variant was built (issue 17), each reproduced or measured
   before it was fixed.
+- I18.1 to I18.10, the cases found while the CharLib peer, its sign-off and the timed paths were built (issue 18).
 
 The first round gave no severities. Those of R1 to R9 were labelled by reading each failing case: high where a
 released table or figure is wrong without any check failing, medium where a run fails or a budget is missed, so the
-fault cannot pass unseen. The rows W1 to W13 are weaknesses that the project found in its own work and left as
+fault cannot pass unseen. The rows W1 to W17 are weaknesses that the project found in its own work and left as
 they are, each with its reason.
 
 "Run" means ``.ci/run`` (the tests, then ``signoff run signoff/koibis.toml``), ``make study`` or ``make budget``. A test is named as
@@ -342,7 +343,12 @@ Fourth round of the design review
      - The post-step adds c2p_en (an input with its measured capacitance) and three_state "!c2p_en" on pad, and
        p2c (an output with function "pad", its arc noted as not characterised). signoff/charlib.toml sets the
        levels of c2p and c2p_en to 0 and vdd.
-     - not built yet (issue 18)
+       Built (issue 18): the pins are written as the kit's Verilog has them, the pad's capacitance is measured
+       with the driver off, and the uncharacterised arcs stand in signoff/pending (brief:peer:arcs-c2p_en,
+       brief:peer:arcs-p2c). signoff's pin agreement passes on every cell; its logic check cannot pull the
+       three-state pads within a step (I18.5).
+     - signoff's liberty check in ``signoff run signoff/charlib.toml``,
+       test_peer_liberty.py (a three-state pin without its enable fails)
 
 Weaknesses left as they are
 ---------------------------
@@ -662,6 +668,31 @@ was fixed.
        estimates, and they write no output outside their grid); a 10 ps maximum step with trtol=0.1 halves the
        time points within 0.3 ps. The row ``brief:speed:gate-aware`` of signoff/pending holds the figures.
      - reports/study.md (Playback speed)
+   * - W15
+     - OpenSTA adds the pad pin's own capacitance to set_load on the three-state and I/O pads (0.12 to 0.24 pF),
+       while CharLib characterised into the external C alone, so OpenSTA reads those pads 0.4 to 1.8 % slow on
+       delay and 0.6 to 2.8 % slow on transition against the netlist (``koibis compare`` run started
+       2026-12-21 01:35 UTC).
+     - low
+     - signoff's arcs check simulates each index_2 value as the external load, and the tables pass it there. An
+       index_2 shifted by the pin's capacitance would suit OpenSTA and fail signoff at 1 pF by about 6 %. Each
+       table of reports/study.md says how much OpenSTA added.
+     - reports/study.md (CharLib through OpenSTA)
+   * - W16
+     - The gate-aware playback's delay from the stimulus depends on the print step: Out4mA at typ into 5 pF gives
+       3.055 ns at the judge's 23 ps step and 3.0675 ns at 10 ps, against the netlist's 3.076 ns at both.
+     - low
+     - The judge's figures meet their limits at its step (delay 0.45 % on c_5p there), and a finer step doubles
+       the playback's cost, which already misses its budget (W14).
+     - reports/study.md (CharLib through OpenSTA, playback column)
+   * - W17
+     - The whole timed paths of Out4mA and Out16mA start from a c2p that the flip-flop drives slowly: it reaches
+       99 % of vdd 0.72 ns after the clock and dips to 1.15 V after that, which adds about 0.16 ns on the rising
+       edge that no table built from ideal ramps can show.
+     - low
+     - The paths meet their 10 % (worst 5.41 %, InOut4mA at max into 1 pF, falling), and OpenSTA takes the
+       flip-flop's output slew from the standard-cell Liberty, which is its own model.
+     - reports/timed_paths.md
 
 Cases of issue 16
 -----------------
@@ -847,3 +878,89 @@ Each case was reproduced or measured while the gate-aware variant was built, in 
        so the bench always gives its figures. The hat fault plants the one wrong weight that R21 names, in the nmos
        cell's surface, where the gates settle at the rails in every DC state.
      - signoff's faults check, test_gate_aware.py::test_bench_points_catch_the_hat_fault
+
+Cases of issue 18
+-----------------
+
+Each case was reproduced or measured while the CharLib peer, its sign-off and the timed paths were built, in the
+runs of 2026-12-21 00:50 to 01:40 UTC.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - finding and failing case
+     - severity
+     - fix
+     - covered by
+   * - I18.1
+     - signoff's decks load the kit's models as they are, so its transients of the output pads stopped with
+       "Timestep too small" at xnclamp.xdgate's darea, the kit fault that every koibis transient deck works round.
+     - high
+     - signoff/charlib.toml gives signoff the netlist that CharLib characterised (``netlist``): the kit's io
+       netlist with each dantenna instance on dantenna_standin, whose darea has no nbv, written at run time by
+       ``koibis standin-netlist``. A renamed subcircuit is needed, since signoff's model lines come first and
+       ngspice keeps the first dantenna.
+     - ``signoff run signoff/charlib.toml`` (arcs), test_kit.py
+   * - I18.2
+     - The operating point of the I/O pads at max failed in signoff's decks ("singular matrix: check node
+       xdut.xleveldown.xsecondprot.sub!"), the floating sub! that every koibis deck ties.
+     - high
+     - The stand-in netlist ties sub! to 0 V, as every koibis deck does.
+     - ``signoff run signoff/charlib.toml`` (arcs at max)
+   * - I18.3
+     - A Liberty without pg_pin groups left signoff taking iovss for a signal port that the Liberty lacks, and it
+       ran none of the cells' arcs.
+     - medium
+     - The post-step writes pg_pin groups, voltage_map and pad_cell as the kit's io Liberty does.
+     - ``signoff run signoff/charlib.toml`` (liberty, pins)
+   * - I18.4
+     - c2p's capacitance from an AC run (28.4 fF on Out4mA at typ, at 0 V and at vdd) is 1.42 times under its
+       charge over swing (40.4 fF), past the factor of 1.35 that signoff allows, because the first stage's Miller
+       charge is missing. At vdd/2 the AC run read the switching point's peak (82 to 141 fF) or failed.
+     - high
+     - c2p and c2p_en carry their charge over swing in a transient (decks/pin_charge.sp); the three-state pad's
+       driver-off capacitance stays an AC run at iovdd/2, as R24 asks.
+     - test_peer_liberty.py (charge against a hand sum), signoff's arcs check (capacitance)
+   * - I18.5
+     - signoff's logic check pulls a z pad to each rail through a pull that it scales with the step (3.52 uS at
+       step_ns 100), which settles a pin of tens of fF. With the driver off the pad's own 0.12 to 0.24 pF ends the
+       step at 2.28 to 3.09 V and 0.27 to 1.15 V, so the item liberty/pad fails on TriOut30mA and the I/O pads at
+       every corner.
+     - medium
+     - None in the design: a fault of the check on pads. Each cell stands in signoff/pending under a tool: row, and
+       tests/test_three_state_pull.py stands in, with the pad following the same pull to within 1 % of each rail.
+     - test_three_state_pull.py
+   * - I18.6
+     - signoff's reference check prints N/A at every corner ("the kit ships none of its cells at tt, 1.2 V,
+       25 C"), though the kit's io Liberty holds the five pads at each corner.
+     - medium
+     - koibis compare gives the median of the peer's tables against the kit's at the grid points inside the kit's
+       tables (6.78 to 7.32 %), and a tool: row stands in signoff/pending.
+     - test_peer_compare.py (kit median), reports/study.md
+   * - I18.7
+     - PyPI's PySpice 1.5 reads no .meas result back (every delay run failed with IndexError: prop_in_out), and it
+       failed every run on the notes ngspice prints on its error output ("Starting spice3 gmin stepping").
+     - high
+     - charlib/pyspice_measures.py reads each measure from ngspice's output, counts the runs against a limit, and
+       judges each run by koibis's own log check.
+     - test_peer_run.py
+   * - I18.8
+     - The whole standard-cell netlist with the darea stand-in stopped ngspice ("Mismatch: 5 formal but 6 actual
+       params"): sg13g2_antennanp passes m=1 to dantenna, which the stand-in does not take.
+     - low
+     - The timed path deck copies only the path's cells from the standard-cell netlist at run time.
+     - test_timed_paths.py
+   * - I18.9
+     - The timed paths of Out4mA and Out16mA at min failed gmin stepping at the operating point, where the
+       flip-flop has two stable states.
+     - medium
+     - The deck holds c2p at 0 V for the operating point alone, the value the first clock edge loads.
+     - ``koibis paths`` (45 runs, none failed)
+   * - I18.10
+     - The pin charge transients rang at 20 to 100 ps steps (the charge 1 to 130 % off) and stopped with
+       "Timestep too small" at 2 and 10 ps, at a ramp's start or at the stop time.
+     - medium
+     - A 5 ps step, with each edge's charge held to its decay before the window ends.
+     - test_peer_liberty.py (decay limit on both sides)

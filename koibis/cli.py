@@ -3,36 +3,31 @@
 from __future__ import annotations
 
 import argparse
+import importlib
 import os
 import sys
 from pathlib import Path
 
-from . import budget, build, ibis_read, judge, kit, pending, release, report, runner, slices, study, sweeps, variants
+from . import (budget, build, ibis_read, judge, kit, options, peer, peer_liberty, pending, pin_caps, release, report,
+               runner, slices, study, sweeps, variants)
+from .model import COLUMNS
 from .pads import PADS, STUDY_PADS
+
+LIBERTY_DIR = "liberty"
 
 # Print these errors as one line
 EXPECTED_ERRORS = (kit.KitError, release.ReleaseError, report.ReportError, ibis_read.IbisError, runner.DeckError,
-                   variants.BuildError, judge.JudgeError, sweeps.MeasureError, runner.RunFailed, slices.SliceError)
+                   variants.BuildError, judge.JudgeError, sweeps.MeasureError, runner.RunFailed, slices.SliceError,
+                   peer.PeerError, peer_liberty.LibertyError)
 
 
 def _names(text: str | None, known, what: str) -> list[str]:
-    if text is None:
-        return list(known)
-    names = [name.strip() for name in text.split(",") if name.strip()]
-    unknown = [name for name in names if name not in known]
-    if unknown or not names:
-        raise SystemExit(f"koibis: unknown {what} {', '.join(unknown) or '(none given)'}; known: {', '.join(known)}")
-    return names
-
-
-def _jobs(value: str) -> int:
     try:
-        jobs = int(value)
-    except ValueError:
-        jobs = 0
-    if jobs < 1:
-        raise argparse.ArgumentTypeError(f"--jobs takes a whole number of 1 or more, not {value!r}")
-    return jobs
+        return options.names(text, known, what)
+    except options.OptionError as error:
+        raise SystemExit(f"koibis: {error}") from None
+
+
 
 
 def parser() -> argparse.ArgumentParser:
@@ -47,14 +42,14 @@ def parser() -> argparse.ArgumentParser:
                                         f"study: {', '.join(STUDY_PADS)})")
         sub.add_argument("--variants", help=f"comma-separated variants (default: all: {', '.join(variants.VARIANTS)})")
         sub.add_argument("--chosen", action="store_true", help="only the variant that signoff/method names")
-        sub.add_argument("--jobs", type=_jobs, default=os.cpu_count() or 1, help="ngspice runs at once")
+        sub.add_argument("--jobs", type=options.jobs, default=os.cpu_count() or 1, help="ngspice runs at once")
         sub.add_argument("--build", type=Path, default=Path("build"))
 
     # Add the error budget
     sub = commands.add_parser("budget", help="typ only: choose each driver pad's gate slices on training loads and "
                                              "write the error budget on the locked loads to reports/budget.md")
     sub.add_argument("--pads", help=f"comma-separated pads (default: the driver pads of {', '.join(STUDY_PADS)})")
-    sub.add_argument("--jobs", type=_jobs, default=os.cpu_count() or 1, help="ngspice runs at once")
+    sub.add_argument("--jobs", type=options.jobs, default=os.cpu_count() or 1, help="ngspice runs at once")
     sub.add_argument("--build", type=Path, default=Path("build"))
 
     # Add release, judge and report
@@ -67,10 +62,32 @@ def parser() -> argparse.ArgumentParser:
     sub.add_argument("path", nargs="?", type=Path, default=Path(pending.PENDING))
     sub = commands.add_parser("report", help="write reports/ from the last study's results")
     sub.add_argument("--build", type=Path, default=Path("build"))
+
+    # Add the peer
+    sub = commands.add_parser("peer", help="characterise the output pads with CharLib, measure their pins and write "
+                                           "the peer's Liberty to liberty/")
+    sub.add_argument("--corners", help=f"comma-separated corners (default: {','.join(COLUMNS)})")
+    sub.add_argument("--jobs", type=options.jobs, default=os.cpu_count() or 1, help="CharLib processes or ngspice runs at once")
+    sub.add_argument("--build", type=Path, default=Path("build"))
+    sub.add_argument("--out", type=Path, default=Path(LIBERTY_DIR), help="where the written Liberty goes")
+    sub.add_argument("--written-only", action="store_true",
+                     help="only write the Liberty again from the last run's build/peer/")
+    commands.add_parser("paths", help="time flip-flop to pad paths with OpenSTA against ngspice (koibis paths -h)")
+    commands.add_parser("compare", help="set OpenSTA on the peer's Liberty beside the playback (koibis compare -h)")
+    sub = commands.add_parser("standin-netlist", help="write the io netlist on the darea stand-in for signoff's decks")
+    sub.add_argument("path", type=Path)
     return top
 
 
+# Hand these commands their own options
+DELEGATED = {"paths": "timed_paths", "compare": "peer_compare"}
+
+
 def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv and argv[0] in DELEGATED:
+        module = importlib.import_module(f".{DELEGATED[argv[0]]}", __package__)
+        return module.main(argv[1:])
     args = parser().parse_args(argv)
     root = Path.cwd()
     try:
@@ -107,6 +124,15 @@ def _run(args, root: Path) -> int:
               "left out of a written Liberty; no accuracy or fault row", file=sys.stderr)
         return 0
 
+    if args.command == "peer":
+        return _peer(root, args)
+
+    if args.command == "standin-netlist":
+        args.path.parent.mkdir(parents=True, exist_ok=True)
+        args.path.write_text(kit.standin_netlist())
+        print(f"koibis standin-netlist: {args.path} written", file=sys.stderr)
+        return 0
+
     if args.command == "budget":
         pads = _names(args.pads, PADS, "pads") if args.pads else list(STUDY_PADS)
         return budget.run(root, pads, args.build, args.jobs)
@@ -121,6 +147,27 @@ def _run(args, root: Path) -> int:
     if args.command == "build":
         return _summary(build.build(pads, chosen, args.build, args.jobs, release.COMMAND, root=root))
     return study.run(root, pads, chosen, args.build, args.jobs)
+
+
+def _peer(root: Path, args) -> int:
+    """CharLib on every output pad and corner, the pins' own runs, and the written Liberty."""
+    columns = _names(args.corners, COLUMNS, "corners")
+    rows = pending.check(root / pending.PENDING)
+    if args.written_only:
+        peer_liberty.write_libraries(args.build, columns, root / args.out, rows)
+        return 0
+    summary = peer.run_peer(columns, peer.PEER_PADS, args.jobs, sys.stderr, args.build)
+    if not summary.ok:
+        return 1
+    costs = []
+    found, edges = pin_caps.measure(peer.PEER_PADS, columns, args.build, args.jobs, sys.stderr, costs)
+    pin_caps.write_capacitances(found, args.build / "peer" / "pin_caps.json", edges)
+    peer_liberty.write_libraries(args.build, columns, root / args.out, rows)
+    pins = costs[0]
+    print(f"peer: CharLib {summary.core_seconds:.0f} core-s in {summary.wall_seconds:.0f} s, pin runs "
+          f"{pins.core_seconds:.0f} core-s in {pins.wall_seconds:.0f} s, {summary.core_seconds + pins.core_seconds:.0f} "
+          f"core-s in all on {args.jobs} jobs", file=sys.stderr)
+    return 0
 
 
 def _one_line(error: Exception) -> str:

@@ -195,3 +195,27 @@ def standin_diodes(text: str | None = None) -> str:
         "* koibis: darea stand-in, made at run time from the kit's diodes.lib with nbv removed\n"
         f".MODEL darea_standin D ({parameters.strip()})\n{body}\n"
     )
+
+
+def standin_netlist(netlist: str | None = None, diodes: str | None = None) -> str:
+    """The io netlist with every dantenna instance on dantenna_standin, and that subcircuit and its model appended."""
+    # signoff's decks load the kit's model sections ahead of a cell netlist, so a stand-in under the kit's own name
+    # would be ignored there. Renamed, it is the only definition the instances can reach.
+    source = netlist_path()
+    text = source.read_text() if netlist is None else netlist
+    renamed, instances = re.subn(r"(?im)^(X\S*(?:\s+(?!dantenna\b)[^\s=]+)+\s+)dantenna(?=\s)", r"\1dantenna_standin",
+                                 text)
+    if instances == 0:
+        raise KitError(f"{source}: no instance of dantenna")
+    if re.search(r"(?im)^X.*\sdantenna(\s|$)", renamed):
+        raise KitError(f"{source}: a dantenna instance is left on the kit's subcircuit")
+
+    standin = standin_diodes(diodes)
+    standin = re.sub(r"(?im)^(\.subckt\s+)dantenna\b", r"\1dantenna_standin", standin)
+    standin = re.sub(r"(?im)^(\.ends\s+)dantenna\b", r"\1dantenna_standin", standin)
+    # Tie sub! as every koibis deck does, since rppd's body in sg13g2_SecondaryProtection floats otherwise
+    return (
+        f"* koibis: {source.name} with each dantenna instance on dantenna_standin and sub! tied to 0 V, made at run "
+        "time for signoff's decks\n" + renamed.rstrip("\n") + "\n\n" + standin
+        + "\n.global sub!\nvsub_tie sub! 0 0\n"
+    )

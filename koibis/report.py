@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import io
+import itertools
 import json
 import math
 import textwrap
@@ -247,8 +248,10 @@ def render(results: dict, limits: dict[str, float]) -> str:
                   f"{aware_bench.CHARGE_LIMIT:g} %,",
                   "a bound of koibis's own that the specification has no row for.", "",
                   "| variant | pad | corner | worst error % | table and point | verdict |", "|---|---|---|---|---|---|"]
-        for (variant, pad, column), cell in grouped.items():
-            worst = judge.worst(cell, kind="charge")
+        # Keep the study's order of pads and corners, since the findings come in the order their runs ended
+        studied = [*results["variants"], *sorted({variant for variant, _, _ in grouped} - set(results["variants"]))]
+        for variant, pad, column in itertools.product(studied, results["pads"], COLUMNS):
+            worst = judge.worst(grouped.get((variant, pad, column), []), kind="charge")
             if worst is None:
                 continue
             verdict = "meets" if worst.error <= aware_bench.CHARGE_LIMIT else "misses"
@@ -482,6 +485,99 @@ def _write_png(figure, path: Path) -> None:
     image.save(path, format="PNG", optimize=True)
 
 
+PEER_COMPARE = Path("peer_compare") / "peer_compare.json"
+
+
+def peer_section(build_dir: Path) -> list[str]:
+    """Lines of reports/study.md that set CharLib through OpenSTA beside the playback, the netlist and the kit
+    Liberty, one table per pad and corner, from the JSON of koibis/peer_compare.py."""
+    source = Path(build_dir) / PEER_COMPARE
+    if not source.is_file():
+        return ["", f"The OpenSTA comparison was not run: {source} is missing (koibis compare)."]
+    found = json.loads(source.read_text())
+    limits = found["thresholds"]
+
+    # Write what each column is
+    lines = ["", "## CharLib through OpenSTA beside the playback, the netlist and the kit Liberty", "",
+             "Each table sets four figures side by side at the playback's lumped C and at the peer's input",
+             "transitions at c2p, all in the Liberty's own thresholds and in ns: the delay from c2p at "
+             f"{limits['input_threshold_pct_rise']:g} % of vdd",
+             f"to the pad at {limits['output_threshold_pct_rise']:g} % of iovdd, and the pad's transition from "
+             f"{limits['slew_lower_threshold_pct_rise']:g} % to {limits['slew_upper_threshold_pct_rise']:g} % of iovdd.",
+             "",
+             "- OpenSTA is the pad Liberty as OpenSTA reads it (sta/transition.tcl, set_load and set_input_transition).",
+             f"- Playback is the released {found['method']} model played back in ngspice into the same C. It has no",
+             f"  input transition: its core-side stimulus is the study's {found['stimulus_ns'] * 1e3:.0f} ps edge "
+             f"({found['stimulus_slew_ns']:g} ns between the slew",
+             "  thresholds) in both rows of a C and edge, so its figure is the same for both transitions. Its delay",
+             "  runs from the stimulus's 50 % point, and the judge holds only its flight time. Where the model",
+             "  carries the pad's own delay from that point, the delay is Liberty's quantity at that one input",
+             "  transition, and at the longer transition it lacks the share of the slower c2p edge.",
+             "- Netlist is the pad's transistor netlist in ngspice, c2p ramped linearly across its rails with the",
+             "  row's input transition and the pad into the same C.",
+             "- Kit is a bilinear interpolation of the kit's io Liberty table at the same C and transition: a",
+             "  reference, not the project's table.",
+             "",
+             f"At every point OpenSTA lies within {found['self_check_worst_ns']:.2g} ns of a bilinear interpolation of "
+             "the table it read,", "at the load it looked up.", ""]
+    if found["liberty_source"] == "stand-in":
+        lines += ["This run read a run-time copy of the kit's io Liberty in place of CharLib's, so its OpenSTA column is",
+                  "the kit's own table as OpenSTA reads it, not a figure of the peer.", ""]
+    lines += [f"Run: `{found['command']}` started {found['started']}, {found['sta']}, {found['ngspice']}: "
+              f"{found['runs']} ngspice runs, {found['ngspice_core_s']:.0f} core-s on {found['jobs']} jobs, "
+              f"{found['wall_s']:.0f} s wall."]
+
+    # Give the median against the kit's tables, which signoff's reference check does not compute for the io cells
+    lines += ["", "The peer's delay and transition tables against the kit io Liberty's, at the peer's grid points that",
+              "lie inside the kit's tables (the others lie beyond its last load and are not compared):", "",
+              "| corner | median error % | worst error % | points compared | points beyond the kit's loads |",
+              "|---|---|---|---|---|"]
+    for column in found["columns"]:
+        median = found["kit_median"][column]
+        lines.append(f"| {column} | {median['median_pct']:.2f} | {median['worst_pct']:.2f} | {median['points']} | "
+                     f"{median['outside']} |")
+
+    # Write one table per pad and corner
+    for pad in found["pads"]:
+        for column in found["columns"]:
+            rows = [row for row in found["rows"] if row["pad"] == pad and row["column"] == column]
+            lines += ["", f"### {pad} at {column}", "",
+                      "| C pF | input transition ns | edge | delay: OpenSTA | playback | netlist | kit "
+                      "| transition: OpenSTA | playback | netlist | kit |",
+                      "|---|---|---|---|---|---|---|---|---|---|---|"]
+            for row in rows:
+                mark = "*" if row["kit_outside"] else ""
+                cells = [_nanoseconds(row[f"{source}_{figure}_ns"]) + (mark if source == "kit" else "")
+                         for figure in ("delay", "transition") for source in ("sta", "playback", "netlist", "kit")]
+                lines.append(f"| {row['load_pf']:g} | {row['transition_ns']:g} | {row['edge']} | "
+                             + " | ".join(cells) + " |")
+
+            # Say why a cell is empty or marked
+            lines.append("")
+            added = {edge: max((row["sta_load_pf"] - row["load_pf"] for row in rows if row["edge"] == edge),
+                               default=0.0) for edge in ("rise", "fall")}
+            if any(value > 1e-6 for value in added.values()):
+                lines.append(f"OpenSTA adds the pad pin's own capacitance to the C: it looked the tables up at "
+                             f"{added['rise']:.4f} pF (rise) and {added['fall']:.4f} pF (fall) more.")
+            if any(row["kit_outside"] for row in rows):
+                axis = found["kit_load_axis_pf"][column][pad]
+                lines.append(f"Kit figures marked * lie beyond the kit table's last load of {axis[-1]:g} pF and are "
+                             "extrapolated linearly along its last interval, as OpenSTA does.")
+            key = f"{pad} {column}"
+            if key in found["left_out"]:
+                lines.append(f"The playback is empty: {pad} at {column} is left out of the release "
+                             f"({found['left_out'][key]}).")
+            elif key in found["delay_blank"]:
+                lines.append(f"The playback's delay is empty, because {found['delay_blank'][key]}.")
+            lines.append(f"Made by `{found['command']}` started {found['started']}, Liberty "
+                         f"{Path(found['liberty'][column]).name} ({found['liberty_source']}).")
+    return lines
+
+
+def _nanoseconds(value: float | None) -> str:
+    return "" if value is None else f"{value:.3f}"
+
+
 def write_reports(root: Path, build_dir: Path) -> Path:
     source = Path(build_dir) / "study" / "study.json"
     if not source.is_file():
@@ -489,6 +585,6 @@ def write_reports(root: Path, build_dir: Path) -> Path:
     results = json.loads(source.read_text())
     target = Path(root) / "reports" / "study.md"
     target.parent.mkdir(exist_ok=True)
-    target.write_text(render(results, spec_limits(root)))
+    target.write_text(render(results, spec_limits(root)) + "\n".join(peer_section(build_dir)) + "\n")
     histograms(results, target.parent, spec_limits(root))
     return target

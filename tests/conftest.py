@@ -25,3 +25,11 @@ def kit_setup(tmp_path_factory):
     grid = sweeps.iv_grid([corner.vcc for corner in corners.values()])
     netlist, standin = build.kit_copies(root)
     return root, corners, grid, netlist, standin
+
+
+def replaced(source: Path, old: str, new: str, path: Path, count: int = 1) -> Path:
+    """A copy of source at path with old, which must stand in it count times or more, replaced count times."""
+    text = Path(source).read_text()
+    assert text.count(old) >= count, old
+    path.write_text(text.replace(old, new, count))
+    return path

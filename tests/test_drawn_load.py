@@ -58,7 +58,8 @@ def test_drawn_load_fails_without_the_start_rule(drawn):
 def test_every_transient_deck_has_the_start_rule():
     transient = [path for path in sorted(runner.DECKS.glob("*.sp"))
                  if re.search(r"^\s*tran\s", path.read_text(), re.M)]
-    assert [path.name for path in transient] == ["load.sp", "playback.sp", "receiver.sp"]
+    assert [path.name for path in transient] == ["load.sp", "pin_charge.sp", "playback.sp", "receiver.sp",
+                                                 "timed_path.sp"]
     for path in transient:
         (line,) = [line for line in path.read_text().splitlines() if line.startswith(".option")]
         assert line.split()[-1] == "{{OP_START}}", path.name

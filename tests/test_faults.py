@@ -18,7 +18,8 @@ TRIOUT30 = "sg13g2_IOPadTriOut30mA"
 
 
 def test_every_patch_is_a_listed_fault_or_a_pending_row():
-    listed = {entry["patch"] for entry in tomllib.loads((ROOT / "signoff/koibis.toml").read_text())["fault"]}
+    listed = {entry["patch"] for config in ("koibis", "charlib")
+              for entry in tomllib.loads((ROOT / f"signoff/{config}.toml").read_text())["fault"]}
     pending = [line for line in (ROOT / "signoff/pending").read_text().splitlines() if line.startswith("brief:fault:")]
     for patch in PATCHES:
         name = f"tests/faults/{patch.name}"

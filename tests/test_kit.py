@@ -165,3 +165,25 @@ def test_standin_without_darea_raises():
     assert removed == 1
     with pytest.raises(kit.KitError, match="darea"):
         kit.standin_diodes(text)
+
+
+# Hold the stand-in netlist of signoff's decks
+
+def test_standin_netlist_puts_every_dantenna_instance_on_the_standin():
+    original = kit.netlist_path().read_text()
+    instances = [line for line in original.splitlines() if re.match(r"X\S*\s.*\sdantenna\s", line, flags=re.I)]
+    text = kit.standin_netlist()
+    renamed = [line for line in text.splitlines() if re.match(r"X\S*\s.*\sdantenna_standin\s", line, flags=re.I)]
+    assert len(renamed) == len(instances) > 0
+    assert not [line for line in text.splitlines() if re.match(r"X\S*\s.*\sdantenna(\s|$)", line, flags=re.I)]
+
+    # Check the appended subcircuit, its model and the sub! tie
+    block = re.search(r"^\.subckt\s+dantenna_standin\b.*?^\.ends\s+dantenna_standin\b", text, flags=re.M | re.S)
+    assert block and " darea_standin " in block.group(0)
+    assert re.search(r"^\.MODEL\s+darea_standin\s+D\s*\(", text, flags=re.M | re.I)
+    assert re.search(r"^\.global sub!$", text, flags=re.M) and re.search(r"^vsub_tie sub! 0 0$", text, flags=re.M)
+
+
+def test_standin_netlist_without_a_dantenna_instance_raises():
+    with pytest.raises(kit.KitError, match="no instance of dantenna"):
+        kit.standin_netlist(".subckt nokit_pad a b\nR1 a b 1k\n.ends nokit_pad\n")

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import replaced as replaced_copy
 from koibis import judge, playback
 from koibis.playback import PlaybackError
 
@@ -13,11 +14,8 @@ STIFF_LINE = 'name = "line_stiff"\nkind = "stiff-line"\nz0 = 50\ntd = 1e-9\nsour
 
 
 def replaced(tmp_path, old, new) -> Path:
-    text = LOADS_FILE.read_text()
-    assert text.count(old) == 1, old
-    path = tmp_path / "loads.toml"
-    path.write_text(text.replace(old, new))
-    return path
+    assert LOADS_FILE.read_text().count(old) == 1, old
+    return replaced_copy(LOADS_FILE, old, new, tmp_path / "loads.toml")
 
 
 # Read both lines as locked

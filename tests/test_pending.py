@@ -61,7 +61,8 @@ def test_liberty_row_of_another_item_is_no_left_out_part(tmp_path):
 
 def test_project_pending_passes():
     rows = pending.check(ROOT / pending.PENDING)
-    assert rows and all(row.name in ("brief", "next", "review") for row in rows)
+    others = [row for row in rows if row.name not in ("brief", "next", "review")]
+    assert rows and all(row.reason.startswith("tool:") or row in pending.liberty_rows(rows) for row in others)
 
 
 # Refuse garbled rows and a missing list

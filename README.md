@@ -21,6 +21,7 @@ koibis itself, and a failed run gives no number.
 | judge | the model against fresh netlist runs, as a signoff bench | koibis/judge.py, koibis/aware_bench.py |
 | study | every pad, corner and variant built and judged in one pool of workers, the method chosen, reports/ written | koibis/study.py, koibis/runner.py, koibis/report.py |
 | budget | at typ, the gate slices of each driver pad chosen on training loads, and the error budget on the locked loads: netlist, forced-gate output stage, full-vt, gate-sliced and gate-aware side by side, and the stiff line with the driver off | koibis/budget.py |
+| peer | CharLib characterises the five output pads into capacitive loads; the pins' own runs and a post-step write liberty/, one Liberty a corner; OpenSTA reads it beside the playback, and whole flip-flop to pad paths are timed against ngspice | charlib/, koibis/peer.py, koibis/pin_caps.py, koibis/peer_liberty.py, koibis/peer_compare.py, koibis/timed_paths.py, sta/ |
 
 ### Pads
 
@@ -61,8 +62,8 @@ You need two commands. Both set up a virtual environment in .venv on first use.
 
 | command | what it does |
 |---|---|
-| `make study` | builds every variant of every studied pad at every corner, judges each on tables and playback, chooses the method (signoff/method), releases ibis/, and writes reports/study.md with its histograms |
-| `make check` | refuses an accuracy or fault row in signoff/pending (`koibis pending`), runs the tests, rebuilds the released set into build/release/, and runs `signoff run signoff/koibis.toml` with the judge's benches on every core (KOIBIS_JUDGE_JOBS) |
+| `make study` | builds every variant of every studied pad at every corner, judges each on tables and playback, chooses the method (signoff/method), releases ibis/, runs the CharLib peer into liberty/, times the whole paths into reports/timed_paths.md, sets OpenSTA beside the playback, and writes reports/study.md with its histograms |
+| `make check` | refuses an accuracy or fault row in signoff/pending (`koibis pending`), runs the tests, rebuilds the released set into build/release/, runs `signoff run signoff/koibis.toml` with the judge's benches on every core (KOIBIS_JUDGE_JOBS), runs the peer again into build/peer/liberty/ for `signoff run signoff/charlib.toml`, and times the whole paths with the committed liberty/ (`koibis paths`, which fails over 10 %) |
 
 `.ci/run` installs what it uses, prints signoff/pending and signoff/left-out, and calls `make check`.
 
@@ -74,16 +75,18 @@ The machine must have the tools below. When one is missing, the command stops wi
 | `$PDK_ROOT/ihp-sg13g2` | the netlist, the io Liberty headers, the device models and the kit's .spiceinit |
 | Python 3.11, make, patch | the package, the two commands, the planted faults |
 | signoff on PATH | the sign-off in `make check` |
-| pip's access to PyPI | .venv and .venv-readers, on first use |
+| Yosys and OpenSTA (`yosys`, `sta`) on PATH | the mapping of sta/paths.v, the timed paths and the comparison beside the playback |
+| pip's access to PyPI | .venv, .venv-readers and .venv-charlib, on first use |
 
 koibis sets PDK=ihp-sg13g2 for each run and copies the kit's .spiceinit beside each deck. The package needs numpy,
 matplotlib and Pillow (which writes the histograms as small palette PNGs), and pytest for the tests. scipy and pandas, named by the plan of record, are not installed. The V-t
 solve is a 2 by 2 linear system a time point (numpy.linalg.solve), the tables are interpolated linearly as IBIS
 does, and the reports are plain Markdown, so neither package would carry any step.
 
-`make test` also sets up .venv-readers, a second virtual environment that holds the outside IBIS readers at the
-versions pinned in tests/outside_readers/requirements.txt (see "Outside readers" below). It is kept apart, so that
-the readers' packages never change what the study runs with.
+`make test` also sets up two more virtual environments. .venv-readers holds the outside IBIS readers at the
+versions pinned in tests/outside_readers/requirements.txt (see "Outside readers" below), and .venv-charlib holds
+CharLib and PySpice at the versions pinned in charlib/requirements.txt, which the peer's tests run. Both are kept
+apart, so that their packages never change what the study runs with.
 
 Under the two commands you can run the stages yourself (`.venv/bin/python -m koibis COMMAND`).
 
@@ -96,6 +99,10 @@ Under the two commands you can run the stages yourself (`.venv/bin/python -m koi
 | `koibis budget` (or `make budget`) | at typ, choose each driver pad's gate slices on the training loads into signoff/gate-slices.toml, and write the error budget to reports/budget.md, gate-aware and the stiff line with the driver off included |
 | `koibis report` | reports/study.md and its histograms from build/study/study.json |
 | `koibis pending` | reads signoff/pending and fails, printing the row, on an accuracy or fault row or a garbled row |
+| `koibis peer` | CharLib on the five output pads at every corner, the pins' own runs and the written liberty/ (`--out` elsewhere, `--written-only` to write it again from build/peer/) |
+| `koibis paths` | maps sta/paths.v with Yosys, times each flip-flop to pad path with OpenSTA and with ngspice, and fails when the worst error is over 10 % |
+| `koibis compare` | OpenSTA on liberty/ beside the chosen method's playback, the netlist and the kit Liberty, into build/peer_compare/ for `koibis report` |
+| `koibis standin-netlist PATH` | the io netlist on the darea stand-in, with sub! tied, for signoff's decks of signoff/charlib.toml |
 
 `--pads`, `--variants`, `--chosen` and `--jobs` narrow a build or a study. `koibis release` without `--update` never
 touches ibis/, so CI's [[rebuilt]] check compares the committed files with a fresh build and a stale ibis/ fails it.
@@ -427,6 +434,57 @@ corner pairs in signoff/left-out (one `PAD COLUMN REASON` a line). typ is never 
 the cell list instead. Any other NA, such as that of a failed min or max run, stops the release, so a missing corner
 is either fixed or listed, never shipped unseen. The release is made aside and moved into build/release/ whole.
 
+### The CharLib peer
+
+CharLib 1.0.0 characterises the five output pads (sg13g2_IOPadOut4mA, Out16mA, TriOut30mA, InOut4mA and InOut30mA,
+the last three enabled) as a peer of the IBIS methods, and OpenSTA reads what it writes. It runs from .venv-charlib,
+a virtual environment of its own made from charlib/requirements.txt, because CharLib pins numpy below 2.
+
+| step | what it does | code |
+|---|---|---|
+| wrap | each pad in a one-supply subcircuit: VDD is iovdd, vdd comes from a .param of the corner, A scaled from 0..iovdd onto c2p 0..vdd, c2p_en tied high, p2c left open | charlib/wrappers.sp, charlib/config.yml |
+| characterise | one CharLib process a pad and corner at most `--jobs` at once, each single-threaded, 13 ngspice runs a pad and corner (one AC run, two edges at two input transitions into three loads), merged into one raw library a corner | koibis/peer.py, charlib/run_peer.py, charlib/pyspice_measures.py |
+| measure the pins | c2p and c2p_en as charge over swing in a transient (a 0.125 ns ramp, the pad into 1 pF, the mean of both edges); the three-state pad with its driver off (c2p_en low) at iovdd/2 in an AC run at 1 MHz | koibis/pin_caps.py, decks/pin_charge.sp, decks/pin_cap.sp |
+| write | the raw library renamed to the kit's cells and pins, index_1 rescaled, the kit's pins added, into liberty/sg13g2_io_peer_CORNER.lib | koibis/peer_liberty.py |
+
+The loads are 1 pF and the playback's lumped C values of signoff/loads.toml (5 and 20 pF), and the input transitions
+0.1 and 0.5 ns. The written Liberty takes the kit io Liberty's thresholds: delay at 50 %, slew from 10 % to 90 %.
+CharLib's input ramp spans 0 to 100 % of the value it is given, so the run gives it 0.125 and 0.625 ns and the
+post-step writes index_1 as 0.8 times CharLib's value. Each file's comment says so. The wrapper feeds c2p's current
+back into A, scaled by iovdd/vdd, so CharLib's own AC run sees c2p, and the post-step then writes the pins'
+measured capacitances in its place.
+
+PyPI's PySpice 1.5 does not read .meas results back into the analysis, and it fails every run on the notes that
+ngspice prints to its error output. charlib/pyspice_measures.py reads each measure from ngspice's output, counts the
+runs against a limit of 13 a pad and corner, and judges each run with koibis's own log check. Every CharLib process
+works in a folder that holds the kit's .spiceinit, and its models list carries the darea stand-in ahead of the kit's
+model lines, as every other transient deck does.
+
+The written cells have the kit's pins (design review R24): c2p, pad with function "c2p", and on TriOut30mA and the
+I/O pads c2p_en and three_state "!c2p_en" on pad, with the pad's driver-off capacitance. The I/O pads' pad is inout,
+and p2c is an output with function "pad". Their pg_pin groups and voltage_map follow the kit's io Liberty. The c2p_en
+to pad arcs and the pad to p2c arcs are not characterised (the wrapper ties c2p_en high and leaves p2c open), and
+each such pin says so in a comment.
+
+signoff/charlib.toml judges the written Liberty with signoff (kind models, one library a corner). Its decks simulate
+the kit's io netlist with the darea stand-in and sub! tied, written by `koibis standin-netlist` into build/peer/,
+because ngspice 45 aborts the output pads' transients on the kit's darea and the InOut pads' operating point at max
+on the floating sub!. CI runs the peer again into build/peer/liberty/, and signoff's [[rebuilt]] compares it with
+the committed liberty/.
+
+Whole timed paths (koibis/timed_paths.py, sta/paths.v, sta/map.tcl, sta/paths.tcl, decks/timed_path.sp) check the
+written Liberty in use. A flip-flop written as RTL clocks data into c2p of each output pad, and Yosys maps it with
+the kit's standard-cell Liberty and the written pad Liberty (sg13g2_dfrbpq_1, and sg13g2_tiehi cells for c2p_en and
+the reset). OpenSTA times the clock to each pad output into 1, 5 and 20 pF, and one ngspice run of the same path
+(the standard cells' and the pad's netlists at that corner, the same C and clock transition) is the reference. The
+worst error over pads, loads, edges and corners is printed with its run, and `koibis paths` fails over 10 %.
+
+OpenSTA beside the playback (koibis/peer_compare.py, sta/transition.tcl) sets, for each pad and corner at the
+playback's lumped C and the peer's input transitions, four figures side by side in reports/study.md: CharLib
+through OpenSTA, the chosen method's playback, the netlist (c2p ramped with that transition) and the kit io Liberty's
+table, each in the Liberty's thresholds. It also gives the median error of the peer's tables against the kit's,
+which signoff's reference check does not compute for the io cells (see Signoff).
+
 ## The study and its reports
 
 `koibis study` runs the judge's own code on every variant at every corner, on the kit's netlist and the kit's model
@@ -454,9 +512,9 @@ level and overshoot.
 
 ## Results
 
-These figures come from the `make study` run started 2026-12-20 22:19 UTC, named in reports/study.md, the
-`make budget` run of reports/budget.md, and the `make check` run of this landing's closing note. reports/study.md
-has every variant, pad and corner.
+These figures come from the `make study` run started 2026-12-21 01:54 UTC, named in reports/study.md (the run of
+2026-12-20 22:19 UTC gave the same error figures), the `make budget` run of reports/budget.md, and the `make check`
+run of this landing's closing note. reports/study.md has every variant, pad and corner.
 
 | pad | delay | 20-80 edge | overshoot | verdict |
 |---|---|---|---|---|
@@ -496,6 +554,44 @@ falling edge then never crossed Vmeas. Gmin stepping from the initial guess land
 min by its figures (delay 17.79 % and edge up to 11.54 % on the 30 mA pads) instead of by an edge that could not be
 played. faq-corrected has the one operating point at 2.999 V. The file itself still admits the other two, so which
 level an IBIS simulator starts faq at depends on how it solves the operating point.
+
+### The CharLib peer, OpenSTA and the timed paths
+
+These figures come from the peer steps of the `make study` run started 2026-12-21 01:54 UTC (its `koibis peer` and
+`koibis compare`, which started at 02:01 and 02:04 UTC), from `koibis paths` run again at 02:18 UTC (the run named
+in reports/timed_paths.md, with the same figures as the study's at 02:02), and from `signoff run
+signoff/charlib.toml` in the tree at 01:30 UTC, unless a line names another run.
+
+The peer took 536 core-s in about 82 s of wall time on 8 jobs, against the plan's 15 minutes on 8 cores: CharLib's 15
+processes (195 ngspice runs) 244 core-s in 40 s, and the pins' 33 runs 292 core-s in 42 s. CharLib's delay and 10-90
+transition of Out4mA into 5 pF at 0.1 ns lie within 0.08 % of a direct deck of the project's own at typ and min
+(a helper's check, 2026-12-21 00:55 UTC).
+
+| pin (fF) | typ | min | max | measured as |
+|---|---|---|---|---|
+| c2p of Out4mA and Out16mA | 40.36 | 38.34 | 42.67 | charge over swing |
+| c2p of TriOut30mA and the I/O pads | 33.25 | 31.54 | 35.16 | charge over swing |
+| c2p_en | 27.09 | 25.79 | 28.44 | charge over swing |
+| pad of TriOut30mA, driver off | 211.38 | 221.93 | 201.59 | AC at iovdd/2 |
+| pad of InOut4mA, driver off | 122.04 | 126.37 | 117.29 | AC at iovdd/2 |
+| pad of InOut30mA, driver off | 227.53 | 237.89 | 217.95 | AC at iovdd/2 |
+
+| check | figure |
+|---|---|
+| signoff arcs (every delay and slew table on and between grid points, the pins' charge, leakage, energy) | 138 of 138 items pass |
+| signoff liberty (OpenSTA, Yosys, pins, conditions, senses) | 57 of 57 items pass |
+| signoff faults (edges swapped, pin capacitance in fF) | 2 of 2 caught |
+| signoff logic | 12 of 21 items pass; the 9 items liberty/pad of the three-state pads stand open under tool: rows |
+| signoff reference | N/A; the own median against the kit io Liberty stands in: 7.14 % at typ, 7.32 % at min, 6.78 % at max, the worst 14.70 % (80 points a corner; the 40 at 20 pF lie beyond the kit's last load) |
+| whole timed paths, OpenSTA against ngspice (5 pads, 3 corners, 1, 5 and 20 pF, both edges) | -3.66 to +5.41 %, the worst InOut4mA at max into 1 pF, falling (limit 10 %); reports/timed_paths.md |
+| CharLib through OpenSTA against the netlist, Out4mA and Out16mA | delay within 0.12 %, transition within 0.08 % |
+| the same on TriOut30mA and the I/O pads | delay 0.40 to 1.76 % slow, transition 0.58 to 2.81 % slow, because OpenSTA adds the pad pin's own capacitance to the load (W15) |
+| gate-aware's playback against the netlist at 0.1 ns | delay -0.82 to +0.15 %, transition -0.15 to +1.25 % |
+| the same at 0.5 ns | delay down to -11.2 % (Out16mA at max, 5 pF, rising): the playback's stimulus is the study's 0.08 ns edge, so it lacks the share of the slower c2p edge |
+| the kit io Liberty's tables against the netlist, at the same C and transition | delay +1.9 to +12.2 % (median 7.4 %), transition -2.1 to +5.8 % |
+
+reports/study.md sets the four columns side by side for each pad and corner, and reports/timed_paths.md lists
+every path.
 
 ### The error budget
 
@@ -554,12 +650,13 @@ share sg13g2_LevelDown and the pad is held by a source.
 | min | 0.5600 V | 0.5613 V |
 | max | 0.6128 V | 0.6148 V |
 
-The study ran 4358 runs in one pool: 2490 core-s in 354 s of wall time on 8 cores, 88 % busy (run started
-2026-12-20 22:19 UTC), over the plan's 5 minutes. Characterisation takes 1.7 to 49.4 core-s a pad and corner
-(budget 60), the gate-aware runs included (InOut30mA at max the most). Playback runs 6.8 to 79 times faster than the
-netlist on the same loads for every variant but gate-aware, in core-seconds of the same run. gate-aware's
-subcircuit runs only 1.36 to 4.60 times faster on the driver pads (Out4mA the least, the 30 mA pads the most),
-under the budget of 10 times, and the Input pad misses it narrowly too (6.80 to 10.06, under 10 for 29 of its 30
+The study ran 4358 runs in one pool: 2772 core-s in 397 s of wall time on 8 cores, 87 % busy (run started
+2026-12-21 01:54 UTC, with a helper's ngspice runs on the machine for part of it; the run of 2026-12-20 22:19 UTC
+took 2490 core-s in 354 s alone), over the plan's 5 minutes. Characterisation takes 1.8 to 51.8 core-s a pad and
+corner (budget 60), the gate-aware runs included (InOut30mA at typ the most). Playback runs 7.3 to 82 times faster
+than the netlist on the same loads for every variant but gate-aware, in core-seconds of the same run. gate-aware's
+subcircuit runs only 1.41 to 4.71 times faster on the driver pads (Out4mA the least, the 30 mA pads the most),
+under the budget of 10 times, and the Input pad misses it narrowly too (7.32 to 10.96, under 10 for 26 of its 30
 variant and corner pairs), because its netlist is small (two diodes, a resistor and two inverters) and both runs
 are mostly the 40 sections of line_stiff. Both stand in signoff/pending, and design review W14 gives the ways to a
 faster subcircuit that a helper measured. The speed ratios and core-seconds move from run to run with the machine's
@@ -608,6 +705,20 @@ signoff's models page allows for a cell or corner left out of a written Liberty 
 NAME:liberty:CORNER/present) pass. The lock check compares signoff/koibis.limits.toml and signoff/loads.toml with ../shared/lock. In a clone
 that has no ../shared beside it, the check prints `N/A lock` because there is nothing to compare with. CI's clone has
 ../shared beside it, so the lock is compared there.
+
+signoff/charlib.toml signs off the peer's Liberty. Its corners are the same three, written in the file itself, since
+the lock holds no limits file for the peer. signoff reads each library with OpenSTA and Yosys, checks its pins,
+conditions and senses, simulates every arc on and between grid points (within 5 % or 2 ps), the pins' charge over
+swing and the leakage, and plants two faults of the post-step. Two of its checks cannot serve the pads, and each
+stands in signoff/pending with a reason that starts with 'tool:', beside the own check that stands in:
+
+| signoff check | what it does on the pads | own check in its place |
+|---|---|---|
+| logic, item liberty/pad of TriOut30mA, InOut4mA and InOut30mA | with c2p_en low it pulls the pad to each rail through a pull sized for a step, which moves a pin of tens of fF; the pad's own 0.12 to 0.24 pF ends the step at 2.28 to 3.09 V and 0.27 to 1.15 V (driven high and low) | tests/test_three_state_pull.py: with the driver off the pad follows the same pull to within 1 % of each rail, and its time constant gives the written capacitance within 4 % |
+| reference | prints N/A at every corner ("the kit ships none of its cells"), though the kit's io Liberty holds all five cells at those corners | the median error against the kit io Liberty's tables in reports/study.md |
+
+`signoff run signoff/charlib.toml` therefore ends in SIGNOFF OPEN, not PASS, and the peer's Liberty is not signed
+off while those rows stand.
 
 ## Outside readers
 
@@ -666,8 +777,14 @@ Two faults of the kit are worked round in the open. Neither edits the netlist.
   kit's models as they are. reports/study.md gives the DC difference with and without the stand-in, from 0 V to Vcc
   at typ. It is at most 3.8 nA in any driver state of the two pads, under 1e-4 % of the state's peak.
 
-Every transient deck (decks/load.sp, decks/receiver.sp and decks/playback.sp) starts its operating point with
-`.option noopiter`, so ngspice goes straight to gmin stepping from its initial guess. ngspice's first direct Newton
+signoff's own decks of signoff/charlib.toml meet both faults too, since they load the kit's model sections ahead of
+the cell's netlist. They are given the netlist that CharLib characterised, written at run time by `koibis
+standin-netlist`: the kit's io netlist with every dantenna instance on a renamed dantenna_standin (a stand-in under
+the kit's own name would be ignored after the kit's), and sub! tied to 0 V.
+
+Every transient deck (decks/load.sp, decks/receiver.sp, decks/playback.sp, decks/pin_charge.sp and
+decks/timed_path.sp) starts its operating point with `.option noopiter`, so ngspice goes straight to gmin stepping
+from its initial guess. ngspice's first direct Newton
 solve diverged to NaN on sg13g2_IOPadInOut4mA at max into 1520 to 1800 ohm to Vcc (a load that a random draw found,
 kept in tests/cases/drawn_load_inout4ma_max.toml). The spice3 gmin and source stepping that the decks' gminsteps and
 srcsteps select go on from the failed solve's node voltages and do not reset them, so they failed too. A run that
@@ -702,6 +819,19 @@ the netlist's, not gated. tests/test_external_model_io.py holds the [External Mo
 refusal of the writer, the reader and the release. tests/test_study.py holds the study's choice to that charge
 bound, just past it and just under it, with the candidates in both orders.
 
+The peer's tests: tests/test_peer_run.py holds CharLib's measure read-back and run count (a failed or missing
+measure fails, the count stops one past its limit) and runs the read-back through PySpice in .venv-charlib.
+tests/test_peer_liberty.py holds the post-step: index_1 rescaled both ways round, a rename target that is not a kit
+pad, a missing table, a three-state pad pin without its enable and a garbled line each fail, and the pins' charge
+and the driver-off AC capacitance are held to hand calculations and to a fresh run each. tests/test_peer_written.py
+holds the cells and corners that a charlib:liberty row leaves out of liberty/. tests/test_three_state_pull.py stands
+in for signoff's logic item on the three-state pads (see Signoff). tests/test_yosys_map.py fails on a Yosys error and
+on any cell left unmapped, with designs of its own that leave one. tests/test_timed_paths.py holds the reader of
+OpenSTA's paths, the 10 % limit just past and just under, the worst picked in both orders, and one path's delay
+against a direct ngspice deck of the pad (within 3 %, where a swapped edge is off by 4.5 to 6.8 %).
+tests/test_peer_compare.py holds OpenSTA's reader, the bilinear interpolation off the grid, in the last interval and
+in both axes and beyond the table, the kit median, and the side-by-side transition against a direct deck.
+
 Inputs that koibis writes itself for its tests (IBIS texts, sweep outputs, decks, logs, the drawn load) are files in
 tests/cases/, named by what they hold. Files taken from elsewhere would go in tests/fixtures/, and there are none.
 
@@ -716,6 +846,8 @@ its row from pass to fail.
 | gate length of the final pulldown devices doubled in the characteriser's copy of the netlist | table_current |
 | the enable of sg13g2_IOPadTriOut30mA held inverted in the characteriser, so its off-state sweeps run with the driver enabled | table_current |
 | one hat weight of the gate-aware surfaces wrong (tests/faults/hat_weight_wrong.patch) | table_current, through the bench's points between the surfaces' levels |
+| the peer's post-step writes each rising table under its falling name and back (signoff/charlib.toml) | arcs |
+| the peer's post-step writes each pin capacitance in fF under the library's pF (signoff/charlib.toml) | arcs |
 
 tests/test_faults.py also applies the enable fault to a copy, builds TriOut30mA there as full-vt and judges its
 tables with the unpatched judge at typ: the clamp tables then carry the enabled driver's current (over 1 mA at
@@ -726,10 +858,13 @@ points catching it, and ngspice's own evaluation of the same faulty surface agre
 
 | folder | contents |
 |---|---|
-| koibis/ | the package: kit.py, pads.py, model.py, runner.py, sweeps.py, thresholds.py, measure.py, tables.py, variants.py, slices.py, gate_aware.py, ibis_format.py, ibis_write.py, ibis_read.py, build.py, release.py, playback.py, aware_bench.py, judge.py, study.py, budget.py, report.py, pending.py, cli.py |
-| decks/ | SPICE deck templates: dc_iv.sp, load.sp, ccomp.sp, op_points.sp, thresholds.sp, receiver.sp, surface.sp, gate_cell.sp, gate_charge.sp, admittance.sp, playback.sp, external_dc.sp |
+| koibis/ | the package: kit.py, pads.py, model.py, runner.py, sweeps.py, thresholds.py, measure.py, tables.py, variants.py, slices.py, gate_aware.py, ibis_format.py, ibis_write.py, ibis_read.py, build.py, release.py, playback.py, aware_bench.py, judge.py, study.py, budget.py, report.py, pending.py, peer.py, pin_caps.py, peer_liberty.py, peer_compare.py, timed_paths.py, cli.py |
+| decks/ | SPICE deck templates: dc_iv.sp, load.sp, ccomp.sp, op_points.sp, thresholds.sp, receiver.sp, surface.sp, gate_cell.sp, gate_charge.sp, admittance.sp, playback.sp, external_dc.sp, pin_cap.sp, pin_charge.sp, timed_path.sp |
+| charlib/ | CharLib's configuration, the one-supply wrappers, the run script and PySpice's measure read-back, and the pinned packages of .venv-charlib |
+| liberty/ | the peer's Liberty, one file a corner, written by `koibis peer` (koibis/peer_liberty.py) |
+| sta/ | the timed paths' design (paths.v), its Yosys script (map.tcl) and the OpenSTA scripts (paths.tcl, transition.tcl) |
 | ibis/ | the released IBIS files and their [External Model] subcircuits, one .sp a pad and corner, written by `koibis release --update` |
-| reports/ | study.md and its histograms, generated by koibis/report.py, and budget.md, generated by koibis/budget.py |
-| signoff/ | koibis.toml, the locked koibis.limits.toml and loads.toml, pending, left-out, method, gate-slices.toml (written by `koibis budget`) |
+| reports/ | study.md and its histograms, generated by koibis/report.py, budget.md, generated by koibis/budget.py, and timed_paths.md, generated by koibis/timed_paths.py |
+| signoff/ | koibis.toml, charlib.toml, the locked koibis.limits.toml and loads.toml, pending, left-out, method, gate-slices.toml (written by `koibis budget`) |
 | tests/ | pytest, tests/cases/ (test inputs that koibis writes itself), tests/faults/*.patch (the planted faults) and tests/outside_readers/ (the readers' pins, script and list of refusals) |
 | doc/ | design_review.rst, the review table: each finding's failing case, severity, fix and covering test or run |
