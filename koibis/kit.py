@@ -23,7 +23,7 @@ LIBERTY_CORNERS = {
 RESISTOR_SECTION = "res_typ"
 KIT = "ihp-sg13g2"
 
-_HEADER_ATTRIBUTES = (
+HEADER_ATTRIBUTES = (
     "input_threshold_pct_rise",
     "input_threshold_pct_fall",
     "output_threshold_pct_rise",
@@ -149,7 +149,7 @@ def read_header(path: Path, column: str) -> Corner:
     conditions, at = _group(header, r"operating_conditions\s*\([^)]*\)", path)
     temperature = _simple(conditions, "temperature", path, at, header)
     pad_input, pad_at = _group(header, r"input_voltage\s*\(\s*pad\s*\)", path)
-    values = {attribute: _simple(header, attribute, path) for attribute in _HEADER_ATTRIBUTES}
+    values = {attribute: _simple(header, attribute, path) for attribute in HEADER_ATTRIBUTES}
     return Corner(
         column=column,
         liberty=name,

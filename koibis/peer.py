@@ -145,7 +145,7 @@ def corner_config(corner: Corner, pads, models: Path, slews=None, loads=None,
                         f"{', '.join(PEER_PADS)}")
     factor = slew_factor(corner)
     charlib_slews = [_number(slew / factor / 1e-9) for slew in slews]
-    thresholds = {name: getattr(corner, name) for name in kit._HEADER_ATTRIBUTES}
+    thresholds = {name: getattr(corner, name) for name in kit.HEADER_ATTRIBUTES}
     peer = {
         "column": corner.column,
         "liberty": corner.liberty,

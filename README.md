@@ -674,9 +674,11 @@ gate axis. Their playback then ran 0.7 to 2.4 times (Out4mA) and 1.7 to 6.2 time
 netlist on the locked loads.
 
 signoff's figures on the released set (all six pads at typ, min and max, by gate-aware), with the six signoff
-faults caught, from the `.ci/run` on a clean clone that this landing's closing note names. That run took 19 minutes
-on 8 cores, of which signoff's spec rows took 260 s and its six faults 581 s, each fault rebuilding the released
-set with 4 jobs.
+faults caught, from the `.ci/run` on a clean clone at commit ac2c714 (started 2026-12-21 02:24 UTC). That run took
+25 minutes on 8 cores, of which signoff's spec rows took 248 s and its six faults 579 s, each fault rebuilding the
+released set with 4 jobs. The peer's part of it (a fresh peer run of 432 core-s in about 70 s, `signoff run
+signoff/charlib.toml` with its two faults in 79 s, and the timed paths in 92 s) gave the figures of the section
+above.
 
 | figure | worst | limit | verdict |
 |---|---|---|---|
