@@ -80,7 +80,7 @@ class Budget:
         self.entries = playback.read_loads(root / playback.LOADS)
         self.results: dict[str, PadBudget] = {}
         self.typ = self.corners["typ"]
-        self.models_line = "\n".join([*kit.model_lines(self.typ.process), f".temp {self.typ.temp:g}"])
+        self.models_line = kit.corner_models(self.typ)
         for name in pads:
             self.start(pad_named(name))
 

@@ -6,6 +6,7 @@ import os
 import re
 from pathlib import Path
 
+from .liberty import Group, LibertyError, parse_liberty, read_number
 from .model import COLUMNS, Corner
 
 
@@ -83,83 +84,52 @@ def model_lines(process: str) -> list[str]:
     ]
 
 
-def _strip_comments(text: str) -> str:
-    # Each comment keeps its newlines, so that an error can still name its line.
-    return re.sub(r"/\*.*?\*/", lambda match: "\n" * match.group(0).count("\n"), text, flags=re.S)
-
-
-def _simple(text: str, name: str, path: Path, offset: int = 0, whole: str | None = None) -> float:
-    """One 'name : value;' attribute of a header or a group. The offset places the group in the whole header."""
-    whole = text if whole is None else whole
-    found = list(re.finditer(rf"^\s*{name}\s*:\s*([^;\n]*);", text, flags=re.M))
-    if len(found) != 1:
-        raise KitError(f"{path}: the header holds {len(found)} '{name}' attributes, not one")
-    return _number(found[0].group(1), name, path, whole.count("\n", 0, offset + found[0].start(1)) + 1)
-
-
-def _number(word: str, name: str, path: Path, line: int) -> float:
-    try:
-        return float(word.strip().strip('"'))
-    except ValueError:
-        raise KitError(f"{path}:{line}: {name} is {word.strip()!r}, not a number") from None
-
-
-def _line_of(text: str, index: int) -> int:
-    return text.count("\n", 0, index) + 1
-
-
-def _group(text: str, head: str, path: Path) -> tuple[str, int]:
-    """The body of the first group 'head { ... }' and its offset in text."""
-    match = re.search(rf"^\s*{head}\s*\{{(.*?)\}}", text, flags=re.M | re.S)
-    if not match:
-        raise KitError(f"{path}: the header has no group '{head}'")
-    return match.group(1), match.start(1)
+def corner_models(corner: Corner) -> str:
+    """The model lines of a corner's devices and its temperature, as every deck of that corner starts."""
+    return "\n".join([*model_lines(corner.process), f".temp {corner.temp:g}"])
 
 
 def read_header(path: Path, column: str) -> Corner:
-    """One corner from the header of one io Liberty file: everything before the first cell."""
+    """One corner from the header of one io Liberty file."""
     path = Path(path)
     if not path.is_file():
         raise KitError(f"the io Liberty is missing: {path}")
+    try:
+        return _corner(parse_liberty(path), column)
+    except LibertyError as error:
+        raise KitError(str(error)) from None
 
-    # Cut the header
-    text = _strip_comments(path.read_text(errors="replace"))
-    cell = re.search(r"^\s*cell\s*\(", text, flags=re.M)
-    header = text[: cell.start()] if cell else text
 
+def _corner(library: Group, column: str) -> Corner:
     # Check the library name
     name, process = LIBERTY_CORNERS[column]
-    library = re.search(r"^\s*library\s*\(\s*([^)\s]+)\s*\)", header, flags=re.M)
-    if not library:
-        raise KitError(f"{path}: no library group in the header")
-    if library.group(1) != f"sg13g2_io_{name}":
-        line = _line_of(header, library.start(1))
-        raise KitError(f"{path}:{line}: library is {library.group(1)}, not sg13g2_io_{name}")
+    if library.name != f"sg13g2_io_{name}":
+        raise KitError(f"{library.where()}: library is {library.name}, not sg13g2_io_{name}")
 
     # Read the supplies
-    voltages = {}
-    for match in re.finditer(r"^\s*voltage_map\s*\(\s*(\w+)\s*,\s*([^)]*)\)\s*;", header, flags=re.M):
-        voltages[match.group(1)] = _number(match.group(2), f"voltage_map({match.group(1)})", path,
-                                           _line_of(header, match.start(2)))
+    voltages = {item.values[0]: read_number(item.values[1], f"voltage_map({item.values[0]})", library.path, item.line)
+                for item in library.attributes if item.name == "voltage_map" and len(item.values) == 2}
     for rail in ("vdd", "iovdd"):
         if rail not in voltages:
-            raise KitError(f"{path}: the header has no voltage_map of {rail}")
+            raise KitError(f"{library.path}: the header has no voltage_map of {rail}")
 
     # Read temperature, input levels and thresholds
-    conditions, at = _group(header, r"operating_conditions\s*\([^)]*\)", path)
-    temperature = _simple(conditions, "temperature", path, at, header)
-    pad_input, pad_at = _group(header, r"input_voltage\s*\(\s*pad\s*\)", path)
-    values = {attribute: _simple(header, attribute, path) for attribute in HEADER_ATTRIBUTES}
+    groups = {}
+    for kind, group_name in (("operating_conditions", None), ("input_voltage", "pad")):
+        found = library.children(kind, group_name)
+        if not found:
+            raise KitError(f"{library.path}: the header has no group {kind}{f' ({group_name})' if group_name else ''}")
+        groups[kind] = found[0]
     return Corner(
         column=column,
         liberty=name,
         process=process,
         vdd=voltages["vdd"],
         iovdd=voltages["iovdd"],
-        temp=temperature,
-        vil=_simple(pad_input, "vil", path, pad_at, header),
-        vih=_simple(pad_input, "vih", path, pad_at, header),
-        **values,
+        temp=groups["operating_conditions"].number("temperature"),
+        vil=groups["input_voltage"].number("vil"),
+        vih=groups["input_voltage"].number("vih"),
+        **{attribute: library.number(attribute) for attribute in HEADER_ATTRIBUTES},
     )
 
 

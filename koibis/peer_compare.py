@@ -15,7 +15,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import build, judge, kit, options, playback, release, report, runner, sweeps
+from . import build, judge, kit, options, peer_liberty, playback, release, report, runner, sweeps
 from .measure import MeasureError, crossing, settled_levels
 from .model import COLUMNS
 from .pads import pad as pad_named
@@ -372,13 +372,9 @@ class Comparison:
         self.netlist_figures: dict[tuple, tuple[float, float]] = {}
         self.played: dict[tuple, tuple[float | None, float]] = {}
 
-    @staticmethod
-    def models_line(corner) -> str:
-        return "\n".join([*kit.model_lines(corner.process), f".temp {corner.temp:g}"])
-
     def start(self, plan: Plan) -> None:
         pad, corner = plan.pad, plan.corner
-        runs = judge.r_on_runs(pad, corner, self.netlist, self.models_line(corner),
+        runs = judge.r_on_runs(pad, corner, self.netlist, kit.corner_models(corner),
                                self.work / corner.column / pad.name, self.ports[pad.name])
         for run in runs:
             run.name = f"peer_compare/{run.name}"
@@ -397,7 +393,7 @@ class Comparison:
                 for transition in self.transitions:
                     label = f"netlist_{load.name}_{edge}_{transition * 1e12:g}ps"
                     runs.append(netlist_run(pad, corner, load, edge, transition, thresholds, self.netlist,
-                                            self.standin, self.models_line(corner), self.ports[pad.name],
+                                            self.standin, kit.corner_models(corner), self.ports[pad.name],
                                             folder / label, f"peer_compare/{pad.name}/{column}/{label}", step_stop))
                     measures.append(("netlist", (pad.name, column, c, transition, edge), step_stop[1], transition))
                 if plan.model is not None:
@@ -434,16 +430,6 @@ def self_check(table: Table, transition: float, load: float, value: float, what:
         raise PeerError(f"{what} at {load:g} pF, {transition:g} ns: OpenSTA gives {value:g} ns, {gap:.3g} ns from the "
                         "table it read")
     return gap
-
-
-def standin_liberties(work: Path, columns) -> Path:
-    """Copy each corner's kit io Liberty into work/standin under the written library's name; the folder."""
-    folder = work / "standin"
-    folder.mkdir(parents=True, exist_ok=True)
-    for column in columns:
-        name, _ = kit.LIBERTY_CORNERS[column]
-        shutil.copyfile(kit.liberty_path(column), folder / f"sg13g2_io_peer_{name}.lib")
-    return folder
 
 
 def lumped_loads(root: Path) -> list[float]:
@@ -493,8 +479,7 @@ def compare(root: Path, build_dir: Path, columns, pads, liberty_dir: Path, jobs:
     # Read the Liberties and check their thresholds against the kit's
     liberties, kit_liberties, thresholds = {}, {}, {}
     for column in columns:
-        name, _ = kit.LIBERTY_CORNERS[column]
-        liberties[column] = read_liberty(Path(liberty_dir) / f"sg13g2_io_peer_{name}.lib", pads)
+        liberties[column] = read_liberty(peer_liberty.written_path(liberty_dir, column), pads)
         kit_liberties[column] = read_liberty(kit.liberty_path(column), pads)
         own, kits = liberties[column].thresholds, kit_liberties[column].thresholds
         if own != kits:
@@ -551,7 +536,7 @@ def compare(root: Path, build_dir: Path, columns, pads, liberty_dir: Path, jobs:
                     for table, value in ((delay_table, figure.delay), (slew_table, figure.transition)):
                         worst = max(worst, self_check(own[table], transition * 1e9, figure.load, value,
                                                       f"{name} {column} {edge} {table}"))
-                    played = comparison.played.get((name, column, c, edge))
+                    played = None if plan.model is None else comparison.played[(name, column, c, edge)]
                     netlist_delay, netlist_slew = comparison.netlist_figures[(name, column, c, transition, edge)]
                     rows.append({
                         "pad": name, "column": column, "load_pf": c * 1e12, "transition_ns": transition * 1e9,
@@ -612,7 +597,7 @@ def main(argv=None) -> int:
         if args.standin:
             if args.liberty_dir != LIBERTY_DIR:
                 raise PeerError("--standin and --liberty-dir exclude each other")
-            liberty_dir, source = standin_liberties(args.build.resolve() / WORK, columns), "stand-in"
+            liberty_dir, source = peer_liberty.standin_liberties(args.build.resolve() / WORK / "standin", columns), "stand-in"
         command = "koibis compare" + "".join(f" {word}" for word in argv)
         results = compare(root, args.build, columns, pads, liberty_dir, args.jobs, command, source)
     except (PeerError, kit.KitError, release.ReleaseError, judge.JudgeError, runner.RunFailed, runner.DeckError,

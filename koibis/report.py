@@ -541,21 +541,26 @@ def peer_section(build_dir: Path) -> list[str]:
     for pad in found["pads"]:
         for column in found["columns"]:
             rows = [row for row in found["rows"] if row["pad"] == pad and row["column"] == column]
+            edges = {row["edge"] for row in rows}
+            if edges != {"rise", "fall"}:
+                raise ReportError(f"{source}: {pad} at {column} has rows of {sorted(edges) or 'no edge'}, not of both "
+                                  "edges")
             lines += ["", f"### {pad} at {column}", "",
                       "| C pF | input transition ns | edge | delay: OpenSTA | playback | netlist | kit "
                       "| transition: OpenSTA | playback | netlist | kit |",
                       "|---|---|---|---|---|---|---|---|---|---|---|"]
             for row in rows:
                 mark = "*" if row["kit_outside"] else ""
-                cells = [_nanoseconds(row[f"{source}_{figure}_ns"]) + (mark if source == "kit" else "")
-                         for figure in ("delay", "transition") for source in ("sta", "playback", "netlist", "kit")]
+                cells = [_nanoseconds(row[f"{column_source}_{figure}_ns"], column_source == "playback")
+                         + (mark if column_source == "kit" else "")
+                         for figure in ("delay", "transition") for column_source in ("sta", "playback", "netlist", "kit")]
                 lines.append(f"| {row['load_pf']:g} | {row['transition_ns']:g} | {row['edge']} | "
                              + " | ".join(cells) + " |")
 
             # Say why a cell is empty or marked
             lines.append("")
-            added = {edge: max((row["sta_load_pf"] - row["load_pf"] for row in rows if row["edge"] == edge),
-                               default=0.0) for edge in ("rise", "fall")}
+            added = {edge: max(row["sta_load_pf"] - row["load_pf"] for row in rows if row["edge"] == edge)
+                     for edge in ("rise", "fall")}
             if any(value > 1e-6 for value in added.values()):
                 lines.append(f"OpenSTA adds the pad pin's own capacitance to the C: it looked the tables up at "
                              f"{added['rise']:.4f} pF (rise) and {added['fall']:.4f} pF (fall) more.")
@@ -574,7 +579,10 @@ def peer_section(build_dir: Path) -> list[str]:
     return lines
 
 
-def _nanoseconds(value: float | None) -> str:
+def _nanoseconds(value: float | None, may_be_empty: bool = False) -> str:
+    """A figure in ns; only the playback's may be empty, and the section says why under its table."""
+    if value is None and not may_be_empty:
+        raise ReportError("the OpenSTA comparison holds an empty figure other than the playback's")
     return "" if value is None else f"{value:.3f}"
 
 

@@ -97,9 +97,6 @@ class StudyJudge:
         self.findings, self.samples, self.speed, self.unplayable = [], {}, {}, []
         self.models: dict[tuple[str, str], object] = {}  # (variant, pad) -> the model read back from its file
 
-    def models_line(self, corner) -> str:
-        return "\n".join([*kit.model_lines(corner.process), f".temp {corner.temp:g}"])
-
     def start(self, pad_name: str, written: dict, priority: int) -> None:
         judged = [(path, ibis_read.read(path)) for _, path in sorted(written.items())]
         self.models |= {(model.variant, model.pad): model for _, model in judged}
@@ -109,7 +106,7 @@ class StudyJudge:
             self._tables(judged, corner, priority)
             pad = pad_named(pad_name)
             if pad.has_c2p:
-                runs = judge.r_on_runs(pad, corner, kit.netlist_path(), self.models_line(corner),
+                runs = judge.r_on_runs(pad, corner, kit.netlist_path(), kit.corner_models(corner),
                                        self.work / corner.column / "playback" / pad_name, self.ports[pad_name])
                 self.flow.group(runs, then=lambda results, pad=pad, corner=corner, judged=judged: self._playback(
                     judged, corner, judge.read_r_on(pad, corner, results), priority), label="r_on", priority=priority)
@@ -117,7 +114,7 @@ class StudyJudge:
                 self._playback(judged, corner, None, priority)
 
     def _tables(self, judged, corner, priority: int) -> None:
-        runs, plans = judge.plan_tables(judged, corner, kit.netlist_path(), self.models_line(corner), self.standin,
+        runs, plans = judge.plan_tables(judged, corner, kit.netlist_path(), kit.corner_models(corner), self.standin,
                                         self.work / corner.column, self.ports)
 
         def measure(results):
@@ -129,7 +126,7 @@ class StudyJudge:
     def _playback(self, judged, corner, r_on, priority: int) -> None:
         pad_name = judged[0][1].pad
         models = [model for _, model in judged]
-        runs, plans = judge.plan_playback(pad_name, models, corner, kit.netlist_path(), self.models_line(corner),
+        runs, plans = judge.plan_playback(pad_name, models, corner, kit.netlist_path(), kit.corner_models(corner),
                                           self.standin, self.work / corner.column / "playback", self.entries, r_on,
                                           self.ports[pad_name], self.unplayable)
 
@@ -287,7 +284,7 @@ def _parts_at(parts, column: str, vcc: float, vpad: float) -> dict[str, float]:
 def standin_difference(pads, corner, build_dir: Path, flow: runner.Flow, found: dict) -> None:
     """Largest DC difference that the darea stand-in makes in each driver state at typ, into found, in the flow."""
     standin = build_dir / "kit" / "diodes_standin.lib"
-    kit_lines = "\n".join([*kit.model_lines(corner.process), f".temp {corner.temp:g}"])
+    kit_lines = kit.corner_models(corner)
     runs, keys = [], []
     for name in pads:
         pad = pad_named(name)

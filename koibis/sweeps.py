@@ -71,7 +71,7 @@ def controls_lines(pad: Pad, state: str, vdd: float) -> str:
 
 
 def common_values(pad: Pad, corner: Corner, netlist: Path, title: str, models: str | None = None) -> dict:
-    models = models if models is not None else "\n".join([*kit.model_lines(corner.process), f".temp {corner.temp:g}"])
+    models = models if models is not None else kit.corner_models(corner)
     return {
         "TITLE": title,
         "MODELS": models,

@@ -18,7 +18,7 @@ from . import build, kit, options, runner, sweeps
 from .measure import MeasureError, crossing, measure_edge
 from .model import COLUMNS, Corner
 from .peer import PEER_PADS, PeerError, peer_loads
-from .peer_liberty import Group, LibertyError, parse_liberty
+from .peer_liberty import Group, LibertyError, parse_liberty, standin_liberties, written_path
 from .pads import pad as pad_named
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -31,7 +31,6 @@ ERROR_LIMIT_PCT = 10.0
 
 # The standard-cell Liberty corner of each IBIS column, at the same core supply and temperature as its io corner
 CELL_CORNERS = {"typ": "typ_1p20V_25C", "min": "slow_1p08V_125C", "max": "fast_1p32V_m40C"}
-PAD_LIBERTY = "sg13g2_io_peer_{liberty}.lib"
 CLOCK_PORT = "clk"
 
 # The clock port's input transition, in the standard-cell Liberty's slew thresholds (s)
@@ -169,18 +168,10 @@ def cell_liberty_path(column: str) -> Path:
 
 
 def pad_liberty_path(folder: Path, column: str) -> Path:
-    path = Path(folder) / PAD_LIBERTY.format(liberty=kit.LIBERTY_CORNERS[column][0])
+    path = written_path(folder, column)
     if not path.is_file():
         raise PathError(f"the pad Liberty of {column} is missing: {path}")
     return path
-
-
-def make_standin(folder: Path, columns) -> Path:
-    """Copy the kit's io Liberty under the written library's names. It proves the machinery, never the product."""
-    folder.mkdir(parents=True, exist_ok=True)
-    for column in columns:
-        shutil.copyfile(kit.liberty_path(column), folder / PAD_LIBERTY.format(liberty=kit.LIBERTY_CORNERS[column][0]))
-    return folder
 
 
 def check_corner(cells: Liberty, pads: Liberty, corner: Corner) -> None:
@@ -511,7 +502,7 @@ def path_run(path: PathCells, corner: Corner, load: float, cells: Liberty, ports
     values = {
         "TITLE": f"{path.pad} {corner.column}, {load / 1e-12:g} pF, clock to pad",
         "STANDIN": files["standin"],
-        "MODELS": "\n".join([*kit.model_lines(corner.process), f".temp {corner.temp:g}"]),
+        "MODELS": kit.corner_models(corner),
         "NETLIST": files["netlist"],
         "CELLS": files["cells"],
         "OP_START": runner.TRANSIENT_START,
@@ -742,7 +733,7 @@ def run(columns, pads, loads, pad_folder: Path, build_folder: Path, jobs: int, s
     folder, pad_folder = Path(build_folder).resolve() / "sta", Path(pad_folder).resolve()
     outcome = Outcome(jobs=jobs)
     if standin:
-        pad_folder = make_standin(folder / "standin", columns)
+        pad_folder = standin_liberties(folder / "standin", columns)
         print(f"[paths] pad Liberty: the kit's io Liberty copied to {pad_folder} as a stand-in", file=stream)
 
     # Read the corners and check the libraries against them

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from conftest import case
-from koibis import kit, pads, runner, sweeps, timed_paths
+from koibis import kit, pads, peer_liberty, runner, sweeps, timed_paths
 from koibis.measure import MeasureError, measure_edge
 from koibis.timed_paths import PathError, Row
 
@@ -215,7 +215,7 @@ def test_garbled_wave_fails(typ, tmp_path):
 # Trace a path in a mapped netlist
 
 def test_cell_between_flip_flop_and_pad_fails(tmp_path):
-    folder = timed_paths.make_standin(tmp_path / "standin", ["typ"])
+    folder = peer_liberty.standin_liberties(tmp_path / "standin", ["typ"])
     cells = timed_paths.cell_liberty_path("typ")
     pad_liberty = timed_paths.pad_liberty_path(folder, "typ")
     mapped = timed_paths.map_design(case("paths_buffered.v"), "paths_buffered", cells, pad_liberty, tmp_path)
@@ -234,7 +234,7 @@ def test_path_against_direct_deck(kit_setup, tmp_path):
     corner = corners["typ"]
     load = 5e-12
     folder = tmp_path / "standin"
-    timed_paths.make_standin(folder, ["typ"])
+    peer_liberty.standin_liberties(folder, ["typ"])
     cells = timed_paths.read_liberty(timed_paths.cell_liberty_path("typ"))
     pad_liberty = timed_paths.read_liberty(timed_paths.pad_liberty_path(folder, "typ"))
 

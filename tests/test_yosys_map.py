@@ -3,14 +3,14 @@
 import pytest
 
 from conftest import case, replaced
-from koibis import kit, timed_paths
+from koibis import kit, peer_liberty, timed_paths
 from koibis.timed_paths import PathError
 
 
 @pytest.fixture(scope="module")
 def libraries(tmp_path_factory):
     """The typ standard-cell Liberty and a stand-in pad Liberty, a copy of the kit's io Liberty."""
-    folder = timed_paths.make_standin(tmp_path_factory.mktemp("standin"), ["typ"])
+    folder = peer_liberty.standin_liberties(tmp_path_factory.mktemp("standin"), ["typ"])
     return timed_paths.cell_liberty_path("typ"), timed_paths.pad_liberty_path(folder, "typ")
 
 
@@ -209,7 +209,7 @@ def test_corner_of_the_libraries(tmp_path, typ, old, new, reason):
 
 
 def test_pad_liberty_without_a_pad_fails(tmp_path):
-    folder = timed_paths.make_standin(tmp_path / "standin", ["typ"])
+    folder = peer_liberty.standin_liberties(tmp_path / "standin", ["typ"])
     path = timed_paths.pad_liberty_path(folder, "typ")
     path.write_text(path.read_text().replace("cell (sg13g2_IOPadOut4mA)", "cell (nokit_pad)"))
     with pytest.raises(PathError, match="has no cell sg13g2_IOPadOut4mA$"):

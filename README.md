@@ -860,7 +860,7 @@ points catching it, and ngspice's own evaluation of the same faulty surface agre
 
 | folder | contents |
 |---|---|
-| koibis/ | the package: kit.py, pads.py, model.py, runner.py, sweeps.py, thresholds.py, measure.py, tables.py, variants.py, slices.py, gate_aware.py, ibis_format.py, ibis_write.py, ibis_read.py, build.py, release.py, playback.py, aware_bench.py, judge.py, study.py, budget.py, report.py, pending.py, peer.py, pin_caps.py, peer_liberty.py, peer_compare.py, timed_paths.py, cli.py |
+| koibis/ | the package: kit.py, pads.py, model.py, runner.py, sweeps.py, thresholds.py, measure.py, tables.py, variants.py, slices.py, gate_aware.py, ibis_format.py, ibis_write.py, ibis_read.py, build.py, release.py, playback.py, aware_bench.py, judge.py, study.py, budget.py, report.py, pending.py, liberty.py, peer.py, pin_caps.py, peer_liberty.py, peer_compare.py, timed_paths.py, options.py, cli.py |
 | decks/ | SPICE deck templates: dc_iv.sp, load.sp, ccomp.sp, op_points.sp, thresholds.sp, receiver.sp, surface.sp, gate_cell.sp, gate_charge.sp, admittance.sp, playback.sp, external_dc.sp, pin_cap.sp, pin_charge.sp, timed_path.sp |
 | charlib/ | CharLib's configuration, the one-supply wrappers, the run script and PySpice's measure read-back, and the pinned packages of .venv-charlib |
 | liberty/ | the peer's Liberty, one file a corner, written by `koibis peer` (koibis/peer_liberty.py) |
