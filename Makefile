@@ -4,7 +4,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
 
-.PHONY: venv study budget check test release-build signoff signoff-peer paths pending clean need-python need-simulation need-signoff need-sta
+.PHONY: venv study budget check test release-build signoff signoff-peer paths between pending clean need-python need-simulation need-signoff need-sta
 
 # Stop on a missing tool with one line
 need-python:
@@ -54,6 +54,7 @@ study: need-simulation need-sta venv
 	$(PY) -m koibis study --jobs $(JOBS)
 	$(MAKE) --no-print-directory peer
 	$(PY) -m koibis paths --jobs $(JOBS) --report reports/timed_paths.md
+	$(PY) -m koibis between --jobs $(JOBS) --report reports/peer_between.md
 	$(PY) -m koibis compare --jobs $(JOBS)
 	$(PY) -m koibis report
 
@@ -94,7 +95,11 @@ signoff-peer: need-signoff need-simulation pending $(CHARLIB_VENV)/installed
 paths: need-simulation need-sta venv
 	$(PY) -m koibis paths --jobs $(JOBS)
 
-check: need-simulation need-signoff pending test signoff signoff-peer paths
+# Read the committed liberty/ between its grid points against the netlist
+between: need-simulation venv
+	$(PY) -m koibis between --jobs $(JOBS)
+
+check: need-simulation need-signoff pending test signoff signoff-peer paths between
 
 clean:
 	rm -rf build

@@ -690,7 +690,7 @@ was fixed.
        99 % of vdd 0.72 ns after the clock and dips to 1.15 V after that, which adds about 0.16 ns on the rising
        edge that no table built from ideal ramps can show.
      - low
-     - The paths meet their 10 % (worst 5.41 %, InOut4mA at max into 1 pF, falling), and OpenSTA takes the
+     - The paths meet their 10 % (worst 5.42 %, InOut4mA at max into 1 pF, falling), and OpenSTA takes the
        flip-flop's output slew from the standard-cell Liberty, which is its own model.
      - reports/timed_paths.md
 
@@ -964,3 +964,22 @@ runs of 2026-12-21 00:50 to 01:40 UTC.
      - medium
      - A 5 ps step, with each edge's charge held to its decay before the window ends.
      - test_peer_liberty.py (decay limit on both sides)
+
+Cases of issue 25
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - finding and failing case
+     - severity
+     - fix
+     - covered by
+   * - I25.1
+     - The peer's rise_transition of TriOut30mA and InOut30mA at max lay 5.3 % under the netlist at 2 and 2.5 pF,
+       between its 1 and 5 pF columns.
+     - low
+     - A 2 pF column on the load axis.
+     - ``koibis between``, test_peer_between.py

@@ -74,13 +74,15 @@ def parser() -> argparse.ArgumentParser:
                      help="only write the Liberty again from the last run's build/peer/")
     commands.add_parser("paths", help="time flip-flop to pad paths with OpenSTA against ngspice (koibis paths -h)")
     commands.add_parser("compare", help="set OpenSTA on the peer's Liberty beside the playback (koibis compare -h)")
+    commands.add_parser("between", help="read the peer's tables between grid points against the netlist "
+                                        "(koibis between -h)")
     sub = commands.add_parser("standin-netlist", help="write the io netlist on the darea stand-in for signoff's decks")
     sub.add_argument("path", type=Path)
     return top
 
 
 # Hand these commands their own options
-DELEGATED = {"paths": "timed_paths", "compare": "peer_compare"}
+DELEGATED = {"paths": "timed_paths", "compare": "peer_compare", "between": "peer_between"}
 
 
 def main(argv=None) -> int:

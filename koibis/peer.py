@@ -40,6 +40,10 @@ WRAPPER_PINS = {"c2p": "A", "pad": "Y"}
 SLEWS = (0.1e-9, 0.5e-9)
 BASE_LOAD = 1e-12
 
+# Add 2 pF to the load axis, where the 30 mA pads' rising transition bends: a straight line from 1 to 5 pF lies
+# over 5 % below the netlist there (charlib/between.toml)
+INNER_LOADS = (2e-12,)
+
 
 class PeerError(RuntimeError):
     """The peer run cannot start, or a part of it failed."""
@@ -50,8 +54,8 @@ def peer_slews() -> tuple[float, ...]:
     return SLEWS
 
 
-def peer_loads(path: Path | None = None) -> tuple[float, ...]:
-    """1 pF and the lumped-c loads of signoff/loads.toml (F), sorted."""
+def path_loads(path: Path | None = None) -> tuple[float, ...]:
+    """1 pF and the lumped-c loads of signoff/loads.toml (F), sorted: the loads of the timed paths."""
     path = LOADS if path is None else Path(path)
     try:
         entries = playback.read_loads(path)
@@ -61,6 +65,11 @@ def peer_loads(path: Path | None = None) -> tuple[float, ...]:
     if not lumped:
         raise PeerError(f"{path}: no load of kind lumped-c")
     return tuple(sorted({BASE_LOAD, *lumped}))
+
+
+def peer_loads(path: Path | None = None) -> tuple[float, ...]:
+    """The load axis of the peer's tables (F): the loads of the timed paths and the inner points, sorted."""
+    return tuple(sorted({*path_loads(path), *INNER_LOADS}))
 
 
 def charlib_python(venv: Path) -> Path:

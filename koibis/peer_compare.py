@@ -571,19 +571,24 @@ def compare(root: Path, build_dir: Path, columns, pads, liberty_dir: Path, jobs:
     }
 
 
-def main(argv=None) -> int:
-    argv = sys.argv[1:] if argv is None else list(argv)
-    parser = argparse.ArgumentParser(prog="koibis compare",
-                                     description="CharLib's pad Liberty through OpenSTA beside the playback, the "
-                                                 "netlist and the kit's io Liberty")
+def add_liberty_options(parser: argparse.ArgumentParser) -> None:
+    """The options of a command that reads liberty/ against ngspice runs."""
     parser.add_argument("--jobs", type=options.jobs, default=os.cpu_count() or 1, help="ngspice runs at once")
     parser.add_argument("--corners", help=f"comma-separated corners (default: {', '.join(COLUMNS)})")
     parser.add_argument("--pads", help=f"comma-separated pads (default: {', '.join(PEER_PADS)})")
     parser.add_argument("--liberty-dir", type=Path, default=LIBERTY_DIR,
                         help="the folder of sg13g2_io_peer_<corner>.lib (default: liberty/)")
+    parser.add_argument("--build", type=Path, default=Path("build"))
+
+
+def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else list(argv)
+    parser = argparse.ArgumentParser(prog="koibis compare",
+                                     description="CharLib's pad Liberty through OpenSTA beside the playback, the "
+                                                 "netlist and the kit's io Liberty")
+    add_liberty_options(parser)
     parser.add_argument("--standin", action="store_true",
                         help="read run-time copies of the kit's io Liberty in place of the written ones")
-    parser.add_argument("--build", type=Path, default=Path("build"))
     args = parser.parse_args(argv)
     root = Path.cwd()
     target = args.build / WORK / RESULTS

@@ -17,7 +17,7 @@ from pathlib import Path
 from . import build, kit, options, runner, sweeps
 from .measure import MeasureError, crossing, measure_edge
 from .model import COLUMNS, Corner
-from .peer import PEER_PADS, PeerError, peer_loads
+from .peer import PEER_PADS, PeerError, path_loads
 from .peer_liberty import Group, LibertyError, parse_liberty, standin_liberties, written_path
 from .pads import pad as pad_named
 
@@ -819,7 +819,7 @@ def main(argv=None) -> int:
         raise SystemExit(f"koibis paths: {error}") from None
     command = " ".join(["koibis paths", *argv])
     try:
-        loads = peer_loads()
+        loads = path_loads()
         outcome = run(columns, pads, loads, args.pad_liberty_dir, args.build, args.jobs, args.standin,
                       command=command)
     except (PathError, PeerError, kit.KitError, runner.RunFailed, runner.DeckError, MeasureError, OSError) as error:

@@ -33,11 +33,11 @@ library (sg13g2_io_peer_fast_1p32V_3p6V_m40C) {
   voltage_map (vss, 0);
   voltage_map (iovdd, 3.6);
   voltage_map (iovss, 0);
-  lu_table_template (delay_template_2x3) {
+  lu_table_template (delay_template_2x4) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.1, 0.5");
-    index_2 ("1, 5, 20");
+    index_2 ("1, 2, 5, 20");
   }
   cell (sg13g2_IOPadOut4mA) {
     pad_cell : true;
@@ -68,33 +68,33 @@ library (sg13g2_io_peer_fast_1p32V_3p6V_m40C) {
         related_pin : "c2p";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_template_2x3) {
+        cell_rise (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "0.930702, 2.137004, 6.630982", \
-            "1.094186, 2.300537, 6.794505");
+            "0.930702, 1.235055, 2.137004, 6.630982", \
+            "1.094186, 1.398588, 2.300537, 6.794505");
         }
-        rise_transition (delay_template_2x3) {
+        rise_transition (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "0.721145, 3.205136, 12.557420", \
-            "0.720835, 3.205141, 12.557420");
+            "0.721145, 1.337687, 3.205136, 12.557420", \
+            "0.720835, 1.337720, 3.205141, 12.557420");
         }
-        cell_fall (delay_template_2x3) {
+        cell_fall (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "0.712515, 1.932403, 6.511520", \
-            "0.736081, 1.956075, 6.535217");
+            "0.712515, 1.017331, 1.932403, 6.511520", \
+            "0.736081, 1.040953, 1.956075, 6.535217");
         }
-        fall_transition (delay_template_2x3) {
+        fall_transition (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "0.662625, 2.993210, 11.764460", \
-            "0.662576, 2.993205, 11.764450");
+            "0.662625, 1.240613, 2.993210, 11.764460", \
+            "0.662576, 1.240540, 2.993205, 11.764450");
         }
       }
     }
@@ -134,33 +134,33 @@ library (sg13g2_io_peer_fast_1p32V_3p6V_m40C) {
         related_pin : "c2p";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_template_2x3) {
+        cell_rise (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "0.960956, 1.337180, 2.474305", \
-            "1.124503, 1.500753, 2.637844");
+            "0.960956, 1.076180, 1.337180, 2.474305", \
+            "1.124503, 1.239748, 1.500753, 2.637844");
         }
-        rise_transition (delay_template_2x3) {
+        rise_transition (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "0.344748, 0.927279, 3.203665", \
-            "0.345244, 0.927312, 3.203719");
+            "0.344748, 0.497073, 0.927279, 3.203665", \
+            "0.345244, 0.497267, 0.927312, 3.203719");
         }
-        cell_fall (delay_template_2x3) {
+        cell_fall (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "0.702778, 1.014110, 2.105582", \
-            "0.726383, 1.037667, 2.129057");
+            "0.702778, 0.790579, 1.014110, 2.105582", \
+            "0.726383, 0.814027, 1.037667, 2.129057");
         }
-        fall_transition (delay_template_2x3) {
+        fall_transition (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "0.429779, 0.892927, 2.987770", \
-            "0.429476, 0.893295, 2.987808");
+            "0.429779, 0.532820, 0.892927, 2.987770", \
+            "0.429476, 0.534010, 0.893295, 2.987808");
         }
       }
     }
@@ -203,33 +203,33 @@ library (sg13g2_io_peer_fast_1p32V_3p6V_m40C) {
         related_pin : "c2p";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_template_2x3) {
+        cell_rise (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "1.140028, 1.470706, 2.177033", \
-            "1.172165, 1.502145, 2.208311");
+            "1.140028, 1.247485, 1.470706, 2.177033", \
+            "1.172165, 1.279188, 1.502145, 2.208311");
         }
-        rise_transition (delay_template_2x3) {
+        rise_transition (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "0.334659, 0.732834, 1.888803", \
-            "0.334033, 0.732317, 1.888835");
+            "0.334659, 0.459930, 0.732834, 1.888803", \
+            "0.334033, 0.459228, 0.732317, 1.888835");
         }
-        cell_fall (delay_template_2x3) {
+        cell_fall (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "0.948443, 1.161735, 1.761840", \
-            "1.017399, 1.230431, 1.830322");
+            "0.948443, 1.008384, 1.161735, 1.761840", \
+            "1.017399, 1.077241, 1.230431, 1.830322");
         }
-        fall_transition (delay_template_2x3) {
+        fall_transition (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "0.667877, 0.851368, 1.806240", \
-            "0.673673, 0.855640, 1.808688");
+            "0.667877, 0.696547, 0.851368, 1.806240", \
+            "0.673673, 0.702044, 0.855640, 1.808688");
         }
       }
     }
@@ -278,33 +278,33 @@ library (sg13g2_io_peer_fast_1p32V_3p6V_m40C) {
         related_pin : "c2p";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_template_2x3) {
+        cell_rise (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "0.959239, 2.165753, 6.659808", \
-            "0.990512, 2.196986, 6.691068");
+            "0.959239, 1.263685, 2.165753, 6.659808", \
+            "0.990512, 1.294943, 2.196986, 6.691068");
         }
-        rise_transition (delay_template_2x3) {
+        rise_transition (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "0.733020, 3.217096, 12.569360", \
-            "0.733342, 3.217064, 12.569370");
+            "0.733020, 1.349783, 3.217096, 12.569360", \
+            "0.733342, 1.349776, 3.217064, 12.569370");
         }
-        cell_fall (delay_template_2x3) {
+        cell_fall (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "0.777771, 2.001866, 6.582187", \
-            "0.844837, 2.068032, 6.648121");
+            "0.777771, 1.084853, 2.001866, 6.582187", \
+            "0.844837, 1.151444, 2.068032, 6.648121");
         }
-        fall_transition (delay_template_2x3) {
+        fall_transition (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "0.669208, 3.003559, 11.775390", \
-            "0.669671, 3.003605, 11.775370");
+            "0.669208, 1.250062, 3.003559, 11.775390", \
+            "0.669671, 1.250066, 3.003605, 11.775370");
         }
       }
     }
@@ -360,33 +360,33 @@ library (sg13g2_io_peer_fast_1p32V_3p6V_m40C) {
         related_pin : "c2p";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_template_2x3) {
+        cell_rise (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "1.142030, 1.471689, 2.177749", \
-            "1.174127, 1.503123, 2.209020");
+            "1.142030, 1.248950, 1.471689, 2.177749", \
+            "1.174127, 1.280727, 1.503123, 2.209020");
         }
-        rise_transition (delay_template_2x3) {
+        rise_transition (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "0.336626, 0.734293, 1.890319", \
-            "0.336687, 0.733885, 1.890374");
+            "0.336626, 0.462147, 0.734293, 1.890319", \
+            "0.336687, 0.460952, 0.733885, 1.890374");
         }
-        cell_fall (delay_template_2x3) {
+        cell_fall (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "0.949546, 1.162603, 1.762553", \
-            "1.018467, 1.231313, 1.831035");
+            "0.949546, 1.009387, 1.162603, 1.762553", \
+            "1.018467, 1.078265, 1.231313, 1.831035");
         }
-        fall_transition (delay_template_2x3) {
+        fall_transition (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "0.668202, 0.852213, 1.807438", \
-            "0.673946, 0.856567, 1.809933");
+            "0.668202, 0.697145, 0.852213, 1.807438", \
+            "0.673946, 0.702751, 0.856567, 1.809933");
         }
       }
     }

@@ -33,11 +33,11 @@ library (sg13g2_io_peer_slow_1p08V_3p0V_125C) {
   voltage_map (vss, 0);
   voltage_map (iovdd, 3);
   voltage_map (iovss, 0);
-  lu_table_template (delay_template_2x3) {
+  lu_table_template (delay_template_2x4) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.1, 0.5");
-    index_2 ("1, 5, 20");
+    index_2 ("1, 2, 5, 20");
   }
   cell (sg13g2_IOPadOut4mA) {
     pad_cell : true;
@@ -68,33 +68,33 @@ library (sg13g2_io_peer_slow_1p08V_3p0V_125C) {
         related_pin : "c2p";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_template_2x3) {
+        cell_rise (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "2.327959, 4.989714, 14.932560", \
-            "2.516883, 5.178640, 15.121480");
+            "2.327959, 2.997388, 4.989714, 14.932560", \
+            "2.516883, 3.186291, 5.178640, 15.121480");
         }
-        rise_transition (delay_template_2x3) {
+        rise_transition (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "1.600763, 7.106069, 27.827570", \
-            "1.600533, 7.106027, 27.827580");
+            "1.600763, 2.968071, 7.106069, 27.827570", \
+            "1.600533, 2.968056, 7.106027, 27.827580");
         }
-        cell_fall (delay_template_2x3) {
+        cell_fall (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "2.298656, 4.923358, 14.791220", \
-            "2.335144, 4.959807, 14.827650");
+            "2.298656, 2.953027, 4.923358, 14.791220", \
+            "2.335144, 2.989496, 4.959807, 14.827650");
         }
-        fall_transition (delay_template_2x3) {
+        fall_transition (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "1.495373, 6.677087, 26.196890", \
-            "1.495479, 6.677095, 26.196920");
+            "1.495373, 2.778491, 6.677087, 26.196890", \
+            "1.495479, 2.778453, 6.677095, 26.196920");
         }
       }
     }
@@ -134,33 +134,33 @@ library (sg13g2_io_peer_slow_1p08V_3p0V_125C) {
         related_pin : "c2p";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_template_2x3) {
+        cell_rise (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "2.308195, 3.103509, 5.611703", \
-            "2.497181, 3.292497, 5.800694");
+            "2.308195, 2.544642, 3.103509, 5.611703", \
+            "2.497181, 2.733635, 3.292497, 5.800694");
         }
-        rise_transition (delay_template_2x3) {
+        rise_transition (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "0.707751, 2.000064, 7.075111", \
-            "0.707825, 1.999747, 7.075246");
+            "0.707751, 1.033682, 2.000064, 7.075111", \
+            "0.707825, 1.034006, 1.999747, 7.075246");
         }
-        cell_fall (delay_template_2x3) {
+        cell_fall (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "2.264288, 2.928189, 5.306683", \
-            "2.301429, 2.965243, 5.343480");
+            "2.264288, 2.449326, 2.928189, 5.306683", \
+            "2.301429, 2.486448, 2.965243, 5.343480");
         }
-        fall_transition (delay_template_2x3) {
+        fall_transition (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "0.874515, 1.944716, 6.652246", \
-            "0.874982, 1.945362, 6.652323");
+            "0.874515, 1.113722, 1.944716, 6.652246", \
+            "0.874982, 1.114125, 1.945362, 6.652323");
         }
       }
     }
@@ -203,33 +203,33 @@ library (sg13g2_io_peer_slow_1p08V_3p0V_125C) {
         related_pin : "c2p";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_template_2x3) {
+        cell_rise (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "2.664549, 3.330225, 4.834941", \
-            "2.738190, 3.403679, 4.908374");
+            "2.664549, 2.881099, 3.330225, 4.834941", \
+            "2.738190, 2.954672, 3.403679, 4.908374");
         }
-        rise_transition (delay_template_2x3) {
+        rise_transition (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "0.682549, 1.483287, 4.078572", \
-            "0.681994, 1.483306, 4.078579");
+            "0.682549, 0.920897, 1.483287, 4.078572", \
+            "0.681994, 0.920789, 1.483306, 4.078579");
         }
-        cell_fall (delay_template_2x3) {
+        cell_fall (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "2.792829, 3.248170, 4.537064", \
-            "2.899453, 3.354439, 4.642423");
+            "2.792829, 2.921846, 3.248170, 4.537064", \
+            "2.899453, 3.028223, 3.354439, 4.642423");
         }
-        fall_transition (delay_template_2x3) {
+        fall_transition (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "1.293021, 1.737845, 3.943454", \
-            "1.310948, 1.751078, 3.950701");
+            "1.293021, 1.376401, 1.737845, 3.943454", \
+            "1.310948, 1.392302, 1.751078, 3.950701");
         }
       }
     }
@@ -278,33 +278,33 @@ library (sg13g2_io_peer_slow_1p08V_3p0V_125C) {
         related_pin : "c2p";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_template_2x3) {
+        cell_rise (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "2.430061, 5.092146, 15.035030", \
-            "2.503455, 5.165520, 15.108420");
+            "2.430061, 3.099721, 5.092146, 15.035030", \
+            "2.503455, 3.173124, 5.165520, 15.108420");
         }
-        rise_transition (delay_template_2x3) {
+        rise_transition (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "1.625572, 7.130958, 27.852210", \
-            "1.625439, 7.130916, 27.852280");
+            "1.625572, 2.992899, 7.130958, 27.852210", \
+            "1.625439, 2.992975, 7.130916, 27.852280");
         }
-        cell_fall (delay_template_2x3) {
+        cell_fall (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "2.463353, 5.098016, 14.968910", \
-            "2.563896, 5.196334, 15.066560");
+            "2.463353, 3.123056, 5.098016, 14.968910", \
+            "2.563896, 3.222400, 5.196334, 15.066560");
         }
-        fall_transition (delay_template_2x3) {
+        fall_transition (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "1.507711, 6.698451, 26.219040", \
-            "1.509132, 6.698414, 26.219040");
+            "1.507711, 2.798779, 6.698451, 26.219040", \
+            "1.509132, 2.798739, 6.698414, 26.219040");
         }
       }
     }
@@ -360,33 +360,33 @@ library (sg13g2_io_peer_slow_1p08V_3p0V_125C) {
         related_pin : "c2p";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_template_2x3) {
+        cell_rise (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "2.668219, 3.332172, 4.836423", \
-            "2.741775, 3.405642, 4.909854");
+            "2.668219, 2.883873, 3.332172, 4.836423", \
+            "2.741775, 2.957408, 3.405642, 4.909854");
         }
-        rise_transition (delay_template_2x3) {
+        rise_transition (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "0.687788, 1.486783, 4.081770", \
-            "0.687773, 1.486430, 4.081762");
+            "0.687788, 0.924909, 1.486783, 4.081770", \
+            "0.687773, 0.924628, 1.486430, 4.081762");
         }
-        cell_fall (delay_template_2x3) {
+        cell_fall (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "2.795172, 3.249942, 4.538556", \
-            "2.901779, 3.356208, 4.643913");
+            "2.795172, 2.923952, 3.249942, 4.538556", \
+            "2.901779, 3.030317, 3.356208, 4.643913");
         }
-        fall_transition (delay_template_2x3) {
+        fall_transition (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "1.293815, 1.739714, 3.946008", \
-            "1.311666, 1.752946, 3.953263");
+            "1.293815, 1.377798, 1.739714, 3.946008", \
+            "1.311666, 1.393668, 1.752946, 3.953263");
         }
       }
     }

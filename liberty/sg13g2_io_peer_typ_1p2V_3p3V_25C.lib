@@ -33,11 +33,11 @@ library (sg13g2_io_peer_typ_1p2V_3p3V_25C) {
   voltage_map (vss, 0);
   voltage_map (iovdd, 3.3);
   voltage_map (iovss, 0);
-  lu_table_template (delay_template_2x3) {
+  lu_table_template (delay_template_2x4) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.1, 0.5");
-    index_2 ("1, 5, 20");
+    index_2 ("1, 2, 5, 20");
   }
   cell (sg13g2_IOPadOut4mA) {
     pad_cell : true;
@@ -68,33 +68,33 @@ library (sg13g2_io_peer_typ_1p2V_3p3V_25C) {
         related_pin : "c2p";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_template_2x3) {
+        cell_rise (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "1.345822, 3.077174, 9.535275", \
-            "1.537657, 3.269022, 9.727135");
+            "1.345822, 1.782125, 3.077174, 9.535275", \
+            "1.537657, 1.973968, 3.269022, 9.727135");
         }
-        rise_transition (delay_template_2x3) {
+        rise_transition (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "1.033526, 4.594305, 17.995680", \
-            "1.033396, 4.594297, 17.995680");
+            "1.033526, 1.917955, 4.594305, 17.995680", \
+            "1.033396, 1.917959, 4.594297, 17.995680");
         }
-        cell_fall (delay_template_2x3) {
+        cell_fall (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "1.157693, 2.857648, 9.241025", \
-            "1.194155, 2.894042, 9.277403");
+            "1.157693, 1.582280, 2.857648, 9.241025", \
+            "1.194155, 1.618694, 2.894042, 9.277403");
         }
-        fall_transition (delay_template_2x3) {
+        fall_transition (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "0.942649, 4.235798, 16.633420", \
-            "0.942459, 4.235808, 16.633430");
+            "0.942649, 1.758777, 4.235798, 16.633420", \
+            "0.942459, 1.758667, 4.235808, 16.633430");
         }
       }
     }
@@ -134,33 +134,33 @@ library (sg13g2_io_peer_typ_1p2V_3p3V_25C) {
         related_pin : "c2p";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_template_2x3) {
+        cell_rise (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "1.354880, 1.878584, 3.509165", \
-            "1.546826, 2.070485, 3.701056");
+            "1.354880, 1.512291, 1.878584, 3.509165", \
+            "1.546826, 1.704177, 2.070485, 3.701056");
         }
-        rise_transition (delay_template_2x3) {
+        rise_transition (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "0.470578, 1.304755, 4.581837", \
-            "0.471485, 1.304759, 4.581895");
+            "0.470578, 0.683198, 1.304755, 4.581837", \
+            "0.471485, 0.683324, 1.304759, 4.581895");
         }
-        cell_fall (delay_template_2x3) {
+        cell_fall (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "1.138202, 1.571328, 3.101628", \
-            "1.175082, 1.608127, 3.138270");
+            "1.138202, 1.259867, 1.571328, 3.101628", \
+            "1.175082, 1.296724, 1.608127, 3.138270");
         }
-        fall_transition (delay_template_2x3) {
+        fall_transition (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "0.581674, 1.248273, 4.223459", \
-            "0.582388, 1.248814, 4.223581");
+            "0.581674, 0.730814, 1.248273, 4.223459", \
+            "0.582388, 0.731270, 1.248814, 4.223581");
         }
       }
     }
@@ -203,33 +203,33 @@ library (sg13g2_io_peer_typ_1p2V_3p3V_25C) {
         related_pin : "c2p";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_template_2x3) {
+        cell_rise (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "1.594268, 2.042402, 3.030717", \
-            "1.648327, 2.096143, 3.084395");
+            "1.594268, 1.740461, 2.042402, 3.030717", \
+            "1.648327, 1.794308, 2.096143, 3.084395");
         }
-        rise_transition (delay_template_2x3) {
+        rise_transition (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "0.456745, 0.993072, 2.661812", \
-            "0.456178, 0.993036, 2.661855");
+            "0.456745, 0.621329, 0.993072, 2.661812", \
+            "0.456178, 0.620734, 0.993036, 2.661855");
         }
-        cell_fall (delay_template_2x3) {
+        cell_fall (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "1.485452, 1.782855, 2.619858", \
-            "1.575123, 1.872263, 2.708898");
+            "1.485452, 1.569347, 1.782855, 2.619858", \
+            "1.575123, 1.658889, 1.872263, 2.708898");
         }
-        fall_transition (delay_template_2x3) {
+        fall_transition (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "0.881603, 1.152987, 2.526935", \
-            "0.893660, 1.161645, 2.532088");
+            "0.881603, 0.928539, 1.152987, 2.526935", \
+            "0.893660, 0.938542, 1.161645, 2.532088");
         }
       }
     }
@@ -278,33 +278,33 @@ library (sg13g2_io_peer_typ_1p2V_3p3V_25C) {
         related_pin : "c2p";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_template_2x3) {
+        cell_rise (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "1.399704, 3.131264, 9.589441", \
-            "1.453377, 3.184948, 9.643124");
+            "1.399704, 1.836110, 3.131264, 9.589441", \
+            "1.453377, 1.889795, 3.184948, 9.643124");
         }
-        rise_transition (delay_template_2x3) {
+        rise_transition (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "1.049850, 4.610840, 18.012170", \
-            "1.049889, 4.610860, 18.012220");
+            "1.049850, 1.934554, 4.610840, 18.012170", \
+            "1.049889, 1.934608, 4.610860, 18.012220");
         }
-        cell_fall (delay_template_2x3) {
+        cell_fall (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "1.261774, 2.968190, 9.353483", \
-            "1.347433, 3.052390, 9.437255");
+            "1.261774, 1.689842, 2.968190, 9.353483", \
+            "1.347433, 1.774721, 3.052390, 9.437255");
         }
-        fall_transition (delay_template_2x3) {
+        fall_transition (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "0.950551, 4.249681, 16.647780", \
-            "0.951739, 4.249683, 16.647790");
+            "0.950551, 1.771964, 4.249681, 16.647780", \
+            "0.951739, 1.771957, 4.249683, 16.647790");
         }
       }
     }
@@ -360,33 +360,33 @@ library (sg13g2_io_peer_typ_1p2V_3p3V_25C) {
         related_pin : "c2p";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_template_2x3) {
+        cell_rise (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "1.596819, 2.043749, 3.031689", \
-            "1.650813, 2.097485, 3.085385");
+            "1.596819, 1.742351, 2.043749, 3.031689", \
+            "1.650813, 1.796214, 2.097485, 3.085385");
         }
-        rise_transition (delay_template_2x3) {
+        rise_transition (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "0.461028, 0.995048, 2.663994", \
-            "0.459897, 0.995201, 2.663949");
+            "0.461028, 0.624092, 0.995048, 2.663994", \
+            "0.459897, 0.623703, 0.995201, 2.663949");
         }
-        cell_fall (delay_template_2x3) {
+        cell_fall (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "1.487000, 1.784035, 2.620838", \
-            "1.576617, 1.873450, 2.709876");
+            "1.487000, 1.570732, 1.784035, 2.620838", \
+            "1.576617, 1.660281, 1.873450, 2.709876");
         }
-        fall_transition (delay_template_2x3) {
+        fall_transition (delay_template_2x4) {
           index_1 ("0.1, 0.5");
-          index_2 ("1, 5, 20");
+          index_2 ("1, 2, 5, 20");
           values ( \
-            "0.881973, 1.154216, 2.528613", \
-            "0.894076, 1.162793, 2.533739");
+            "0.881973, 0.929456, 1.154216, 2.528613", \
+            "0.894076, 0.939502, 1.162793, 2.533739");
         }
       }
     }

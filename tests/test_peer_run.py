@@ -145,15 +145,22 @@ def changed_loads(tmp_path, old: str, new: str) -> Path:
     return replaced(LOADS_FILE, old, new, tmp_path / "loads.toml")
 
 
-def test_loads_are_1_pf_and_the_lumped_c_of_the_file():
+def test_path_loads_are_1_pf_and_the_lumped_c_of_the_file():
     lumped = [entry["c"] for entry in peer.playback.read_loads(LOADS_FILE) if entry["kind"] == "lumped-c"]
-    assert peer.peer_loads() == tuple(sorted({1e-12, *lumped}))
+    assert peer.path_loads() == tuple(sorted({1e-12, *lumped}))
+    assert peer.peer_loads() == tuple(sorted({1e-12, 2e-12, *lumped}))
 
 
 def test_loads_follow_the_file_sorted(tmp_path):
     path = changed_loads(tmp_path, "c = 5e-12", "c = 33e-12")
     path.write_text(path.read_text().replace("c = 20e-12\n", "c = 2.2e-12\n", 1))
-    assert peer.peer_loads(path) == (1e-12, 2.2e-12, 33e-12)
+    assert peer.path_loads(path) == (1e-12, 2.2e-12, 33e-12)
+    assert peer.peer_loads(path) == (1e-12, 2e-12, 2.2e-12, 33e-12)
+
+
+def test_an_inner_load_on_the_file_is_taken_once(tmp_path):
+    path = changed_loads(tmp_path, "c = 5e-12", "c = 2e-12")
+    assert peer.peer_loads(path) == (1e-12, 2e-12, 20e-12)
 
 
 def test_loads_without_lumped_c_raise(tmp_path):
@@ -196,8 +203,8 @@ def setting(text: str, key: str) -> str:
 def test_config_takes_the_loads_of_the_file(tmp_path):
     loads = peer.peer_loads(changed_loads(tmp_path, "c = 5e-12", "c = 7e-12"))
     text = peer.corner_config(CORNER, ["sg13g2_IOPadOut4mA"], tmp_path / "models.sp", loads=loads)
-    assert json.loads(setting(text, "loads")) == [1.0, 7.0, 20.0]
-    assert json.loads(setting(text, "peer"))["loads"] == [1e-12, 7e-12, 20e-12]
+    assert json.loads(setting(text, "loads")) == [1.0, 2.0, 7.0, 20.0]
+    assert json.loads(setting(text, "peer"))["loads"] == [1e-12, 2e-12, 7e-12, 20e-12]
 
 
 def test_config_gives_charlib_whole_ramps(tmp_path):

@@ -62,8 +62,8 @@ You need two commands. Both set up a virtual environment in .venv on first use.
 
 | command | what it does |
 |---|---|
-| `make study` | builds every variant of every studied pad at every corner, judges each on tables and playback, chooses the method (signoff/method), releases ibis/, runs the CharLib peer into liberty/, times the whole paths into reports/timed_paths.md, sets OpenSTA beside the playback, and writes reports/study.md with its histograms |
-| `make check` | refuses an accuracy or fault row in signoff/pending (`koibis pending`), runs the tests, rebuilds the released set into build/release/, runs `signoff run signoff/koibis.toml` with the judge's benches on every core (KOIBIS_JUDGE_JOBS), runs the peer again into build/peer/liberty/ for `signoff run signoff/charlib.toml`, and times the whole paths with the committed liberty/ (`koibis paths`, which fails over 10 %) |
+| `make study` | builds every variant of every studied pad at every corner, judges each on tables and playback, chooses the method (signoff/method), releases ibis/, runs the CharLib peer into liberty/, times the whole paths into reports/timed_paths.md, reads liberty/ between its grid points into reports/peer_between.md, sets OpenSTA beside the playback, and writes reports/study.md with its histograms |
+| `make check` | refuses an accuracy or fault row in signoff/pending (`koibis pending`), runs the tests, rebuilds the released set into build/release/, runs `signoff run signoff/koibis.toml` with the judge's benches on every core (KOIBIS_JUDGE_JOBS), runs the peer again into build/peer/liberty/ for `signoff run signoff/charlib.toml`, times the whole paths with the committed liberty/ (`koibis paths`, which fails over 10 %), and reads its tables between grid points against the netlist (`koibis between`, which fails over 5 % or 2 ps) |
 
 `.ci/run` installs what it uses, prints signoff/pending and signoff/left-out, and calls `make check`.
 
@@ -101,6 +101,7 @@ Under the two commands you can run the stages yourself (`.venv/bin/python -m koi
 | `koibis pending` | reads signoff/pending and fails, printing the row, on an accuracy or fault row or a garbled row |
 | `koibis peer` | CharLib on the five output pads at every corner, the pins' own runs and the written liberty/ (`--out` elsewhere, `--written-only` to write it again from build/peer/) |
 | `koibis paths` | maps sta/paths.v with Yosys, times each flip-flop to pad path with OpenSTA and with ngspice, and fails when the worst error is over 10 % |
+| `koibis between` | reads each delay and transition table of liberty/ between its grid points, and at the points of charlib/between.toml, against the netlist, and fails on a point over 5 % or 2 ps (`--report` writes the markdown) |
 | `koibis compare` | OpenSTA on liberty/ beside the chosen method's playback, the netlist and the kit Liberty, into build/peer_compare/ for `koibis report` |
 | `koibis standin-netlist PATH` | the io netlist on the darea stand-in, with sub! tied, for signoff's decks of signoff/charlib.toml |
 
@@ -443,12 +444,15 @@ a virtual environment of its own made from charlib/requirements.txt, because Cha
 | step | what it does | code |
 |---|---|---|
 | wrap | each pad in a one-supply subcircuit: VDD is iovdd, vdd comes from a .param of the corner, A scaled from 0..iovdd onto c2p 0..vdd, c2p_en tied high, p2c left open | charlib/wrappers.sp, charlib/config.yml |
-| characterise | one CharLib process a pad and corner at most `--jobs` at once, each single-threaded, 13 ngspice runs a pad and corner (one AC run, two edges at two input transitions into three loads), merged into one raw library a corner | koibis/peer.py, charlib/run_peer.py, charlib/pyspice_measures.py |
+| characterise | one CharLib process a pad and corner at most `--jobs` at once, each single-threaded, 17 ngspice runs a pad and corner (one AC run, two edges at two input transitions into four loads), merged into one raw library a corner | koibis/peer.py, charlib/run_peer.py, charlib/pyspice_measures.py |
 | measure the pins | c2p and c2p_en as charge over swing in a transient (a 0.125 ns ramp, the pad into 1 pF, the mean of both edges); the three-state pad with its driver off (c2p_en low) at iovdd/2 in an AC run at 1 MHz | koibis/pin_caps.py, decks/pin_charge.sp, decks/pin_cap.sp |
 | write | the raw library renamed to the kit's cells and pins, index_1 rescaled, the kit's pins added, into liberty/sg13g2_io_peer_CORNER.lib | koibis/peer_liberty.py |
 
-The loads are 1 pF and the playback's lumped C values of signoff/loads.toml (5 and 20 pF), and the input transitions
-0.1 and 0.5 ns. The written Liberty takes the kit io Liberty's thresholds: delay at 50 %, slew from 10 % to 90 %.
+The loads are 1 pF, 2 pF and the playback's lumped C values of signoff/loads.toml (5 and 20 pF), and the input
+transitions 0.1 and 0.5 ns. The 2 pF column is there for the 30 mA pads' rising transition, which bends between 1 and
+5 pF. Without it, a straight line between those columns lies up to 5.39 % under the netlist at max (InOut30mA at 2 pF
+and 0.1 ns, in a `koibis between` run started 2026-12-21 09:19 UTC that read the 1, 5 and 20 pF library at seven
+points an interval). The written Liberty takes the kit io Liberty's thresholds: delay at 50 %, slew from 10 % to 90 %.
 CharLib's input ramp spans 0 to 100 % of the value it is given, so the run gives it 0.125 and 0.625 ns and the
 post-step writes index_1 as 0.8 times CharLib's value. Each file's comment says so. The wrapper feeds c2p's current
 back into A, scaled by iovdd/vdd, so CharLib's own AC run sees c2p, and the post-step then writes the pins'
@@ -456,7 +460,7 @@ measured capacitances in its place.
 
 PyPI's PySpice 1.5 does not read .meas results back into the analysis, and it fails every run on the notes that
 ngspice prints to its error output. charlib/pyspice_measures.py reads each measure from ngspice's output, counts the
-runs against a limit of 13 a pad and corner, and judges each run with koibis's own log check. Every CharLib process
+runs against a limit of 17 a pad and corner, and judges each run with koibis's own log check. Every CharLib process
 works in a folder that holds the kit's .spiceinit, and its models list carries the darea stand-in ahead of the kit's
 model lines, as every other transient deck does.
 
@@ -478,6 +482,14 @@ the kit's standard-cell Liberty and the written pad Liberty (sg13g2_dfrbpq_1, an
 the reset). OpenSTA times the clock to each pad output into 1, 5 and 20 pF, and one ngspice run of the same path
 (the standard cells' and the pad's netlists at that corner, the same C and clock transition) is the reference. The
 worst error over pads, loads, edges and corners is printed with its run, and `koibis paths` fails over 10 %.
+
+The tables between their grid points (koibis/peer_between.py, charlib/between.toml) are held to the netlist, since
+signoff's arcs check reads one point between grid points a table. For each pad, corner and delay or transition
+table, `koibis between` reads every load interval at a quarter, a half and three quarters of its width at both input
+transitions, every transition interval at its middle at each load, and the points that charlib/between.toml lists.
+Each reference is one ngspice run of the pad's netlist into the lumped C, c2p ramped linearly with that input
+transition, the deck that `koibis compare` also runs. A point fails beyond 5 % of the netlist's figure or 2 ps,
+whichever is larger. `make check` reads the committed liberty/ so, and `make study` writes reports/peer_between.md.
 
 OpenSTA beside the playback (koibis/peer_compare.py, sta/transition.tcl) sets, for each pad and corner at the
 playback's lumped C and the peer's input transitions, four figures side by side in reports/study.md: CharLib
@@ -557,13 +569,14 @@ level an IBIS simulator starts faq at depends on how it solves the operating poi
 
 ### The CharLib peer, OpenSTA and the timed paths
 
-These figures come from the peer steps of the `make study` run started 2026-12-21 01:54 UTC (its `koibis peer` and
-`koibis compare`, which started at 02:01 and 02:04 UTC), from `koibis paths` run again at 02:18 UTC (the run named
-in reports/timed_paths.md, with the same figures as the study's at 02:02), and from `signoff run
-signoff/charlib.toml` in the tree at 01:30 UTC, unless a line names another run.
+These figures come from the runs of 2026-12-21 in the tree: `make signoff-peer` started 09:29 UTC (the peer into
+build/peer/liberty/, which signoff's rebuilt check found equal to the committed liberty/, then `signoff run
+signoff/charlib.toml`), `koibis paths` at 09:32 UTC (reports/timed_paths.md), `koibis compare` at 09:36 UTC (the
+peer's part of reports/study.md) and `koibis between` at 09:37 UTC (reports/peer_between.md), unless a line names
+another run.
 
-The peer took 536 core-s in about 82 s of wall time on 8 jobs, against the plan's 15 minutes on 8 cores: CharLib's 15
-processes (195 ngspice runs) 244 core-s in 40 s, and the pins' 33 runs 292 core-s in 42 s. CharLib's delay and 10-90
+The peer took 395 core-s in about 61 s of wall time on 8 jobs, against the plan's 15 minutes on 8 cores: CharLib's 15
+processes (255 ngspice runs) 215 core-s in 35 s, and the pins' 33 runs 180 core-s in 26 s. CharLib's delay and 10-90
 transition of Out4mA into 5 pF at 0.1 ns lie within 0.08 % of a direct deck of the project's own at typ and min
 (a helper's check, 2026-12-21 00:55 UTC).
 
@@ -582,8 +595,9 @@ transition of Out4mA into 5 pF at 0.1 ns lie within 0.08 % of a direct deck of t
 | signoff liberty (OpenSTA, Yosys, pins, conditions, senses) | 57 of 57 items pass |
 | signoff faults (edges swapped, pin capacitance in fF) | 2 of 2 caught |
 | signoff logic | 12 of 21 items pass; the 9 items liberty/pad of the three-state pads stand open under tool: rows |
-| signoff reference | N/A; the own median against the kit io Liberty stands in: 7.14 % at typ, 7.32 % at min, 6.78 % at max, the worst 14.70 % (80 points a corner; the 40 at 20 pF lie beyond the kit's last load) |
-| whole timed paths, OpenSTA against ngspice (5 pads, 3 corners, 1, 5 and 20 pF, both edges) | -3.66 to +5.41 %, the worst InOut4mA at max into 1 pF, falling (limit 10 %); reports/timed_paths.md |
+| signoff reference | N/A; the own median against the kit io Liberty stands in: 7.14 % at typ, 7.32 % at min, 6.78 % at max, the worst 14.70 % (120 points a corner; 40 more, at 20 pF, lie beyond the kit's last load) |
+| whole timed paths, OpenSTA against ngspice (5 pads, 3 corners, 1, 5 and 20 pF, both edges) | -3.66 to +5.42 %, the worst InOut4mA at max into 1 pF, falling (limit 10 %); reports/timed_paths.md |
+| each delay and transition table between its grid points against the netlist (5 pads, 3 corners, 1324 points) | -1.74 to +2.58 %, the worst TriOut30mA at min, fall_transition at 0.5 ns and 8.75 pF (limit 5 % or 2 ps); reports/peer_between.md |
 | CharLib through OpenSTA against the netlist, Out4mA and Out16mA | delay within 0.12 %, transition within 0.08 % |
 | the same on TriOut30mA and the I/O pads | delay 0.40 to 1.76 % slow, transition 0.58 to 2.81 % slow, because OpenSTA adds the pad pin's own capacitance to the load (W15) |
 | gate-aware's playback against the netlist at 0.1 ns | delay -0.82 to +0.15 %, transition -0.15 to +1.25 % |
@@ -831,7 +845,10 @@ in for signoff's logic item on the three-state pads (see Signoff). tests/test_yo
 on any cell left unmapped, with designs of its own that leave one. tests/test_timed_paths.py holds the reader of
 OpenSTA's paths, the 10 % limit just past and just under, the worst picked in both orders, and one path's delay
 against a direct ngspice deck of the pad (within 3 %, where a swapped edge is off by 4.5 to 6.8 %).
-tests/test_peer_compare.py holds OpenSTA's reader, the bilinear interpolation off the grid, in the last interval and
+tests/test_peer_between.py holds the bench's case file (each garbled or missing key fails), the points in the last
+interval of both axes, the bound just past and just under 5 % and 2 ps, the worst picked in both orders, a table read
+by hand, and the committed max library with its 2 pF column dropped missing TriOut30mA's rising transition at
+2.5 pF and 0.1 ns by over 5 %, where the committed library holds the same netlist run. tests/test_peer_compare.py holds OpenSTA's reader, the bilinear interpolation off the grid, in the last interval and
 in both axes and beyond the table, the kit median, and the side-by-side transition against a direct deck.
 
 Inputs that koibis writes itself for its tests (IBIS texts, sweep outputs, decks, logs, the drawn load) are files in
@@ -860,13 +877,13 @@ points catching it, and ngspice's own evaluation of the same faulty surface agre
 
 | folder | contents |
 |---|---|
-| koibis/ | the package: kit.py, pads.py, model.py, runner.py, sweeps.py, thresholds.py, measure.py, tables.py, variants.py, slices.py, gate_aware.py, ibis_format.py, ibis_write.py, ibis_read.py, build.py, release.py, playback.py, aware_bench.py, judge.py, study.py, budget.py, report.py, pending.py, liberty.py, peer.py, pin_caps.py, peer_liberty.py, peer_compare.py, timed_paths.py, options.py, cli.py |
+| koibis/ | the package: kit.py, pads.py, model.py, runner.py, sweeps.py, thresholds.py, measure.py, tables.py, variants.py, slices.py, gate_aware.py, ibis_format.py, ibis_write.py, ibis_read.py, build.py, release.py, playback.py, aware_bench.py, judge.py, study.py, budget.py, report.py, pending.py, liberty.py, peer.py, pin_caps.py, peer_liberty.py, peer_compare.py, peer_between.py, timed_paths.py, options.py, cli.py |
 | decks/ | SPICE deck templates: dc_iv.sp, load.sp, ccomp.sp, op_points.sp, thresholds.sp, receiver.sp, surface.sp, gate_cell.sp, gate_charge.sp, admittance.sp, playback.sp, external_dc.sp, pin_cap.sp, pin_charge.sp, timed_path.sp |
-| charlib/ | CharLib's configuration, the one-supply wrappers, the run script and PySpice's measure read-back, and the pinned packages of .venv-charlib |
+| charlib/ | CharLib's configuration, the one-supply wrappers, the run script and PySpice's measure read-back, the pinned packages of .venv-charlib, and between.toml (the points that `koibis between` reads) |
 | liberty/ | the peer's Liberty, one file a corner, written by `koibis peer` (koibis/peer_liberty.py) |
 | sta/ | the timed paths' design (paths.v), its Yosys script (map.tcl) and the OpenSTA scripts (paths.tcl, transition.tcl) |
 | ibis/ | the released IBIS files and their [External Model] subcircuits, one .sp a pad and corner, written by `koibis release --update` |
-| reports/ | study.md and its histograms, generated by koibis/report.py, budget.md, generated by koibis/budget.py, and timed_paths.md, generated by koibis/timed_paths.py |
+| reports/ | study.md and its histograms, generated by koibis/report.py, budget.md, generated by koibis/budget.py, timed_paths.md, generated by koibis/timed_paths.py, and peer_between.md, generated by koibis/peer_between.py |
 | signoff/ | koibis.toml, charlib.toml, the locked koibis.limits.toml and loads.toml, pending, left-out, method, gate-slices.toml (written by `koibis budget`) |
 | tests/ | pytest, tests/cases/ (test inputs that koibis writes itself), tests/faults/*.patch (the planted faults) and tests/outside_readers/ (the readers' pins, script and list of refusals) |
 | doc/ | design_review.rst, the review table: each finding's failing case, severity, fix and covering test or run |

@@ -888,16 +888,16 @@ to the pad at 50 % of iovdd, and the pad's transition from 10 % to 90 % of iovdd
 At every point OpenSTA lies within 1.9e-06 ns of a bilinear interpolation of the table it read,
 at the load it looked up.
 
-Run: `koibis compare --jobs 8` started 2026-12-21 02:04 UTC, OpenSTA 3.1.0, ngspice-45 : Circuit level simulation program: 210 ngspice runs, 403 core-s on 8 jobs, 53 s wall.
+Run: `koibis compare --jobs 8` started 2026-12-21 09:36 UTC, OpenSTA 3.1.0, ngspice-45 : Circuit level simulation program: 210 ngspice runs, 325 core-s on 8 jobs, 43 s wall.
 
 The peer's delay and transition tables against the kit io Liberty's, at the peer's grid points that
 lie inside the kit's tables (the others lie beyond its last load and are not compared):
 
 | corner | median error % | worst error % | points compared | points beyond the kit's loads |
 |---|---|---|---|---|
-| typ | 7.14 | 14.00 | 80 | 40 |
-| min | 7.32 | 13.47 | 80 | 40 |
-| max | 6.78 | 14.70 | 80 | 40 |
+| typ | 7.14 | 14.00 | 120 | 40 |
+| min | 7.32 | 13.47 | 120 | 40 |
+| max | 6.78 | 14.70 | 120 | 40 |
 
 ### sg13g2_IOPadOut4mA at typ
 
@@ -913,7 +913,7 @@ lie inside the kit's tables (the others lie beyond its last load and are not com
 | 20 | 0.5 | fall | 9.277 | 9.200 | 9.280 | 9.509* | 16.633 | 16.651 | 16.633 | 16.796* |
 
 Kit figures marked * lie beyond the kit table's last load of 10 pF and are extrapolated linearly along its last interval, as OpenSTA does.
-Made by `koibis compare --jobs 8` started 2026-12-21 02:04 UTC, Liberty sg13g2_io_peer_typ_1p2V_3p3V_25C.lib (written).
+Made by `koibis compare --jobs 8` started 2026-12-21 09:36 UTC, Liberty sg13g2_io_peer_typ_1p2V_3p3V_25C.lib (written).
 
 ### sg13g2_IOPadOut4mA at min
 
@@ -929,7 +929,7 @@ Made by `koibis compare --jobs 8` started 2026-12-21 02:04 UTC, Liberty sg13g2_i
 | 20 | 0.5 | fall | 14.828 | 14.764 | 14.828 | 15.229* | 26.197 | 26.251 | 26.197 | 26.402* |
 
 Kit figures marked * lie beyond the kit table's last load of 10 pF and are extrapolated linearly along its last interval, as OpenSTA does.
-Made by `koibis compare --jobs 8` started 2026-12-21 02:04 UTC, Liberty sg13g2_io_peer_slow_1p08V_3p0V_125C.lib (written).
+Made by `koibis compare --jobs 8` started 2026-12-21 09:36 UTC, Liberty sg13g2_io_peer_slow_1p08V_3p0V_125C.lib (written).
 
 ### sg13g2_IOPadOut4mA at max
 
@@ -945,7 +945,7 @@ Made by `koibis compare --jobs 8` started 2026-12-21 02:04 UTC, Liberty sg13g2_i
 | 20 | 0.5 | fall | 6.535 | 6.499 | 6.534 | 6.692* | 11.764 | 11.775 | 11.765 | 11.910* |
 
 Kit figures marked * lie beyond the kit table's last load of 10 pF and are extrapolated linearly along its last interval, as OpenSTA does.
-Made by `koibis compare --jobs 8` started 2026-12-21 02:04 UTC, Liberty sg13g2_io_peer_fast_1p32V_3p6V_m40C.lib (written).
+Made by `koibis compare --jobs 8` started 2026-12-21 09:36 UTC, Liberty sg13g2_io_peer_fast_1p32V_3p6V_m40C.lib (written).
 
 ### sg13g2_IOPadOut16mA at typ
 
@@ -961,7 +961,7 @@ Made by `koibis compare --jobs 8` started 2026-12-21 02:04 UTC, Liberty sg13g2_i
 | 20 | 0.5 | fall | 3.138 | 3.089 | 3.138 | 3.340* | 4.224 | 4.228 | 4.223 | 4.279* |
 
 Kit figures marked * lie beyond the kit table's last load of 15 pF and are extrapolated linearly along its last interval, as OpenSTA does.
-Made by `koibis compare --jobs 8` started 2026-12-21 02:04 UTC, Liberty sg13g2_io_peer_typ_1p2V_3p3V_25C.lib (written).
+Made by `koibis compare --jobs 8` started 2026-12-21 09:36 UTC, Liberty sg13g2_io_peer_typ_1p2V_3p3V_25C.lib (written).
 
 ### sg13g2_IOPadOut16mA at min
 
@@ -977,7 +977,7 @@ Made by `koibis compare --jobs 8` started 2026-12-21 02:04 UTC, Liberty sg13g2_i
 | 20 | 0.5 | fall | 5.343 | 5.302 | 5.344 | 5.688* | 6.652 | 6.672 | 6.652 | 6.724* |
 
 Kit figures marked * lie beyond the kit table's last load of 15 pF and are extrapolated linearly along its last interval, as OpenSTA does.
-Made by `koibis compare --jobs 8` started 2026-12-21 02:04 UTC, Liberty sg13g2_io_peer_slow_1p08V_3p0V_125C.lib (written).
+Made by `koibis compare --jobs 8` started 2026-12-21 09:36 UTC, Liberty sg13g2_io_peer_slow_1p08V_3p0V_125C.lib (written).
 
 ### sg13g2_IOPadOut16mA at max
 
@@ -993,7 +993,7 @@ Made by `koibis compare --jobs 8` started 2026-12-21 02:04 UTC, Liberty sg13g2_i
 | 20 | 0.5 | fall | 2.129 | 2.101 | 2.129 | 2.266* | 2.988 | 2.991 | 2.988 | 3.041* |
 
 Kit figures marked * lie beyond the kit table's last load of 15 pF and are extrapolated linearly along its last interval, as OpenSTA does.
-Made by `koibis compare --jobs 8` started 2026-12-21 02:04 UTC, Liberty sg13g2_io_peer_fast_1p32V_3p6V_m40C.lib (written).
+Made by `koibis compare --jobs 8` started 2026-12-21 09:36 UTC, Liberty sg13g2_io_peer_fast_1p32V_3p6V_m40C.lib (written).
 
 ### sg13g2_IOPadTriOut30mA at typ
 
@@ -1010,7 +1010,7 @@ Made by `koibis compare --jobs 8` started 2026-12-21 02:04 UTC, Liberty sg13g2_i
 
 OpenSTA adds the pad pin's own capacitance to the C: it looked the tables up at 0.2114 pF (rise) and 0.2114 pF (fall) more.
 Kit figures marked * lie beyond the kit table's last load of 10 pF and are extrapolated linearly along its last interval, as OpenSTA does.
-Made by `koibis compare --jobs 8` started 2026-12-21 02:04 UTC, Liberty sg13g2_io_peer_typ_1p2V_3p3V_25C.lib (written).
+Made by `koibis compare --jobs 8` started 2026-12-21 09:36 UTC, Liberty sg13g2_io_peer_typ_1p2V_3p3V_25C.lib (written).
 
 ### sg13g2_IOPadTriOut30mA at min
 
@@ -1027,7 +1027,7 @@ Made by `koibis compare --jobs 8` started 2026-12-21 02:04 UTC, Liberty sg13g2_i
 
 OpenSTA adds the pad pin's own capacitance to the C: it looked the tables up at 0.2219 pF (rise) and 0.2219 pF (fall) more.
 Kit figures marked * lie beyond the kit table's last load of 10 pF and are extrapolated linearly along its last interval, as OpenSTA does.
-Made by `koibis compare --jobs 8` started 2026-12-21 02:04 UTC, Liberty sg13g2_io_peer_slow_1p08V_3p0V_125C.lib (written).
+Made by `koibis compare --jobs 8` started 2026-12-21 09:36 UTC, Liberty sg13g2_io_peer_slow_1p08V_3p0V_125C.lib (written).
 
 ### sg13g2_IOPadTriOut30mA at max
 
@@ -1044,7 +1044,7 @@ Made by `koibis compare --jobs 8` started 2026-12-21 02:04 UTC, Liberty sg13g2_i
 
 OpenSTA adds the pad pin's own capacitance to the C: it looked the tables up at 0.2016 pF (rise) and 0.2016 pF (fall) more.
 Kit figures marked * lie beyond the kit table's last load of 10 pF and are extrapolated linearly along its last interval, as OpenSTA does.
-Made by `koibis compare --jobs 8` started 2026-12-21 02:04 UTC, Liberty sg13g2_io_peer_fast_1p32V_3p6V_m40C.lib (written).
+Made by `koibis compare --jobs 8` started 2026-12-21 09:36 UTC, Liberty sg13g2_io_peer_fast_1p32V_3p6V_m40C.lib (written).
 
 ### sg13g2_IOPadInOut4mA at typ
 
@@ -1061,7 +1061,7 @@ Made by `koibis compare --jobs 8` started 2026-12-21 02:04 UTC, Liberty sg13g2_i
 
 OpenSTA adds the pad pin's own capacitance to the C: it looked the tables up at 0.1220 pF (rise) and 0.1220 pF (fall) more.
 Kit figures marked * lie beyond the kit table's last load of 10 pF and are extrapolated linearly along its last interval, as OpenSTA does.
-Made by `koibis compare --jobs 8` started 2026-12-21 02:04 UTC, Liberty sg13g2_io_peer_typ_1p2V_3p3V_25C.lib (written).
+Made by `koibis compare --jobs 8` started 2026-12-21 09:36 UTC, Liberty sg13g2_io_peer_typ_1p2V_3p3V_25C.lib (written).
 
 ### sg13g2_IOPadInOut4mA at min
 
@@ -1078,7 +1078,7 @@ Made by `koibis compare --jobs 8` started 2026-12-21 02:04 UTC, Liberty sg13g2_i
 
 OpenSTA adds the pad pin's own capacitance to the C: it looked the tables up at 0.1264 pF (rise) and 0.1264 pF (fall) more.
 Kit figures marked * lie beyond the kit table's last load of 10 pF and are extrapolated linearly along its last interval, as OpenSTA does.
-Made by `koibis compare --jobs 8` started 2026-12-21 02:04 UTC, Liberty sg13g2_io_peer_slow_1p08V_3p0V_125C.lib (written).
+Made by `koibis compare --jobs 8` started 2026-12-21 09:36 UTC, Liberty sg13g2_io_peer_slow_1p08V_3p0V_125C.lib (written).
 
 ### sg13g2_IOPadInOut4mA at max
 
@@ -1095,7 +1095,7 @@ Made by `koibis compare --jobs 8` started 2026-12-21 02:04 UTC, Liberty sg13g2_i
 
 OpenSTA adds the pad pin's own capacitance to the C: it looked the tables up at 0.1173 pF (rise) and 0.1173 pF (fall) more.
 Kit figures marked * lie beyond the kit table's last load of 10 pF and are extrapolated linearly along its last interval, as OpenSTA does.
-Made by `koibis compare --jobs 8` started 2026-12-21 02:04 UTC, Liberty sg13g2_io_peer_fast_1p32V_3p6V_m40C.lib (written).
+Made by `koibis compare --jobs 8` started 2026-12-21 09:36 UTC, Liberty sg13g2_io_peer_fast_1p32V_3p6V_m40C.lib (written).
 
 ### sg13g2_IOPadInOut30mA at typ
 
@@ -1112,7 +1112,7 @@ Made by `koibis compare --jobs 8` started 2026-12-21 02:04 UTC, Liberty sg13g2_i
 
 OpenSTA adds the pad pin's own capacitance to the C: it looked the tables up at 0.2275 pF (rise) and 0.2275 pF (fall) more.
 Kit figures marked * lie beyond the kit table's last load of 10 pF and are extrapolated linearly along its last interval, as OpenSTA does.
-Made by `koibis compare --jobs 8` started 2026-12-21 02:04 UTC, Liberty sg13g2_io_peer_typ_1p2V_3p3V_25C.lib (written).
+Made by `koibis compare --jobs 8` started 2026-12-21 09:36 UTC, Liberty sg13g2_io_peer_typ_1p2V_3p3V_25C.lib (written).
 
 ### sg13g2_IOPadInOut30mA at min
 
@@ -1129,7 +1129,7 @@ Made by `koibis compare --jobs 8` started 2026-12-21 02:04 UTC, Liberty sg13g2_i
 
 OpenSTA adds the pad pin's own capacitance to the C: it looked the tables up at 0.2379 pF (rise) and 0.2379 pF (fall) more.
 Kit figures marked * lie beyond the kit table's last load of 10 pF and are extrapolated linearly along its last interval, as OpenSTA does.
-Made by `koibis compare --jobs 8` started 2026-12-21 02:04 UTC, Liberty sg13g2_io_peer_slow_1p08V_3p0V_125C.lib (written).
+Made by `koibis compare --jobs 8` started 2026-12-21 09:36 UTC, Liberty sg13g2_io_peer_slow_1p08V_3p0V_125C.lib (written).
 
 ### sg13g2_IOPadInOut30mA at max
 
@@ -1146,4 +1146,4 @@ Made by `koibis compare --jobs 8` started 2026-12-21 02:04 UTC, Liberty sg13g2_i
 
 OpenSTA adds the pad pin's own capacitance to the C: it looked the tables up at 0.2180 pF (rise) and 0.2180 pF (fall) more.
 Kit figures marked * lie beyond the kit table's last load of 10 pF and are extrapolated linearly along its last interval, as OpenSTA does.
-Made by `koibis compare --jobs 8` started 2026-12-21 02:04 UTC, Liberty sg13g2_io_peer_fast_1p32V_3p6V_m40C.lib (written).
+Made by `koibis compare --jobs 8` started 2026-12-21 09:36 UTC, Liberty sg13g2_io_peer_fast_1p32V_3p6V_m40C.lib (written).
