@@ -20,7 +20,6 @@ from .peer_compare import (TABLES, PeerError, Table, add_liberty_options, interp
                            read_liberty)
 from .study import ngspice_version
 
-ROOT = Path(__file__).resolve().parent.parent
 CASES = Path("charlib") / "between.toml"
 WORK = "peer_between"
 RESULTS = "peer_between.json"
@@ -300,7 +299,7 @@ def _place(names, name) -> int:
 
 def write_report(path: Path, results: dict, cases_path: Path) -> None:
     axes = sorted({tuple(axis) for column in results["load_axis_pf"].values() for axis in column.values()})
-    lines = [f"# The peer's tables between grid points", "",
+    lines = ["# The peer's tables between grid points", "",
              f"Written by `{results['command']}` (koibis/peer_between.py) from the case file {cases_path}. The "
              "netlist runs are ngspice on the kit's io netlist into a lumped C, c2p ramped linearly with the "
              "Liberty's input transition.", "",

@@ -570,7 +570,7 @@ level an IBIS simulator starts faq at depends on how it solves the operating poi
 ### The CharLib peer, OpenSTA and the timed paths
 
 These figures come from the runs of 2026-12-21 in the tree: `make signoff-peer` started 09:29 UTC (the peer into
-build/peer/liberty/, which signoff's rebuilt check found equal to the committed liberty/, then `signoff run
+build/peer/liberty/, against which the committed liberty/ passed signoff's rebuilt check, then `signoff run
 signoff/charlib.toml`), `koibis paths` at 09:32 UTC (reports/timed_paths.md), `koibis compare` at 09:36 UTC (the
 peer's part of reports/study.md) and `koibis between` at 09:37 UTC (reports/peer_between.md), unless a line names
 another run.
@@ -848,8 +848,9 @@ against a direct ngspice deck of the pad (within 3 %, where a swapped edge is of
 tests/test_peer_between.py holds the bench's case file (each garbled or missing key fails), the points in the last
 interval of both axes, the bound just past and just under 5 % and 2 ps, the worst picked in both orders, a table read
 by hand, and the committed max library with its 2 pF column dropped missing TriOut30mA's rising transition at
-2.5 pF and 0.1 ns by over 5 %, where the committed library holds the same netlist run. tests/test_peer_compare.py holds OpenSTA's reader, the bilinear interpolation off the grid, in the last interval and
-in both axes and beyond the table, the kit median, and the side-by-side transition against a direct deck.
+2.5 pF and 0.1 ns by over 5 %, where the committed library holds the same netlist run. tests/test_peer_compare.py
+holds OpenSTA's reader, the bilinear interpolation off the grid, in the last interval and in both axes and beyond the
+table, the kit median, and the side-by-side transition against a direct deck.
 
 Inputs that koibis writes itself for its tests (IBIS texts, sweep outputs, decks, logs, the drawn load) are files in
 tests/cases/, named by what they hold. Files taken from elsewhere would go in tests/fixtures/, and there are none.
