@@ -438,6 +438,15 @@ def read_r_on(pad, corner, results) -> float:
     return corner.vcc / 2 / min(currents)
 
 
+def queue_r_on(flow, pad, corner, netlist: Path, models_line: str, work: Path, ports, then, prefix: str = "",
+               priority: int = 0) -> None:
+    """Queue the r_on runs in flow and hand the read r_on to then; prefix goes before each run's name."""
+    runs = r_on_runs(pad, corner, netlist, models_line, work, ports)
+    for run in runs:
+        run.name = prefix + run.name
+    flow.group(runs, then=lambda results: then(read_r_on(pad, corner, results)), label="r_on", priority=priority)
+
+
 @dataclass(frozen=True)
 class EdgeRun:
     """One planned edge into one load: the netlist's (model None) or a model's playback."""

@@ -163,12 +163,9 @@ class Bench:
         self.figures: dict[tuple, tuple[float, float]] = {}
 
     def start(self, pad, corner, runs_wanted: set[tuple[str, float, float]]) -> None:
-        runs = judge.r_on_runs(pad, corner, self.netlist, kit.corner_models(corner),
-                               self.work / corner.column / pad.name, self.ports[pad.name])
-        for run in runs:
-            run.name = f"{WORK}/{run.name}"
-        self.flow.group(runs, then=lambda results: self._edges(pad, corner, runs_wanted,
-                                                               judge.read_r_on(pad, corner, results)), label="r_on")
+        judge.queue_r_on(self.flow, pad, corner, self.netlist, kit.corner_models(corner),
+                         self.work / corner.column / pad.name, self.ports[pad.name],
+                         lambda r_on: self._edges(pad, corner, runs_wanted, r_on), prefix=f"{WORK}/")
 
     def _edges(self, pad, corner, wanted, r_on: float) -> None:
         column, thresholds = corner.column, self.liberties[corner.column].thresholds
@@ -284,17 +281,12 @@ def section(results: dict) -> list[str]:
     groups: dict[tuple, list] = {}
     for row in found:
         groups.setdefault((row["cell"], row["column"], row["table"]), []).append(row)
-    order = sorted(groups, key=lambda key: (_place(PEER_PADS, key[0]), _place(COLUMNS, key[1]), _place(TABLES, key[2])))
+    order = sorted(groups, key=lambda key: (PEER_PADS.index(key[0]), COLUMNS.index(key[1]), TABLES.index(key[2])))
     largest = worst(found)
     lines += [f"The worst point is {largest['error_pct']:+.2f} % ({largest['cell']} at {largest['column']}, "
               f"{largest['table']}, {largest['transition_ns']:g} ns, {largest['load_pf']:g} pF). The worst point of "
               "each cell, corner and table:", "", *HEADER, *(_row(worst(groups[key])) for key in order)]
     return lines
-
-
-def _place(names, name) -> int:
-    """The position of name in names, or past the end for a name that is not there."""
-    return names.index(name) if name in names else len(names)
 
 
 def write_report(path: Path, results: dict, cases_path: Path) -> None:

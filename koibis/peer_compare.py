@@ -374,12 +374,9 @@ class Comparison:
 
     def start(self, plan: Plan) -> None:
         pad, corner = plan.pad, plan.corner
-        runs = judge.r_on_runs(pad, corner, self.netlist, kit.corner_models(corner),
-                               self.work / corner.column / pad.name, self.ports[pad.name])
-        for run in runs:
-            run.name = f"peer_compare/{run.name}"
-        self.flow.group(runs, then=lambda results: self._edges(plan, judge.read_r_on(pad, corner, results)),
-                        label="r_on")
+        judge.queue_r_on(self.flow, pad, corner, self.netlist, kit.corner_models(corner),
+                         self.work / corner.column / pad.name, self.ports[pad.name],
+                         lambda r_on: self._edges(plan, r_on), prefix=f"{WORK}/")
 
     def _edges(self, plan: Plan, r_on: float) -> None:
         pad, corner, column = plan.pad, plan.corner, plan.corner.column

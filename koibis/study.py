@@ -106,10 +106,10 @@ class StudyJudge:
             self._tables(judged, corner, priority)
             pad = pad_named(pad_name)
             if pad.has_c2p:
-                runs = judge.r_on_runs(pad, corner, kit.netlist_path(), kit.corner_models(corner),
-                                       self.work / corner.column / "playback" / pad_name, self.ports[pad_name])
-                self.flow.group(runs, then=lambda results, pad=pad, corner=corner, judged=judged: self._playback(
-                    judged, corner, judge.read_r_on(pad, corner, results), priority), label="r_on", priority=priority)
+                judge.queue_r_on(self.flow, pad, corner, kit.netlist_path(), kit.corner_models(corner),
+                                 self.work / corner.column / "playback" / pad_name, self.ports[pad_name],
+                                 lambda r_on, corner=corner: self._playback(judged, corner, r_on, priority),
+                                 priority=priority)
             else:
                 self._playback(judged, corner, None, priority)
 
