@@ -22,6 +22,8 @@ The findings come from three sources:
 - I17.1 to I17.10, the cases found while the gate-aware variant was built (issue 17), each reproduced or measured
   before it was fixed.
 - I18.1 to I18.10, the cases found while the CharLib peer, its sign-off and the timed paths were built (issue 18).
+- I25.1, the peer's table between its grid points (issue 25), and I26.1, README sentences that claimed more than
+  was run (issue 26).
 
 The first round gave no severities. Those of R1 to R9 were labelled by reading each failing case: high where a
 released table or figure is wrong without any check failing, medium where a run fails or a budget is missed, so the
@@ -251,7 +253,7 @@ Second and third rounds of the design review
      - Release, [[rebuilt]], the faults and the tables bench do not see the SPICE file of an [External Model].
      - high
      - Fixed. Release copies each corner's .sp beside the .ibs and drops a left-out corner's Corner and D_to_A
-       lines. A second [[rebuilt]] compares ibis/*.sp. The tables bench sweeps the subcircuit in each state beside
+       lines. A second [[rebuilt]] compares ``ibis/*.sp``. The tables bench sweeps the subcircuit in each state beside
        the netlist's sweep of that state. Every [[fault]] fails with gate-aware chosen, and the enable fault and a
        wrong hat weight are [[fault]]s of their own.
      - test_external_model_io.py (release), signoff's faults check in every run
@@ -671,8 +673,8 @@ was fixed.
    * - W15
      - OpenSTA adds the pad pin's own capacitance to set_load on the three-state and I/O pads (0.12 to 0.24 pF),
        while CharLib characterised into the external C alone, so OpenSTA reads those pads 0.4 to 1.8 % slow on
-       delay and 0.6 to 2.8 % slow on transition against the netlist (``koibis compare`` run started
-       2026-12-21 01:35 UTC).
+       delay and 0.6 to 2.8 % slow on transition against the netlist at 5 and 20 pF (``koibis compare`` run
+       started 2026-12-21 01:35 UTC).
      - low
      - signoff's arcs check simulates each index_2 value as the external load, and the tables pass it there. An
        index_2 shifted by the pin's capacitance would suit OpenSTA and fail signoff at 1 pF by about 6 %. Each
@@ -983,3 +985,22 @@ Cases of issue 25
      - low
      - A 2 pF column on the load axis.
      - ``koibis between``, test_peer_between.py
+
+Cases of issue 26
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - finding and failing case
+     - severity
+     - fix
+     - covered by
+   * - I26.1
+     - README said nothing of the pre-layout netlist, gave OpenSTA's transition error without its 5 and 20 pF
+       loads, and had signoff's arcs read every point between grid points.
+     - low
+     - README says each.
+     - ``koibis compare``, ``signoff help models``

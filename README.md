@@ -54,7 +54,10 @@ locked signoff/koibis.limits.toml. Vmeas is output_threshold_pct_rise of iovdd.
 The MOS sections are those of cornerMOShv and cornerMOSlv. These are the sections that signoff loads for its corners
 tt, ss and ff, so the characteriser and the judge see one set of models. The netlist is
 `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/spice/sg13g2_io.spi`, copied into build/kit/ at run time. No kit file is
-committed.
+committed. It is the kit's schematic netlist with no layout parasitics: it holds the devices and the designed rppd
+resistors, and no parasitic C or R. C_comp, the IBIS edges, and the Liberty's tables and pin capacitances therefore
+hold none of the pad's wiring capacitance. The kit's laid-out pads carry wiring on the pad net that these models do
+not see, so the pad on your chip has more capacitance than C_comp gives.
 
 ## Running it
 
@@ -591,15 +594,15 @@ transition of Out4mA into 5 pF at 0.1 ns lie within 0.08 % of a direct deck of t
 
 | check | figure |
 |---|---|
-| signoff arcs (every delay and slew table on and between grid points, the pins' charge, leakage, energy) | 138 of 138 items pass |
+| signoff arcs (each delay and slew table at one grid point and one point between grid points, the pins' charge, leakage, energy) | 138 of 138 items pass |
 | signoff liberty (OpenSTA, Yosys, pins, conditions, senses) | 57 of 57 items pass |
 | signoff faults (edges swapped, pin capacitance in fF) | 2 of 2 caught |
 | signoff logic | 12 of 21 items pass; the 9 items liberty/pad of the three-state pads stand open under tool: rows |
 | signoff reference | N/A; the own median against the kit io Liberty stands in: 7.14 % at typ, 7.32 % at min, 6.78 % at max, the worst 14.70 % (120 points a corner; 40 more, at 20 pF, lie beyond the kit's last load) |
-| whole timed paths, OpenSTA against ngspice (5 pads, 3 corners, 1, 5 and 20 pF, both edges) | -3.66 to +5.42 %, the worst InOut4mA at max into 1 pF, falling (limit 10 %); reports/timed_paths.md |
+| whole timed paths, OpenSTA's arrival against ngspice (5 pads, 3 corners, 1, 5 and 20 pF, both edges) | -3.66 to +5.42 %, the worst InOut4mA at max into 1 pF, falling (limit 10 %); reports/timed_paths.md |
 | each delay and transition table between its grid points against the netlist (5 pads, 3 corners, 1324 points) | -1.74 to +2.58 %, the worst TriOut30mA at min, fall_transition at 0.5 ns and 8.75 pF (limit 5 % or 2 ps); reports/peer_between.md |
-| CharLib through OpenSTA against the netlist, Out4mA and Out16mA | delay within 0.12 %, transition within 0.08 % |
-| the same on TriOut30mA and the I/O pads | delay 0.40 to 1.76 % slow, transition 0.58 to 2.81 % slow, because OpenSTA adds the pad pin's own capacitance to the load (W15) |
+| CharLib through OpenSTA against the netlist at the playback's 5 and 20 pF, Out4mA and Out16mA | delay within 0.12 %, transition within 0.08 % |
+| the same on TriOut30mA and the I/O pads, at 5 and 20 pF only | delay 0.40 to 1.76 % slow, transition 0.58 to 2.81 % slow (1.55 to 2.81 % at 5 pF, 0.58 to 1.01 % at 20 pF), because OpenSTA adds the pad pin's own capacitance to the load (W15). That share grows as the load shrinks: InOut4mA's 0.12 pF is 12 % of 1 pF, and no run here compares OpenSTA's transition below 5 pF |
 | gate-aware's playback against the netlist at 0.1 ns | delay -0.82 to +0.15 %, transition -0.15 to +1.25 % |
 | the same at 0.5 ns | delay down to -11.2 % (Out16mA at max, 5 pF, rising): the playback's stimulus is the study's 0.08 ns edge, so it lacks the share of the slower c2p edge |
 | the kit io Liberty's tables against the netlist, at the same C and transition | delay +1.9 to +12.2 % (median 7.4 %), transition -2.1 to +5.8 % |
@@ -724,9 +727,12 @@ that has no ../shared beside it, the check prints `N/A lock` because there is no
 
 signoff/charlib.toml signs off the peer's Liberty. Its corners are the same three, written in the file itself, since
 the lock holds no limits file for the peer. signoff reads each library with OpenSTA and Yosys, checks its pins,
-conditions and senses, simulates every arc on and between grid points (within 5 % or 2 ps), the pins' charge over
-swing and the leakage, and plants two faults of the post-step. Two of its checks cannot serve the pads, and each
-stands in signoff/pending with a reason that starts with 'tool:', beside the own check that stands in:
+conditions and senses, simulates each delay and slew table at one grid point and one point between grid points
+(within 5 % or 2 ps), the pins' charge over swing and the leakage, and plants two faults of the post-step. The
+project's own `koibis between` reads every interval of those tables, three points across a load interval and one
+across a transition interval, against the netlist to the same bound (see The CharLib peer). Two of signoff's checks
+cannot serve the pads, and each stands in signoff/pending with a reason that starts with 'tool:', beside the own
+check that stands in:
 
 | signoff check | what it does on the pads | own check in its place |
 |---|---|---|
