@@ -729,10 +729,9 @@ signoff/charlib.toml signs off the peer's Liberty. Its corners are the same thre
 the lock holds no limits file for the peer. signoff reads each library with OpenSTA and Yosys, checks its pins,
 conditions and senses, simulates each delay and slew table at one grid point and one point between grid points
 (within 5 % or 2 ps), the pins' charge over swing and the leakage, and plants two faults of the post-step. The
-project's own `koibis between` reads every interval of those tables, three points across a load interval and one
-across a transition interval, against the netlist to the same bound (see The CharLib peer). Two of signoff's checks
-cannot serve the pads, and each stands in signoff/pending with a reason that starts with 'tool:', beside the own
-check that stands in:
+project's own `koibis between` reads every interval of those tables against the netlist to the same bound; The
+CharLib peer gives the points it reads. Two of signoff's checks cannot serve the pads, and each stands in
+signoff/pending with a reason that starts with 'tool:', beside the own check that stands in:
 
 | signoff check | what it does on the pads | own check in its place |
 |---|---|---|
